@@ -1,10 +1,10 @@
-PYTHON ?= build/venv/bin/python
+PYTHON := build/venv/bin/python
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(LEAVES))
 
-.PHONY: all netlists venv clean
+.PHONY: all venv netlists channel lane test signoff plots clean
 
-all: netlists
+all: netlists channel
 
 venv: build/venv/.done
 
@@ -16,8 +16,25 @@ build/venv/.done: requirements.txt
 netlists: $(NETLISTS)
 
 build/cells/%.spice: cells/%.sch cells/%.sym scripts/netlist_leaf.py $(wildcard cells/asap7/*.sym)
-	@mkdir -p build/cells
+	@mkdir -p build/cells $(HOME)/.xschem
 	python3 scripts/netlist_leaf.py $< $@
 
+channel: build/channel/channel.sp
+
+build/channel/channel.sp: model/channel.py scripts/make_channel.py build/venv/.done
+	$(PYTHON) scripts/make_channel.py build/channel
+
+lane: all
+	signoff sim signoff/lane.toml lane --corner tt
+
+test: all
+	$(PYTHON) -m unittest discover -s tests -v
+
+signoff: all
+	signoff run signoff/lane.toml
+
+plots: all
+	$(PYTHON) scripts/plots.py doc
+
 clean:
-	rm -rf build/cells build/channel
+	rm -rf build/cells build/channel build/signoff

@@ -1,0 +1,468 @@
+#!/usr/bin/env python3
+"""Lane bench: block simulations at the corner, the lane model, then the
+transistor lane through the coupled channel.
+
+usage: lane.py model|lane
+
+Runs inside a signoff command bench: SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR and the corner parameters come from the environment. Prints
+figures as "name = value" and exits non-zero when a simulation or a check fails.
+"""
+
+import json
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model import channel as board  # noqa: E402
+from model import lane as lanemodel  # noqa: E402
+from model import measure  # noqa: E402
+
+LEVELS = ["frontend", "neighbour", "xtc", "ctle2", "slicer", "demux", "clocks", "lane2"]
+UI = lanemodel.UI
+
+# lane run
+TX_BITS = 330
+FIRST_COUNTED = 24
+MAX_LATENCY = 40
+STEP = 0.5e-12
+REFERENCE_LIMIT = 2e-3
+
+# demux timing, from spice/demux.sp: with t0 the instant at which s0 takes the
+# first bit of a word, ck4 rises at t0 + 97 ps and ck2 at t0 + 312.5 ps
+CK4_AFTER_S0 = 97e-12
+CK2_AFTER_S0 = 312.5e-12
+
+# delay search of the clock-to-sampling instant
+SEARCH_STEPS = 10
+SEARCH_SPAN = 80e-12
+STEP_AMPLITUDE = 0.02
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def fail(message):
+    print(f"lane bench error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+class Run:
+    def __init__(self):
+        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+            if not os.environ.get(key):
+                raise BenchError(f"{key} is not set; run through signoff")
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.work = os.environ["SIGNOFF_DIR"]
+        self.corner = lanemodel.Corner.from_environment(os.environ)
+        with open(os.path.join(self.work, ".spiceinit"), "w") as handle:
+            handle.write(f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+            handle.write("set num_threads=1\n")
+
+    def includes(self):
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        lines += [f".include {os.path.join(ROOT, 'spice', level + '.sp')}" for level in LEVELS]
+        return "\n".join(lines)
+
+    def simulate(self, name, body, end_time=None):
+        deck = os.path.join(self.work, name + ".sp")
+        with open(deck, "w") as handle:
+            handle.write(f"{name}\n{self.includes()}\n{body}\n.end\n")
+        log = os.path.join(self.work, name + ".log")
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=self.work, stdout=handle,
+                                    stderr=subprocess.STDOUT)
+        text = open(log).read()
+        if result.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE) or "aborted" in text:
+            raise BenchError(f"ngspice failed on {name}, see {log}")
+        return text
+
+
+def read_table(path, columns):
+    if not os.path.exists(path):
+        raise BenchError(f"{path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] < 2 * columns:
+        raise BenchError(f"{path} has too few rows or columns")
+    return data
+
+
+def tie(name, node, value, vdd_node="vdd2"):
+    return f"v{name} {node} 0 {{{value}}}" if value not in ("vdd", "0") else \
+        (f"r{name} {node} {vdd_node} 1" if value == "vdd" else f"r{name} {node} 0 1")
+
+
+# block simulations
+
+def receiver_ac(run):
+    """AC transfer from the pads of lanes 1 to 3 to the adder output and the slicer input."""
+    c = run.corner
+    pad_mean = c.vdd - c.txswing * 50 * c.rscale / (c.txres + 50 * c.rscale)
+    body = [
+        "vdd2 vdd2 0 {vdd}",
+        "vdd1 vdd1 0 {vdd}",
+        "vdd3 vdd3 0 {vdd}",
+        f"vp1 pad1 0 dc {pad_mean} ac 0",
+        f"vp2 pad2 0 dc {pad_mean} ac 0",
+        f"vp3 pad3 0 dc {pad_mean} ac 0",
+        "ir1 0 iref1 20u", "rr1 iref1 0 1meg",
+        "ir2 0 iref2 20u", "rr2 iref2 0 1meg",
+        "ir3 0 iref3 20u", "rr3 iref3 0 1meg",
+        "xn1 pad1 n1p n1n iref1 0 0 vdd1 0 neighbour",
+        "xn3 pad3 n3p n3n iref3 0 0 vdd3 0 neighbour",
+        "va2 a2 0 0", "va1 a1 0 0", "va0 a0 0 0",
+        "vb2 b2 0 0", "vb1 b1 0 0", "vb0 b0 0 0",
+        "vtrim0 t6 0 {vdd}", "vtrim1 t0 0 0",
+        "x2 pad2 n1p n1n n3p n3n 0 0 0 0 iref2 0 0 0 a2 a1 a0 b2 b1 b0",
+        "+ t6 t0 t0 t0 t0 t0 t0 t6 t0 t0 t0 t0 t0 t0",
+        "+ d0 d1 d2 d3 d4 d5 d6 d7 vdd2 0 lane2",
+        ".control",
+        "op",
+        "let sdc = v(x2.cp) - v(x2.cn)",
+        "let adc = v(x2.ap) - v(x2.an)",
+        "echo \"slicer_dc = $&sdc\"",
+        "echo \"adder_dc = $&adc\"",
+    ]
+    for code in range(8):
+        bits = [(code >> 2) & 1, (code >> 1) & 1, code & 1]
+        for name, bit in zip(("va2", "va1", "va0", "vb2", "vb1", "vb0"), bits + bits):
+            body.append(f"alter {name} dc = {c.vdd if bit else 0}")
+        for lane in (1, 2, 3):
+            for other in (1, 2, 3):
+                body.append(f"alter vp{other} acmag = {1 if other == lane else 0}")
+            body.append("ac dec 20 1e6 60e9")
+            body.append(f"wrdata rx_{code}_{lane}.txt v(x2.ap,x2.an) v(x2.cp,x2.cn)")
+    body += [".endc"]
+    text = run.simulate("receiver_ac", "\n".join(body))
+    slicer_dc = float(re.search(r"slicer_dc = (\S+)", text).group(1))
+    adder_dc = float(re.search(r"adder_dc = (\S+)", text).group(1))
+    adder, slicer = {}, {}
+    freqs = None
+    for code in range(8):
+        adder[code] = []
+        slicer[code] = []
+        for lane in (1, 2, 3):
+            data = read_table(os.path.join(run.work, f"rx_{code}_{lane}.txt"), 2)
+            freqs = data[:, 0]
+            adder[code].append(data[:, 1] + 1j * data[:, 2])
+            slicer[code].append(data[:, 4] + 1j * data[:, 5])
+        adder[code] = np.array(adder[code]).T
+        slicer[code] = np.array(slicer[code]).T
+    return lanemodel.Receiver(freqs, adder, slicer, slicer_dc, adder_dc)
+
+
+def clock_timing(run):
+    """Bench 8 GHz edge to the slicer's sampling instant and to its output, and the
+    4 and 2 GHz clock buffers' delays, with the buffers, slicers and demux as in the lane."""
+    vdd = run.corner.vdd
+    period = 2 * UI
+    edge = 10e-12
+    first_edge = 150e-12
+    target = first_edge + 2 * period
+
+    def clock(name, node, hertz, at):
+        half = 0.5 / hertz
+        return (f"v{name} {name}_src 0 pulse(0 {vdd} {at - edge / 2:.4e} {edge} {edge} "
+                f"{half - edge:.4e} {2 * half:.4e})\nr{name} {name}_src {node} 50")
+
+    def deck(step_time, full):
+        low = vdd / 2 - STEP_AMPLITUDE / 2
+        high = vdd / 2 + STEP_AMPLITUDE / 2
+        lines = [
+            "vdd2 vdd2 0 {vdd}",
+            clock("c8a", "ck8a", 8e9, first_edge),
+            clock("c8b", "ck8b", 8e9, first_edge + period / 2) if full else "vc8b ck8b 0 0",
+            clock("c4", "ck4", 4e9, first_edge) if full else "vc4 ck4 0 0",
+            clock("c2", "ck2", 2e9, first_edge) if full else "vc2 ck2 0 0",
+            "ven en 0 {vdd}",
+            "xclocks ck8a ck8b ck4 ck2 en c0 c180 k4 k4b k2 k2b vdd2 0 clocks",
+            f"vip ipsrc 0 pwl(0 {low} {step_time:.5e} {low} {step_time + 5e-12:.5e} {high})",
+            f"vin insrc 0 pwl(0 {high} {step_time:.5e} {high} {step_time + 5e-12:.5e} {low})",
+            "rip ipsrc cp 1k",
+            "rin insrc cn 1k",
+            "vt6 t6 0 {vdd}",
+            "vt0 t0 0 0",
+            "xs0 cp cn c0 t6 t0 t0 t0 t0 t0 t0 q0 q0b vdd2 0 slicer",
+        ]
+        measures = [f"meas tran edge when v(ck8a)={vdd / 2} rise=3"]
+        if full:
+            lines += [
+                "xs180 cp cn c180 t6 t0 t0 t0 t0 t0 t0 q180 q180b vdd2 0 slicer",
+                "xdm q0 q180 k4 k4b k2 k2b d0 d1 d2 d3 d4 d5 d6 d7 vdd2 0 demux",
+            ]
+            measures += [
+                f"meas tran qrise when v(q0)={vdd / 2} rise=1 from={target:.5e}",
+                f"meas tran k4rise when v(k4)={vdd / 2} rise=2",
+                f"meas tran c4rise when v(ck4)={vdd / 2} rise=2",
+                f"meas tran k2rise when v(k2)={vdd / 2} rise=1",
+                f"meas tran c2rise when v(ck2)={vdd / 2} rise=1",
+                "let k4 = k4rise - c4rise",
+                "let k2 = k2rise - c2rise",
+                "echo \"qrise = $&qrise\"",
+                "echo \"k4delay = $&k4\"",
+                "echo \"k2delay = $&k2\"",
+            ]
+        lines += [".control", f"tran 0.25p {target + period:.5e}"] + measures + [
+            "let last = length(v(q0)) - 1",
+            "let final = v(q0)[last]",
+            "echo \"final = $&final\"",
+            "echo \"edge = $&edge\"",
+            ".endc",
+        ]
+        return "\n".join(lines)
+
+    def figure(text, key):
+        found = re.search(rf"^{key} = (\S+)", text, re.MULTILINE)
+        if not found:
+            raise BenchError(f"timing: {key} was not printed")
+        return float(found.group(1))
+
+    def decide(step_time, name, full=False):
+        text = run.simulate(name, deck(step_time, full))
+        return figure(text, "final") > vdd / 2, text
+
+    early = target - SEARCH_SPAN
+    late = target + SEARCH_SPAN / 4
+    decided_early, early_text = decide(early, "timing_early", full=True)
+    decided_late, _ = decide(late, "timing_late")
+    if not decided_early or decided_late:
+        raise BenchError("the slicer's decision does not flip inside the search span")
+    for index in range(SEARCH_STEPS):
+        middle = (early + late) / 2
+        decided, _ = decide(middle, f"timing_{index}")
+        if decided:
+            early = middle
+        else:
+            late = middle
+    bench_edge = figure(early_text, "edge")
+    # the input crosses zero halfway through its 5 ps step
+    sample = (early + late) / 2 + 2.5e-12
+    return {
+        "sample_after_edge": sample - bench_edge,
+        "q_after_edge": figure(early_text, "qrise") - bench_edge,
+        "ck4_delay": figure(early_text, "k4delay"),
+        "ck2_delay": figure(early_text, "k2delay"),
+    }
+
+
+# model
+
+def build_model(run):
+    line = board.fit_tan_delta(board.Channel.build())
+    receiver = receiver_ac(run)
+    return lanemodel.LaneModel(line, run.corner, receiver)
+
+
+def choose_codes(model, bits):
+    duration = len(bits[0]) * UI
+    settle = 30 * UI
+    ratios = {}
+    for neighbour, lane in ((1, 0), (3, 2)):
+        ratios[neighbour] = model.residual_ratios(neighbour, bits[lane], STEP, duration, settle)
+    codes = (int(np.argmin(ratios[1])), int(np.argmin(ratios[3])))
+    return codes, ratios
+
+
+def model_eye(model, bits, codes):
+    duration = len(bits[0]) * UI
+    times, _ = lanemodel.transmitter(bits[1], model.corner, STEP, duration)
+    sources = [lanemodel.transmitter(lane_bits, model.corner, STEP, duration)[1] for lane_bits in bits]
+    wave = model.replay(sources, STEP, "slicer", codes)
+    count = len(bits[1]) - FIRST_COUNTED - MAX_LATENCY - 4
+    found = measure.eye(times, wave, bits[1], UI, model.corner.txedge / 2, FIRST_COUNTED, count, MAX_LATENCY)
+    return times, wave, found
+
+
+# the transistor lane
+
+def clock_source(name, node, hertz, at, vdd):
+    period = 1 / hertz
+    edge = 10e-12
+    delay = (at - edge / 2) % period
+    return (f"v{name} {name}_src 0 pulse(0 {vdd} {delay:.5e} {edge} {edge} {period / 2 - edge:.5e} {period:.5e})\n"
+            f"r{name} {name}_src {node} 50")
+
+
+def lane_deck(run, bits, codes, clocks, duration):
+    c = run.corner
+    lines = [
+        "vdd2 vdd2 0 {vdd}",
+        "vdd1 vdd1 0 {vdd}",
+        "vdd3 vdd3 0 {vdd}",
+        "vdd4 vdd4 0 {vdd}",
+    ]
+    for lane, lane_bits in enumerate(bits, start=1):
+        points = lanemodel.pwl_points(lane_bits, c)
+        text = " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
+        lines.append(f"vtx{lane} tx{lane} 0 pwl({text})")
+        lines.append(f"rtx{lane} tx{lane} n{lane} {{txres}}")
+        lines.append(f"cnear{lane} n{lane} 0 {{padcap}}")
+        lines.append(f"cfar{lane} f{lane} 0 {{padcap}}")
+    lines += [
+        f".include {os.path.join(ROOT, 'build', 'channel', 'channel.sp')}",
+        "xch n1 n2 n3 n4 f1 f2 f3 f4 channel",
+        "rterm4 f4 vdd4 50",
+        "ir1 0 iref1 20u", "rr1 iref1 0 1meg",
+        "ir2 0 iref2 20u", "rr2 iref2 0 1meg",
+        "ir3 0 iref3 20u", "rr3 iref3 0 1meg",
+        "xn1 f1 n1p n1n iref1 0 0 vdd1 0 neighbour",
+        "xn3 f3 n3p n3n iref3 0 0 vdd3 0 neighbour",
+        "vhi hi 0 {vdd}",
+        "vlo lo 0 0",
+    ]
+    for name, period_at in (("c8a", clocks["ck8a"]), ("c8b", clocks["ck8b"])):
+        lines.append(clock_source(name, "ck" + name[1:], 8e9, period_at, c.vdd))
+    lines.append(clock_source("c4", "ck4", 4e9, clocks["ck4"], c.vdd))
+    lines.append(clock_source("c2", "ck2", 2e9, clocks["ck2"], c.vdd))
+
+    def level(bit):
+        return "hi" if bit else "lo"
+
+    first = [level((codes[0] >> shift) & 1) for shift in (2, 1, 0)]
+    third = [level((codes[1] >> shift) & 1) for shift in (2, 1, 0)]
+    trim = ["hi"] + ["lo"] * 6
+    lines += [
+        "x2 f2 n1p n1n n3p n3n ck8a ck8b ck4 ck2 iref2 lo lo hi " + " ".join(first + third),
+        "+ " + " ".join(trim + trim),
+        "+ d0 d1 d2 d3 d4 d5 d6 d7 vdd2 0 lane2",
+        ".control",
+        "save v(x2.cp) v(x2.cn) v(x2.k2) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)",
+        "+ v(x2.xfront.xterm.vref) v(x2.xfront.xterm.tap) vdd2#branch",
+        f"tran {STEP:.3e} {duration:.5e} 0 1p",
+        "wrdata lane_slicer.txt v(x2.cp) v(x2.cn)",
+        "wrdata lane_demux.txt v(x2.k2) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)",
+        "wrdata lane_supply.txt vdd2#branch v(x2.xfront.xterm.vref) v(x2.xfront.xterm.tap)",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def received_bits(data, vdd):
+    times = data[:, 0]
+    clock = data[:, 1]
+    high = clock > vdd / 2
+    rises = np.flatnonzero(~high[:-1] & high[1:])
+    words = []
+    for index in rises:
+        # interpolate the crossing, then sample a little before it
+        t0, t1 = times[index], times[index + 1]
+        v0, v1 = clock[index], clock[index + 1]
+        crossing = t0 + (vdd / 2 - v0) * (t1 - t0) / (v1 - v0)
+        instant = crossing - 5e-12
+        if instant <= times[0]:
+            continue
+        word = [int(np.interp(instant, times, data[:, 3 + 2 * bit]) > vdd / 2) for bit in range(8)]
+        words.append(word)
+    return np.array(words, dtype=np.int8).ravel(), len(words)
+
+
+def lane_run(run, model, bits, codes, reference_eye, timing):
+    c = run.corner
+    duration = len(bits[1]) * UI
+    # slicer 0 takes even bits: its clock edge comes early by the clock-to-sampling delay
+    sample = c.txedge / 2 + reference_eye.latency * UI + reference_eye.phase
+    ck8a = sample - timing["sample_after_edge"]
+    s0_change = ck8a + timing["q_after_edge"]
+    clocks = {
+        "ck8a": ck8a,
+        "ck8b": ck8a + UI,
+        "ck4": s0_change + CK4_AFTER_S0 - timing["ck4_delay"],
+        "ck2": s0_change + CK2_AFTER_S0 - timing["ck2_delay"],
+    }
+    run.simulate("lane", lane_deck(run, bits, codes, clocks, duration))
+
+    slicer = read_table(os.path.join(run.work, "lane_slicer.txt"), 2)
+    demux = read_table(os.path.join(run.work, "lane_demux.txt"), 9)
+    supply = read_table(os.path.join(run.work, "lane_supply.txt"), 3)
+    for name, data in (("slicer", slicer), ("demux", demux), ("supply", supply)):
+        if data[-1, 0] < duration * 0.999:
+            raise BenchError(f"ngspice stopped at {data[-1, 0]:.3e} s, short of {duration:.3e} s ({name})")
+
+    times = slicer[:, 0]
+    differential = slicer[:, 1] - slicer[:, 3]
+    start = c.txedge / 2
+    count = len(bits[1]) - FIRST_COUNTED - MAX_LATENCY - 4
+    eye = measure.eye(times, differential, bits[1], UI, start, FIRST_COUNTED, count, MAX_LATENCY)
+
+    received, words = received_bits(demux, c.vdd)
+    alignment = measure.align(received, bits[1], 8 * 12)
+    first_time = start + (FIRST_COUNTED + eye.latency) * UI
+    # bits counted: those that left the transmitter after the first counted one
+    counted_from = FIRST_COUNTED
+    errors = int(np.count_nonzero(
+        received[alignment.latency + counted_from:alignment.latency + alignment.compared]
+        != bits[1][counted_from:alignment.compared]))
+    compared = alignment.compared - counted_from
+
+    supply_times = supply[:, 0]
+    reference = supply[:, 3]
+    tap = supply[:, 5]
+    window_end = start + (FIRST_COUNTED + eye.latency + count) * UI
+    window = (supply_times >= first_time) & (supply_times <= window_end)
+    tap_mean = np.trapezoid(tap[window], supply_times[window]) / (supply_times[window][-1] - supply_times[window][0])
+    reference_offset = float(np.interp(first_time, supply_times, reference)) - tap_mean
+    if abs(reference_offset) > REFERENCE_LIMIT:
+        raise BenchError(f"vref is {reference_offset * 1e3:.2f} mV from the line mean at the first counted bit")
+
+    # current into the lane is minus the source's branch current
+    power = measure.average_power(supply_times, -supply[:, 1], c.vdd, first_time, window_end)
+    power += 20e-6 * c.vdd
+
+    model_wave = model.replay([lanemodel.transmitter(lane_bits, c, STEP, duration)[1] for lane_bits in bits],
+                              STEP, "slicer", codes)
+    model_times = np.arange(len(model_wave)) * STEP
+    replayed = measure.eye_at(model_times, model_wave, bits[1], UI, start, eye)
+    return {
+        "errors": errors,
+        "bits": compared,
+        "eye_height_mv": eye.height * 1e3,
+        "eye_width_ui": eye.width_ui,
+        "energy_pj": power / lanemodel.RATE * 1e12,
+        "model_eye_error": measure.agreement(replayed, eye),
+        "model_eye_height_mv": replayed.height * 1e3,
+        "vref_offset_mv": reference_offset * 1e3,
+        "latency_bits": alignment.latency,
+        "words": words,
+        "sample_phase_ps": (sample % (2 * UI)) * 1e12,
+    }
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane"):
+        sys.exit(__doc__)
+    try:
+        run = Run()
+        bits = lanemodel.stimulus(TX_BITS)
+        model = build_model(run)
+        codes, ratios = choose_codes(model, bits)
+        timing = clock_timing(run)
+        _, _, reference_eye = model_eye(model, bits, codes)
+        figures = {
+            "vga1_code": codes[0],
+            "vga3_code": codes[1],
+            "model_residual_1": float(ratios[1][codes[0]]),
+            "model_residual_3": float(ratios[3][codes[1]]),
+            "clk_to_sample_ps": timing["sample_after_edge"] * 1e12,
+            "clk_to_q_ps": timing["q_after_edge"] * 1e12,
+            "model_lane_eye_mv": reference_eye.height * 1e3,
+        }
+        if sys.argv[1] == "lane":
+            figures.update(lane_run(run, model, bits, codes, reference_eye, timing))
+        with open(os.path.join(run.work, "figures.json"), "w") as handle:
+            json.dump(figures, handle, indent=2)
+        for key, value in figures.items():
+            print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    except (BenchError, measure.MeasureError, KeyError) as error:
+        fail(str(error))
+
+
+if __name__ == "__main__":
+    main()

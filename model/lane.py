@@ -1,0 +1,169 @@
+"""Linear model of the lane: the coupled channel and the receiver's small-signal paths.
+
+The receiver part is the measured AC transfer from each pad (lanes 1 to 3) to
+the adder output and to the slicer input, one set for each VGA code, taken from
+the transistor netlist at the corner. Lane 4 reaches lane 2 only through the
+channel and lane 3's high-pass path.
+"""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import channel as board
+from .measure import prbs
+
+UI = 62.5e-12
+RATE = 1 / UI
+ORDERS = (9, 7, 11, 15)
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    rscale: float
+    cscale: float
+    txswing: float
+    txedge: float
+    txres: float
+    padcap: float
+
+    @classmethod
+    def from_environment(cls, environ):
+        def number(key):
+            value = environ.get(f"SIGNOFF_{key.upper()}")
+            if value is None:
+                raise KeyError(f"corner parameter {key} is not set")
+            return float(value)
+        return cls(environ.get("SIGNOFF_CORNER", "tt"), number("vdd"), number("rscale"), number("cscale"),
+                   number("txswing"), number("txedge"), number("txres"), number("padcap"))
+
+
+@dataclass
+class Receiver:
+    """Small-signal paths from pad voltages to one probe, H[code][f, lane]."""
+    freqs: np.ndarray
+    adder: dict
+    slicer: dict
+    slicer_dc: float = 0.0
+    adder_dc: float = 0.0
+
+
+def transmitter(bits, corner, step, duration):
+    """Open-circuit voltage of a bench transmitter: mid level at time zero, then bit k
+    from k*UI, each edge txedge long."""
+    times = np.arange(0, duration, step)
+    high = corner.vdd
+    low = corner.vdd - 2 * corner.txswing
+    corner_times = [0.0]
+    corner_values = [corner.vdd - corner.txswing]
+    level = corner_values[0]
+    for index, bit in enumerate(bits):
+        target = high if bit else low
+        if target != level:
+            corner_times += [index * UI, index * UI + corner.txedge]
+            corner_values += [level, target]
+            level = target
+    corner_times.append(duration)
+    corner_values.append(level)
+    return times, np.interp(times, corner_times, corner_values)
+
+
+def pwl_points(bits, corner):
+    """The same waveform as transmitter(), as PWL corner points for ngspice."""
+    points = [(0.0, corner.vdd - corner.txswing)]
+    level = points[0][1]
+    for index, bit in enumerate(bits):
+        target = corner.vdd if bit else corner.vdd - 2 * corner.txswing
+        if target != level:
+            points += [(index * UI, level), (index * UI + corner.txedge, target)]
+            level = target
+    return points
+
+
+def stimulus(count, seeds=None):
+    """Bits of lanes 1 to 4: PRBS9, PRBS7, PRBS11, PRBS15."""
+    seeds = seeds or {}
+    return [prbs(order, count, seeds.get(order)) for order in ORDERS]
+
+
+@dataclass
+class LaneModel:
+    line: board.Channel
+    corner: Corner
+    receiver: Receiver
+    cache: dict = field(default_factory=dict)
+
+    def channel_transfer(self, freqs):
+        """Pad voltage of each receiver for a unit open-circuit source on each transmitter."""
+        key = ("channel", len(freqs), freqs[1] if len(freqs) > 1 else 0)
+        if key not in self.cache:
+            transfer = np.zeros((len(freqs), 4, 4), dtype=complex)
+            live = freqs > 0
+            transfer[live] = self.line.far_end(
+                freqs[live], source=self.corner.txres, load=50.0 * self.corner.rscale,
+                near_cap=self.corner.padcap, far_cap=self.corner.padcap)
+            # dc: the lines are short against the loads
+            transfer[~live] = self.line.far_end(
+                np.array([1e6]), source=self.corner.txres, load=50.0 * self.corner.rscale)[0].real
+            self.cache[key] = transfer
+        return self.cache[key]
+
+    def receiver_transfer(self, freqs, probe, codes):
+        """Transfer from the pads of lanes 1 to 3 to the probe, with the VGA codes (lane 1, lane 3)."""
+        table = getattr(self.receiver, probe)
+        first = table[codes[0]]
+        third = table[codes[1]]
+        paths = np.empty((len(self.receiver.freqs), 3), dtype=complex)
+        paths[:, 0] = first[:, 0]
+        paths[:, 1] = 0.5 * (first[:, 1] + third[:, 1])
+        paths[:, 2] = third[:, 2]
+        result = np.empty((len(freqs), 3), dtype=complex)
+        for lane in range(3):
+            result[:, lane] = (np.interp(freqs, self.receiver.freqs, paths[:, lane].real)
+                               + 1j * np.interp(freqs, self.receiver.freqs, paths[:, lane].imag))
+        return result
+
+    def replay(self, sources, step, probe="slicer", codes=(0, 0), active=(0, 1, 2, 3)):
+        """Probe waveform for the transmitter waveforms sources[lane] on a common time grid."""
+        count = len(sources[0])
+        size = 1 << int(np.ceil(np.log2(count * 2)))
+        freqs = np.fft.rfftfreq(size, step)
+        # the measured receiver ends at its top frequency, and so does the model
+        freqs = freqs[freqs <= self.receiver.freqs[-1]]
+        channel = self.channel_transfer(freqs)
+        receiver = self.receiver_transfer(freqs, probe, codes)
+        mid = self.corner.vdd - self.corner.txswing
+        total = np.zeros(len(freqs), dtype=complex)
+        for lane in active:
+            deviation = np.zeros(size)
+            deviation[:count] = sources[lane] - mid
+            # hold the last level so the window's end does not wrap onto its start
+            deviation[count:] = deviation[count - 1]
+            spectrum = np.fft.rfft(deviation)[:len(freqs)]
+            path = sum(receiver[:, pad] * channel[:, pad, lane] for pad in range(3))
+            total += spectrum * path
+        dc = self.receiver.slicer_dc if probe == "slicer" else self.receiver.adder_dc
+        full = np.zeros(size // 2 + 1, dtype=complex)
+        full[:len(freqs)] = total
+        return np.fft.irfft(full, n=size)[:count] + dc
+
+    def residual_ratios(self, neighbour, bits, step, duration, settle):
+        """Adder-output peak-to-peak with one neighbour's PRBS, each code against code 0."""
+        lane = 0 if neighbour == 1 else 2
+        sources = [transmitter(np.zeros(len(bits), dtype=np.int8) + 1, self.corner, step, duration)[1]
+                   for _ in range(4)]
+        times, sources[lane] = transmitter(bits, self.corner, step, duration)
+        # quiet lanes are parked at the high level from time zero
+        for other in range(4):
+            if other != lane:
+                sources[other][:] = self.corner.vdd
+        window = times >= settle
+        spans = []
+        for code in range(8):
+            codes = (code, 0) if neighbour == 1 else (0, code)
+            wave = self.replay(sources, step, "adder", codes, active=(lane,))
+            spans.append(np.ptp(wave[window]))
+        spans = np.array(spans)
+        return spans / spans[0]

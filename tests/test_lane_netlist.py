@@ -1,0 +1,107 @@
+import glob
+import os
+import re
+import unittest
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+LEVELS = ["frontend", "neighbour", "xtc", "ctle2", "slicer", "demux", "clocks", "lane2"]
+LEAVES = ["term", "sdc", "lpf", "hpf", "vga", "adder", "ctle", "strongarm", "srlatch", "dff", "clkbuf", "bias"]
+
+
+def subcircuits(path):
+    """Subcircuit name -> list of element lines, continuation lines joined."""
+    found = {}
+    current = None
+    lines = []
+    for raw in open(path):
+        line = raw.rstrip("\n")
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1]
+            if current in found:
+                raise ValueError(f"{current} is defined twice")
+            found[current] = []
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            found[current].append(words)
+    return found
+
+
+def instance_target(words):
+    names = []
+    for word in words[1:]:
+        if "=" in word:
+            break
+        names.append(word)
+    return names[-1]
+
+
+class LaneNetlistTest(unittest.TestCase):
+    """Every instance under lane 2 and the neighbours' front ends resolves to
+    transistor leaves netlisted from xschem, with nothing but FinFETs, resistors
+    and capacitors inside."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.leaves = {}
+        for leaf in LEAVES:
+            path = os.path.join(ROOT, "build", "cells", leaf + ".spice")
+            if not os.path.exists(path):
+                raise AssertionError(f"leaf netlist {path} is missing; run make netlists")
+            cls.leaves.update(subcircuits(path))
+        cls.levels = {}
+        for level in LEVELS:
+            cls.levels.update(subcircuits(os.path.join(ROOT, "spice", level + ".sp")))
+        others = set(glob.glob(os.path.join(ROOT, "spice", "*.sp"))) - \
+            {os.path.join(ROOT, "spice", level + ".sp") for level in LEVELS}
+        cls.unlisted = sorted(os.path.basename(path) for path in others)
+
+    def walk(self, name, seen):
+        if name in self.leaves:
+            for words in self.leaves[name]:
+                kind = words[0][0].upper()
+                self.assertIn(kind, "NRC", f"{name} holds {words[0]}, which is no FinFET, resistor or capacitor")
+                if kind == "N":
+                    self.assertRegex(words[5], r"^[np]mos_(lvt|rvt|slvt|sram)$", f"{name}: {words[0]} model")
+            seen.add(name)
+            return
+        self.assertIn(name, self.levels, f"{name} is neither a listed level nor an xschem leaf")
+        for words in self.levels[name]:
+            kind = words[0][0].upper()
+            if kind == "X":
+                self.walk(instance_target(words), seen)
+            else:
+                self.fail(f"level {name} holds {words[0]}; levels hold only instances")
+
+    def test_lane2_is_transistors_only(self):
+        seen = set()
+        self.walk("lane2", seen)
+        self.assertTrue({"term", "sdc", "lpf", "hpf", "vga", "adder", "ctle", "strongarm",
+                         "srlatch", "dff", "clkbuf", "bias"} <= seen)
+
+    def test_neighbour_front_end_is_transistors_only(self):
+        seen = set()
+        self.walk("neighbour", seen)
+        self.assertTrue({"term", "sdc", "bias"} <= seen)
+
+    def test_no_other_level_files(self):
+        self.assertEqual(self.unlisted, [], "a SPICE file outside the listed levels could stand in for a block")
+
+    def test_leaf_devices_named_for_osdi(self):
+        for name, elements in self.leaves.items():
+            for words in elements:
+                if re.match(r"^[mM]", words[0]):
+                    self.fail(f"{name}: {words[0]} must start with N to reach the OSDI model")
+
+
+if __name__ == "__main__":
+    unittest.main()
