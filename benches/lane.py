@@ -335,11 +335,11 @@ def lane_deck(run, bits, codes, clocks, duration):
         "+ d0 d1 d2 d3 d4 d5 d6 d7 vdd2 0 lane2",
         ".control",
         "save v(x2.cp) v(x2.cn) v(x2.k2) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)",
-        "+ v(x2.xfront.xterm.vref) v(x2.xfront.xterm.tap) vdd2#branch",
+        "+ v(x2.xfront.vref) v(x2.xfront.tap) vdd2#branch",
         f"tran {STEP:.3e} {duration:.5e} 0 1p",
         "wrdata lane_slicer.txt v(x2.cp) v(x2.cn)",
         "wrdata lane_demux.txt v(x2.k2) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)",
-        "wrdata lane_supply.txt vdd2#branch v(x2.xfront.xterm.vref) v(x2.xfront.xterm.tap)",
+        "wrdata lane_supply.txt vdd2#branch v(x2.xfront.vref) v(x2.xfront.tap)",
         ".endc",
     ]
     return "\n".join(lines)
