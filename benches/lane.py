@@ -87,11 +87,18 @@ class Run:
 
 
 def read_table(path, columns):
+    """wrdata output: time and value pairs for each vector. ngspice repeats the
+    time of a breakpoint, so only the last row of each time is kept."""
     if not os.path.exists(path):
         raise BenchError(f"{path} was not written")
     data = np.loadtxt(path, ndmin=2)
     if data.shape[0] < 2 or data.shape[1] < 2 * columns:
         raise BenchError(f"{path} has too few rows or columns")
+    times = data[:, 0]
+    keep = np.append(times[1:] > times[:-1], True)
+    data = data[keep]
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise BenchError(f"{path}: time runs backwards")
     return data
 
 
@@ -378,7 +385,13 @@ def lane_run(run, model, bits, codes, reference_eye, timing):
         "ck2": s0_change + CK2_AFTER_S0 - timing["ck2_delay"],
     }
     run.simulate("lane", lane_deck(run, bits, codes, clocks, duration))
+    figures = measure_lane(run, model, bits, codes, duration)
+    figures["sample_phase_ps"] = (sample % (2 * UI)) * 1e12
+    return figures
 
+
+def measure_lane(run, model, bits, codes, duration):
+    c = run.corner
     slicer = read_table(os.path.join(run.work, "lane_slicer.txt"), 2)
     demux = read_table(os.path.join(run.work, "lane_demux.txt"), 9)
     supply = read_table(os.path.join(run.work, "lane_supply.txt"), 3)
@@ -431,7 +444,7 @@ def lane_run(run, model, bits, codes, reference_eye, timing):
         "vref_offset_mv": reference_offset * 1e3,
         "latency_bits": alignment.latency,
         "words": words,
-        "sample_phase_ps": (sample % (2 * UI)) * 1e12,
+        "eye_phase_ps": eye.phase * 1e12,
     }
 
 

@@ -51,33 +51,23 @@ class Receiver:
 
 
 def transmitter(bits, corner, step, duration):
-    """Open-circuit voltage of a bench transmitter: mid level at time zero, then bit k
-    from k*UI, each edge txedge long."""
+    """Open-circuit voltage of a bench transmitter on a time grid, as pwl_points gives it."""
     times = np.arange(0, duration, step)
-    high = corner.vdd
-    low = corner.vdd - 2 * corner.txswing
-    corner_times = [0.0]
-    corner_values = [corner.vdd - corner.txswing]
-    level = corner_values[0]
-    for index, bit in enumerate(bits):
-        target = high if bit else low
-        if target != level:
-            corner_times += [index * UI, index * UI + corner.txedge]
-            corner_values += [level, target]
-            level = target
-    corner_times.append(duration)
-    corner_values.append(level)
-    return times, np.interp(times, corner_times, corner_values)
+    points = pwl_points(bits, corner)
+    return times, np.interp(times, [time for time, _ in points], [value for _, value in points])
 
 
 def pwl_points(bits, corner):
-    """The same waveform as transmitter(), as PWL corner points for ngspice."""
+    """Corner points of a bench transmitter: mid level at time zero, then bit k from
+    k*UI, each edge txedge long."""
     points = [(0.0, corner.vdd - corner.txswing)]
     level = points[0][1]
     for index, bit in enumerate(bits):
         target = corner.vdd if bit else corner.vdd - 2 * corner.txswing
         if target != level:
-            points += [(index * UI, level), (index * UI + corner.txedge, target)]
+            if index > 0:
+                points.append((index * UI, level))
+            points.append((index * UI + corner.txedge, target))
             level = target
     return points
 
@@ -150,20 +140,16 @@ class LaneModel:
         return np.fft.irfft(full, n=size)[:count] + dc
 
     def residual_ratios(self, neighbour, bits, step, duration, settle):
-        """Adder-output peak-to-peak with one neighbour's PRBS, each code against code 0."""
+        """Adder-output peak-to-peak with one neighbour's PRBS and every other lane quiet,
+        at each code of that neighbour's VGA, against code 0."""
         lane = 0 if neighbour == 1 else 2
-        sources = [transmitter(np.zeros(len(bits), dtype=np.int8) + 1, self.corner, step, duration)[1]
-                   for _ in range(4)]
-        times, sources[lane] = transmitter(bits, self.corner, step, duration)
-        # quiet lanes are parked at the high level from time zero
-        for other in range(4):
-            if other != lane:
-                sources[other][:] = self.corner.vdd
+        times, wave = transmitter(bits, self.corner, step, duration)
+        sources = [wave] * 4
         window = times >= settle
         spans = []
         for code in range(8):
             codes = (code, 0) if neighbour == 1 else (0, code)
-            wave = self.replay(sources, step, "adder", codes, active=(lane,))
-            spans.append(np.ptp(wave[window]))
+            probe = self.replay(sources, step, "adder", codes, active=(lane,))
+            spans.append(np.ptp(probe[window]))
         spans = np.array(spans)
         return spans / spans[0]

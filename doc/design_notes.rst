@@ -1,0 +1,139 @@
+Design notes
+============
+
+Each entry is a failure met during design, its cause and the fix. Entries are
+grouped by block.
+
+Channel
+-------
+
+Ladder too slow for the lane run
+   A coupled ladder of 38 sections with Debye branches on every capacitance
+   took 27 s for 2 ns of transient. The per-point cost scales with the element
+   count (about 5 ms per time point for 8,600 elements). Fix: the bulk delay
+   moves to T lines at the lines' own high-frequency impedance, and the
+   ladder keeps only about 90 ps with 23 sections and 3,600 elements.
+
+Shortened ladder lost the far-end coupling
+   Taking 692 ps out of the lines at a constant impedance left the ladder 25%
+   off the exact pulse, because the wideband Debye dielectric (tan delta about
+   0.056) spreads the permittivity by 18% across the band and the short
+   ladder cannot hold that dispersion. Fix: the branches are fitted to the
+   exactly shortened series and shunt terms, Z' = Z - jw tb Zc(w) and
+   Y' = Y - jw tb Yc(w), including their frequency dependence, and the mutual
+   part of the series term is carried by couplings between the branch
+   inductors of each pole.
+
+Mutual resistance of the ground return
+   Leaving Wheeler's off-diagonal resistance out of the ladder moved the pulses
+   by 4% of the through peak against the full model. The ladder has no element
+   for a mutual resistance, so the model keeps only the diagonal, in the
+   reference as well.
+
+Hammerstad roughness is not causal
+   The internal impedance fit missed the resistance by 25% at 6.5 GHz, because
+   the Hammerstad factor multiplies the real and imaginary parts alike. Fix:
+   a causal roughness factor, 1 + s/(s + wr), rising to 2 where the skin depth
+   reaches the rms height, times sqrt(j w mu0 rho).
+
+Direct through loss near 8 GHz
+   With the specified 1W spacing the lines' even and odd modes differ by
+   70 ps, so lane 2's own through path shows a 20 dB notch between 6 and
+   8 GHz and its direct loss at 8 GHz is 27 dB. The loss of one matched line is
+   therefore taken as the share of its launched power that reaches the far
+   ends of all four lines, which is the copper and dielectric loss.
+
+Front end
+---------
+
+SDC pair in triode when parked
+   lvt and slvt input pairs left triode at ss with the gates at vdd, so the
+   gain moved by 27% to 73% between the parked and data levels. Fix: an rvt
+   pair, whose larger vgs at the same gm/Id keeps its drain-source voltage.
+
+SDC compression over +-150 mV
+   Every resistor-loaded pair with a gain of 2 or more compressed by 58% to 82%
+   over +-150 mV, because the swing per output equals the load drop of about
+   0.2 V and the input sits near vdd. Not fixed; the review table lists it.
+
+Term bench stalled
+   A deck with two repeating PRBS sources and a 1 us hold in one run stopped
+   with a time step too small at 242 ns. Fix: separate PRBS and hold circuits
+   selected by a parameter, with the step capped at 5 ps and 20 ps.
+
+Probe names of port nets
+   Probes such as x.xterm.vref returned no vector, because a port net takes the
+   parent's name. Fix: probe x.vref.
+
+CTLE
+----
+
+slvt pair in triode on low-frequency swings
+   An slvt pair at 0.75 uA per fin compressed 37% at 150 mV of output, because
+   its sources sat only 0.19 V below the output common mode. Fix: an lvt pair.
+
+Peak at 16.5 GHz
+   The first sizing (32 fins at 4.7 uA) peaked too high, because parasitics
+   scale with fins and only the current per fin moves the output pole. Fix: the
+   second stage runs at 0.75 uA per fin so its gate load sets the first stage's
+   peak near 10 GHz.
+
+Adder loaded by the first stage
+   A 160-fin first stage put 5.9 fF per side on the adder, a 3.4 GHz pole
+   against its 8 kohm load. Fix: a fins parameter and 96 fins on stage 1.
+
+DC gain rising at ss
+   The split tails' output resistance (about 5 kohm at ss) sits in parallel
+   with Rs/2. Fix: Rs is set at tt and the corner spread is reported.
+
+Slicer
+------
+
+Hysteresis of 40 mV
+   The NAND latch loaded the StrongARM's latch nodes by the state it held. Fix:
+   two inverters between the latch nodes and the SR latch.
+
+Trim span moving 1.9 times over corners
+   A trim pair driven by a ladder whose gate common mode did not follow the
+   input common mode gave 180 to 343 mV of span and 5.3 mV steps at ff. Fix:
+   the input-pair gates are driven through a 12 kohm and 45 kohm ratio.
+
+Step reversal at the 63/64 carry
+   2-fin ladder switches of about 3 kohm, with unequal pull-up and pull-down,
+   against 60 kohm legs reversed the step by 2.5 mV. Fix: matched 6 and 8-fin
+   switches, a copy switch in each end leg, and half a switch's resistance
+   added to each arm.
+
+Clock buffer and bias
+---------------------
+
+Duty cycle of 61% at 8 GHz
+   A 1-fin NAND pull-up made the gated node rise slowly. Fix: a 2-fin pull-up
+   with a 3-fin stack.
+
+Out and outb skew of 4.1 ps at ss
+   The 5 fF and 1 fF loads at 8 GHz were too much for size 4. Fix: size 8 with
+   6-fin predrivers and a 2-fin PMOS in the pass gate.
+
+pbias sink cascode in triode at ss
+   An R-biased PMOS cascode left the sink cascode in triode where pbias is
+   0.17 V. Fix: the cascode gate comes from a pmos_rvt diode.
+
+Bias settling of 55 ns at ss
+   0.5 pF decoupling on nbias and pbias settled too slowly after pd fell. Fix:
+   0.2 pF and a 40 uA PMOS reference branch, 16.6 ns.
+
+nbias 13.7 mV above vss in idle
+   A 1-fin pd pull-down was too weak at ss. Fix: 4 fins, 3.4 mV.
+
+Benches
+-------
+
+Values lost between analyses
+   In ngspice control code a vector made after an analysis lives only in that
+   analysis's plot. Fix: make vectors before the first analysis, or keep values
+   in control variables.
+
+Measure lines read as figures
+   .meas statements print their own "name = value" lines, which the sign-off
+   reads as figures. Fix: vector arithmetic and explicit echo lines.

@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+"""Plots for the datasheet.
+
+usage: plots.py channel OUT.png
+       plots.py eye RUNDIR OUT.png
+
+channel draws the coupled channel's loss and far-end crosstalk from the model.
+eye draws the slicer-input eye of a lane bench run folder (lane_slicer.txt and
+figures.json, as benches/lane.py leaves them).
+"""
+
+import json
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from model import channel as board  # noqa: E402
+from model import lane as lanemodel  # noqa: E402
+
+
+def channel_plot(out):
+    line = board.fit_tan_delta(board.Channel.build())
+    freqs = np.linspace(0.05e9, 20e9, 400)
+    transfer = line.far_end(freqs)
+    power_sum = -10 * np.log10(np.sum(np.abs(2 * transfer[:, :, 1]) ** 2, axis=1))
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    axis.plot(freqs / 1e9, -power_sum, label="lane 2, power to all far ends (loss)")
+    axis.plot(freqs / 1e9, 20 * np.log10(np.abs(2 * transfer[:, 1, 1])), label="lane 2, direct through")
+    axis.plot(freqs / 1e9, 20 * np.log10(np.abs(2 * transfer[:, 1, 0])), label="far-end crosstalk from lane 1 (1W)")
+    axis.plot(freqs / 1e9, 20 * np.log10(np.abs(2 * transfer[:, 1, 2])), label="far-end crosstalk from lane 3 (2W)")
+    axis.axvline(8, color="grey", lw=0.5)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("dB")
+    axis.set_ylim(-50, 2)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    axis.set_title("coupled channel, 15 cm, exact multiconductor response", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def eye_plot(run, out):
+    data = np.loadtxt(os.path.join(run, "lane_slicer.txt"), ndmin=2)
+    figures = json.load(open(os.path.join(run, "figures.json")))
+    times = data[:, 0]
+    differential = (data[:, 1] - data[:, 3]) * 1e3
+    ui = lanemodel.UI
+    start = 30 * ui
+    figure, axis = plt.subplots(figsize=(5.2, 3.6))
+    grid = np.arange(0, 2 * ui, 0.5e-12)
+    for index in range(int((times[-1] - start) / ui) - 2):
+        origin = start + index * ui
+        trace = np.interp(origin + grid, times, differential)
+        axis.plot(grid * 1e12, trace, color="tab:blue", lw=0.3, alpha=0.4)
+    axis.set_xlabel("time (ps)")
+    axis.set_ylabel("slicer input, differential (mV)")
+    axis.set_title(f"eye at the slicer input: {figures['eye_height_mv']:.1f} mV, "
+                   f"{figures['eye_width_ui']:.2f} UI", fontsize=9)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def main():
+    if len(sys.argv) == 3 and sys.argv[1] == "channel":
+        channel_plot(sys.argv[2])
+    elif len(sys.argv) == 4 and sys.argv[1] == "eye":
+        eye_plot(sys.argv[2], sys.argv[3])
+    else:
+        sys.exit(__doc__)
+
+
+if __name__ == "__main__":
+    main()
