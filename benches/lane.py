@@ -146,24 +146,54 @@ def receiver_ac(run):
             for other in (1, 2, 3):
                 body.append(f"alter vp{other} acmag = {1 if other == lane else 0}")
             body.append("ac dec 20 1e6 60e9")
-            body.append(f"wrdata rx_{code}_{lane}.txt v(x2.ap,x2.an) v(x2.cp,x2.cn)")
+            sdc = {1: "v(n1p,n1n)", 2: "v(x2.sp,x2.sn)", 3: "v(n3p,n3n)"}[lane]
+            body.append(f"wrdata rx_{code}_{lane}.txt v(x2.ap,x2.an) v(x2.cp,x2.cn) {sdc}")
     body += [".endc"]
     text = run.simulate("receiver_ac", "\n".join(body))
     slicer_dc = float(re.search(r"slicer_dc = (\S+)", text).group(1))
     adder_dc = float(re.search(r"adder_dc = (\S+)", text).group(1))
-    adder, slicer = {}, {}
+    adder, slicer, sdc = {}, {}, {}
     freqs = None
     for code in range(8):
         adder[code] = []
         slicer[code] = []
+        sdc[code] = []
         for lane in (1, 2, 3):
-            data = read_table(os.path.join(run.work, f"rx_{code}_{lane}.txt"), 2)
+            data = read_table(os.path.join(run.work, f"rx_{code}_{lane}.txt"), 3)
             freqs = data[:, 0]
             adder[code].append(data[:, 1] + 1j * data[:, 2])
             slicer[code].append(data[:, 4] + 1j * data[:, 5])
+            sdc[code].append(data[:, 7] + 1j * data[:, 8])
         adder[code] = np.array(adder[code]).T
         slicer[code] = np.array(slicer[code]).T
-    return lanemodel.Receiver(freqs, adder, slicer, slicer_dc, adder_dc)
+        sdc[code] = np.array(sdc[code]).T
+    receiver = lanemodel.Receiver(freqs, adder, slicer, slicer_dc, adder_dc)
+    receiver.sdc = sdc
+    receiver.sdc_curve = sdc_transfer(run)
+    return receiver
+
+
+def sdc_transfer(run):
+    """Large-signal transfer of the SDC, differential output against tap - vref, with
+    vref at the tap's data mean."""
+    c = run.corner
+    pad_mean = c.vdd - c.txswing * 50 * c.rscale / (c.txres + 50 * c.rscale)
+    tap_mean = (c.vdd + pad_mean) / 2
+    body = "\n".join([
+        "vdd2 vdd2 0 {vdd}",
+        "ir 0 iref 20u", "rr iref 0 1meg",
+        "xbias iref 0 nbias pbias vcm vdd2 0 bias",
+        f"vref ref 0 {tap_mean}",
+        "vx in ref 0",
+        "xsdc in ref outp outn nbias 0 vdd2 0 sdc",
+        ".control",
+        "dc vx -0.3 0.3 0.005",
+        "wrdata sdc_dc.txt v(outp,outn)",
+        ".endc",
+    ])
+    run.simulate("sdc_dc", body)
+    data = read_table(os.path.join(run.work, "sdc_dc.txt"), 1)
+    return data[:, 0], data[:, 1]
 
 
 def clock_timing(run):
@@ -265,6 +295,9 @@ def clock_timing(run):
 def build_model(run):
     line = board.fit_tan_delta(board.Channel.build())
     receiver = receiver_ac(run)
+    low = np.argmin(np.abs(receiver.freqs - 100e6))
+    if receiver.slicer[0][low, 1].real <= 0:
+        raise BenchError("the receiver inverts lane 2's data between pad and slicer")
     return lanemodel.LaneModel(line, run.corner, receiver)
 
 

@@ -15,6 +15,7 @@ from .measure import prbs
 
 UI = 62.5e-12
 RATE = 1 / UI
+MEMORY = 500e-9
 ORDERS = (9, 7, 11, 15)
 
 
@@ -42,12 +43,18 @@ class Corner:
 
 @dataclass
 class Receiver:
-    """Small-signal paths from pad voltages to one probe, H[code][f, lane]."""
+    """Small-signal paths from the pad voltages of lanes 1 to 3 to a probe,
+    H[code][f, lane], for the adder output, the slicer input and each lane's own
+    SDC output, and the SDC's large-signal transfer (input, output) at the
+    corner. The SDC is the one block that compresses data-sized swings, so the
+    model passes its output through that curve."""
     freqs: np.ndarray
     adder: dict
     slicer: dict
     slicer_dc: float = 0.0
     adder_dc: float = 0.0
+    sdc: dict = None
+    sdc_curve: tuple = None
 
 
 def transmitter(bits, corner, step, duration):
@@ -109,31 +116,57 @@ class LaneModel:
         paths[:, 0] = first[:, 0]
         paths[:, 1] = 0.5 * (first[:, 1] + third[:, 1])
         paths[:, 2] = third[:, 2]
-        result = np.empty((len(freqs), 3), dtype=complex)
-        for lane in range(3):
+        return self._resample(freqs, paths)
+
+    def _resample(self, freqs, paths):
+        result = np.empty((len(freqs), paths.shape[1]), dtype=complex)
+        for lane in range(paths.shape[1]):
             result[:, lane] = (np.interp(freqs, self.receiver.freqs, paths[:, lane].real)
                                + 1j * np.interp(freqs, self.receiver.freqs, paths[:, lane].imag))
         return result
 
+    def compress(self, linear):
+        """SDC output for the output a linear SDC would give."""
+        inputs, outputs = self.receiver.sdc_curve
+        centre = np.argmin(np.abs(inputs))
+        gain = np.gradient(outputs, inputs)[centre]
+        return np.interp(linear / gain, inputs, outputs) - outputs[centre]
+
     def replay(self, sources, step, probe="slicer", codes=(0, 0), active=(0, 1, 2, 3)):
         """Probe waveform for the transmitter waveforms sources[lane] on a common time grid."""
         count = len(sources[0])
-        size = 1 << int(np.ceil(np.log2(count * 2)))
+        # zero padding long enough for the reference filter to forget the window,
+        # so the wrap-around of the FFT brings in only the quiet time before t = 0
+        size = 1 << int(np.ceil(np.log2(count + MEMORY / step)))
         freqs = np.fft.rfftfreq(size, step)
         # the measured receiver ends at its top frequency, and so does the model
         freqs = freqs[freqs <= self.receiver.freqs[-1]]
         channel = self.channel_transfer(freqs)
-        receiver = self.receiver_transfer(freqs, probe, codes)
         mid = self.corner.vdd - self.corner.txswing
-        total = np.zeros(len(freqs), dtype=complex)
+        pads = np.zeros((len(freqs), 3), dtype=complex)
         for lane in active:
             deviation = np.zeros(size)
             deviation[:count] = sources[lane] - mid
-            # hold the last level so the window's end does not wrap onto its start
-            deviation[count:] = deviation[count - 1]
             spectrum = np.fft.rfft(deviation)[:len(freqs)]
-            path = sum(receiver[:, pad] * channel[:, pad, lane] for pad in range(3))
-            total += spectrum * path
+            for pad in range(3):
+                pads[:, pad] += channel[:, pad, lane] * spectrum
+
+        receiver = self.receiver_transfer(freqs, probe, codes)
+        total = np.zeros(len(freqs), dtype=complex)
+        if self.receiver.sdc_curve is None:
+            total = np.sum(receiver * pads, axis=1)
+        else:
+            own = self.receiver.sdc[codes[0]]
+            sdc = self._resample(freqs, own)
+            # below 20 MHz the reference filter empties both paths, so hold the ratio there
+            floor = np.searchsorted(freqs, 20e6)
+            for pad in range(3):
+                after = receiver[:, pad] / np.where(np.abs(sdc[:, pad]) > 0, sdc[:, pad], 1)
+                after[:floor] = after[floor]
+                full = np.zeros(size // 2 + 1, dtype=complex)
+                full[:len(freqs)] = sdc[:, pad] * pads[:, pad]
+                compressed = self.compress(np.fft.irfft(full, n=size))
+                total += after * np.fft.rfft(compressed)[:len(freqs)]
         dc = self.receiver.slicer_dc if probe == "slicer" else self.receiver.adder_dc
         full = np.zeros(size // 2 + 1, dtype=complex)
         full[:len(freqs)] = total

@@ -13,7 +13,8 @@ xload3 sp sn l3p l3n vcm vss hpf
 
 * canceller and equaliser
 xxtc sp sn n1p n1n n3p n3n ap an a2 a1 a0 b2 b1 b0 nbias pbias vcm pd vdd vss xtc
-xctle ap an cp cn nbias pd vdd vss ctle2
+* the adder's main path inverts, so the equaliser takes its outputs crossed
+xctle an ap cp cn nbias pd vdd vss ctle2
 
 xclocks ck8a ck8b ck4 ck2 en c0 c180 k4 k4b k2 k2b vdd vss clocks
 

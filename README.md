@@ -1,0 +1,71 @@
+# XTC receiver lane
+
+A 16 Gb/s single-ended receiver lane for a dense accelerator board bus, on the
+ASAP7 predictive FinFET models at 0.7 V. The lane cancels the far-end
+crosstalk of its two neighbours with analog IIR paths: each neighbour's signal
+is differentiated by an RC high-pass and scaled by a 3-bit VGA, the lane's own
+signal passes an RC low-pass with the same pole, and a current-mode adder sums
+the three paths (Oh and Harjani, 4x12 Gb/s 0.96 pJ/b/lane Analog-IIR Crosstalk
+Cancellation and Signal Reutilization Receiver for Single-Ended I/Os in 65 nm
+CMOS, Symposium on VLSI Circuits 2012, section Proposed Algorithm). A two-stage
+CTLE, two half-rate StrongARM slicers with 7-bit offset trim and a two-level
+1:2 demux per phase follow.
+
+```
+   TX1 PRBS9      TX2 PRBS7      TX3 PRBS11     TX4 PRBS15      bench, 50 ohm, 400 mVpp, 15 ps
+      |              |              |              |
+  +---+--------------+--------------+--------------+---+
+  |  four coupled microstrips, 15 cm, 1W 2W 1W         |  14.1 dB at 8 GHz
+  +---+--------------+--------------+--------------+---+
+      |              |              |              |
+   term, sdc      term, sdc      term, sdc     bench termination
+      |              |              |
+     hpf            lpf            hpf
+     vga1            |             vga3
+      +---------> adder <----------+
+                     |
+                ctle, ctle
+                     |
+          slicer 0       slicer 180      8 GHz, two phases
+          demux          demux           4 and 2 GHz
+                     |
+              d[7:0] at 2 GHz
+```
+
+## Results
+
+Every figure names the run that made it and whether it comes from the model or
+from transistors. The full table with every corner is in doc/datasheet.rst.
+
+RESULTS_TABLE
+
+## Using it
+
+The project needs these tools on the PATH: ngspice (45), xschem, python3
+(3.11, with venv), make, and `signoff`, the project's sign-off tool. Only a last
+line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means
+that everything that failed stands in signoff/pending. The ASAP7 kit is read
+from `$PDK_ROOT/asap7`.
+
+Two commands do all the set-up on a fresh machine:
+
+```
+make lane     # builds the netlists and the channel, then runs the lane bench at tt
+make test     # builds everything and runs the tests (.ci/run calls this)
+```
+
+`bash .ci/run` builds from source, runs the tests, runs `signoff run
+signoff/lane.toml` whole and prints signoff/pending.
+
+## Layout of the project
+
+| path | contents |
+|---|---|
+| cells/ | xschem leaf cells and their symbols; cells/asap7/ holds the FinFET, resistor and capacitor symbols |
+| spice/ | hand-written levels above the leaves, up to lane2 |
+| benches/ | ngspice block benches and the lane bench driver benches/lane.py |
+| model/ | the channel (cross-section solver, exact response, SPICE ladder), the lane model and the measurements |
+| scripts/ | leaf netlister, channel writer, plots |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | unit tests of the channel, the measurements and the lane netlist |
+| doc/ | datasheet, review table, design notes and plots |
