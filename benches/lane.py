@@ -32,6 +32,8 @@ TX_BITS = 330
 FIRST_COUNTED = 24
 MAX_LATENCY = 40
 STEP = 0.5e-12
+# largest time step of the lane run; 1 ps costs a third more CPU for no change in the eye
+MAX_STEP = 2e-12
 REFERENCE_LIMIT = 2e-3
 
 # demux timing, from spice/demux.sp: with t0 the instant at which s0 takes the
@@ -376,7 +378,7 @@ def lane_deck(run, bits, codes, clocks, duration):
         ".control",
         "save v(x2.cp) v(x2.cn) v(x2.k2) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)",
         "+ v(x2.xfront.vref) v(x2.xfront.tap) vdd2#branch",
-        f"tran {STEP:.3e} {duration:.5e} 0 1p",
+        f"tran {STEP:.3e} {duration:.5e} 0 {MAX_STEP:.1e}",
         "wrdata lane_slicer.txt v(x2.cp) v(x2.cn)",
         "wrdata lane_demux.txt v(x2.k2) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)",
         "wrdata lane_supply.txt vdd2#branch v(x2.xfront.vref) v(x2.xfront.tap)",
