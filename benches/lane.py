@@ -32,8 +32,8 @@ TX_BITS = 330
 FIRST_COUNTED = 24
 MAX_LATENCY = 40
 STEP = 0.5e-12
-# largest time step of the lane run; 1 ps costs a third more CPU for no change in the eye
-MAX_STEP = 2e-12
+# largest time step of the lane run; at 2 ps the ff run stalls on a time step too small
+MAX_STEP = 1e-12
 REFERENCE_LIMIT = 2e-3
 
 # demux timing, from spice/demux.sp: with t0 the instant at which s0 takes the
@@ -43,7 +43,9 @@ CK2_AFTER_S0 = 312.5e-12
 
 # delay search of the clock-to-sampling instant
 SEARCH_STEPS = 10
-SEARCH_SPAN = 80e-12
+# the sampling instant is searched from 50 ps before to 90 ps after the bench edge
+SEARCH_BEFORE = 50e-12
+SEARCH_AFTER = 90e-12
 STEP_AMPLITUDE = 0.02
 
 
@@ -171,31 +173,59 @@ def receiver_ac(run):
         sdc[code] = np.array(sdc[code]).T
     receiver = lanemodel.Receiver(freqs, adder, slicer, slicer_dc, adder_dc)
     receiver.sdc = sdc
-    receiver.sdc_curve = sdc_transfer(run)
+    receiver.sdc_curve, receiver.after_curve = dc_transfers(run)
     return receiver
 
 
-def sdc_transfer(run):
-    """Large-signal transfer of the SDC, differential output against tap - vref, with
-    vref at the tap's data mean."""
+def dc_transfers(run):
+    """Large-signal transfers at the corner: the SDC's differential output against
+    tap - vref, with vref at the tap's data mean, and the equaliser's output
+    against its input about the adder's output common mode, slicers as the load."""
     c = run.corner
     pad_mean = c.vdd - c.txswing * 50 * c.rscale / (c.txres + 50 * c.rscale)
     tap_mean = (c.vdd + pad_mean) / 2
-    body = "\n".join([
+    common = [
         "vdd2 vdd2 0 {vdd}",
         "ir 0 iref 20u", "rr iref 0 1meg",
         "xbias iref 0 nbias pbias vcm vdd2 0 bias",
+        "vz z 0 0",
+        "vhi hi 0 {vdd}",
+    ]
+    body = "\n".join(common + [
         f"vref ref 0 {tap_mean}",
         "vx in ref 0",
-        "xsdc in ref outp outn nbias 0 vdd2 0 sdc",
+        "xsdc in ref sp sn nbias 0 vdd2 0 sdc",
+        "xxtc sp sn z z z z ap an z z z z z z nbias pbias vcm 0 vdd2 0 xtc",
         ".control",
+        "op",
+        "let cm = (v(ap) + v(an)) / 2",
+        "echo \"adder_cm = $&cm\"",
         "dc vx -0.3 0.3 0.005",
-        "wrdata sdc_dc.txt v(outp,outn)",
+        "wrdata sdc_dc.txt v(sp,sn)",
         ".endc",
     ])
-    run.simulate("sdc_dc", body)
-    data = read_table(os.path.join(run.work, "sdc_dc.txt"), 1)
-    return data[:, 0], data[:, 1]
+    text = run.simulate("sdc_dc", body)
+    found = re.search(r"adder_cm = (\S+)", text)
+    if not found:
+        raise BenchError("sdc_dc: the adder's output common mode was not printed")
+    adder_cm = float(found.group(1))
+    sdc = read_table(os.path.join(run.work, "sdc_dc.txt"), 1)
+
+    body = "\n".join(common + [
+        f"vcm_in mid 0 {adder_cm}",
+        "vx inp mid 0",
+        "ex inn mid inp mid -1",
+        "xctle inp inn cp cn nbias 0 vdd2 0 ctle2",
+        "xs0 cp cn z hi z z z z z z q0 q0b vdd2 0 slicer",
+        "xs1 cp cn z hi z z z z z z q1 q1b vdd2 0 slicer",
+        ".control",
+        "dc vx -0.4 0.4 0.005",
+        "wrdata ctle_dc.txt v(cp,cn)",
+        ".endc",
+    ])
+    run.simulate("ctle_dc", body)
+    ctle = read_table(os.path.join(run.work, "ctle_dc.txt"), 1)
+    return (sdc[:, 0], sdc[:, 1]), (2 * ctle[:, 0], ctle[:, 1])
 
 
 def clock_timing(run):
@@ -268,8 +298,8 @@ def clock_timing(run):
         text = run.simulate(name, deck(step_time, full))
         return figure(text, "final") > vdd / 2, text
 
-    early = target - SEARCH_SPAN
-    late = target + SEARCH_SPAN / 4
+    early = target - SEARCH_BEFORE
+    late = target + SEARCH_AFTER
     decided_early, early_text = decide(early, "timing_early", full=True)
     decided_late, _ = decide(late, "timing_late")
     if not decided_early or decided_late:
@@ -454,9 +484,10 @@ def measure_lane(run, model, bits, codes, duration):
     reference = supply[:, 3]
     tap = supply[:, 5]
     window_end = start + (FIRST_COUNTED + eye.latency + count) * UI
-    window = (supply_times >= first_time) & (supply_times <= window_end)
-    tap_mean = np.trapezoid(tap[window], supply_times[window]) / (supply_times[window][-1] - supply_times[window][0])
-    reference_offset = float(np.interp(first_time, supply_times, reference)) - tap_mean
+    # the line's data mean is the tap at the operating point, where every transmitter
+    # sits at its mid level; an average over the window would carry the pattern's imbalance
+    line_mean = tap[0]
+    reference_offset = float(np.interp(first_time, supply_times, reference)) - line_mean
     if abs(reference_offset) > REFERENCE_LIMIT:
         raise BenchError(f"vref is {reference_offset * 1e3:.2f} mV from the line mean at the first counted bit")
 

@@ -137,3 +137,40 @@ Values lost between analyses
 Measure lines read as figures
    .meas statements print their own "name = value" lines, which the sign-off
    reads as figures. Fix: vector arithmetic and explicit echo lines.
+
+Lane
+----
+
+Receiver inverted the data
+   The adder's main path is an inverting pair, so the first lane run sent every
+   bit inverted to the slicers and no alignment was found. Fix: lane2 takes the
+   adder outputs crossed into the equaliser, and the lane bench fails when the
+   receiver's low-frequency transfer from pad to slicer is negative.
+
+Model eye 57% above the transistor eye
+   The linear model gave 41 mV at tt where the transistors gave 23 mV, because
+   the SDC compresses data-sized swings by a third (review item R1). Fix: the
+   model passes each SDC output through the SDC's large-signal curve and the
+   slicer input through the equaliser's, both simulated at the corner; the
+   same run then agrees within 6%.
+
+Model offset of 20 mV
+   Holding the last level to pad the replay's FFT wrapped a step onto the start
+   of the window, which the 50 ns reference filter turned into an offset. Fix:
+   zero padding of 500 ns, the quiet time before the transmitters start.
+
+Sampling instant outside the search
+   The delay search ran from 80 ps before to 20 ps after the bench edge, and at
+   ss the clock buffer alone takes 29 ps, so the decision never flipped. Fix:
+   50 ps before to 90 ps after.
+
+Equaliser peaking too high
+   The first two-stage CTLE (4.8 kohm, 14 fF, 15 dB of peaking) left a 28 mV,
+   0.22 UI eye at tt in the model and 23 mV in transistors, because the
+   canceller's high-pass paths add the neighbours' share of the victim's own
+   energy at high frequency. Fix: 2.4 kohm and 17 fF, 8.8 dB, chosen with the
+   model at all three corners.
+
+Time step too small at ff
+   With a 2 ps largest step the ff lane run stopped at 100 ps on lane 1's pad.
+   Fix: 1 ps, as the first runs used.

@@ -99,13 +99,13 @@ Second review
    * - S1
      - The held reference leaks away in a long idle: at ss it drifts toward vdd, din stays at 0, the hold is never released and wake fails.
      - high
-     - The held reference is good for a limited idle (term bench: 0.22 mV/us at ss, 2 mV in about 9 us). The logic must release the hold on a timer, never only on din, and treat a longer idle as a stale reference that needs the four time constants of tracking before its check. The model's hold needs the leakage.
+     - The held reference is good for a limited idle (term bench: 0.22 mV/us at ss, 2 mV in about 9 us). The logic must release the hold on a timer, never only on din, and treat a longer idle as a stale reference that needs four time constants of tracking before its check. The model's hold needs the leakage.
      - benches/term.sp (vref_drift_mv_per_us). Logic and model not built: pending key reference_idle.
    * - S2
      - The reference follows the payload: 800 equal bits move vref by about 60 mV at tt, which misreads the next isolated bit.
      - high
      - Open. A payload-independent reference during data needs either a trained reference held by the logic or a bounded disparity on the payload.
-     - Pending key reference_payload.
+     - Row reference_long_run of signoff/lane.toml (benches/term_longrun.sp, 56 mV at tt against 2 mV), pending.
    * - S3
      - Retraining after an idle during the final PRBS check starts offset calibration with vref still held at the data mean, 100 mV from the parked tap.
      - high
@@ -120,4 +120,4 @@ Second review
      - Six trim bits of under 4 mV reach about 125 mV, less than three sigma of path offset plus the crosstalk read with the VGA off.
      - high
      - Seven trim bits, code 64 no trim, span over +-170 mV with steps under 3.2 mV. Threshold searches that reach an end code are to be flagged by the logic.
-     - benches/slicer.sp (trim_span_mv, trim_step_max_mv) at every corner. End-code flag: pending key logic.
+     - Rows trim_span_three_sigma and trim_step of signoff/lane.toml (benches/slicer.sp) at every corner. End-code flag: pending key logic.

@@ -55,6 +55,7 @@ class Receiver:
     adder_dc: float = 0.0
     sdc: dict = None
     sdc_curve: tuple = None
+    after_curve: tuple = None
 
 
 def transmitter(bits, corner, step, duration):
@@ -125,9 +126,11 @@ class LaneModel:
                                + 1j * np.interp(freqs, self.receiver.freqs, paths[:, lane].imag))
         return result
 
-    def compress(self, linear):
-        """SDC output for the output a linear SDC would give."""
-        inputs, outputs = self.receiver.sdc_curve
+    @staticmethod
+    def compress(linear, curve):
+        """Output of a block for the output that a linear block would give, from its
+        large-signal transfer curve (inputs, outputs) through the operating point."""
+        inputs, outputs = curve
         centre = np.argmin(np.abs(inputs))
         gain = np.gradient(outputs, inputs)[centre]
         return np.interp(linear / gain, inputs, outputs) - outputs[centre]
@@ -165,12 +168,15 @@ class LaneModel:
                 after[:floor] = after[floor]
                 full = np.zeros(size // 2 + 1, dtype=complex)
                 full[:len(freqs)] = sdc[:, pad] * pads[:, pad]
-                compressed = self.compress(np.fft.irfft(full, n=size))
+                compressed = self.compress(np.fft.irfft(full, n=size), self.receiver.sdc_curve)
                 total += after * np.fft.rfft(compressed)[:len(freqs)]
         dc = self.receiver.slicer_dc if probe == "slicer" else self.receiver.adder_dc
         full = np.zeros(size // 2 + 1, dtype=complex)
         full[:len(freqs)] = total
-        return np.fft.irfft(full, n=size)[:count] + dc
+        wave = np.fft.irfft(full, n=size)[:count]
+        if probe == "slicer" and self.receiver.after_curve is not None:
+            wave = self.compress(wave, self.receiver.after_curve)
+        return wave + dc
 
     def residual_ratios(self, neighbour, bits, step, duration, settle):
         """Adder-output peak-to-peak with one neighbour's PRBS and every other lane quiet,
