@@ -511,6 +511,7 @@ def measure_lane(run, model, bits, codes, duration):
         "latency_bits": alignment.latency,
         "words": words,
         "eye_phase_ps": eye.phase * 1e12,
+        "eye_centre_ps": ((start + eye.phase) % UI) * 1e12,
     }
 
 

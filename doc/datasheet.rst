@@ -81,7 +81,107 @@ The demux takes its clocks at fixed phases from the instant t0 at which the
 t0 + 97 ps and ck2 at t0 + 312.5 ps. A bit leaves on d0 to d7 13 UI after it
 reached the 0 degree slicer's output, less its position in the word.
 
-LANE_RESULTS
+Lane results
+------------
+
+PRBS7 on lane 2 at 16 Gb/s, with PRBS9, PRBS11 and PRBS15 on lanes 1, 3 and
+4, goes from the bench transmitters through the pads and the coupled channel
+into the transistor receiver. The lane bench compares the demux words, taken
+on the rising edge of the buffered 2 GHz clock, with the bits sent, after the
+first 24 bits. The VGA codes are those of smallest residual at the adder output
+in the lane model, and the 8 GHz clock phase is the model's best sampling
+instant less the simulated clock-to-sampling delay of the clock buffer and
+slicer (review item R7). Trim is at code 64; mismatch is not simulated in this
+run. A run of 280 bits proves no error rate: it shows that the eye is open and
+the decisions are right over the bits simulated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss
+     - ff
+   * - bit errors, transistors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - bits compared, transistors
+     - 254 or more
+     - 280
+     - 280
+     - 280
+   * - eye height at the slicer input, differential, transistors
+     - 40 mV or more at ss
+     - 115.6 mV
+     - 90.4 mV
+     - 74.4 mV
+   * - eye width at the slicer input, transistors
+     - 0.35 UI or more at ss
+     - 0.359 UI
+     - 0.359 UI
+     - 0.359 UI
+   * - energy per bit of lane 2, transistors
+     - 1.0 pJ/bit or less at tt
+     - 0.306 pJ/bit
+     - 0.267 pJ/bit
+     - 0.349 pJ/bit
+   * - model eye height on the same stimulus, window and phase, *model*
+     -
+     - 125.6 mV
+     - 100.0 mV
+     - 85.0 mV
+   * - relative difference of model and transistor eye heights
+     - 0.20 or less
+     - 0.087
+     - 0.106
+     - 0.143
+   * - VGA codes, lane 1 and lane 3, *model*
+     - between 3 and 6
+     - 5, 4
+     - 5, 5
+     - 5, 4
+   * - residual at the adder output at those codes against VGA off, lane 1 and lane 3, *model*
+     -
+     - 0.40, 0.43
+     - 0.36, 0.41
+     - 0.43, 0.46
+   * - bench edge to the slicer's sampling instant (R7)
+     -
+     - 21.9 ps
+     - 26.9 ps
+     - 19.0 ps
+   * - bench edge to the SR-latch output
+     -
+     - 45.7 ps
+     - 56.9 ps
+     - 38.9 ps
+   * - vref less the line's data mean at the first counted bit (R4)
+     - within 2 mV
+     - -1.19 mV
+     - -0.91 mV
+     - -1.55 mV
+
+The tt and ss figures are from the lane bench runs build/lane3_tt and
+build/lane3_ss, the ff figures from build/lane4_ff; the vref figures at tt and
+ss are read from the first two runs' waveforms with the line mean at the
+operating point, as the bench now takes it. The eye width is found on a grid of
+1/64 UI, so 0.359 UI is 23 steps.
+
+Without the canceller (both VGA codes at 0) the model's eye at tt is closed by
+177 mV, and at the calibrated codes it is open by 126 mV (lane bench tt,
+build/lane3_tt, replayed in the model at both codes). The residual through
+the real channel is larger than the 0.30 of the specification's row, which is
+judged on a transistor bench not yet built: at 1W the neighbours' modes differ
+by 70 ps, so the crosstalk is no longer a pure derivative that the first-order
+high-pass matches at every frequency.
+
+.. image:: eye_tt.png
+
+The eye is lane bench tt (build/lane3_tt), drawn by ``scripts/plots.py eye``.
+
 
 Channel
 -------
@@ -363,4 +463,53 @@ crosstalk is no longer a pure derivative of the received neighbour signal.
 Power
 -----
 
-POWER_RESULTS
+Lane 2 draws 4.3 mW at tt (lane bench, 0.306 pJ/bit at 16 Gb/s), against a
+budget of 14 mW. The termination carries most of it: its two 25 ohm resistors
+pass the line's mean current of 4 mA from vdd, 2.8 mW. The block figures at tt
+are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - power at tt
+     - budget
+     - bench
+   * - termination
+     - about 2.8 mW
+     - 2.8 mW
+     - lane (line mean)
+   * - sdc
+     - 0.89 mW
+     - 1.2 mW
+     - sdc
+   * - two VGAs and adder
+     - 0.47 mW
+     - 3.5 mW
+     - xtc_ac
+   * - two CTLE stages
+     - 0.32 mW
+     - 2.5 mW
+     - ctle
+   * - two slicers and SR latches
+     - 0.04 mW
+     - 0.8 mW
+     - slicer
+   * - demux
+     - 0.05 mW
+     - 1.0 mW
+     - demux
+   * - clock buffers
+     - 0.23 mW
+     - 2.0 mW
+     - clkbuf
+   * - bias and reference
+     - 0.10 mW
+     - 0.2 mW
+     - bias
+
+Continuous integration
+----------------------
+
+CI_TIME
+

@@ -52,14 +52,17 @@ def eye_plot(run, out):
     times = data[:, 0]
     differential = (data[:, 1] - data[:, 3]) * 1e3
     ui = lanemodel.UI
-    start = 30 * ui
+    # a sampling instant falls in the middle of each trace
+    centre = figures.get("eye_centre_ps", figures["eye_phase_ps"]) * 1e-12
+    start = 30 * ui + centre - ui
     figure, axis = plt.subplots(figsize=(5.2, 3.6))
     grid = np.arange(0, 2 * ui, 0.5e-12)
     for index in range(int((times[-1] - start) / ui) - 2):
         origin = start + index * ui
         trace = np.interp(origin + grid, times, differential)
         axis.plot(grid * 1e12, trace, color="tab:blue", lw=0.3, alpha=0.4)
-    axis.set_xlabel("time (ps)")
+    axis.axvline(ui * 1e12, color="grey", lw=0.5)
+    axis.set_xlabel("time from one UI before the sampling instant (ps)")
     axis.set_ylabel("slicer input, differential (mV)")
     axis.set_title(f"eye at the slicer input: {figures['eye_height_mv']:.1f} mV, "
                    f"{figures['eye_width_ui']:.2f} UI", fontsize=9)

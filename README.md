@@ -37,7 +37,21 @@ CTLE, two half-rate StrongARM slicers with 7-bit offset trim and a two-level
 Every figure names the run that made it and whether it comes from the model or
 from transistors. The full table with every corner is in doc/datasheet.rst.
 
-RESULTS_TABLE
+| figure | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| bit errors over 280 bits, PRBS7 through the coupled channel | 0 | 0 | 0 | 0 | transistors, lane bench |
+| eye height at the slicer input, differential | 40 mV at ss | 115.6 mV | 90.4 mV | 74.4 mV | transistors, lane bench |
+| eye width at the slicer input | 0.35 UI at ss | 0.359 UI | 0.359 UI | 0.359 UI | transistors, lane bench |
+| energy of lane 2 with termination and clock buffers | 1.0 pJ/bit at tt | 0.306 pJ/bit | 0.267 pJ/bit | 0.349 pJ/bit | transistors, lane bench |
+| model eye height against transistors | within 20% | 8.7% | 10.6% | 14.3% | model replay of the lane run |
+| VGA codes, lane 1 and lane 3 | | 5, 4 | 5, 5 | 5, 4 | model (smallest residual) |
+| loss of one matched line at 8 GHz | 14.0 to 14.3 dB | 14.10 dB | | | SPICE ladder, channel bench |
+| slicer trim span, each polarity | 80 mV | 181.9 mV | 172.5 mV | 191.2 mV | transistors, slicer bench |
+
+The lane bench runs are `signoff sim signoff/lane.toml lane --corner C`. The
+rows not met yet, and the parts not built yet (the logic, its bench and flow,
+the mismatch, model, crosstalk and idle benches, and the four faults), stand in
+signoff/pending with their reasons.
 
 ## Using it
 
