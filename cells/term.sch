@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 80 -260 0 0 {name=l8 lab=hold}
 C {devices/lab_pin.sym} 120 -230 0 1 {name=l9 lab=vref}
 C {devices/lab_pin.sym} 120 -260 0 1 {name=l10 lab=vdd}
 C {asap7/nfet.sym} 100 -160 0 0 {name=N2 model=nmos_rvt l=20n nfin=1 m=1}
-T {completes the gate when vdd sags at ss} 130 -190 0 0 0.2 0.2 {}
+T {nmos half of the gate: about 0.1 V of drive at the data level, so the pmos does the switching} 130 -190 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 -190 0 1 {name=l11 lab=filt}
 C {devices/lab_pin.sym} 80 -160 0 0 {name=l12 lab=holdb}
 C {devices/lab_pin.sym} 120 -130 0 1 {name=l13 lab=vref}
