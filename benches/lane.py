@@ -106,11 +106,6 @@ def read_table(path, columns):
     return data
 
 
-def tie(name, node, value, vdd_node="vdd2"):
-    return f"v{name} {node} 0 {{{value}}}" if value not in ("vdd", "0") else \
-        (f"r{name} {node} {vdd_node} 1" if value == "vdd" else f"r{name} {node} 0 1")
-
-
 # block simulations
 
 def receiver_ac(run):

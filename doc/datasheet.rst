@@ -463,7 +463,7 @@ crosstalk is no longer a pure derivative of the received neighbour signal.
 Power
 -----
 
-Lane 2 draws 4.3 mW at tt (lane bench, 0.306 pJ/bit at 16 Gb/s), against a
+Lane 2 draws 4.9 mW at tt (lane bench, 0.306 pJ/bit at 16 Gb/s), against a
 budget of 14 mW. The termination carries most of it: its two 25 ohm resistors
 pass the line's mean current of 4 mA from vdd, 2.8 mW. The block figures at tt
 are:

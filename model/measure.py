@@ -111,8 +111,8 @@ def heights(times, values, bits, ui, start, latency, first, count, phases):
 
 
 def eye(times, values, bits, ui, start, first, count, max_latency, steps=64):
-    """Best inner eye over phase and latency of a waveform carrying bits. The width
-    is the run of open phases around the best one, as a share of the UI."""
+    """Best inner eye over phase and latency of a waveform carrying bits, with the
+    width of the open region around the best phase as a share of the UI."""
     phases = np.arange(steps) * ui / steps
     best = None
     for latency in range(max_latency + 1):
@@ -125,18 +125,30 @@ def eye(times, values, bits, ui, start, first, count, max_latency, steps=64):
         raise MeasureError("waveform too short for the counted bits")
     latency, row = best
     centre = int(np.argmax(row))
-    open_count = 0
-    if row[centre] > 0:
-        open_count = 1
-        for direction in (1, -1):
-            index = centre
-            for _ in range(steps - 1):
-                index = (index + direction) % steps
-                if row[index] <= 0:
-                    break
-                open_count += 1
-    return Eye(height=float(row[centre]), width_ui=min(open_count, steps) / steps,
+    return Eye(height=float(row[centre]), width_ui=open_width(row, centre),
                phase=float(phases[centre]), latency=latency, first=first, count=count)
+
+
+def open_width(row, centre):
+    """Share of the UI over which the eye is open around the centre phase. Heights on
+    a circular grid of phases; each edge is the interpolated zero crossing of the
+    height between the last open and the first closed phase."""
+    steps = len(row)
+    if row[centre] <= 0:
+        return 0.0
+    width = 0.0
+    for direction in (1, -1):
+        index = centre
+        for _ in range(steps - 1):
+            following = (index + direction) % steps
+            if row[following] <= 0:
+                width += row[index] / (row[index] - row[following])
+                break
+            width += 1
+            index = following
+        else:
+            return 1.0
+    return min(width, steps) / steps
 
 
 def eye_at(times, values, bits, ui, start, reference):

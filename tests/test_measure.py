@@ -84,6 +84,28 @@ class EyeTest(unittest.TestCase):
         # crossings spread over 10 ps close that much of the UI
         self.assertAlmostEqual(found.width_ui, 1 - 10e-12 / UI, delta=1.5 / 64)
 
+    def test_width_between_grid_points(self):
+        # each bit holds +-(cos(2 pi x) - cos(pi w)) about its centre x = 0, so the eye is
+        # open exactly while |x| < w / 2; both widths lie between steps of the 1/64 grid
+        for width in (0.3547, 0.6211):
+            with self.subTest(width=width):
+                times = np.arange(0, 100e-12 + 150 * UI, STEP)
+                index = np.clip(np.floor((times - 100e-12) / UI).astype(int), 0, len(self.bits) - 1)
+                offset = (times - 100e-12) / UI - index - 0.5
+                shape = np.cos(2 * np.pi * offset) - np.cos(np.pi * width)
+                values = np.where(self.bits[index] == 1, shape, -shape)
+                found = measure.eye(times, values, self.bits, UI, 100e-12, 5, 120, 2)
+                self.assertAlmostEqual(found.width_ui, width, delta=0.002)
+                self.assertAlmostEqual(found.height, 2 * (1 - np.cos(np.pi * width)), delta=0.01)
+
+    def test_open_width_edges_and_limits(self):
+        row = np.array([-1.0, 1.0, 3.0, 1.0, -3.0, -1.0, -1.0, -1.0])
+        # right edge a quarter step past index 3, left edge half a step before index 1
+        self.assertAlmostEqual(measure.open_width(row, 2), (1.25 + 1.5) / 8)
+        self.assertAlmostEqual(measure.open_width(row[::-1], 5), (1.25 + 1.5) / 8)
+        self.assertEqual(measure.open_width(-np.abs(row), 2), 0)
+        self.assertEqual(measure.open_width(np.ones(8), 3), 1.0)
+
     def test_latency_is_found(self):
         times, values = nrz(levels(self.bits, 0.1), start=100e-12 + 3 * UI)
         found = measure.eye(times, values, self.bits, UI, 100e-12, 5, 120, 6)
