@@ -1,20 +1,13 @@
 * lane2: the lane under design, from its pad to the demux outputs
 
-.subckt lane2 pad n1p n1n n3p n3n ck8a ck8b ck4 ck2 iref hold pd en
-+ a2 a1 a0 b2 b1 b0 ta6 ta5 ta4 ta3 ta2 ta1 ta0 tb6 tb5 tb4 tb3 tb2 tb1 tb0
+.subckt lane2 pad n1p n1n n3p n3n ck8a ck8b ck4 ck2 iref pd en refsel cal
++ r5 r4 r3 r2 r1 r0 a2 a1 a0 b2 b1 b0 ta6 ta5 ta4 ta3 ta2 ta1 ta0 tb6 tb5 tb4 tb3 tb2 tb1 tb0
 + d0 d1 d2 d3 d4 d5 d6 d7 vdd vss
 
 xbias iref pd nbias pbias vcm vdd vss bias
 
-* front end, with the high-pass loads of lanes 1 and 3 on its outputs
-xfront pad sp sn hold nbias pd vdd vss frontend
-xload1 sp sn l1p l1n vcm vss hpf
-xload3 sp sn l3p l3n vcm vss hpf
-
-* canceller and equaliser
-xxtc sp sn n1p n1n n3p n3n ap an a2 a1 a0 b2 b1 b0 nbias pbias vcm pd vdd vss xtc
-* the adder's main path inverts, so the equaliser takes its outputs crossed
-xctle an ap cp cn nbias pd vdd vss ctle2
+xrx pad n1p n1n n3p n3n refsel r5 r4 r3 r2 r1 r0 cal a2 a1 a0 b2 b1 b0
++ sp sn ap an cp cn nbias pbias vcm pd vdd vss receiver
 
 xclocks ck8a ck8b ck4 ck2 en c0 c180 k4 k4b k2 k2b vdd vss clocks
 
