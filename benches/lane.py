@@ -24,7 +24,7 @@ from model import channel as board  # noqa: E402
 from model import lane as lanemodel  # noqa: E402
 from model import measure  # noqa: E402
 
-LEVELS = ["frontend", "neighbour", "xtc", "ctle2", "slicer", "demux", "clocks", "lane2"]
+LEVELS = ["frontend", "neighbour", "xtc", "ctle2", "receiver", "slicer", "demux", "clocks", "lane2"]
 UI = lanemodel.UI
 
 # lane run
@@ -108,8 +108,60 @@ def read_table(path, columns):
 
 # block simulations
 
-def receiver_ac(run):
-    """AC transfer from the pads of lanes 1 to 3 to the adder output and the slicer input."""
+def dac_levels(run):
+    """vref against the DAC code at the corner, the term's refsel switch on."""
+    lines = [
+        "vdd2 vdd2 0 {vdd}",
+        "vtap pad 0 {vdd}",
+        "vsel sel 0 {vdd}",
+    ]
+    lines += [f"vr{bit} r{bit} 0 0" for bit in range(6)]
+    lines += [
+        "xdac r5 r4 r3 r2 r1 r0 vdac 0 vdd2 0 vrefdac",
+        "xterm pad tap vref vdac sel vdd2 0 term",
+        ".control",
+        "let levels = vector(64)",
+        "let index = 0",
+        "while index < 64",
+    ]
+    for bit in range(6):
+        lines += [
+            f"let bitvalue = floor(index / {2 ** bit}) - 2 * floor(index / {2 ** (bit + 1)})",
+            f"alter vr{bit} dc = $&bitvalue * {run.corner.vdd}",
+        ]
+    lines += [
+        "op",
+        "let levels[index] = v(vref)",
+        "let index = index + 1",
+        "end",
+        "print levels > dac_levels.txt",
+        ".endc",
+    ]
+    run.simulate("dac_levels", "\n".join(lines))
+    path = os.path.join(run.work, "dac_levels.txt")
+    values = []
+    for line in open(path):
+        words = line.split()
+        if len(words) == 2 and re.match(r"^\d+$", words[0]):
+            values.append(float(words[1]))
+    if len(values) != 64:
+        raise BenchError(f"dac_levels: read {len(values)} of 64 levels")
+    return np.array(values)
+
+
+def tap_mean(corner):
+    """The tap's data mean: half way between vdd and the pad's mean into the termination."""
+    pad_mean = corner.vdd - corner.txswing * 50 * corner.rscale / (corner.txres + 50 * corner.rscale)
+    return (corner.vdd + pad_mean) / 2
+
+
+def dac_pins(code, low="0"):
+    return " ".join("hi" if (code >> bit) & 1 else low for bit in range(5, -1, -1))
+
+
+def receiver_ac(run, reference, cal=0):
+    """AC transfer from the pads of lanes 1 to 3 to the adder output and the slicer input,
+    with vref from the DAC at code reference and the equaliser flat when cal is set."""
     c = run.corner
     pad_mean = c.vdd - c.txswing * 50 * c.rscale / (c.txres + 50 * c.rscale)
     body = [
@@ -122,18 +174,20 @@ def receiver_ac(run):
         "ir1 0 iref1 20u", "rr1 iref1 0 1meg",
         "ir2 0 iref2 20u", "rr2 iref2 0 1meg",
         "ir3 0 iref3 20u", "rr3 iref3 0 1meg",
-        "xn1 pad1 n1p n1n iref1 0 0 vdd1 0 neighbour",
-        "xn3 pad3 n3p n3n iref3 0 0 vdd3 0 neighbour",
+        "xn1 pad1 n1p n1n iref1 0 vdd1 0 neighbour",
+        "xn3 pad3 n3p n3n iref3 0 vdd3 0 neighbour",
         "va2 a2 0 0", "va1 a1 0 0", "va0 a0 0 0",
         "vb2 b2 0 0", "vb1 b1 0 0", "vb0 b0 0 0",
         "vtrim0 t6 0 {vdd}", "vtrim1 t0 0 0",
-        "x2 pad2 n1p n1n n3p n3n 0 0 0 0 iref2 0 0 0 a2 a1 a0 b2 b1 b0",
+        "vhi hi 0 {vdd}",
+        f"vcal cal 0 {c.vdd if cal else 0}",
+        "x2 pad2 n1p n1n n3p n3n 0 0 0 0 iref2 0 0 hi cal " + dac_pins(reference) + " a2 a1 a0 b2 b1 b0",
         "+ t6 t0 t0 t0 t0 t0 t0 t6 t0 t0 t0 t0 t0 t0",
         "+ d0 d1 d2 d3 d4 d5 d6 d7 vdd2 0 lane2",
         ".control",
         "op",
-        "let sdc = v(x2.cp) - v(x2.cn)",
-        "let adc = v(x2.ap) - v(x2.an)",
+        "let sdc = v(x2.xrx.cp) - v(x2.xrx.cn)",
+        "let adc = v(x2.xrx.ap) - v(x2.xrx.an)",
         "echo \"slicer_dc = $&sdc\"",
         "echo \"adder_dc = $&adc\"",
     ]
@@ -145,10 +199,10 @@ def receiver_ac(run):
             for other in (1, 2, 3):
                 body.append(f"alter vp{other} acmag = {1 if other == lane else 0}")
             body.append("ac dec 20 1e6 60e9")
-            sdc = {1: "v(n1p,n1n)", 2: "v(x2.sp,x2.sn)", 3: "v(n3p,n3n)"}[lane]
-            body.append(f"wrdata rx_{code}_{lane}.txt v(x2.ap,x2.an) v(x2.cp,x2.cn) {sdc}")
+            sdc = {1: "v(n1p,n1n)", 2: "v(x2.xrx.sp,x2.xrx.sn)", 3: "v(n3p,n3n)"}[lane]
+            body.append(f"wrdata rx_{cal}_{code}_{lane}.txt v(x2.xrx.ap,x2.xrx.an) v(x2.xrx.cp,x2.xrx.cn) {sdc}")
     body += [".endc"]
-    text = run.simulate("receiver_ac", "\n".join(body))
+    text = run.simulate(f"receiver_ac_{cal}", "\n".join(body))
     slicer_dc = float(re.search(r"slicer_dc = (\S+)", text).group(1))
     adder_dc = float(re.search(r"adder_dc = (\S+)", text).group(1))
     adder, slicer, sdc = {}, {}, {}
@@ -158,7 +212,7 @@ def receiver_ac(run):
         slicer[code] = []
         sdc[code] = []
         for lane in (1, 2, 3):
-            data = read_table(os.path.join(run.work, f"rx_{code}_{lane}.txt"), 3)
+            data = read_table(os.path.join(run.work, f"rx_{cal}_{code}_{lane}.txt"), 3)
             freqs = data[:, 0]
             adder[code].append(data[:, 1] + 1j * data[:, 2])
             slicer[code].append(data[:, 4] + 1j * data[:, 5])
@@ -210,7 +264,7 @@ def dc_transfers(run):
         f"vcm_in mid 0 {adder_cm}",
         "vx inp mid 0",
         "ex inn mid inp mid -1",
-        "xctle inp inn cp cn nbias 0 vdd2 0 ctle2",
+        "xctle inp inn cp cn nbias z 0 vdd2 0 ctle2",
         "xs0 cp cn z hi z z z z z z q0 q0b vdd2 0 slicer",
         "xs1 cp cn z hi z z z z z z q1 q1b vdd2 0 slicer",
         ".control",
@@ -319,9 +373,9 @@ def clock_timing(run):
 
 # model
 
-def build_model(run):
+def build_model(run, reference):
     line = board.fit_tan_delta(board.Channel.build())
-    receiver = receiver_ac(run)
+    receiver = receiver_ac(run, reference)
     low = np.argmin(np.abs(receiver.freqs - 100e6))
     if receiver.slicer[0][low, 1].real <= 0:
         raise BenchError("the receiver inverts lane 2's data between pad and slicer")
@@ -358,7 +412,7 @@ def clock_source(name, node, hertz, at, vdd):
             f"r{name} {name}_src {node} 50")
 
 
-def lane_deck(run, bits, codes, clocks, duration):
+def lane_deck(run, bits, codes, reference, clocks, duration):
     c = run.corner
     lines = [
         "vdd2 vdd2 0 {vdd}",
@@ -380,8 +434,8 @@ def lane_deck(run, bits, codes, clocks, duration):
         "ir1 0 iref1 20u", "rr1 iref1 0 1meg",
         "ir2 0 iref2 20u", "rr2 iref2 0 1meg",
         "ir3 0 iref3 20u", "rr3 iref3 0 1meg",
-        "xn1 f1 n1p n1n iref1 0 0 vdd1 0 neighbour",
-        "xn3 f3 n3p n3n iref3 0 0 vdd3 0 neighbour",
+        "xn1 f1 n1p n1n iref1 0 vdd1 0 neighbour",
+        "xn3 f3 n3p n3n iref3 0 vdd3 0 neighbour",
         "vhi hi 0 {vdd}",
         "vlo lo 0 0",
     ]
@@ -397,16 +451,17 @@ def lane_deck(run, bits, codes, clocks, duration):
     third = [level((codes[1] >> shift) & 1) for shift in (2, 1, 0)]
     trim = ["hi"] + ["lo"] * 6
     lines += [
-        "x2 f2 n1p n1n n3p n3n ck8a ck8b ck4 ck2 iref2 lo lo hi " + " ".join(first + third),
+        "x2 f2 n1p n1n n3p n3n ck8a ck8b ck4 ck2 iref2 lo hi hi lo " + dac_pins(reference, "lo"),
+        "+ " + " ".join(first + third),
         "+ " + " ".join(trim + trim),
         "+ d0 d1 d2 d3 d4 d5 d6 d7 vdd2 0 lane2",
         ".control",
         "save v(x2.cp) v(x2.cn) v(x2.k2) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)",
-        "+ v(x2.xfront.vref) v(x2.xfront.tap) vdd2#branch",
+        "+ v(x2.xrx.xfront.vref) v(x2.xrx.xfront.tap) vdd2#branch",
         f"tran {STEP:.3e} {duration:.5e} 0 {MAX_STEP:.1e}",
         "wrdata lane_slicer.txt v(x2.cp) v(x2.cn)",
         "wrdata lane_demux.txt v(x2.k2) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)",
-        "wrdata lane_supply.txt vdd2#branch v(x2.xfront.vref) v(x2.xfront.tap)",
+        "wrdata lane_supply.txt vdd2#branch v(x2.xrx.xfront.vref) v(x2.xrx.xfront.tap)",
         ".endc",
     ]
     return "\n".join(lines)
@@ -431,7 +486,7 @@ def received_bits(data, vdd):
     return np.array(words, dtype=np.int8).ravel(), len(words)
 
 
-def lane_run(run, model, bits, codes, reference_eye, timing):
+def lane_run(run, model, bits, codes, reference, reference_eye, timing):
     c = run.corner
     duration = len(bits[1]) * UI
     # slicer 0 takes even bits: its clock edge comes early by the clock-to-sampling delay
@@ -444,13 +499,13 @@ def lane_run(run, model, bits, codes, reference_eye, timing):
         "ck4": s0_change + CK4_AFTER_S0 - timing["ck4_delay"],
         "ck2": s0_change + CK2_AFTER_S0 - timing["ck2_delay"],
     }
-    run.simulate("lane", lane_deck(run, bits, codes, clocks, duration))
-    figures = measure_lane(run, model, bits, codes, duration)
+    run.simulate("lane", lane_deck(run, bits, codes, reference["code"], clocks, duration))
+    figures = measure_lane(run, model, bits, codes, reference["level"], duration)
     figures["sample_phase_ps"] = (sample % (2 * UI)) * 1e12
     return figures
 
 
-def measure_lane(run, model, bits, codes, duration):
+def measure_lane(run, model, bits, codes, dac_level, duration):
     c = run.corner
     slicer = read_table(os.path.join(run.work, "lane_slicer.txt"), 2)
     demux = read_table(os.path.join(run.work, "lane_demux.txt"), 9)
@@ -477,14 +532,15 @@ def measure_lane(run, model, bits, codes, duration):
 
     supply_times = supply[:, 0]
     reference = supply[:, 3]
-    tap = supply[:, 5]
     window_end = start + (FIRST_COUNTED + eye.latency + count) * UI
-    # the line's data mean is the tap at the operating point, where every transmitter
-    # sits at its mid level; an average over the window would carry the pattern's imbalance
-    line_mean = tap[0]
-    reference_offset = float(np.interp(first_time, supply_times, reference)) - line_mean
+    # vref comes from the DAC: it must sit at the DAC's own level and stay there
+    reference_offset = float(np.interp(first_time, supply_times, reference)) - dac_level
     if abs(reference_offset) > REFERENCE_LIMIT:
-        raise BenchError(f"vref is {reference_offset * 1e3:.2f} mV from the line mean at the first counted bit")
+        raise BenchError(f"vref is {reference_offset * 1e3:.2f} mV from the DAC level at the first counted bit")
+    window = (supply_times >= first_time) & (supply_times <= window_end)
+    reference_drift = float(np.ptp(reference[window]))
+    if reference_drift > REFERENCE_LIMIT:
+        raise BenchError(f"vref moves {reference_drift * 1e3:.2f} mV over the counted bits")
 
     # current into the lane is minus the source's branch current
     power = measure.average_power(supply_times, -supply[:, 1], c.vdd, first_time, window_end)
@@ -503,6 +559,7 @@ def measure_lane(run, model, bits, codes, duration):
         "model_eye_error": measure.agreement(replayed, eye),
         "model_eye_height_mv": replayed.height * 1e3,
         "vref_offset_mv": reference_offset * 1e3,
+        "vref_drift_mv": reference_drift * 1e3,
         "latency_bits": alignment.latency,
         "words": words,
         "eye_phase_ps": eye.phase * 1e12,
@@ -516,13 +573,18 @@ def main():
     try:
         run = Run()
         bits = lanemodel.stimulus(TX_BITS)
-        model = build_model(run)
+        levels = dac_levels(run)
+        # until the logic trains it, the DAC code nearest the tap's data mean
+        code = int(np.argmin(np.abs(levels - tap_mean(run.corner))))
+        reference = {"code": code, "level": float(levels[code])}
+        model = build_model(run, code)
         codes, ratios = choose_codes(model, bits)
         timing = clock_timing(run)
         _, _, reference_eye = model_eye(model, bits, codes)
         figures = {
             "vga1_code": codes[0],
             "vga3_code": codes[1],
+            "vref_code": code,
             "model_residual_1": float(ratios[1][codes[0]]),
             "model_residual_3": float(ratios[3][codes[1]]),
             "clk_to_sample_ps": timing["sample_after_edge"] * 1e12,
@@ -530,7 +592,7 @@ def main():
             "model_lane_eye_mv": reference_eye.height * 1e3,
         }
         if sys.argv[1] == "lane":
-            figures.update(lane_run(run, model, bits, codes, reference_eye, timing))
+            figures.update(lane_run(run, model, bits, codes, reference, reference_eye, timing))
         with open(os.path.join(run.work, "figures.json"), "w") as handle:
             json.dump(figures, handle, indent=2)
         for key, value in figures.items():

@@ -4,8 +4,8 @@ import re
 import unittest
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-LEVELS = ["frontend", "neighbour", "xtc", "ctle2", "slicer", "demux", "clocks", "lane2"]
-LEAVES = ["term", "sdc", "lpf", "hpf", "vga", "adder", "ctle", "strongarm", "srlatch", "dff", "clkbuf", "bias"]
+LEVELS = ["frontend", "neighbour", "xtc", "ctle2", "receiver", "slicer", "demux", "clocks", "lane2"]
+LEAVES = ["term", "vrefdac", "sdc", "lpf", "hpf", "vga", "adder", "ctle", "strongarm", "srlatch", "dff", "clkbuf", "bias"]
 
 
 def subcircuits(path):
@@ -33,6 +33,23 @@ def subcircuits(path):
             current = None
         elif current is not None and not keyword.startswith("."):
             found[current].append(words)
+    return found
+
+
+def subcircuit_headers(path):
+    """Subcircuit name -> its port names, continuation lines joined."""
+    found = {}
+    joined = []
+    for raw in open(path):
+        line = raw.rstrip("\n")
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    for line in joined:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            found[words[1]] = [word for word in words[2:] if "=" not in word]
     return found
 
 
@@ -85,13 +102,25 @@ class LaneNetlistTest(unittest.TestCase):
     def test_lane2_is_transistors_only(self):
         seen = set()
         self.walk("lane2", seen)
-        self.assertTrue({"term", "sdc", "lpf", "hpf", "vga", "adder", "ctle", "strongarm",
+        self.assertTrue({"term", "vrefdac", "sdc", "lpf", "hpf", "vga", "adder", "ctle", "strongarm",
                          "srlatch", "dff", "clkbuf", "bias"} <= seen)
 
     def test_neighbour_front_end_is_transistors_only(self):
         seen = set()
         self.walk("neighbour", seen)
         self.assertTrue({"term", "sdc", "bias"} <= seen)
+
+    def test_slicer_clocks_come_from_the_buffers_alone(self):
+        elements = self.levels["lane2"]
+        ports = set(subcircuit_headers(os.path.join(ROOT, "spice", "lane2.sp"))["lane2"])
+        slicers = [words for words in elements if instance_target(words) == "slicer"]
+        self.assertEqual(len(slicers), 2)
+        for slicer in slicers:
+            clock = slicer[3]
+            self.assertNotIn(clock, ports, f"{slicer[0]}: clock net {clock} is a port of lane2")
+            users = [words[0] for words in elements if clock in words[1:-1]]
+            others = [name for name in users if name.lower() not in ("xclocks", "xslice0", "xslice180")]
+            self.assertEqual(others, [], f"clock net {clock} of {slicer[0]} also reaches {others}")
 
     def test_no_other_level_files(self):
         self.assertEqual(self.unlisted, [], "a SPICE file outside the listed levels could stand in for a block")
