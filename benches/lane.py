@@ -2,7 +2,7 @@
 """Lane bench: block simulations at the corner, the lane model, then the
 transistor lane through the coupled channel.
 
-usage: lane.py model|lane
+usage: lane.py model|lane|xtalk
 
 Runs inside a signoff command bench: SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR and the corner parameters come from the environment. Prints
@@ -35,6 +35,10 @@ STEP = 0.5e-12
 # largest time step of the lane run; at 2 ps the ff run stalls on a time step too small
 MAX_STEP = 1e-12
 REFERENCE_LIMIT = 2e-3
+
+# crosstalk run: bits of the aggressor, and those left out while the receiver settles
+XTALK_BITS = 160
+XTALK_SETTLE = 40
 
 # demux timing, from spice/demux.sp: with t0 the instant at which s0 takes the
 # first bit of a word, ck4 rises at t0 + 97 ps and ck2 at t0 + 312.5 ps
@@ -412,7 +416,9 @@ def clock_source(name, node, hertz, at, vdd):
             f"r{name} {name}_src {node} 50")
 
 
-def lane_deck(run, bits, codes, reference, clocks, duration):
+def line_rig(run, bits):
+    """Bench transmitters, pads and the coupled channel, the neighbours' front ends and
+    lane 4's bench termination. A lane whose bits are None sits at its mid level."""
     c = run.corner
     lines = [
         "vdd2 vdd2 0 {vdd}",
@@ -421,9 +427,12 @@ def lane_deck(run, bits, codes, reference, clocks, duration):
         "vdd4 vdd4 0 {vdd}",
     ]
     for lane, lane_bits in enumerate(bits, start=1):
-        points = lanemodel.pwl_points(lane_bits, c)
-        text = " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
-        lines.append(f"vtx{lane} tx{lane} 0 pwl({text})")
+        if lane_bits is None:
+            lines.append(f"vtx{lane} tx{lane} 0 {{vdd - txswing}}")
+        else:
+            points = lanemodel.pwl_points(lane_bits, c)
+            text = " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
+            lines.append(f"vtx{lane} tx{lane} 0 pwl({text})")
         lines.append(f"rtx{lane} tx{lane} n{lane} {{txres}}")
         lines.append(f"cnear{lane} n{lane} 0 {{padcap}}")
         lines.append(f"cfar{lane} f{lane} 0 {{padcap}}")
@@ -439,20 +448,25 @@ def lane_deck(run, bits, codes, reference, clocks, duration):
         "vhi hi 0 {vdd}",
         "vlo lo 0 0",
     ]
+    return lines
+
+
+def code_pins(codes):
+    return " ".join("hi" if (code >> shift) & 1 else "lo" for code in codes for shift in (2, 1, 0))
+
+
+def lane_deck(run, bits, codes, reference, clocks, duration):
+    c = run.corner
+    lines = line_rig(run, bits)
     for name, period_at in (("c8a", clocks["ck8a"]), ("c8b", clocks["ck8b"])):
         lines.append(clock_source(name, "ck" + name[1:], 8e9, period_at, c.vdd))
     lines.append(clock_source("c4", "ck4", 4e9, clocks["ck4"], c.vdd))
     lines.append(clock_source("c2", "ck2", 2e9, clocks["ck2"], c.vdd))
 
-    def level(bit):
-        return "hi" if bit else "lo"
-
-    first = [level((codes[0] >> shift) & 1) for shift in (2, 1, 0)]
-    third = [level((codes[1] >> shift) & 1) for shift in (2, 1, 0)]
     trim = ["hi"] + ["lo"] * 6
     lines += [
         "x2 f2 n1p n1n n3p n3n ck8a ck8b ck4 ck2 iref2 lo hi hi lo " + dac_pins(reference, "lo"),
-        "+ " + " ".join(first + third),
+        "+ " + code_pins(codes),
         "+ " + " ".join(trim + trim),
         "+ d0 d1 d2 d3 d4 d5 d6 d7 vdd2 0 lane2",
         ".control",
@@ -465,6 +479,53 @@ def lane_deck(run, bits, codes, reference, clocks, duration):
         ".endc",
     ]
     return "\n".join(lines)
+
+
+def xtalk_deck(run, neighbour, code, reference, bits, duration, name):
+    """One neighbour's PRBS through the channel into the receiver at its VGA code, every
+    other transmitter quiet at its mid level, both slicers on the equaliser as loads."""
+    quiet = [None] * 4
+    quiet[neighbour - 1] = bits[neighbour - 1]
+    lines = line_rig(run, quiet)
+    codes = (code, 0) if neighbour == 1 else (0, code)
+    trim = " ".join(["hi"] + ["lo"] * 6)
+    lines += [
+        "xbias iref2 lo nbias pbias vcm vdd2 0 bias",
+        "xrx f2 n1p n1n n3p n3n hi " + dac_pins(reference, "lo") + " lo " + code_pins(codes),
+        "+ sp sn ap an cp cn nbias pbias vcm lo vdd2 0 receiver",
+        f"xs0 cp cn lo {trim} q0 q0b vdd2 0 slicer",
+        f"xs180 cp cn lo {trim} q180 q180b vdd2 0 slicer",
+        ".control",
+        "save v(ap) v(an)",
+        f"tran {STEP:.3e} {duration:.5e} 0 {MAX_STEP:.1e}",
+        f"wrdata {name}.txt v(ap) v(an)",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def xtalk_run(run, codes, reference):
+    """Residual at the adder output for each neighbour at its code against that VGA off."""
+    bits = lanemodel.stimulus(XTALK_BITS)
+    duration = XTALK_BITS * UI
+    figures = {}
+    for neighbour, code in ((1, codes[0]), (3, codes[1])):
+        swings = {}
+        for trial in (code, 0):
+            name = f"xtalk_{neighbour}_{trial}"
+            run.simulate(name, xtalk_deck(run, neighbour, trial, reference, bits, duration, name))
+            data = read_table(os.path.join(run.work, name + ".txt"), 2)
+            if data[-1, 0] < duration * 0.999:
+                raise BenchError(f"{name}: ngspice stopped at {data[-1, 0]:.3e} s, short of {duration:.3e} s")
+            window = data[:, 0] >= XTALK_SETTLE * UI
+            swings[trial] = float(np.ptp(data[window, 1] - data[window, 3]))
+        if swings[0] <= 0:
+            raise BenchError(f"xtalk: no crosstalk from lane {neighbour} with its VGA off")
+        figures[f"residual_ratio_{neighbour}"] = swings[code] / swings[0]
+        figures[f"residual_{neighbour}_mv"] = swings[code] * 1e3
+        figures[f"residual_off_{neighbour}_mv"] = swings[0] * 1e3
+    figures["residual_ratio"] = max(figures["residual_ratio_1"], figures["residual_ratio_3"])
+    return figures
 
 
 def received_bits(data, vdd):
@@ -568,7 +629,7 @@ def measure_lane(run, model, bits, codes, dac_level, duration):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane"):
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane", "xtalk"):
         sys.exit(__doc__)
     try:
         run = Run()
@@ -591,6 +652,8 @@ def main():
             "clk_to_q_ps": timing["q_after_edge"] * 1e12,
             "model_lane_eye_mv": reference_eye.height * 1e3,
         }
+        if sys.argv[1] == "xtalk":
+            figures.update(xtalk_run(run, codes, code))
         if sys.argv[1] == "lane":
             figures.update(lane_run(run, model, bits, codes, reference, reference_eye, timing))
         with open(os.path.join(run.work, "figures.json"), "w") as handle:
