@@ -631,6 +631,7 @@ def measure_lane(run, model, bits, codes, dac_level, duration):
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane", "xtalk"):
         sys.exit(__doc__)
+    mode = sys.argv[1]
     try:
         run = Run()
         bits = lanemodel.stimulus(TX_BITS)
@@ -640,22 +641,25 @@ def main():
         reference = {"code": code, "level": float(levels[code])}
         model = build_model(run, code)
         codes, ratios = choose_codes(model, bits)
-        timing = clock_timing(run)
-        _, _, reference_eye = model_eye(model, bits, codes)
         figures = {
             "vga1_code": codes[0],
             "vga3_code": codes[1],
             "vref_code": code,
             "model_residual_1": float(ratios[1][codes[0]]),
             "model_residual_3": float(ratios[3][codes[1]]),
-            "clk_to_sample_ps": timing["sample_after_edge"] * 1e12,
-            "clk_to_q_ps": timing["q_after_edge"] * 1e12,
-            "model_lane_eye_mv": reference_eye.height * 1e3,
         }
-        if sys.argv[1] == "xtalk":
+        if mode == "xtalk":
             figures.update(xtalk_run(run, codes, code))
-        if sys.argv[1] == "lane":
-            figures.update(lane_run(run, model, bits, codes, reference, reference_eye, timing))
+        else:
+            timing = clock_timing(run)
+            _, _, reference_eye = model_eye(model, bits, codes)
+            figures.update({
+                "clk_to_sample_ps": timing["sample_after_edge"] * 1e12,
+                "clk_to_q_ps": timing["q_after_edge"] * 1e12,
+                "model_lane_eye_mv": reference_eye.height * 1e3,
+            })
+            if mode == "lane":
+                figures.update(lane_run(run, model, bits, codes, reference, reference_eye, timing))
         with open(os.path.join(run.work, "figures.json"), "w") as handle:
             json.dump(figures, handle, indent=2)
         for key, value in figures.items():
