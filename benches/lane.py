@@ -563,6 +563,9 @@ def lane_run(run, model, bits, codes, reference, reference_eye, timing):
     run.simulate("lane", lane_deck(run, bits, codes, reference["code"], clocks, duration))
     figures = measure_lane(run, model, bits, codes, reference["level"], duration)
     figures["sample_phase_ps"] = (sample % (2 * UI)) * 1e12
+    # the bench's sampling instant against the centre of the transistor eye, within one UI
+    offset = (sample - figures.pop("eye_centre_s") + UI / 2) % UI - UI / 2
+    figures["sample_offset_ps"] = abs(offset) * 1e12
     return figures
 
 
@@ -625,6 +628,7 @@ def measure_lane(run, model, bits, codes, dac_level, duration):
         "words": words,
         "eye_phase_ps": eye.phase * 1e12,
         "eye_centre_ps": ((start + eye.phase) % UI) * 1e12,
+        "eye_centre_s": start + eye.phase,
     }
 
 
