@@ -153,6 +153,83 @@ def dac_levels(run):
     return np.array(values)
 
 
+def trim_levels(run):
+    """Slicer threshold at its inputs against the trim code: the trim ladder's gate
+    difference at every code, scaled by thresholds found by bisection at codes 0, 64 and 127."""
+    vdd = run.corner.vdd
+    common = [
+        "vdd2 vdd2 0 {vdd}",
+        "vcm cm 0 0.475",
+        "vx base 0 0",
+        "ep ip cm base 0 0.5",
+        "en in cm base 0 -0.5",
+        "rp ip inp 1.5k",
+        "rn in inn 1.5k",
+        f"vck ck 0 pulse(0 {vdd} 50p 10p 10p 52.5p 125p)",
+        "rck ck clk 50",
+    ]
+    common += [f"vt{bit} t{bit} 0 0" for bit in range(7)]
+    common += ["xs inp inn clk t6 t5 t4 t3 t2 t1 t0 q qb vdd2 0 slicer"]
+
+    def set_code(name):
+        lines = []
+        for bit in range(7):
+            lines += [
+                f"let bitvalue = floor({name} / {2 ** bit}) - 2 * floor({name} / {2 ** (bit + 1)})",
+                f"alter vt{bit} dc = $&bitvalue * {vdd}",
+            ]
+        return lines
+
+    # every vector is made before the first analysis, because one made later lives only in that analysis
+    lines = common + [".control", "let gates = vector(128)", "let code = 0", "let bitvalue = 0",
+                      "let low = 0", "let high = 0", "let count = 0", "let middle = 0", "let decision = 0",
+                      "let threshold = 0", "while code < 128"]
+    lines += set_code("code") + [
+        "op",
+        "let gates[code] = v(xs.xlatch.gatep) - v(xs.xlatch.gaten)",
+        "let code = code + 1",
+        "end",
+        "print gates > trim_gates.txt",
+    ]
+    for code in (0, 64, 127):
+        lines += [f"let code = {code}"] + set_code("code") + [
+            "let low = -0.4", "let high = 0.4", "let count = 0",
+            "while count < 14",
+            "let middle = (low + high) / 2",
+            "alter vx dc = $&middle",
+            "tran 1p 305p",
+            "meas tran decision find v(q) at=300p",
+            f"if decision > {vdd / 2}",
+            "let high = middle",
+            "else",
+            "let low = middle",
+            "end",
+            "let count = count + 1",
+            "end",
+            "let threshold = (low + high) / 2",
+            f"echo \"threshold {code} = $&threshold\"",
+        ]
+    lines += [".endc"]
+    text = run.simulate("trim_levels", "\n".join(lines))
+    gates = []
+    for line in open(os.path.join(run.work, "trim_gates.txt")):
+        words = line.split()
+        if len(words) == 2 and re.match(r"^\d+$", words[0]):
+            gates.append(float(words[1]))
+    if len(gates) != 128:
+        raise BenchError(f"trim_levels: read {len(gates)} of 128 ladder levels")
+    gates = np.array(gates)
+    found = {}
+    for code in (0, 64, 127):
+        match = re.search(rf"^threshold {code} = (\S+)", text, re.MULTILINE)
+        if not match:
+            raise BenchError(f"trim_levels: no threshold at code {code}")
+        found[code] = float(match.group(1))
+        if abs(found[code]) > 0.399:
+            raise BenchError(f"trim_levels: the threshold at code {code} is outside the search span")
+    slope, offset = np.polyfit([gates[code] for code in found], list(found.values()), 1)
+    return slope * gates + offset
+
 def tap_mean(corner):
     """The tap's data mean: half way between vdd and the pad's mean into the termination."""
     pad_mean = corner.vdd - corner.txswing * 50 * corner.rscale / (corner.txres + 50 * corner.rscale)
