@@ -230,6 +230,42 @@ def trim_levels(run):
     slope, offset = np.polyfit([gates[code] for code in found], list(found.values()), 1)
     return slope * gates + offset
 
+def receiver_noise(run, reference, codes):
+    """rms noise at the slicer input, differential, from .noise of the receiver with its
+    slicers as loads, integrated from 1 MHz to 50 GHz, and the part that the front end gives."""
+    c = run.corner
+    trim = " ".join(["hi"] + ["lo"] * 6)
+    lines = [
+        "vdd2 vdd2 0 {vdd}",
+        "vhi hi 0 {vdd}",
+        "vlo lo 0 0",
+        "ir 0 iref 20u", "rr iref 0 1meg",
+        "xbias iref lo nbias pbias vcm vdd2 0 bias",
+        f"vpad pad 0 dc {c.vdd - c.txswing * 50 * c.rscale / (c.txres + 50 * c.rscale)} ac 1",
+        "vn1p n1p 0 {vdd - 0.15}", "vn1n n1n 0 {vdd - 0.15}",
+        "vn3p n3p 0 {vdd - 0.15}", "vn3n n3n 0 {vdd - 0.15}",
+        "xrx pad n1p n1n n3p n3n hi " + dac_pins(reference, "lo") + " lo " + code_pins(codes),
+        "+ sp sn ap an cp cn nbias pbias vcm lo vdd2 0 receiver",
+        f"xs0 cp cn lo {trim} q0 q0b vdd2 0 slicer",
+        f"xs180 cp cn lo {trim} q180 q180b vdd2 0 slicer",
+        ".options sparse",
+        ".control",
+        "noise v(cp,cn) vpad dec 20 1e6 50e9",
+        "setplot noise2",
+        "let total = onoise_total",
+        "echo \"noise_total = $&total\"",
+        ".endc",
+    ]
+    text = run.simulate("receiver_noise", "\n".join(lines))
+    found = re.search(r"^noise_total = (\S+)", text, re.MULTILINE)
+    if not found:
+        raise BenchError("receiver_noise: the integrated noise was not printed")
+    value = float(found.group(1))
+    if not np.isfinite(value) or value <= 0:
+        raise BenchError(f"receiver_noise: integrated noise {value} is not a positive number")
+    return value
+
+
 def tap_mean(corner):
     """The tap's data mean: half way between vdd and the pad's mean into the termination."""
     pad_mean = corner.vdd - corner.txswing * 50 * corner.rscale / (corner.txres + 50 * corner.rscale)
