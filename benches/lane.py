@@ -241,9 +241,13 @@ def receiver_noise(run, reference, codes):
         "vlo lo 0 0",
         "ir 0 iref 20u", "rr iref 0 1meg",
         "xbias iref lo nbias pbias vcm vdd2 0 bias",
-        f"vpad pad 0 dc {c.vdd - c.txswing * 50 * c.rscale / (c.txres + 50 * c.rscale)} ac 1",
-        "vn1p n1p 0 {vdd - 0.15}", "vn1n n1n 0 {vdd - 0.15}",
-        "vn3p n3p 0 {vdd - 0.15}", "vn3n n3n 0 {vdd - 0.15}",
+        f"vpad pad 0 dc {pad_mean(c)} ac 1",
+        f"vpad1 pad1 0 {pad_mean(c)}",
+        f"vpad3 pad3 0 {pad_mean(c)}",
+        "ir1 0 iref1 20u", "rr1 iref1 0 1meg",
+        "ir3 0 iref3 20u", "rr3 iref3 0 1meg",
+        "xn1 pad1 n1p n1n iref1 0 vdd2 0 neighbour",
+        "xn3 pad3 n3p n3n iref3 0 vdd2 0 neighbour",
         "xrx pad n1p n1n n3p n3n hi " + dac_pins(reference, "lo") + " lo " + code_pins(codes),
         "+ sp sn ap an cp cn nbias pbias vcm lo vdd2 0 receiver",
         f"xs0 cp cn lo {trim} q0 q0b vdd2 0 slicer",
@@ -266,10 +270,14 @@ def receiver_noise(run, reference, codes):
     return value
 
 
+def pad_mean(corner):
+    """The pad's data mean: the transmitter's mid level into the termination to vdd."""
+    return corner.vdd - corner.txswing * 50 * corner.rscale / (corner.txres + 50 * corner.rscale)
+
+
 def tap_mean(corner):
-    """The tap's data mean: half way between vdd and the pad's mean into the termination."""
-    pad_mean = corner.vdd - corner.txswing * 50 * corner.rscale / (corner.txres + 50 * corner.rscale)
-    return (corner.vdd + pad_mean) / 2
+    """The tap's data mean, half way between vdd and the pad's mean."""
+    return (corner.vdd + pad_mean(corner)) / 2
 
 
 def dac_pins(code, low="0"):
