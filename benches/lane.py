@@ -270,6 +270,34 @@ def receiver_noise(run, reference, codes):
     return value
 
 
+def bias_settle(run):
+    """Time from pd falling to nbias and pbias within 1% of their final levels."""
+    lines = [
+        "vdd2 vdd2 0 {vdd}",
+        "ir 0 iref 20u", "rr iref 0 1meg",
+        "vpd pd 0 pwl(0 {vdd} 10n {vdd} 10.02n 0)",
+        "xbias iref pd nbias pbias vcm vdd2 0 bias",
+        ".control",
+        "tran 10p 110n",
+        "wrdata bias_settle.txt v(nbias) v(pbias)",
+        ".endc",
+    ]
+    run.simulate("bias_settle", "\n".join(lines))
+    data = read_table(os.path.join(run.work, "bias_settle.txt"), 2)
+    if data[-1, 0] < 109.9e-9:
+        raise BenchError("bias_settle: the transient stopped early")
+    times = data[:, 0]
+    settled = 0.0
+    for column in (1, 3):
+        wave = data[:, column]
+        final = wave[-1]
+        outside = np.flatnonzero(np.abs(wave - final) > 0.01 * abs(final))
+        if len(outside) == 0 or final == 0:
+            raise BenchError("bias_settle: the bias did not move when pd fell")
+        settled = max(settled, times[min(outside[-1] + 1, len(times) - 1)] - 10e-9)
+    return settled
+
+
 def pad_mean(corner):
     """The pad's data mean: the transmitter's mid level into the termination to vdd."""
     return corner.vdd - corner.txswing * 50 * corner.rscale / (corner.txres + 50 * corner.rscale)
