@@ -22,11 +22,11 @@ C {asap7/res.sym} -300 -220 0 0 {name=R2 value=220}
 T {matches R1} -270 -250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -300 -250 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} -300 -190 0 0 {name=l4 lab=outn}
-C {asap7/res.sym} -300 -100 0 0 {name=R3 value=160}
+C {asap7/res.sym} -300 -100 0 0 {name=R3 value=180}
 T {sets the gain near 0.9 with the pair's 1/gm} -270 -130 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -300 -130 0 0 {name=l5 lab=sa}
 C {devices/lab_pin.sym} -300 -70 0 0 {name=l6 lab=sb}
-C {asap7/res.sym} -300 20 0 0 {name=R4 value=200}
+C {asap7/res.sym} -300 20 0 0 {name=R4 value=100}
 T {widens the inner pair's peak to match the main pair's fall} -270 -10 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -300 -10 0 0 {name=l7 lab=xa}
 C {devices/lab_pin.sym} -300 50 0 0 {name=l8 lab=xb}
@@ -68,26 +68,26 @@ C {devices/lab_pin.sym} 520 -250 0 1 {name=l29 lab=sb}
 C {devices/lab_pin.sym} 480 -220 0 0 {name=l30 lab=tail}
 C {devices/lab_pin.sym} 520 -190 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 520 -220 0 1 {name=l32 lab=vss}
-C {asap7/nfet.sym} 500 -100 0 0 {name=N7 model=nmos_rvt l=20n nfin=4 m=16}
+C {asap7/nfet.sym} 500 -100 0 0 {name=N7 model=nmos_rvt l=20n nfin=4 m=12}
 T {inner pair drains are crossed: its gain peaks at zero input and} 530 -150 0 0 0.2 0.2 {}
 T {is taken from the main pair's, which flattens the incremental gain} 530 -130 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 -130 0 1 {name=l33 lab=outp}
 C {devices/lab_pin.sym} 480 -100 0 0 {name=l34 lab=in}
 C {devices/lab_pin.sym} 520 -70 0 1 {name=l35 lab=xa}
 C {devices/lab_pin.sym} 520 -100 0 1 {name=l36 lab=vss}
-C {asap7/nfet.sym} 500 20 0 0 {name=N8 model=nmos_rvt l=20n nfin=4 m=16}
+C {asap7/nfet.sym} 500 20 0 0 {name=N8 model=nmos_rvt l=20n nfin=4 m=12}
 T {matches N7} 530 -10 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 -10 0 1 {name=l37 lab=outn}
 C {devices/lab_pin.sym} 480 20 0 0 {name=l38 lab=ref}
 C {devices/lab_pin.sym} 520 50 0 1 {name=l39 lab=xb}
 C {devices/lab_pin.sym} 520 20 0 1 {name=l40 lab=vss}
-C {asap7/nfet.sym} 900 -340 0 0 {name=N9 model=nmos_slvt l=20n nfin=2 m=8}
-T {40 uA, sized with N7 and R4 for the flattest gain at ss} 930 -370 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 900 -340 0 0 {name=N9 model=nmos_slvt l=20n nfin=2 m=6}
+T {30 uA, sized with N7 and R4 for the flattest gain over the corners} 930 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 -370 0 1 {name=l41 lab=xa}
 C {devices/lab_pin.sym} 880 -340 0 0 {name=l42 lab=tail}
 C {devices/lab_pin.sym} 920 -310 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 920 -340 0 1 {name=l44 lab=vss}
-C {asap7/nfet.sym} 900 -220 0 0 {name=N10 model=nmos_slvt l=20n nfin=2 m=8}
+C {asap7/nfet.sym} 900 -220 0 0 {name=N10 model=nmos_slvt l=20n nfin=2 m=6}
 T {matches N9} 930 -250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 -250 0 1 {name=l45 lab=xb}
 C {devices/lab_pin.sym} 880 -220 0 0 {name=l46 lab=tail}
