@@ -54,7 +54,65 @@ SDC pair in triode when parked
 SDC compression over +-150 mV
    Every resistor-loaded pair with a gain of 2 or more compressed by 58% to 82%
    over +-150 mV, because the swing per output equals the load drop of about
-   0.2 V and the input sits near vdd. Not fixed; the review table lists it.
+   0.2 V and the input sits near vdd. Fix: the gain is lowered to about 0.9
+   and the pair is degenerated, as in the next entry.
+
+Degenerated SDC short of 10% at ss
+   At ss the tap spans 0.415 V to 0.715 V against a supply of 0.665 V. The
+   tap-side device must stay saturated at the top of that range while its tail
+   stays saturated at the bottom, which leaves room for a load drop of only
+   about 0.12 V. With that drop the pair's current swings by about 60% of its
+   bias at +-150 mV, and its 1/gm grows at both ends. The attempts below ran
+   in benches/sdc.sp into the canceller load, where compression is the largest
+   change of the incremental gain over +-150 mV of tap minus vref against its
+   value at zero.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Gain tt / ss / ff
+        - Compression at ss
+        - Result
+      * - rvt pair of 192 fins, split tails of 208 fins, 250 ohm between the
+          sources, 200 ohm loads
+        - 0.88 / 0.83 / 0.89
+        - 15.5%
+        - 13.7% at tt and 16.2% at ff, set by the pair's 1/gm
+      * - slvt source followers at 10 uA per fin ahead of an lvt pair
+        - ss only, 0.31 to 0.99
+        - 74% to 137%
+        - the followers drop 0.35 V at ss, so the tails sit at 13 mV to 84 mV
+      * - resistors from each source to vss in place of the tails
+        - ss only, 0.55 to 0.78
+        - 30% to 64%
+        - too little current for the headroom left
+      * - lvt pair with split tails
+        - ss only, 0.64 to 0.78
+        - 19% or more
+        - the tap-side device enters triode at +150 mV
+      * - first attempt plus a crossed lvt pair of 32 fins at 80 uA
+        - 0.88 / 0.83 / 0.90
+        - 9.0%
+        - parked gain 3.5% low at ss
+      * - stacked rvt pair plus a crossed rvt pair of 48 fins at 30 uA with
+          100 ohm between its sources
+        - 0.91 / 0.86 / 0.92
+        - 7.6%
+        - kept, 8.6% at tt and 9.9% at ff
+
+   Fix: the crossed pair's gain peaks at zero input and is taken from the main
+   pair's, so their sum stays flat where the main pair alone falls. The single
+   rvt pair then lost 3.5% of gain when parked, because its drain-source
+   voltage fell from 0.34 V to 0.24 V and its output conductance rose by 60%.
+   Stacking two rvt devices in each arm holds the parked gain within 1.7%.
+
+SDC response stays within 3 dB to 100 GHz
+   Into the canceller load the response dips by 1.9 dB near 16 GHz, where the
+   hpf replicas and the lpf look resistive, and rises again above it, so the
+   -3 dB search found no crossing. Fix: the bench reports 100 GHz, the end of
+   its sweep, when the response never falls 3 dB, and prints the loss at
+   16 GHz beside it.
 
 Term bench stalled
    A deck with two repeating PRBS sources and a 1 us hold in one run stopped
