@@ -15,7 +15,7 @@ C {devices/ipin.sym} -560 -140 0 0 {name=p6 lab=pd}
 C {devices/iopin.sym} -560 -100 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -560 -60 0 0 {name=p8 lab=vss}
 C {asap7/res.sym} -300 -340 0 0 {name=R1 value=220}
-T {0.52 mA drops 0.12 V at tt, common mode near vdd - 0.13 V} -270 -370 0 0 0.2 0.2 {}
+T {both pairs draw 0.57 mA a side, the outputs sit 0.13 V below vdd at tt} -270 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -300 -370 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -300 -310 0 0 {name=l2 lab=outp}
 C {asap7/res.sym} -300 -220 0 0 {name=R2 value=220}
@@ -31,7 +31,7 @@ T {widens the inner pair's peak to match the main pair's fall} -270 -10 0 0 0.2 
 C {devices/lab_pin.sym} -300 -10 0 0 {name=l7 lab=xa}
 C {devices/lab_pin.sym} -300 50 0 0 {name=l8 lab=xb}
 C {asap7/nfet.sym} 100 -340 0 0 {name=N1 model=nmos_rvt l=20n nfin=8 m=40}
-T {stacked rvt: a large vgs keeps the tap at vdd + 50 mV out of triode,} 130 -390 0 0 0.2 0.2 {}
+T {stacked rvt: the large vgs keeps it out of triode with the tap at vdd + 50 mV,} 130 -390 0 0 0.2 0.2 {}
 T {and the stack raises the output resistance so the parked gain holds} 130 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 -370 0 1 {name=l9 lab=outn}
 C {devices/lab_pin.sym} 80 -340 0 0 {name=l10 lab=in}
