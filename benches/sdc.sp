@@ -7,11 +7,14 @@ vgnd vss 0 0
 vpd pd 0 0
 vcm vcm 0 {0.7 * vdd}
 
-* bias stand-in: 20 uA reference into a two-fin diode, 10 uA per fin, one for each copy
-irefd vdd nbiasd 20u
-nrefd nbiasd nbiasd vss vss nmos_slvt l=20n nfin=2 m=1
-irefp vdd nbiasp 20u
-nrefp nbiasp nbiasp vss vss nmos_slvt l=20n nfin=2 m=1
+* bias leaf for each copy from the 20 uA bench reference. A bare diode stand-in sets nbias
+* about 20 mV lower at ss than the leaf does, which hides 10% of the tail current.
+ibiasd 0 ibiasd 20u
+rleakd ibiasd 0 1meg
+xbiasd ibiasd pd nbiasd pbiasd vcmd vdd vss bias
+ibiasp 0 ibiasp 20u
+rleakp ibiasp 0 1meg
+xbiasp ibiasp pd nbiasp pbiasp vcmp vdd vss bias
 
 * the tap comes from a bench source behind the termination's 12.5 ohm, and vref from its own
 * source behind 50k and 1 pF. The bench resistors are noiseless, so the noise figure is the

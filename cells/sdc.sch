@@ -14,19 +14,19 @@ C {devices/ipin.sym} -560 -180 0 0 {name=p5 lab=nbias}
 C {devices/ipin.sym} -560 -140 0 0 {name=p6 lab=pd}
 C {devices/iopin.sym} -560 -100 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -560 -60 0 0 {name=p8 lab=vss}
-C {asap7/res.sym} -300 -340 0 0 {name=R1 value=220}
+C {asap7/res.sym} -300 -340 0 0 {name=R1 value=230}
 T {both pairs draw 0.57 mA a side, the outputs sit 0.13 V below vdd at tt} -270 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -300 -370 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -300 -310 0 0 {name=l2 lab=outp}
-C {asap7/res.sym} -300 -220 0 0 {name=R2 value=220}
+C {asap7/res.sym} -300 -220 0 0 {name=R2 value=230}
 T {matches R1} -270 -250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -300 -250 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} -300 -190 0 0 {name=l4 lab=outn}
-C {asap7/res.sym} -300 -100 0 0 {name=R3 value=180}
+C {asap7/res.sym} -300 -100 0 0 {name=R3 value=210}
 T {sets the gain near 0.9 with the pair's 1/gm} -270 -130 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -300 -130 0 0 {name=l5 lab=sa}
 C {devices/lab_pin.sym} -300 -70 0 0 {name=l6 lab=sb}
-C {asap7/res.sym} -300 20 0 0 {name=R4 value=100}
+C {asap7/res.sym} -300 20 0 0 {name=R4 value=50}
 T {widens the inner pair's peak to match the main pair's fall} -270 -10 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -300 -10 0 0 {name=l7 lab=xa}
 C {devices/lab_pin.sym} -300 50 0 0 {name=l8 lab=xb}
@@ -55,39 +55,39 @@ C {devices/lab_pin.sym} 120 -10 0 1 {name=l21 lab=mb}
 C {devices/lab_pin.sym} 80 20 0 0 {name=l22 lab=ref}
 C {devices/lab_pin.sym} 120 50 0 1 {name=l23 lab=sb}
 C {devices/lab_pin.sym} 120 20 0 1 {name=l24 lab=vss}
-C {asap7/nfet.sym} 500 -340 0 0 {name=N5 model=nmos_slvt l=20n nfin=4 m=52}
-T {208 fins at 2.5 uA each, 0.52 mA: low density keeps the knee} 530 -390 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 500 -340 0 0 {name=N5 model=nmos_slvt l=20n nfin=4 m=46}
+T {184 fins at 2.5 uA each, 0.46 mA: low density keeps the knee} 530 -390 0 0 0.2 0.2 {}
 T {near 0.1 V when the tap is 150 mV below vref} 530 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 -370 0 1 {name=l25 lab=sa}
 C {devices/lab_pin.sym} 480 -340 0 0 {name=l26 lab=tail}
 C {devices/lab_pin.sym} 520 -310 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 520 -340 0 1 {name=l28 lab=vss}
-C {asap7/nfet.sym} 500 -220 0 0 {name=N6 model=nmos_slvt l=20n nfin=4 m=52}
+C {asap7/nfet.sym} 500 -220 0 0 {name=N6 model=nmos_slvt l=20n nfin=4 m=46}
 T {matches N5} 530 -250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 -250 0 1 {name=l29 lab=sb}
 C {devices/lab_pin.sym} 480 -220 0 0 {name=l30 lab=tail}
 C {devices/lab_pin.sym} 520 -190 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 520 -220 0 1 {name=l32 lab=vss}
-C {asap7/nfet.sym} 500 -100 0 0 {name=N7 model=nmos_rvt l=20n nfin=4 m=12}
+C {asap7/nfet.sym} 500 -100 0 0 {name=N7 model=nmos_rvt l=20n nfin=4 m=8}
 T {inner pair drains are crossed: its gain peaks at zero input and} 530 -150 0 0 0.2 0.2 {}
 T {is taken from the main pair's, which flattens the incremental gain} 530 -130 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 -130 0 1 {name=l33 lab=outp}
 C {devices/lab_pin.sym} 480 -100 0 0 {name=l34 lab=in}
 C {devices/lab_pin.sym} 520 -70 0 1 {name=l35 lab=xa}
 C {devices/lab_pin.sym} 520 -100 0 1 {name=l36 lab=vss}
-C {asap7/nfet.sym} 500 20 0 0 {name=N8 model=nmos_rvt l=20n nfin=4 m=12}
+C {asap7/nfet.sym} 500 20 0 0 {name=N8 model=nmos_rvt l=20n nfin=4 m=8}
 T {matches N7} 530 -10 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 -10 0 1 {name=l37 lab=outn}
 C {devices/lab_pin.sym} 480 20 0 0 {name=l38 lab=ref}
 C {devices/lab_pin.sym} 520 50 0 1 {name=l39 lab=xb}
 C {devices/lab_pin.sym} 520 20 0 1 {name=l40 lab=vss}
-C {asap7/nfet.sym} 900 -340 0 0 {name=N9 model=nmos_slvt l=20n nfin=2 m=6}
-T {30 uA, sized with N7 and R4 for the flattest gain over the corners} 930 -370 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 900 -340 0 0 {name=N9 model=nmos_slvt l=20n nfin=2 m=5}
+T {25 uA, sized with N7 and R4 for the flattest gain over the corners} 930 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 -370 0 1 {name=l41 lab=xa}
 C {devices/lab_pin.sym} 880 -340 0 0 {name=l42 lab=tail}
 C {devices/lab_pin.sym} 920 -310 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 920 -340 0 1 {name=l44 lab=vss}
-C {asap7/nfet.sym} 900 -220 0 0 {name=N10 model=nmos_slvt l=20n nfin=2 m=6}
+C {asap7/nfet.sym} 900 -220 0 0 {name=N10 model=nmos_slvt l=20n nfin=2 m=5}
 T {matches N9} 930 -250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 -250 0 1 {name=l45 lab=xb}
 C {devices/lab_pin.sym} 880 -220 0 0 {name=l46 lab=tail}
