@@ -99,13 +99,27 @@ Degenerated SDC short of 10% at ss
           100 ohm between its sources
         - 0.91 / 0.86 / 0.92
         - 7.6%
-        - kept, 8.6% at tt and 9.9% at ff
+        - 9.5% once fed from the bias leaf, see below
+      * - stacked rvt pair of 320 fins, tails of 184 fins, 210 ohm, 230 ohm
+          loads, crossed rvt pair of 32 fins at 25 uA with 50 ohm
+        - 0.89 / 0.85 / 0.91
+        - 8.0%
+        - kept, 7.9% at tt and 9.2% at ff, bias leaf in the bench
 
    Fix: the crossed pair's gain peaks at zero input and is taken from the main
    pair's, so their sum stays flat where the main pair alone falls. The single
    rvt pair then lost 3.5% of gain when parked, because its drain-source
    voltage fell from 0.34 V to 0.24 V and its output conductance rose by 60%.
-   Stacking two rvt devices in each arm holds the parked gain within 1.7%.
+   Stacking two rvt devices in each arm holds the parked gain within 2%.
+
+SDC bench bias read low
+   The first five attempts above ran from a bare two-fin diode fed with the
+   20 uA reference. The bias leaf sets nbias 21 mV higher at ss (0.383 V
+   against 0.362 V), because its diode works at a small drain-source voltage,
+   so the SDC drew 10% more current in the lane and the sixth sizing went from
+   7.6% to 9.5% compression and from 1.7% to 2.6% gain shift. Fix: the bench
+   feeds each copy from its own bias leaf, and the tails were cut from 208 to
+   184 fins.
 
 SDC response stays within 3 dB to 100 GHz
    Into the canceller load the response dips by 1.9 dB near 16 GHz, where the
