@@ -91,7 +91,8 @@ Degenerated SDC short of 10% at ss
         - ss only, 0.64 to 0.78
         - 19% or more
         - the tap-side device enters triode at +150 mV
-      * - first attempt plus a crossed lvt pair of 32 fins at 80 uA
+      * - single rvt pair with tails of 224 fins, 180 ohm, 210 ohm loads and a
+          crossed lvt pair of 32 fins at 80 uA
         - 0.88 / 0.83 / 0.90
         - 9.0%
         - parked gain 3.5% low at ss
@@ -113,10 +114,10 @@ Degenerated SDC short of 10% at ss
    Stacking two rvt devices in each arm holds the parked gain within 2%.
 
 SDC bench bias read low
-   The first five attempts above ran from a bare two-fin diode fed with the
-   20 uA reference. The bias leaf sets nbias 21 mV higher at ss (0.383 V
+   Every attempt above but the last ran from a bare two-fin diode fed with
+   the 20 uA reference. The bias leaf sets nbias 21 mV higher at ss (0.383 V
    against 0.362 V), because its diode works at a small drain-source voltage,
-   so the SDC drew 10% more current in the lane and the sixth sizing went from
+   so the SDC drew 10% more current in the lane and the sixth attempt went from
    7.6% to 9.5% compression and from 1.7% to 2.6% gain shift. Fix: the bench
    feeds each copy from its own bias leaf, and the tails were cut from 208 to
    184 fins.
