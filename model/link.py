@@ -514,10 +514,10 @@ def build_responses(model, rate, cal_receiver=None, codes=(4, 4)):
         full[live] = transfer
         return np.fft.irfft(full, n=size)
 
-    # describing gain of each neighbour's own SDC on its data
+    # describing gain of each lane's SDC on its own data
     gains = np.ones(PADS)
     if receiver.sdc is not None and receiver.sdc_curve is not None:
-        for pad in (0, 2):
+        for pad in range(PADS):
             sdc = _resample(live_freqs, receiver.freqs, receiver.sdc[0][:, pad])
             linear = _convolve(2.0 * prbs(lanemodel.ORDERS[pad], RESIDUAL_BITS) - 1,
                                response(spectrum * channel[:, pad, pad] * sdc), OVERSAMPLE)
@@ -587,6 +587,10 @@ def build_params(responses, *, trim_levels, dac_levels, tracking_tau, noise_rms,
         pulses[..., slicer, :] = responses.at(responses.slicer, times)
         slopes[..., slicer, :] = responses.at(slope_table, times)
         whole = responses.at(responses.slicer, responses.tap_times(instant, taps=period)).sum(axis=-1)
+        # a lane's own SDC compresses its data but not its mean level, so the
+        # tail restores the mean at the small-signal gain
+        for pad in range(PADS):
+            whole[:, pad, :, pad] /= responses.sdc_gains[pad]
         tails[..., slicer] = whole - pulses[..., slicer, :].sum(axis=-1)
     polarity = 1 if responses.lf_gain >= 0 else -1
     curve = None

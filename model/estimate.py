@@ -1,0 +1,176 @@
+"""Long-run error estimate and long-window eye of lane 2 from the pulse responses."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import lane as lanemodel
+from . import link
+from .measure import MeasureError, open_width, prbs
+
+BITS = 1 << 20
+PHASES = 64
+
+
+@dataclass
+class Estimate:
+    rate: float
+    bits: int
+    errors: int
+    noise_rms: float
+    jitter_rms: float
+    vref_code: int
+    margin: float
+
+
+@dataclass
+class LongEye:
+    height: float
+    width_ui: float
+    phase_ui: float
+    bits: int
+
+
+class Patterns:
+    """The four PRBS patterns (lanes 1 to 4) repeated over count bits. A lane's share of
+    the slicer level is periodic in its own pattern, so it is found by a circular
+    convolution over one period and read out for every bit."""
+
+    def __init__(self, count):
+        self.count = count
+        self.periods = []
+        self.spectra = []
+        self.means = []
+        self.indices = []
+        for order in lanemodel.ORDERS:
+            period = (1 << order) - 1
+            symbols = 2.0 * prbs(order, period) - 1.0
+            self.periods.append(period)
+            self.spectra.append(np.fft.rfft(symbols))
+            self.means.append(symbols.mean())
+            self.indices.append(np.arange(count) % period)
+        self.bits = (prbs(lanemodel.ORDERS[1], self.periods[1])[self.indices[1]]).astype(np.int8)
+
+    def levels(self, kernels, precursors):
+        """Sum over lanes of the symbols convolved with kernels (lanes, taps); entry n is
+        the level of bit n, for which tap j takes the symbol sent j - precursors bits earlier."""
+        total = np.zeros(self.count)
+        for lane, period in enumerate(self.periods):
+            folded = np.zeros(period)
+            np.add.at(folded, np.arange(kernels.shape[-1]) % period, kernels[lane])
+            circular = np.fft.irfft(self.spectra[lane] * np.fft.rfft(folded), period)
+            total += np.roll(circular, -precursors)[self.indices[lane]]
+        return total
+
+
+def _curve(params, values):
+    if params.after_curve is None:
+        return values
+    return np.interp(values, *params.after_curve)
+
+
+def slicer_levels(params, patterns, codes, cal=0, vref=None, jitter=None):
+    """Noise-free slicer-input level of every bit, slicer 0 on even bits, with the
+    reference at vref (V, the data mean by default) and timing errors jitter (s)."""
+    controls = link.Controls(vga1=codes[0], vga3=codes[1], ctle_cal=cal)
+    pulses, slopes, tails = link.pulse_kernels(params, controls, {})
+    reference = 0.0 if vref is None else -params.lf_gain * (vref - params.tap_mean)
+    levels = np.empty(patterns.count)
+    for slicer in range(link.SLICERS):
+        values = patterns.levels(pulses[:, slicer], params.precursors)
+        values += tails[:, slicer] @ np.array(patterns.means) + reference
+        if jitter is not None:
+            values += patterns.levels(slopes[:, slicer], params.precursors) * jitter
+        levels[slicer::2] = values[slicer::2]
+    return levels
+
+
+def centred_vref(params, levels, bits, trims):
+    """DAC code that puts the trim thresholds nearest the middle of the noise-free eye.
+    The after curve rises everywhere, so only the lowest one and highest zero count."""
+    ones = bits == 1
+    if ones.all() or not ones.any():
+        raise MeasureError("the victim's bits hold one value only")
+    thresholds = params.trim_levels[list(trims)] - params.offsets
+    edges = [(levels[slicer::2][ones[slicer::2]].min(), levels[slicer::2][~ones[slicer::2]].max())
+             for slicer in range(link.SLICERS)]
+    best, best_margin = None, -np.inf
+    for code in range(link.DAC_CODES):
+        shift = -params.lf_gain * (params.dac_levels[code] - params.tap_mean)
+        margin = min(min(_curve(params, low + shift) - threshold, threshold - _curve(params, high + shift))
+                     for (low, high), threshold in zip(edges, thresholds))
+        if params.polarity < 0:
+            margin = min(min(threshold - _curve(params, high + shift), _curve(params, low + shift) - threshold)
+                         for (low, high), threshold in zip(edges, thresholds))
+        if margin > best_margin:
+            best, best_margin = code, margin
+    return best
+
+
+def errors(params, codes, trims=(64, 64), vref_code=None, count=BITS, seed=1, patterns=None):
+    """Bit errors of lane 2 over count bits, with seeded noise at the slicer input and
+    seeded clock jitter turned into voltage by the local slope of the waveform."""
+    patterns = patterns if patterns is not None else Patterns(count)
+    bits = patterns.bits
+    quiet = slicer_levels(params, patterns, codes)
+    if vref_code is None:
+        vref_code = centred_vref(params, quiet, bits, trims)
+    shift = -params.lf_gain * (params.dac_levels[vref_code] - params.tap_mean)
+
+    generator = np.random.default_rng(seed)
+    jitter = params.jitter_rms * generator.standard_normal(patterns.count)
+    noise = params.noise_rms * generator.standard_normal(patterns.count)
+    levels = _curve(params, slicer_levels(params, patterns, codes, jitter=jitter) + shift)
+    thresholds = (params.trim_levels[list(trims)] - params.offsets)[np.arange(patterns.count) % 2]
+    decided = (levels + noise > thresholds).astype(np.int8)
+    if params.polarity < 0:
+        decided = 1 - decided
+    distance = (_curve(params, quiet + shift) - thresholds) * (2 * bits - 1) * params.polarity
+    return Estimate(rate=params.rate, bits=patterns.count, errors=int(np.count_nonzero(decided != bits)),
+                    noise_rms=params.noise_rms, jitter_rms=params.jitter_rms, vref_code=int(vref_code),
+                    margin=float(distance.min()))
+
+
+def long_eye(responses, codes, count=BITS, cal=0, steps=PHASES, curve=None, patterns=None):
+    """Inner eye of lane 2 over count bits, noise-free, at steps phases across one UI
+    about the widest phase of the pulse responses, with the width taken from
+    interpolated edges as in the transistor eye. curve is an after_curve of LinkParams."""
+    patterns = patterns if patterns is not None else Patterns(count)
+    response = responses.combined(codes, cal)
+    centre = responses.best_instant(codes, cal)
+    ones = patterns.bits == 1
+    row = np.empty(steps)
+    instants = centre + (np.arange(steps) - steps // 2) * responses.ui / steps
+    for step, instant in enumerate(instants):
+        values = patterns.levels(responses.at(response, responses.tap_times(instant)), link.PRECURSORS)
+        if curve is not None:
+            values = np.interp(values, *curve)
+        row[step] = values[ones].min() - values[~ones].max()
+    best = int(np.argmax(row))
+    return LongEye(height=float(row[best]), width_ui=open_width(row, best),
+                   phase_ui=float((instants[best] - centre) / responses.ui), bits=patterns.count)
+
+
+def figures(responses_by_rate, params_by_rate, codes, trims=(64, 64), vref_code=None, count=BITS, seed=1):
+    """Errors at each rate on the same codes, trims and reference, and the long-window
+    eye at each rate, as printable figures. The reference code is centred at the
+    first rate unless given."""
+    result = {}
+    patterns = Patterns(count)
+    for rate, params in params_by_rate.items():
+        tag = f"{int(round(rate / 1e9))}g"
+        found = errors(params, codes, trims, vref_code, count, seed, patterns)
+        vref_code = found.vref_code
+        eye = long_eye(responses_by_rate[rate], codes, count, curve=params.after_curve, patterns=patterns)
+        result.update({
+            f"errors_{tag}": found.errors,
+            f"bits_{tag}": found.bits,
+            f"margin_mv_{tag}": found.margin * 1e3,
+            f"long_eye_mv_{tag}": eye.height * 1e3,
+            f"long_width_ui_{tag}": eye.width_ui,
+        })
+        result["noise_mv"] = found.noise_rms * 1e3
+        result["jitter_ps"] = found.jitter_rms * 1e12
+        result["vref_code"] = found.vref_code
+    return result
+
