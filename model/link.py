@@ -473,18 +473,20 @@ class Responses:
         return (np.roll(response, -1, axis=-1) - np.roll(response, 1, axis=-1)) / (2 * self.step)
 
     def tap_times(self, sample_time, precursors=PRECURSORS, taps=TAPS):
+        if taps * self.ui > self.slicer.shape[-1] * self.step * (1 + 1e-9):
+            raise LinkError("the taps reach past the response grid, which would fold it")
         return sample_time + (np.arange(taps) - precursors) * self.ui
 
     def best_instant(self, codes, cal=0, precursors=PRECURSORS, taps=TAPS):
         """Sampling instant of the widest peak-distortion eye of lane 2 with the codes."""
         response = self.combined(codes, cal)
-        peak = np.argmax(response[1]) * self.step
+        peak = np.argmax(np.abs(response[1])) * self.step
         candidates = peak + (np.arange(OVERSAMPLE) - OVERSAMPLE // 2) * self.step
         best, best_height = None, -np.inf
         for instant in candidates:
             samples = self.at(response, self.tap_times(instant, precursors, taps))
-            main = samples[1, precursors]
-            height = main - (np.abs(samples).sum() - abs(main))
+            main = abs(samples[1, precursors])
+            height = main - (np.abs(samples).sum() - main)
             if height > best_height:
                 best, best_height = instant, height
         return best
