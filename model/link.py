@@ -3,6 +3,7 @@
 from dataclasses import dataclass, field, fields
 
 import numpy as np
+from scipy.signal import lfilter
 
 from . import lane as lanemodel
 from .measure import prbs
@@ -156,54 +157,46 @@ def load_params(path):
 # transmitter streams
 
 class Stream:
-    """A free-running source of symbols (+1 for a one, -1 for a zero) read a word at a time,
-    with the mean of each word taken from a running sum."""
+    """A free-running source of symbols (+1 for a one, -1 for a zero), read from any
+    position, with the sum of each word from a running sum."""
 
-    def __init__(self, bits):
+    def __init__(self, bits, longest):
         symbols = 2.0 * np.asarray(bits, dtype=float) - 1.0
         self.period = len(symbols)
-        repeats = int(np.ceil(WORD_BITS / self.period)) + 1
-        self.symbols = np.tile(symbols, repeats)
-        self.sums = [0.0] + np.cumsum(self.symbols).tolist()
-        self.position = 0
+        self.symbols = np.tile(symbols, int(np.ceil(longest / self.period)) + 1)
+        self.sums = np.concatenate([[0.0], np.cumsum(self.symbols)])
 
-    def take(self):
-        start = self.position
-        self.position = (start + WORD_BITS) % self.period
-        return (self.symbols[start:start + WORD_BITS],
-                (self.sums[start + WORD_BITS] - self.sums[start]) / WORD_BITS)
+    def read(self, position, words):
+        start = position % self.period
+        stop = start + words * WORD_BITS
+        edges = self.sums[start:stop + 1:WORD_BITS]
+        return self.symbols[start:stop], np.diff(edges)
 
 
-class Payload(Stream):
-    """Seeded random symbols, drawn a block at a time."""
+class Payload:
+    """Seeded random symbols, drawn in blocks that depend only on their place, so that
+    any stretch can be read again."""
 
     def __init__(self, seed, block=1 << 16):
-        self.generator = np.random.default_rng(seed)
+        self.seed = seed
         self.block = block
-        super().__init__(self.generator.integers(0, 2, block))
+        self.blocks = {}
 
-    def take(self):
-        if self.position + WORD_BITS > self.block:
-            super().__init__(self.generator.integers(0, 2, self.block))
-        return super().take()
+    def _block(self, number):
+        if number not in self.blocks:
+            if len(self.blocks) > 2:
+                self.blocks.clear()
+            bits = np.random.default_rng([self.seed, number]).integers(0, 2, self.block)
+            self.blocks[number] = 2.0 * bits - 1.0
+        return self.blocks[number]
 
-
-class Gaussian:
-    """Seeded normal numbers of a given rms, drawn a block at a time."""
-
-    def __init__(self, generator, scale, block=1 << 14):
-        self.generator = generator
-        self.scale = scale
-        self.block = block
-        self.values = scale * generator.standard_normal(block)
-        self.position = 0
-
-    def take(self):
-        if self.position + WORD_BITS > self.block:
-            self.values = self.scale * self.generator.standard_normal(self.block)
-            self.position = 0
-        self.position += WORD_BITS
-        return self.values[self.position - WORD_BITS:self.position]
+    def read(self, position, words):
+        count = words * WORD_BITS
+        first, last = position // self.block, (position + count - 1) // self.block
+        parts = np.concatenate([self._block(number) for number in range(first, last + 1)])
+        start = position - first * self.block
+        symbols = parts[start:start + count]
+        return symbols, symbols.reshape(words, WORD_BITS).sum(axis=1)
 
 
 def pulse_kernels(params, controls, coupling_scale):
@@ -224,6 +217,12 @@ def pulse_kernels(params, controls, coupling_scale):
 
 
 class Link:
+    """Lane 2's decisions word by word. The symbols of every lane are generated a batch
+    of words ahead, and the decisions for as many words as the controls stay the same;
+    a change of the partner's state or of the controls discards what lies ahead of it."""
+
+    AHEAD = 64
+
     def __init__(self, params, seed=1, noisy=True):
         if not isinstance(params, LinkParams):
             raise LinkError("Link needs a LinkParams")
@@ -237,34 +236,42 @@ class Link:
         self.noisy = noisy
 
         self.word_ns = WORD_BITS / params.rate * 1e9
-        generator = np.random.default_rng(seed)
-        self.noise = Gaussian(generator, params.noise_rms)
-        self.jitter = Gaussian(generator, params.jitter_rms)
+        self.generator = np.random.default_rng(seed)
         self.idle_bits = np.random.default_rng(seed + 1)
-        self.transmitters = [Stream(prbs(order, (1 << order) - 1)) for order in lanemodel.ORDERS]
+        longest = self.AHEAD * WORD_BITS
+        self.transmitters = [Stream(prbs(order, (1 << order) - 1), longest) for order in lanemodel.ORDERS]
         self.payload = Payload(seed + 2)
-        self.means = [1.0] * LANES
-        self.sources = []
-        self.wiring = None
 
-        # partner state as the logic requests it and as the partner applies it
+        # partner requests as (time at which the partner applies it, order, state)
         self.requested = (0, 0)
-        self.applied = (0, 0)
-        self.pending = []
+        self.schedule = [(-1.0, 0, (0, 0))]
 
-        # symbols in time order, one column a lane; the vector that meets the
-        # matrix adds each lane's slow mean (for the tails) and the reference error
+        # ring of symbols in time order, one column a lane; a parked lane sends
+        # ones, which the ring holds ahead of the last word written
         self.taps = params.pulses.shape[-1]
         self.span = self.taps + WORD_BITS - 1
-        self.ring = np.ones((4096 + self.span, LANES))
-        self.position = self.span
-        self.vector = np.ones(self.span * LANES + LANES + 1)
-        self.slow = [1.0] * LANES
+        self.ring = np.ones((8 * self.AHEAD * WORD_BITS + self.span, LANES))
+        self.base = self.span
         self.slow_step = float(1 - np.exp(-WORD_BITS / self.taps))
-
         step = self.word_ns * 1e-9
-        self.decay = [1 - np.exp(-step / tau) if tau > 0 else 1.0 for tau in params.tracking_tau]
-        self.reference = [params.tap_parked, params.tap_parked]
+        self.decay = [float(1 - np.exp(-step / tau)) if tau > 0 else 1.0 for tau in params.tracking_tau]
+
+        # state after the last word written, and one row for every word ahead
+        self.count = 0
+        self.positions = [0] * (LANES + 1)
+        self.slow = [1.0] * LANES
+        self.reference = [params.tap_parked] * 2
+        self.ahead_before = []
+        self.ahead_references = []
+        self.ahead_slow = []
+        self.wiring_key = None
+
+        self.words = 0
+        self.decided = []
+        self.decided_from = 0
+        self.decided_key = None
+        self.batch = 1
+
         self.pd_before = 1
         self.settled_at = 0.0
         self.last_word = 0
@@ -273,106 +280,152 @@ class Link:
         self.parity = np.arange(WORD_BITS) % 2
         self.weights = 1 << np.arange(WORD_BITS)
 
-    # partner
+    # partner and symbols
 
-    def _partner(self, controls):
-        request = (int(controls.partner_prbs) & 0xF, 1 if controls.trained else 0)
-        if request != self.requested:
-            self.requested = request
-            self.pending.append((self.time_ns + self.partner_delay_ns, request))
-        while self.pending and self.pending[0][0] <= self.time_ns + 1e-9:
-            self.applied = self.pending.pop(0)[1]
+    def _applied(self, time):
+        found = max((item for item in self.schedule if item[0] <= time + 1e-9), key=lambda item: item[1])
+        return found[2]
 
-    def _wire(self):
-        """Transmitter feeding each physical lane that sends, for the partner state applied."""
-        prbs_mask, trained = self.applied
-        self.sources = []
-        self.means = [1.0] * LANES
+    def _state(self, time):
+        return (self._applied(time), self.ignored_partner_bits, self.swap_neighbours)
+
+    def _sources(self, state):
+        (prbs_mask, trained), ignored, swapped = state
+        sources = []
         for bit in range(LANES):
-            lane = 2 - bit if self.swap_neighbours and bit in (0, 2) else bit
-            if (self.ignored_partner_bits >> bit) & 1:
+            lane = 2 - bit if swapped and bit in (0, 2) else bit
+            if (ignored >> bit) & 1:
                 continue
             if lane == 1 and trained:
-                self.sources.append((lane, self.payload))
+                sources.append((lane, LANES))
             elif (prbs_mask >> bit) & 1 or (trained and lane != 1):
-                self.sources.append((lane, self.transmitters[bit]))
+                sources.append((lane, bit))
+        return sources
 
-    def _push(self):
-        """Writes the next word of every sending lane into the ring and moves the slow
-        means and the tracking filter on by one word. A parked lane sends ones, which
-        the ring holds ahead of the write position."""
-        wiring = (self.applied, self.ignored_partner_bits, self.swap_neighbours)
-        if wiring != self.wiring:
-            self.wiring = wiring
-            self._wire()
-        if self.position + WORD_BITS > self.ring.shape[0]:
-            self.ring[:self.span] = self.ring[self.position - self.span:self.position]
-            self.ring[self.span:] = 1.0
-            self.position = self.span
-        rows = self.ring[self.position:self.position + WORD_BITS]
-        self.position += WORD_BITS
+    def _discard(self, first):
+        """Forgets the words ahead from index first on."""
+        if first >= self.count:
+            return
+        self.positions, self.slow, self.reference = (list(part) for part in self.ahead_before[first])
+        self.ring[self.base + first * WORD_BITS:] = 1.0
+        self.count = first
+        del self.ahead_before[first:]
+        del self.ahead_references[first:]
+        del self.ahead_slow[first:]
+        del self.decided[max(0, self.words + first - self.decided_from):]
 
-        means = self.means
-        for lane, source in self.sources:
-            rows[:, lane], means[lane] = source.take()
+    def _generate(self, words):
+        if self.base + (self.count + words) * WORD_BITS > self.ring.shape[0]:
+            keep = self.base - self.span
+            self.ring[:self.ring.shape[0] - keep] = self.ring[keep:].copy()
+            self.ring[self.ring.shape[0] - keep:] = 1.0
+            self.base -= keep
+        params = self.params
+        while words > 0:
+            # a stretch of words with one partner state
+            start = self.time_ns + self.count * self.word_ns
+            state = self._state(start)
+            length = words
+            later = [item[0] for item in self.schedule if item[0] > start + 1e-9]
+            if later:
+                length = max(1, min(length, int(np.ceil((min(later) - start) / self.word_ns - 1e-9))))
 
-        slow = self.slow
-        for lane in range(LANES):
-            slow[lane] += (means[lane] - slow[lane]) * self.slow_step
-        tap = self.params.tap_mean + (self.params.tap_parked - self.params.tap_mean) * means[1]
-        for index, decay in enumerate(self.decay):
-            self.reference[index] += (tap - self.reference[index]) * decay
-            tap = self.reference[index]
+            row = self.base + self.count * WORD_BITS
+            means = np.ones((length, LANES))
+            positions = np.tile(np.array(self.positions), (length, 1))
+            for lane, source in self._sources(state):
+                stream = self.payload if source == LANES else self.transmitters[source]
+                symbols, sums = stream.read(self.positions[source], length)
+                self.ring[row:row + length * WORD_BITS, lane] = symbols
+                positions[:, source] += np.arange(length) * WORD_BITS
+                self.positions[source] += length * WORD_BITS
+                means[:, lane] = sums / WORD_BITS
 
-    def vref(self, controls):
-        if controls.refsel:
-            code = int(controls.vref)
-            if not 0 <= code < DAC_CODES:
-                raise LinkError("vref code outside 0 to 63")
-            return self.params.dac_levels[code]
-        return self.reference[-1]
+            # slow means and tracking filter, word by word
+            a = self.slow_step
+            slow = lfilter([a], [1, a - 1], means, axis=0, zi=[[(1 - a) * value for value in self.slow]])[0]
+            taps = params.tap_mean + (params.tap_parked - params.tap_mean) * means[:, 1]
+            stages = []
+            signal = taps
+            for index, decay in enumerate(self.decay):
+                signal = lfilter([decay], [1, decay - 1], signal, zi=[(1 - decay) * self.reference[index]])[0]
+                stages.append(signal)
+            references = np.stack(stages, axis=1)
+
+            before_slow = [tuple(self.slow)] + [tuple(row) for row in slow[:-1].tolist()]
+            before_reference = [tuple(self.reference)] + [tuple(row) for row in references[:-1].tolist()]
+            self.ahead_before.extend(zip(positions.tolist(), before_slow, before_reference))
+            self.ahead_slow.extend(slow.tolist())
+            self.ahead_references.extend(references[:, -1].tolist())
+            self.slow = slow[-1].tolist()
+            self.reference = references[-1].tolist()
+            self.count += length
+            words -= length
+
+    def _commit(self):
+        """Drops the first word ahead, which has just been used."""
+        self.base += WORD_BITS
+        self.count -= 1
+        del self.ahead_before[0]
+        del self.ahead_references[0]
+        del self.ahead_slow[0]
+        self.words += 1
+        self.time_ns += self.word_ns
 
     # decisions
 
     def _matrix(self, controls):
-        """Matrices taking the symbol vector to the eight levels and slopes of a word,
-        and to the levels alone."""
         key = (int(controls.vga1), int(controls.vga3), 1 if controls.ctle_cal else 0,
                float(self.coupling_scale.get(1, 1.0)), float(self.coupling_scale.get(3, 1.0)))
         if key not in self.cache:
             pulses, slopes, tails = pulse_kernels(self.params, controls, self.coupling_scale)
             matrix = np.zeros((self.span, LANES, 2 * WORD_BITS))
             for bit in range(WORD_BITS):
-                slicer = bit % 2
                 rows = self.taps - 1 + bit - np.arange(self.taps)
-                matrix[rows, :, bit] = pulses[:, slicer, :].T
-                matrix[rows, :, WORD_BITS + bit] = slopes[:, slicer, :].T
-            extra = np.zeros((LANES + 1, 2 * WORD_BITS))
-            extra[:LANES, :WORD_BITS] = tails[:, self.parity]
-            extra[LANES, :WORD_BITS] = 1.0
-            full = np.vstack([matrix.reshape(self.span * LANES, 2 * WORD_BITS), extra])
-            self.cache[key] = (full, np.ascontiguousarray(full[:, :WORD_BITS]))
+                matrix[rows, :, bit] = pulses[:, bit % 2, :].T
+                matrix[rows, :, WORD_BITS + bit] = slopes[:, bit % 2, :].T
+            self.cache[key] = (matrix.reshape(self.span * LANES, 2 * WORD_BITS), tails[:, self.parity])
         return self.cache[key]
 
-    def levels(self, controls):
-        """Slicer-input voltages, with jitter but without noise or offsets, of the eight
-        bits last pushed."""
-        full, matrix = self._matrix(controls)
+    def vref(self, controls, index=0):
+        if controls.refsel:
+            code = int(controls.vref)
+            if not 0 <= code < DAC_CODES:
+                raise LinkError("vref code outside 0 to 63")
+            return self.params.dac_levels[code]
+        return self.ahead_references[index]
+
+    def _levels(self, controls, first, words, noisy):
+        """Slicer-input voltages (words, bits) of the words ahead from index first on,
+        with jitter when noisy, without noise or offsets."""
+        matrix, tails = self._matrix(controls)
         params = self.params
-        vector = self.vector
-        vector[:self.span * LANES] = self.ring[self.position - self.span:self.position].ravel()
-        vector[-LANES - 1:] = (*self.slow, -params.lf_gain * (self.vref(controls) - params.tap_mean))
-        if self.noisy and params.jitter_rms > 0:
-            product = vector @ full
-            values = product[:WORD_BITS] + product[WORD_BITS:] * self.jitter.take()
+        flat = self.ring.reshape(-1)
+        start = (self.base + first * WORD_BITS + WORD_BITS - self.span) * LANES
+        windows = np.lib.stride_tricks.as_strided(
+            flat[start:], shape=(words, self.span * LANES), strides=(WORD_BITS * LANES * flat.itemsize,
+                                                                      flat.itemsize), writeable=False)
+        product = windows @ matrix
+        values = product[:, :WORD_BITS] + np.array(self.ahead_slow[first:first + words]) @ tails
+        if controls.refsel:
+            values -= params.lf_gain * (self.vref(controls) - params.tap_mean)
         else:
-            values = vector @ matrix
+            references = np.array(self.ahead_references[first:first + words])
+            values -= params.lf_gain * (references - params.tap_mean)[:, None]
+        if noisy and params.jitter_rms > 0:
+            values += product[:, WORD_BITS:] * (params.jitter_rms * self.generator.standard_normal(values.shape))
         if params.after_curve is not None:
             values = np.interp(values, *params.after_curve)
         return values
 
+    def levels(self, controls):
+        """Noise-free slicer-input voltages of the eight bits of the next word, without the
+        slicer offsets."""
+        if self.count == 0:
+            self._generate(1)
+        return self._levels(controls, 0, 1, noisy=False)[0]
+
     def _thresholds(self, controls):
-        """Trim thresholds less the slicer offsets, one a bit of the word."""
         key = (int(controls.trim0), int(controls.trim180))
         if key not in self.thresholds:
             if not (0 <= key[0] < TRIM_CODES and 0 <= key[1] < TRIM_CODES):
@@ -381,31 +434,63 @@ class Link:
             self.thresholds[key] = levels[self.parity]
         return self.thresholds[key]
 
+    def _decide(self, controls):
+        """Decisions for a batch of words ahead, the batch doubling while the controls hold."""
+        key = (int(controls.vga1), int(controls.vga3), 1 if controls.ctle_cal else 0, int(controls.trim0),
+               int(controls.trim180), 1 if controls.refsel else 0, int(controls.vref),
+               float(self.coupling_scale.get(1, 1.0)), float(self.coupling_scale.get(3, 1.0)))
+        if key != self.decided_key:
+            self.decided_key = key
+            self.decided = []
+            self.batch = 1
+        index = self.words - self.decided_from
+        if 0 <= index < len(self.decided):
+            return self.decided[index]
+        thresholds = self._thresholds(controls)
+        words = self.batch
+        self.batch = min(2 * self.batch, self.AHEAD)
+        if self.count < words:
+            self._generate(words - self.count)
+        values = self._levels(controls, 0, words, self.noisy)
+        if self.noisy and self.params.noise_rms > 0:
+            values += self.params.noise_rms * self.generator.standard_normal(values.shape)
+        decided = values > thresholds
+        if self.params.polarity < 0:
+            decided = ~decided
+        self.decided = (decided @ self.weights).tolist()
+        self.decided_from = self.words
+        return self.decided[0]
+
     def word(self, controls):
-        self._partner(controls)
-        self._push()
+        request = (int(controls.partner_prbs) & 0xF, 1 if controls.trained else 0)
+        if request != self.requested:
+            self.requested = request
+            applies = self.time_ns + self.partner_delay_ns
+            self.schedule = [item for item in self.schedule if item[0] > self.time_ns] + \
+                [max((item for item in self.schedule if item[0] <= self.time_ns), key=lambda item: item[1])]
+            self.schedule.append((applies, max(item[1] for item in self.schedule) + 1, request))
+            self._discard(max(0, int(np.ceil((applies - self.time_ns) / self.word_ns - 1e-9))))
+        wiring = (self.ignored_partner_bits, self.swap_neighbours)
+        if wiring != self.wiring_key:
+            self.wiring_key = wiring
+            self._discard(0)
+        if self.count == 0:
+            self._generate(self.AHEAD)
 
         start = self.time_ns
         if not controls.pd and self.pd_before:
             self.settled_at = start + self.params.settle_ns
         self.pd_before = 1 if controls.pd else 0
-        self.time_ns += self.word_ns
 
         if not controls.clk_en:
-            return self.last_word
-        if controls.pd or start < self.settled_at:
-            self.last_word = int(self.idle_bits.integers(0, 256))
-            return self.last_word
-
-        thresholds = self._thresholds(controls)
-        values = self.levels(controls)
-        if self.noisy and self.params.noise_rms > 0:
-            values = values + self.noise.take()
-        decided = values > thresholds
-        if self.params.polarity < 0:
-            decided = ~decided
-        self.last_word = int(decided @ self.weights)
-        return self.last_word
+            word = self.last_word
+        elif controls.pd or start < self.settled_at:
+            word = int(self.idle_bits.integers(0, 256))
+        else:
+            word = self._decide(controls)
+        self.last_word = word
+        self._commit()
+        return word
 
     def adder_residual(self, lane, code):
         if lane not in (1, 3) or not 0 <= int(code) < CODES:

@@ -123,6 +123,25 @@ class DecisionTest(unittest.TestCase):
             model.word(controls)
         np.testing.assert_allclose(model.levels(controls), 0.0, atol=1e-9)
 
+    def test_tracking_follows_the_data_mean(self):
+        model = awake()
+        controls = running(refsel=0, partner_prbs=0b0010)
+        for _ in range(2000):
+            model.word(controls)
+        # PRBS7 holds 64 ones and 63 zeros
+        self.assertAlmostEqual(model.vref(controls), 0.6 + 0.1 / 127, delta=5e-4)
+
+    def test_changing_controls_give_the_same_words(self):
+        held = awake(noise_rms=0.0)
+        moved = awake(noise_rms=0.0)
+        controls = running(partner_prbs=0b1111, vga1=3, vga3=1)
+        first, second = [], []
+        for index in range(300):
+            first.append(held.word(controls))
+            moved.coupling_scale = {1: 1.0, 3: 1.0 + 1e-12 * (index % 2)}
+            second.append(moved.word(controls))
+        self.assertEqual(first, second)
+
     def test_reference_error_scales_by_the_low_frequency_gain(self):
         params = single_tap()
         model = link.Link(params)
