@@ -174,3 +174,49 @@ Equaliser peaking too high
 Time step too small at ff
    With a 2 ps largest step the ff lane run stopped at 100 ps on lane 1's pad.
    Fix: 1 ps, as the first runs used.
+
+Model
+-----
+
+Parked offset from the truncated pulse
+   With 128 taps the lane-2 pulse held 97.6% of its dc gain at tt, because the
+   skin and dielectric tail runs for tens of ns. With every lane parked and the
+   reference tracking, the missing 2.4% left 3.3 mV at the slicer, which offset
+   calibration would have trimmed into the codes. Fix: each response's rest
+   beyond the last tap is kept as a tail, multiplied by a slow mean of that
+   lane's symbols, so a parked line adds its full dc.
+
+Parked offset from the SDC's gain on data
+   Scaling lane 2's pulse by the SDC's describing gain on its own data (0.955
+   at tt) scaled the parked dc as well, while the tracking reference removes it
+   at the small-signal gain. Fix: the tail restores the lane's mean at the
+   small-signal gain, and only the data swing is compressed.
+
+Inverting receiver sampled at another instant
+   The default sampling instant was searched about the largest positive
+   sample, so a receiver with the opposite sign was sampled 0.8 UI away and
+   decided different bits. Fix: the search uses the magnitude of lane 2's
+   pulse, and a test compares the words of both signs.
+
+Folded response grid
+   A response grid shorter than the 128 taps folds the tail back onto the
+   main cursor. A synthetic grid of 64 UI doubled the main cursor and closed
+   the eye. Fix: the tap times fail when they reach past the grid (the builder
+   uses 40 ns, 640 UI at 16 Gb/s).
+
+Word cost of 150 us
+   Building each word from its own ring update, dot product, reference step
+   and noise draw took 40 to 150 us on the shared machine, most of it in the
+   overhead of about 25 numpy calls. Fix: the symbols of every lane are
+   generated 64 words ahead in stretches of one partner state, and decisions
+   are made for a batch that doubles while the controls hold. A partner
+   request or a control change discards what lies ahead of it. A held
+   controls word costs 17 to 19 us there.
+
+Million-bit estimate of 135 s
+   Convolving the four streams by 2^21-point transforms for each slicer phase,
+   each of 64 eye phases and each trial reference code took 135 s at tt. Fix:
+   each lane's share is periodic in its own PRBS, so it is found by a circular
+   convolution over one period and read out for every bit, and the reference
+   is centred from the lowest one and highest zero alone. The same figures
+   come out in 16 s.
