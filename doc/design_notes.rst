@@ -220,3 +220,15 @@ Million-bit estimate of 135 s
    convolution over one period and read out for every bit, and the reference
    is centred from the lowest one and highest zero alone. The same figures
    come out in 16 s.
+
+Link eye above the replay
+   The link and the million-bit estimate are linear from pad to equaliser,
+   with each lane's SDC taken as its describing gain on its own data (0.955 at
+   tt) and the equaliser's large-signal curve applied at the slicer. Over 1,370
+   bits at tt and codes 5 and 4 the link gives a 149 mV eye where the model's
+   replay with the SDC curve gives 109 mV, because the SDC compresses long runs
+   (12% at 100 mV) and the equaliser then lifts the transitions against a
+   lowered baseline, which no single gain reproduces. A least-squares linear
+   fit to the replay reaches only 132 mV. Not fixed: the estimate's margin is
+   optimistic by about this much, while the residuals, the VGA optima and the
+   eye centre agree with the replay.
