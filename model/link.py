@@ -267,10 +267,7 @@ class Link:
         self.wiring_key = None
 
         self.words = 0
-        self.decided = []
-        self.decided_from = 0
-        self.decided_key = None
-        self.batch = 1
+        self.batches = {}
 
         self.pd_before = 1
         self.settled_at = 0.0
@@ -312,7 +309,8 @@ class Link:
         del self.ahead_before[first:]
         del self.ahead_references[first:]
         del self.ahead_slow[first:]
-        del self.decided[max(0, self.words + first - self.decided_from):]
+        for start, decided, _ in self.batches.values():
+            del decided[max(0, self.words + first - start):]
 
     def _generate(self, words):
         if self.base + (self.count + words) * WORD_BITS > self.ring.shape[0]:
@@ -435,20 +433,20 @@ class Link:
         return self.thresholds[key]
 
     def _decide(self, controls):
-        """Decisions for a batch of words ahead, the batch doubling while the controls hold."""
+        """Decisions for a batch of words ahead, one batch for each recent set of controls,
+        which doubles each time that set is met again past its end."""
         key = (int(controls.vga1), int(controls.vga3), 1 if controls.ctle_cal else 0, int(controls.trim0),
                int(controls.trim180), 1 if controls.refsel else 0, int(controls.vref),
                float(self.coupling_scale.get(1, 1.0)), float(self.coupling_scale.get(3, 1.0)))
-        if key != self.decided_key:
-            self.decided_key = key
-            self.decided = []
-            self.batch = 1
-        index = self.words - self.decided_from
-        if 0 <= index < len(self.decided):
-            return self.decided[index]
+        batch = self.batches.get(key)
+        if batch is None:
+            if len(self.batches) >= 8:
+                self.batches.clear()
+            batch = self.batches[key] = [self.words, [], 1]
+        start, decided, words = batch
+        if 0 <= self.words - start < len(decided):
+            return decided[self.words - start]
         thresholds = self._thresholds(controls)
-        words = self.batch
-        self.batch = min(2 * self.batch, self.AHEAD)
         if self.count < words:
             self._generate(words - self.count)
         values = self._levels(controls, 0, words, self.noisy)
@@ -457,9 +455,8 @@ class Link:
         decided = values > thresholds
         if self.params.polarity < 0:
             decided = ~decided
-        self.decided = (decided @ self.weights).tolist()
-        self.decided_from = self.words
-        return self.decided[0]
+        self.batches[key] = [self.words, (decided @ self.weights).tolist(), min(2 * words, self.AHEAD)]
+        return self.batches[key][1][0]
 
     def word(self, controls):
         request = (int(controls.partner_prbs) & 0xF, 1 if controls.trained else 0)
