@@ -209,9 +209,10 @@ Word cost of 150 us
    and noise draw took 40 to 150 us on the shared machine, most of it in the
    overhead of about 25 numpy calls. Fix: the symbols of every lane are
    generated 64 words ahead in stretches of one partner state, and decisions
-   are made for a batch that doubles while the controls hold. A partner
-   request or a control change discards what lies ahead of it. A held
-   controls word costs 17 to 19 us there.
+   are made in batches, one for each recent set of controls, that double each
+   time the set is met again. A partner request discards what lies ahead of
+   the instant at which it applies. A word costs 18 to 20 us there with the
+   controls held, and 34 us with a trim code changed every word.
 
 Million-bit estimate of 135 s
    Convolving the four streams by 2^21-point transforms for each slicer phase,
