@@ -270,6 +270,47 @@ def receiver_noise(run, reference, codes):
     return value
 
 
+def tracking_poles(run):
+    """Time constants of the term's tracking filter (refsel low) from its step response,
+    fitted as two real poles."""
+    lines = [
+        "vdd2 vdd2 0 {vdd}",
+        "vpad pad 0 pwl(0 {vdd} 5n {vdd} 5.02n {vdd - 0.02})",
+        "vsel sel 0 0",
+        "vdac vdac 0 {vdd}",
+        "xterm pad tap vref vdac sel vdd2 0 term",
+        ".control",
+        "tran 50p 505n",
+        "wrdata tracking.txt v(tap) v(vref)",
+        ".endc",
+    ]
+    run.simulate("tracking", "\n".join(lines))
+    data = read_table(os.path.join(run.work, "tracking.txt"), 2)
+    if data[-1, 0] < 504e-9:
+        raise BenchError("tracking: the transient stopped early")
+    after = data[:, 0] >= 5.02e-9
+    times = data[after, 0] - 5.02e-9
+    start, final = data[0, 3], data[-1, 1]
+    if abs(final - start) < 1e-3:
+        raise BenchError("tracking: vref did not follow the tap")
+    response = (data[after, 3] - start) / (final - start)
+    best = None
+    for first in np.geomspace(2e-9, 200e-9, 60):
+        for second in np.concatenate(([0.0], np.geomspace(0.2e-9, 100e-9, 50))):
+            if second >= first:
+                continue
+            if second == 0:
+                model = 1 - np.exp(-times / first)
+            else:
+                model = 1 - (first * np.exp(-times / first) - second * np.exp(-times / second)) / (first - second)
+            error = float(np.max(np.abs(model - response)))
+            if best is None or error < best[0]:
+                best = (error, first, second)
+    if best[0] > 0.05:
+        raise BenchError(f"tracking: two real poles fit the step only within {best[0]:.3f}")
+    return best[1], best[2]
+
+
 def bias_settle(run):
     """Time from pd falling to nbias and pbias within 1% of their final levels."""
     lines = [
