@@ -290,7 +290,7 @@ def tracking_poles(run):
         raise BenchError("tracking: the transient stopped early")
     after = data[:, 0] >= 5.02e-9
     times = data[after, 0] - 5.02e-9
-    start, final = data[0, 3], data[-1, 1]
+    start, final = data[0, 3], data[-1, 3]
     if abs(final - start) < 1e-3:
         raise BenchError("tracking: vref did not follow the tap")
     response = (data[after, 3] - start) / (final - start)
