@@ -193,14 +193,14 @@ foreach common 0.45 0.50
     let threshold = 1000 * (pinlow + pinhigh) / 2
     echo "threshold at code $code, cm $common: $&threshold mV"
     if c = 0
-      let span = min(span, threshold / 1000) * 1
-      if threshold < 0
+      let span = min(span, -threshold / 1000) * 1
+      if threshold > 0
         let failed = failed + 1
       end
     end
     if c = 127
-      let span = min(span, -threshold / 1000) * 1
-      if threshold > 0
+      let span = min(span, threshold / 1000) * 1
+      if threshold < 0
         let failed = failed + 1
       end
     end
@@ -211,7 +211,7 @@ foreach common 0.45 0.50
     end
     if c = lastcode + 1
       let stepmax = max(stepmax, abs(threshold - lastthreshold)) * 1
-      if threshold > lastthreshold
+      if threshold < lastthreshold
         let reversals = reversals + 1
       end
     end
