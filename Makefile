@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(LEAVES))
 
-.PHONY: all venv netlists channel lane test signoff plots clean
+.PHONY: all venv netlists channel lane rtl logic test signoff plots clean
 
 all: netlists channel
 
@@ -27,7 +27,19 @@ build/channel/channel.sp: model/channel.py scripts/make_channel.py build/venv/.d
 lane: all
 	signoff sim signoff/lane.toml lane --corner tt
 
-test: all
+# slang must report no warning, and no latch may survive synthesis
+rtl: build/rtl/rx_ctrl.log
+
+build/rtl/rx_ctrl.log: rtl/rx_ctrl.ys $(wildcard rtl/*.sv)
+	@mkdir -p build/rtl
+	cd rtl && yosys -q -l ../build/rtl/rx_ctrl.tmp rx_ctrl.ys
+	grep -q "Build succeeded: 0 errors, 0 warnings" build/rtl/rx_ctrl.tmp
+	mv build/rtl/rx_ctrl.tmp $@
+
+logic: all rtl
+	signoff sim signoff/lane.toml logic --corner tt
+
+test: all rtl
 	$(PYTHON) -m unittest discover -s tests -v
 
 signoff: all
@@ -37,4 +49,4 @@ plots: all
 	$(PYTHON) scripts/plots.py doc
 
 clean:
-	rm -rf build/cells build/channel build/signoff
+	rm -rf build/cells build/channel build/signoff build/rtl
