@@ -1,0 +1,97 @@
+import json
+import os
+import sys
+
+from cocotb_tools.runner import get_runner
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+RTL = [os.path.join(ROOT, "rtl", name + ".sv")
+       for name in ("deser", "prbs7", "offset_cal", "vga_cal", "vref_cal", "seq", "regs", "rx_ctrl")]
+TESTBENCH = os.path.join(HERE, "tb_rx_ctrl.sv")
+
+
+class HarnessError(RuntimeError):
+    pass
+
+
+def link_path(make_link):
+    module = make_link.__module__
+    name = make_link.__qualname__
+    if "<" in name or "." in name:
+        raise HarnessError(f"{module}.{name} cannot be imported by the simulator")
+    return f"{module}:{name}"
+
+
+def simulate(toplevel, sources, tests, out_dir, environment):
+    runner = get_runner("icarus")
+    build_dir = os.path.join(out_dir, "build_" + toplevel)
+    runner.build(sources=sources, hdl_toplevel=toplevel, build_dir=build_dir,
+                 build_args=["-g2012"], timescale=("1ps", "1ps"), always=True,
+                 log_file=os.path.join(out_dir, f"build_{toplevel}.log"))
+    runner.test(test_module="cases", hdl_toplevel=toplevel, testcase=tests, build_dir=build_dir,
+                test_dir=out_dir, extra_env=environment, seed=1,
+                results_xml=os.path.join(out_dir, f"results_{toplevel}.xml"),
+                log_file=os.path.join(out_dir, f"sim_{toplevel}.log"))
+
+
+def run_cases(make_link, out_dir, cases=None):
+    """Runs the cases (all when None) and the reset test, and returns the
+    figures with a line per case."""
+    sys.path.insert(0, HERE)
+    import cases as catalogue
+
+    names = list(cases) if cases is not None else list(catalogue.CASES)
+    unknown = [name for name in names if name not in catalogue.CASES]
+    if unknown:
+        raise HarnessError(f"no case named {', '.join(unknown)}")
+
+    os.makedirs(out_dir, exist_ok=True)
+    for stale in ("cases.jsonl", "reset.json"):
+        if os.path.exists(os.path.join(out_dir, stale)):
+            os.remove(os.path.join(out_dir, stale))
+
+    paths = [HERE] + [path for path in sys.path if path and os.path.isdir(path)]
+    environment = {
+        "LOGIC_LINK": link_path(make_link),
+        "LOGIC_OUT": os.path.abspath(out_dir),
+        "PYTHONPATH": os.pathsep.join(dict.fromkeys(paths)),
+    }
+    simulate("tb_rx_ctrl", RTL + [TESTBENCH], names, out_dir, environment)
+    simulate("rx_ctrl", RTL, ["reset_unknowns"], out_dir, environment)
+
+    results = {}
+    log = os.path.join(out_dir, "cases.jsonl")
+    if os.path.exists(log):
+        for line in open(log):
+            entry = json.loads(line)
+            results[entry["case"]] = entry
+
+    lines = []
+    figures = {}
+    failures = 0
+    for name in names:
+        entry = results.get(name)
+        if entry is None:
+            failures += 1
+            lines.append(f"{name}: MISS, did not finish")
+            continue
+        failures += not entry["ok"]
+        lines.append(f"{name}: {'pass' if entry['ok'] else 'MISS'}, {entry['detail']}")
+        figures.update(entry["figures"])
+
+    reset_file = os.path.join(out_dir, "reset.json")
+    if os.path.exists(reset_file):
+        reset_unknowns = json.load(open(reset_file))["reset_unknowns"]
+    else:
+        reset_unknowns = None
+        failures += 1
+        lines.append("reset test: MISS, did not finish")
+
+    figures.update({
+        "failures": failures,
+        "cases": len(names),
+        "unreachable_timeouts": figures.get("unreachable_timeouts", 0),
+        "reset_unknowns": reset_unknowns,
+    })
+    return figures, lines
