@@ -267,7 +267,7 @@ def format_codes(codes):
     return "trims {} {}, vga {} {}, vref {}".format(*codes)
 
 
-def model_optimum(link, lane):
+def optimum_code(link, lane):
     residuals = [link.adder_residual(lane, code) for code in range(8)]
     best = min(range(8), key=lambda code: residuals[code])
     return best, residuals
@@ -308,6 +308,10 @@ async def case_normal(dut, out_dir):
     if not done or not now.controls.trained or now.fault:
         return False, f"not trained (step {now.state}, fault {now.fault})", {}
     problems = check_training(bench, bench.released_ns)
+    for lane, code in ((1, now.controls.vga1), (3, now.controls.vga3)):
+        optimum, _ = optimum_code(link, lane)
+        if abs(code - optimum) > 1:
+            problems.append(f"vga{lane} at {code}, model optimum {optimum}")
     train_us = (now.time_ns - bench.released_ns) / 1000
     BASELINE["codes"] = now.codes()
     detail = f"trained in {train_us:.2f} us, {format_codes(now.codes())}"
@@ -316,7 +320,7 @@ async def case_normal(dut, out_dir):
 
 async def case_unreachable(dut, out_dir):
     link = link_factory()(16e9)
-    optimum, _ = model_optimum(link, 1)
+    optimum, _ = optimum_code(link, 1)
     scale = 16 / max(optimum, 1)
     link.coupling_scale = dict(link.coupling_scale)
     link.coupling_scale[1] = scale
@@ -561,7 +565,7 @@ async def case_model_optimum(dut, out_dir):
     ok = True
     parts = []
     for lane, code in ((1, codes[2]), (3, codes[3])):
-        optimum, residuals = model_optimum(link, lane)
+        optimum, residuals = optimum_code(link, lane)
         ok = ok and abs(code - optimum) <= 1
         parts.append(f"lane {lane}: logic {code} ({residuals[code]:.3f}), model {optimum} ({residuals[optimum]:.3f})")
     return ok, "; ".join(parts), {}

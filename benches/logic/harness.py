@@ -35,9 +35,10 @@ def simulate(toplevel, sources, tests, out_dir, environment):
                 log_file=os.path.join(out_dir, f"sim_{toplevel}.log"))
 
 
-def run_cases(make_link, out_dir, cases=None):
+def run_cases(make_link, out_dir=None, cases=None):
     """Runs the cases (all when None) and the reset test, and returns the
     figures with a line per case."""
+    out_dir = out_dir or os.path.join(ROOT, "build", "logic")
     sys.path.insert(0, HERE)
     import cases as catalogue
 
@@ -63,9 +64,10 @@ def run_cases(make_link, out_dir, cases=None):
     results = {}
     log = os.path.join(out_dir, "cases.jsonl")
     if os.path.exists(log):
-        for line in open(log):
-            entry = json.loads(line)
-            results[entry["case"]] = entry
+        with open(log) as handle:
+            for line in handle:
+                entry = json.loads(line)
+                results[entry["case"]] = entry
 
     lines = []
     figures = {}
@@ -82,7 +84,8 @@ def run_cases(make_link, out_dir, cases=None):
 
     reset_file = os.path.join(out_dir, "reset.json")
     if os.path.exists(reset_file):
-        reset_unknowns = json.load(open(reset_file))["reset_unknowns"]
+        with open(reset_file) as handle:
+            reset_unknowns = json.load(handle)["reset_unknowns"]
     else:
         reset_unknowns = None
         failures += 1

@@ -1,0 +1,31 @@
+#!/usr/bin/env python3
+"""Logic bench: rx_ctrl in Icarus under cocotb, closed around the lane model
+built from the block simulations at the corner."""
+
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "benches", "logic"))
+
+from harness import run_cases  # noqa: E402
+from lane import link_from_blocks  # noqa: E402
+
+
+def main():
+    out_dir = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic")
+    figures, lines = run_cases(link_from_blocks, out_dir)
+    for line in lines:
+        print(line)
+    if any(value is None for value in figures.values()):
+        print("logic bench error: a figure was not produced", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
