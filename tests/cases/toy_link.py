@@ -21,7 +21,7 @@ SLICER_OFFSET = (12.0, -9.0)
 # each VGA code adds its own offset at the slicer
 VGA_OFFSET = {1: 1.5, 3: -1.2}
 # crosstalk at the slicer with the VGA off, the code that cancels it and the
-# part that no code can cancel
+# part that no code can cancel, which peaks on the same patterns as the rest
 CROSSTALK = {1: 30.0, 3: 18.0}
 OPTIMUM = {1: 5.0, 3: 4.0}
 FLOOR = {1: 4.5, 3: 2.7}
@@ -50,7 +50,7 @@ class ToyLink:
         self.random = random.Random(seed)
         self.patterns = {lane: sequence(order) for lane, order in LANE_ORDER.items()}
         self.position = {lane: 0 for lane in LANE_ORDER}
-        self.history = {lane: [1, 1, 1] for lane in LANE_ORDER}
+        self.history = {lane: [1, 1, 1, 1] for lane in LANE_ORDER}
         self.requested = (0, 0)
         self.pending = []
         self.applied = (0, 0)
@@ -104,7 +104,7 @@ class ToyLink:
             self.position[lane] += 1
         history = self.history[lane]
         history.insert(0, bit)
-        del history[3:]
+        del history[4:]
         return history
 
     # one clk_2g cycle
@@ -135,7 +135,7 @@ class ToyLink:
             for lane, code in ((1, controls.vga1), (3, controls.vga3)):
                 source = levels[lane]
                 slope = (source[0] - source[1]) / 2
-                late = (source[1] - source[2]) / 2
+                late = (source[2] - source[3]) / 2
                 scale = self.coupling_scale[lane]
                 signal += CROSSTALK[lane] * (scale - code / OPTIMUM[lane]) * slope
                 signal += FLOOR[lane] * late
