@@ -138,6 +138,28 @@ Measure lines read as figures
    .meas statements print their own "name = value" lines, which the sign-off
    reads as figures. Fix: vector arithmetic and explicit echo lines.
 
+Logic
+-----
+
+Trim search decided before the last word
+   The first offset_cal compared the ones count in the same cycle that added
+   the last word, so every probe judged one word fewer than CAL_WORDS. It was
+   found on reading the RTL before the first simulation. Fix: a decision
+   cycle after the count.
+
+A case hid a helper of the same name
+   cocotb finds tests among the module's globals, and the case model_optimum
+   replaced the helper function of that name, so two cases crashed on the
+   first full run. Fix: the helper is optimum_code.
+
+Stand-in residual peaking apart from the crosstalk
+   The toy lane took its uncancelled crosstalk from the previous bit's
+   transition, which never has the sign of the present one, so lane 1 read
+   codes 4 and 5 within one trim step of each other and trainings after an
+   idle settled one code apart. Fix: the uncancelled part comes from the
+   transition two bits earlier, so it peaks on the same patterns and the
+   stand-in's adder_residual holds at the slicer.
+
 Lane
 ----
 
