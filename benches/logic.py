@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Logic bench: rx_ctrl in Icarus under cocotb, closed around the lane model
-built from the block simulations at the corner."""
+"""Logic bench: rx_ctrl in Icarus under cocotb around the lane model."""
 
 import os
 import sys

@@ -155,8 +155,8 @@ A case hid a helper of the same name
 Stand-in residual peaking apart from the crosstalk
    The toy lane took its uncancelled crosstalk from the previous bit's
    transition, which never has the sign of the present one, so lane 1 read
-   codes 4 and 5 within one trim step of each other and trainings after an
-   idle settled one code apart. Fix: the uncancelled part comes from the
+   codes 4 and 5 alike (13 and 13 in one run) and trainings after an idle
+   settled one code apart. Fix: the uncancelled part comes from the
    transition two bits earlier, so it peaks on the same patterns and the
    stand-in's adder_residual holds at the slicer.
 

@@ -1,7 +1,3 @@
-"""Cases of the rx_ctrl bench, run by cocotb inside Icarus around a lane
-object with the decision interface (word, adder_residual and the scenario
-knobs). harness.run_cases starts the simulation and reads the results."""
-
 import importlib
 import json
 import os
@@ -638,7 +634,6 @@ for _name, _function in CASES.items():
 
 @cocotb.test()
 async def reset_unknowns(dut):
-    """Counts unknown output bits during and after reset, with rx_ctrl alone."""
     out_dir = os.environ["LOGIC_OUT"]
     outputs = ["rx_word", "rx_valid", "reg_rdata", "pd", "clk_en", "refsel", "ctle_cal", "vref",
                "vga1", "vga3", "trim0", "trim180", "partner_prbs", "trained", "fault"]

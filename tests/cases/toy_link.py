@@ -1,8 +1,6 @@
-"""A small stand-in for the lane model with the same decision interface, for
-the logic's unit tests. Levels are in mV at the slicer input unless named."""
-
-import math
 import random
+
+# levels in mV at the slicer input unless named otherwise
 
 PRBS_TAPS = {7: (7, 6), 9: (9, 5), 11: (11, 9), 15: (15, 14)}
 LANE_ORDER = {1: 9, 2: 7, 3: 11, 4: 15}
