@@ -8,7 +8,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches", "logic"))
 
 from harness import HarnessError, run_cases  # noqa: E402
-from tests.cases.toy_link import ToyLink, make_toy  # noqa: E402
+from tests.cases.toy_link import ToyLink, make_broken, make_dead, make_toy  # noqa: E402
 
 SHORT_CASES = ["normal", "unreachable", "absent", "idle_step_5", "partner_late", "wake_8g", "registers"]
 
@@ -36,6 +36,20 @@ class HarnessInputTest(unittest.TestCase):
     def test_link_that_cannot_be_imported_fails(self):
         with tempfile.TemporaryDirectory() as folder, self.assertRaises(HarnessError):
             run_cases(lambda rate: ToyLink(rate), folder, ["normal"])
+
+
+class BadLaneTest(unittest.TestCase):
+    def test_dead_lane_is_a_miss(self):
+        with tempfile.TemporaryDirectory() as folder:
+            figures, lines = run_cases(make_dead, folder, ["normal"])
+        self.assertEqual(figures["failures"], 1)
+        self.assertIn("MISS", lines[0])
+
+    def test_crashing_lane_is_a_miss(self):
+        with tempfile.TemporaryDirectory() as folder:
+            figures, lines = run_cases(make_broken, folder, ["normal", "registers"])
+        self.assertEqual(figures["failures"], 2)
+        self.assertTrue(all("MISS" in line for line in lines))
 
 
 class LogicBenchTest(unittest.TestCase):

@@ -158,3 +158,22 @@ class ToyLink:
 
 def make_toy(rate=16e9):
     return ToyLink(rate)
+
+
+class DeadLink(ToyLink):
+    def word(self, controls):
+        super().word(controls)
+        return 0
+
+
+class BrokenLink(ToyLink):
+    def word(self, controls):
+        raise ValueError("no lane")
+
+
+def make_dead(rate=16e9):
+    return DeadLink(rate)
+
+
+def make_broken(rate=16e9):
+    return BrokenLink(rate)
