@@ -415,6 +415,9 @@ controls against time of the normal training, to its run folder.
    * - model_optimum
      - the trained VGA codes against the model's adder-output residual
      - each code within one of the model optimum
+   * - watchdog
+     - TIMEOUT written to 1 us before training
+     - fault with the watchdog flag
    * - registers
      - register access in idle after reset
      - reset values as in the table above, write and read-back, codes read back

@@ -87,9 +87,11 @@ module seq (
     localparam int DAC_SETTLE_NS = 24;
     localparam int ATTEMPTS      = 3;
 
-    // time in the present state, 1/16 ns
+    // time in the present state, 1/16 ns, and whole us for the watchdog
     logic [29:0] elapsed;
-    logic [29:0] timeout_q4;
+    logic [16:0] part_us;
+    logic [16:0] part_next;
+    logic [15:0] step_us;
     logic        fresh;
     logic [1:0]  attempts;
     logic        active_word;
@@ -98,7 +100,7 @@ module seq (
         return {8'b0, ns, 4'b0};
     endfunction
 
-    assign timeout_q4  = 30'(timeout_us) * 30'd16000;
+    assign part_next   = part_us + 17'(rate);
     assign active_word = rx_valid && rx_word != 16'h0000 && rx_word != 16'hffff;
 
     assign offset_start = fresh && (state == S_OFFSET || state == S_OFFSET2);
@@ -121,6 +123,8 @@ module seq (
         if (!rst_n) begin
             state      <= S_OFF;
             elapsed    <= '0;
+            part_us    <= '0;
+            step_us    <= '0;
             fresh      <= 1'b1;
             attempts   <= '0;
             incomplete <= 1'b1;
@@ -133,13 +137,20 @@ module seq (
         end else begin
             fresh   <= 1'b0;
             elapsed <= elapsed > 30'h3fff_0000 ? elapsed : elapsed + 30'(rate);
+            if (part_next >= 17'd16000) begin
+                part_us <= part_next - 17'd16000;
+                if (step_us != 16'hffff)
+                    step_us <= step_us + 16'd1;
+            end else begin
+                part_us <= part_next;
+            end
 
             if (idle && state != S_IDLE && !(state == S_OFF && !auto_train)) begin
                 go(S_IDLE);
             end else if (retrain && state != S_IDLE) begin
                 attempts <= '0;
                 go(S_SETTLE);
-            end else if (step_timed && elapsed >= timeout_q4) begin
+            end else if (step_timed && step_us >= timeout_us) begin
                 flags[F_WATCHDOG] <= 1'b1;
                 go(S_FAULT);
             end else begin
@@ -245,6 +256,8 @@ module seq (
     task automatic go(input logic [4:0] target);
         state   <= target;
         elapsed <= '0;
+        part_us <= '0;
+        step_us <= '0;
         fresh   <= 1'b1;
     endtask
 

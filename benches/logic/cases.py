@@ -42,8 +42,10 @@ A_CODES0 = 14
 A_CODES1 = 15
 RESET_VALUES = {0: 1, 3: 16, 4: 66, 5: 50, 6: 48, 7: 40, 8: 20, 9: 36, 10: 12, 11: 128, 12: 37, 13: 16}
 
+A_TIMEOUT = 13
 F_ABSENT1 = 1 << 0
 F_TIMEOUT1 = 1 << 1
+F_WATCHDOG = 1 << 9
 
 TAU_NS = RESET_VALUES[A_TAU]
 SETTLE_NS = RESET_VALUES[5]
@@ -567,6 +569,20 @@ async def case_model_optimum(dut, out_dir):
     return ok, "; ".join(parts), {}
 
 
+async def case_watchdog(dut, out_dir):
+    bench = Bench(dut, link_factory()(16e9))
+    await bench.start(idle=1)
+    await bench.write(A_TIMEOUT, 1)
+    await bench.set_idle(0)
+    await bench.train()
+    flags = await bench.read(A_FLAGS)
+    bench.stop()
+    entries = bench.entries()
+    step = entries[-2].state if len(entries) > 1 else None
+    ok = bool(flags & F_WATCHDOG) and bench.now.fault and not bench.now.controls.trained
+    return ok, f"time-out of 1 us, flags 0x{flags:03x}, stopped after step {step}", {}
+
+
 async def case_registers(dut, out_dir):
     bench = Bench(dut, link_factory()(16e9))
     await bench.start(idle=1)
@@ -603,6 +619,7 @@ CASES = {
     "payload": case_payload,
     "wake_8g": case_wake_8g,
     "model_optimum": case_model_optimum,
+    "watchdog": case_watchdog,
     "registers": case_registers,
 }
 
