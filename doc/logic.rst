@@ -445,7 +445,7 @@ filter of 25 ns per pole.
    * - figure
      - value
    * - cases, failures
-     - 23, 0
+     - 24, 0
    * - reset_unknowns
      - 0
    * - training from reset
@@ -456,7 +456,7 @@ filter of 25 ns per pole.
      - 104, 104 and 116 ns
    * - wake at 8 Gb/s
      - 109 ns
-   * - wall time, all 23 cases and the reset test
-     - 152 s
+   * - wall time, all 24 cases and the reset test
+     - 141 s
    * - wall time, tests/test_logic.py
-     - 34 s
+     - 35 s
