@@ -357,7 +357,7 @@ Synthesis
 
 ``make rtl`` reads the RTL with Yosys's built-in read_slang, synthesises
 rx_ctrl to generic cells, and fails on any slang warning or error and on any
-latch. ``make test`` runs it first. The result has about 4,200 generic
+latch. ``make test`` runs it first. The result has about 4,000 generic
 cells.
 
 Bench
