@@ -232,7 +232,9 @@ Wake releases pd and the clocks and asks the partner for PRBS on every lane.
 After the SETTLE timer it waits for a lane 2 word that holds both ones and
 zeros (at most four TAU), because a partner that resumes late leaves the line
 parked for a while. It then checks PRBS for CHECK_NS and sets trained. Any
-error starts a full retrain. A wake from an idle that interrupted training
+error starts a full retrain. The partner stops payload when it sees trained
+fall, so the check never meets payload as long as idle and SETTLE together
+outlast the partner's delay. A wake from an idle that interrupted training
 always retrains in full, from the settle and park steps with refsel low, so
 the reference tracks for four TAU after the lanes park.
 
@@ -407,7 +409,7 @@ controls against time of the normal training, to its run folder.
      - bit errors injected during the wake check
      - full retrain, codes within one of an uninterrupted run
    * - payload
-     - 2 us of payload after training, then idle and wake
+     - 2 us of payload after training, then idle and wake, twice: after 1 us of idle, and after 20 ns of idle with the partner 60 ns late
      - no check or step change during payload, neighbours never parked, wake within 200 ns
    * - wake_8g
      - training and wake at 8 Gb/s with RATE at 32

@@ -52,6 +52,7 @@ SETTLE_NS = RESET_VALUES[5]
 WAKE_LIMIT_NS = 200
 TRAIN_LIMIT_NS = 40000
 IDLE_NS = 1000
+SHORT_IDLE_NS = 20
 PAYLOAD_NS = 2000
 CODE_FIELDS = ("trim0", "trim180", "vga1", "vga3", "vref")
 
@@ -511,24 +512,33 @@ async def case_payload(dut, out_dir):
         bench.stop()
         return False, "not trained", {}
     trained_at = bench.now.time_ns
-    await bench.wait_ns(PAYLOAD_NS)
     problems = []
-    for s in bench.since(trained_at):
-        if s.state != S_TRAINED or s.controls.partner_prbs != 0b1111:
-            problems.append(f"left trained during payload (step {s.state})")
-            break
-    released, done = await wake_from_idle(bench)
+    wakes = []
+
+    # a long idle, then one shorter than the partner's delay, so that payload
+    # is still on the line when idle is released
+    for idle_ns, delay_ns in ((IDLE_NS, 0), (SHORT_IDLE_NS, 60)):
+        payload_from = bench.now.time_ns
+        await bench.wait_ns(PAYLOAD_NS)
+        for s in bench.since(payload_from):
+            if s.state != S_TRAINED or s.controls.partner_prbs != 0b1111:
+                problems.append(f"left trained during payload (step {s.state})")
+                break
+        bench.link.partner_delay_ns = delay_ns
+        released, done = await wake_from_idle(bench, idle_ns)
+        wake_ns = bench.now.time_ns - released
+        wakes.append(f"wake {wake_ns:.0f} ns after {idle_ns} ns of idle")
+        if not bench.now.controls.trained or bench.visited(S_PARK, trained_at):
+            problems.append(f"retrained after {idle_ns} ns of idle")
+        if wake_ns > WAKE_LIMIT_NS:
+            problems.append(f"wake {wake_ns:.0f} ns")
     bench.stop()
+
     for s in bench.since(trained_at):
         if s.controls.partner_prbs & 0b1101 != 0b1101:
             problems.append("neighbours parked by lane 2")
             break
-    wake_ns = bench.now.time_ns - released
-    if not bench.now.controls.trained or bench.visited(S_PARK, trained_at):
-        problems.append("retrained on wake")
-    if wake_ns > WAKE_LIMIT_NS:
-        problems.append(f"wake {wake_ns:.0f} ns")
-    return not problems, "; ".join(problems) or f"{PAYLOAD_NS} ns of payload, wake {wake_ns:.0f} ns", {}
+    return not problems, "; ".join(problems or [f"{PAYLOAD_NS} ns of payload"] + wakes), {}
 
 
 async def case_wake_8g(dut, out_dir):
