@@ -459,6 +459,6 @@ filter of 25 ns per pole.
    * - wake at 8 Gb/s
      - 109 ns
    * - wall time, all 24 cases and the reset test
-     - 141 s
+     - 174 s
    * - wall time, tests/test_logic.py
-     - 35 s
+     - 38 s

@@ -29,8 +29,8 @@ module vref_cal #(
     logic [5:0]  good;
     logic [5:0]  low_edge;
 
-    // each edge lies between a failing and a passing code; -1 and 64 stand
-    // for the failing ends beyond the DAC
+    // each edge lies between a failing and a passing code, with -1 and 64 as
+    // the failing ends beyond the DAC
     logic signed [7:0] failing, passing;
     logic signed [7:0] middle;
 
