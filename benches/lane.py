@@ -21,8 +21,13 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from model import channel as board  # noqa: E402
+from model import estimate  # noqa: E402
 from model import lane as lanemodel  # noqa: E402
+from model import link as lanelink  # noqa: E402
 from model import measure  # noqa: E402
+
+sys.path.insert(0, os.path.join(ROOT, "benches", "logic"))
+import harness  # noqa: E402
 
 LEVELS = ["frontend", "neighbour", "xtc", "ctle2", "receiver", "slicer", "demux", "clocks", "lane2"]
 UI = lanemodel.UI
@@ -35,6 +40,13 @@ STEP = 0.5e-12
 # largest time step of the lane run; at 2 ps the ff run stalls on a time step too small
 MAX_STEP = 1e-12
 REFERENCE_LIMIT = 2e-3
+
+# clock jitter the model assumes: the bench clocks are ideal and ngspice's devices are
+# silent in transient, so no simulation gives it
+JITTER_RMS = 1e-12
+RATES = (16e9, 8e9)
+# wake figure printed when a wake did not reach trained without a retrain
+WAKE_FAILED_NS = 40000
 
 # crosstalk run: bits of the aggressor, and those left out while the receiver settles
 XTALK_BITS = 160
@@ -596,6 +608,88 @@ def model_eye(model, bits, codes):
     return times, wave, found
 
 
+# the model around the logic
+
+def link_file(folder, rate):
+    return os.path.join(folder, f"link_{int(round(rate / 1e9))}g.npz")
+
+
+def link_from_blocks(rate):
+    """A fresh lane model at rate from the block simulations saved by this bench's run;
+    the logic's testbench calls it once per case."""
+    folder = os.environ.get("LANE_LINK_DIR")
+    if not folder or not os.path.exists(link_file(folder, rate)):
+        raise BenchError(f"no saved lane model at {rate / 1e9:g} Gb/s; LANE_LINK_DIR is {folder}")
+    return lanelink.Link(lanelink.load_params(link_file(folder, rate)), seed=1, noisy=True)
+
+
+def measure_blocks(run, timing=True):
+    """Every block simulation that the model takes at the corner."""
+    bits = lanemodel.stimulus(TX_BITS)
+    levels = dac_levels(run)
+    # the AC operating point takes the DAC code nearest the tap's data mean
+    start = int(np.argmin(np.abs(levels - tap_mean(run.corner))))
+    model = build_model(run, start)
+    blocks = {
+        "bits": bits,
+        "levels": levels,
+        "model": model,
+        "cal_receiver": receiver_ac(run, start, cal=1),
+        "trims": trim_levels(run),
+        "poles": tracking_poles(run),
+        "settle": bias_settle(run),
+    }
+    codes, ratios = choose_codes(model, bits)
+    blocks["model_codes"] = codes
+    blocks["model_ratios"] = ratios
+    blocks["noise"] = receiver_noise(run, start, codes)
+    sample = None
+    if timing:
+        blocks["timing"] = clock_timing(run)
+        _, _, eye = model_eye(model, bits, codes)
+        sample = run.corner.txedge / 2 + eye.latency * UI + eye.phase
+    responses, params = {}, {}
+    for rate in RATES:
+        responses[rate] = lanelink.build_responses(model, rate, cal_receiver=blocks["cal_receiver"], codes=codes)
+        params[rate] = lanelink.build_params(
+            responses[rate], trim_levels=blocks["trims"], dac_levels=levels, tracking_tau=blocks["poles"],
+            noise_rms=blocks["noise"], jitter_rms=JITTER_RMS, settle_ns=blocks["settle"] * 1e9,
+            slicer_dc=model.receiver.slicer_dc,
+            sample_times=(sample, sample) if sample is not None and rate == RATES[0] else None,
+            codes=codes, after_curve=model.receiver.after_curve)
+        lanelink.save_params(link_file(run.work, rate), params[rate])
+    blocks["responses"] = responses
+    blocks["params"] = params
+    os.environ["LANE_LINK_DIR"] = run.work
+    return blocks
+
+
+def train_on_model(run, tests=("lane_training",)):
+    """The logic trained on the lane model in Icarus; fails the bench when it does not train."""
+    results = harness.run_training(link_from_blocks, os.path.join(run.work, "logic"), list(tests))
+    trained = results["lane_training"] if "lane_training" in results else None
+    if trained is not None and not trained["trained"]:
+        raise BenchError(f"the logic did not train on the model: step {trained['state']}, "
+                         f"flags 0x{trained['flags']:03x}")
+    return results
+
+
+def model_figures(blocks, trained, wake):
+    codes = (trained["vga1"], trained["vga3"])
+    trims = (trained["trim0"], trained["trim180"])
+    figures = estimate.figures(blocks["responses"], blocks["params"], codes, trims, trained["vref"])
+    figures["train_us"] = trained["train_us"]
+    worst = 0.0
+    for tag in ("16g", "8g"):
+        for length in ("short", "long"):
+            value = wake.get(f"wake_ns_{tag}_{length}")
+            value = WAKE_FAILED_NS if value is None else value
+            figures[f"wake_ns_{tag}_{length}"] = value
+            worst = max(worst, value)
+    figures["wake_ns"] = worst
+    return figures
+
+
 # the transistor lane
 
 def clock_source(name, node, hertz, at, vdd):
@@ -645,7 +739,7 @@ def code_pins(codes):
     return " ".join("hi" if (code >> shift) & 1 else "lo" for code in codes for shift in (2, 1, 0))
 
 
-def lane_deck(run, bits, codes, reference, clocks, duration):
+def lane_deck(run, bits, codes, trims, reference, clocks, duration):
     c = run.corner
     lines = line_rig(run, bits)
     for name, period_at in (("c8a", clocks["ck8a"]), ("c8b", clocks["ck8b"])):
@@ -653,11 +747,11 @@ def lane_deck(run, bits, codes, reference, clocks, duration):
     lines.append(clock_source("c4", "ck4", 4e9, clocks["ck4"], c.vdd))
     lines.append(clock_source("c2", "ck2", 2e9, clocks["ck2"], c.vdd))
 
-    trim = ["hi"] + ["lo"] * 6
+    trim = " ".join("hi" if (code >> bit) & 1 else "lo" for code in trims for bit in range(6, -1, -1))
     lines += [
         "x2 f2 n1p n1n n3p n3n ck8a ck8b ck4 ck2 iref2 lo hi hi lo " + dac_pins(reference, "lo"),
         "+ " + code_pins(codes),
-        "+ " + " ".join(trim + trim),
+        "+ " + trim,
         "+ d0 d1 d2 d3 d4 d5 d6 d7 vdd2 0 lane2",
         ".control",
         "save v(x2.cp) v(x2.cn) v(x2.k2) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)",
@@ -737,7 +831,7 @@ def received_bits(data, vdd):
     return np.array(words, dtype=np.int8).ravel(), len(words)
 
 
-def lane_run(run, model, bits, codes, reference, reference_eye, timing):
+def lane_run(run, model, bits, codes, trims, reference, reference_eye, timing):
     c = run.corner
     duration = len(bits[1]) * UI
     # slicer 0 takes even bits: its clock edge comes early by the clock-to-sampling delay
@@ -750,7 +844,7 @@ def lane_run(run, model, bits, codes, reference, reference_eye, timing):
         "ck4": s0_change + CK4_AFTER_S0 - timing["ck4_delay"],
         "ck2": s0_change + CK2_AFTER_S0 - timing["ck2_delay"],
     }
-    run.simulate("lane", lane_deck(run, bits, codes, reference["code"], clocks, duration))
+    run.simulate("lane", lane_deck(run, bits, codes, trims, reference["code"], clocks, duration))
     figures = measure_lane(run, model, bits, codes, reference["level"], duration)
     figures["sample_phase_ps"] = (sample % (2 * UI)) * 1e12
     # the bench's sampling instant against the centre of the transistor eye, within one UI
@@ -828,37 +922,43 @@ def main():
     mode = sys.argv[1]
     try:
         run = Run()
-        bits = lanemodel.stimulus(TX_BITS)
-        levels = dac_levels(run)
-        # until the logic trains it, the DAC code nearest the tap's data mean
-        code = int(np.argmin(np.abs(levels - tap_mean(run.corner))))
-        reference = {"code": code, "level": float(levels[code])}
-        model = build_model(run, code)
-        codes, ratios = choose_codes(model, bits)
+        blocks = measure_blocks(run, timing=mode != "xtalk")
+        results = train_on_model(run, ("lane_training", "lane_wake") if mode == "model" else ("lane_training",))
+        trained = results["lane_training"]
+        codes = (trained["vga1"], trained["vga3"])
+        trims = (trained["trim0"], trained["trim180"])
+        model = blocks["model"]
         figures = {
             "vga1_code": codes[0],
             "vga3_code": codes[1],
-            "vref_code": code,
-            "model_residual_1": float(ratios[1][codes[0]]),
-            "model_residual_3": float(ratios[3][codes[1]]),
+            "trim0_code": trims[0],
+            "trim180_code": trims[1],
+            "vref_code": trained["vref"],
+            "model_vga1_code": blocks["model_codes"][0],
+            "model_vga3_code": blocks["model_codes"][1],
+            "model_residual_1": float(blocks["model_ratios"][1][codes[0]]),
+            "model_residual_3": float(blocks["model_ratios"][3][codes[1]]),
+            "noise_at_slicer_mv": blocks["noise"] * 1e3,
         }
-        if mode == "xtalk":
-            figures.update(xtalk_run(run, codes, code))
+        if mode == "model":
+            figures.update(model_figures(blocks, trained, results["lane_wake"]))
+        elif mode == "xtalk":
+            figures.update(xtalk_run(run, codes, trained["vref"]))
         else:
-            timing = clock_timing(run)
-            _, _, reference_eye = model_eye(model, bits, codes)
+            timing = blocks["timing"]
+            _, _, reference_eye = model_eye(model, blocks["bits"], codes)
             figures.update({
                 "clk_to_sample_ps": timing["sample_after_edge"] * 1e12,
                 "clk_to_q_ps": timing["q_after_edge"] * 1e12,
                 "model_lane_eye_mv": reference_eye.height * 1e3,
             })
-            if mode == "lane":
-                figures.update(lane_run(run, model, bits, codes, reference, reference_eye, timing))
+            reference = {"code": trained["vref"], "level": float(blocks["levels"][trained["vref"]])}
+            figures.update(lane_run(run, model, blocks["bits"], codes, trims, reference, reference_eye, timing))
         with open(os.path.join(run.work, "figures.json"), "w") as handle:
             json.dump(figures, handle, indent=2)
         for key, value in figures.items():
             print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
-    except (BenchError, measure.MeasureError, KeyError) as error:
+    except (BenchError, measure.MeasureError, lanelink.LinkError, harness.HarnessError, KeyError) as error:
         fail(str(error))
 
 

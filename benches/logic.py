@@ -9,13 +9,18 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "benches", "logic"))
 
-from harness import run_cases  # noqa: E402
-from lane import link_from_blocks  # noqa: E402
+from harness import HarnessError, run_cases  # noqa: E402
+from lane import BenchError, Run, link_from_blocks, measure_blocks  # noqa: E402
 
 
 def main():
-    out_dir = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic")
-    figures, lines = run_cases(link_from_blocks, out_dir)
+    try:
+        run = Run()
+        measure_blocks(run, timing=False)
+        figures, lines = run_cases(link_from_blocks, os.path.join(run.work, "logic"))
+    except (BenchError, HarnessError) as error:
+        print(f"logic bench error: {error}", file=sys.stderr)
+        return 1
     for line in lines:
         print(line)
     if any(value is None for value in figures.values()):

@@ -23,13 +23,13 @@ def link_path(make_link):
     return f"{module}:{name}"
 
 
-def simulate(toplevel, sources, tests, out_dir, environment):
+def simulate(toplevel, sources, tests, out_dir, environment, module="cases"):
     runner = get_runner("icarus")
     build_dir = os.path.join(out_dir, "build_" + toplevel)
     runner.build(sources=sources, hdl_toplevel=toplevel, build_dir=build_dir,
                  build_args=["-g2012"], timescale=("1ps", "1ps"), always=True,
                  log_file=os.path.join(out_dir, f"build_{toplevel}.log"))
-    runner.test(test_module="cases", hdl_toplevel=toplevel, testcase=tests, build_dir=build_dir,
+    runner.test(test_module=module, hdl_toplevel=toplevel, testcase=tests, build_dir=build_dir,
                 test_dir=out_dir, extra_env=environment, seed=1,
                 results_xml=os.path.join(out_dir, f"results_{toplevel}.xml"),
                 log_file=os.path.join(out_dir, f"sim_{toplevel}.log"))
@@ -98,3 +98,29 @@ def run_cases(make_link, out_dir=None, cases=None):
         "reset_unknowns": reset_unknowns,
     })
     return figures, lines
+
+
+def run_training(make_link, out_dir, tests):
+    """Runs tests of the training module (lane_training, lane_wake) around make_link and
+    returns what they saved."""
+    sys.path.insert(0, HERE)
+    os.makedirs(out_dir, exist_ok=True)
+    names = {"lane_training": "training.json", "lane_wake": "wake.json"}
+    for test in tests:
+        if os.path.exists(os.path.join(out_dir, names[test])):
+            os.remove(os.path.join(out_dir, names[test]))
+    paths = [HERE] + [path for path in sys.path if path and os.path.isdir(path)]
+    environment = {
+        "LOGIC_LINK": link_path(make_link),
+        "LOGIC_OUT": os.path.abspath(out_dir),
+        "PYTHONPATH": os.pathsep.join(dict.fromkeys(paths)),
+    }
+    simulate("tb_rx_ctrl", RTL + [TESTBENCH], tests, out_dir, environment, module="training")
+    results = {}
+    for test in tests:
+        path = os.path.join(out_dir, names[test])
+        if not os.path.exists(path):
+            raise HarnessError(f"{test} saved no results; see {out_dir}")
+        with open(path) as handle:
+            results[test] = json.load(handle)
+    return results
