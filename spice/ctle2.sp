@@ -1,14 +1,12 @@
 * ctle2: two ctle stages in cascade
 
-* degeneration chosen with the lane model against the channel and the canceller:
-* 2.4k and 17f (zero near 3.9 GHz) open the modelled eye from 28 to 128 mV at tt,
-* because the canceller's high-pass paths already lift the victim's high frequencies
-.subckt ctle2 inp inn outp outn nbias pd vdd vss rdeg1=2.4k cdeg1=17f rdeg2=2.4k cdeg2=17f
+* degeneration chosen by scripts/tune_ctle.py against the channel, the low-pass and the adder
+.subckt ctle2 inp inn outp outn nbias cal pd vdd vss rdeg1=2.5k cdeg1=45f rdeg2=1.2k cdeg2=30f
 
-* first stage: 96 fins keep the load on the adder near 3.7 fF a side
-x1 inp inn midp midn nbias pd vdd vss ctle rdeg={rdeg1} cdeg={cdeg1} fins=96
+* first stage: low zero, 192 fins at 2.1 uA per fin
+x1 inp inn midp midn nbias cal pd vdd vss ctle rdeg={rdeg1} cdeg={cdeg1} fins=192 load=500 tail=40
 
-* second stage: the gate load of its 160 fins sets the first stage's peak near 10 GHz
-x2 midp midn outp outn nbias pd vdd vss ctle rdeg={rdeg2} cdeg={cdeg2} fins=160
+* second stage: high zero, 288 fins at 1.7 uA per fin into the slicer inputs
+x2 midp midn outp outn nbias cal pd vdd vss ctle rdeg={rdeg2} cdeg={cdeg2} fins=288 load=400 tail=48
 
 .ends ctle2
