@@ -9,6 +9,7 @@ voff vddo 0 {vdd}
 vgnd vss 0 0
 vpd pd 0 0
 vpdo pdo 0 {vdd}
+vcal cal 0 0
 
 * bias stand-in: 20 uA reference into a two-fin diode, 10 uA per fin
 iref vdd nbias 20u
@@ -21,10 +22,11 @@ edp drvp cm dif 0 0.5
 edn drvn cm dif 0 -0.5
 
 * resistive adder output as source impedance
-rsp drvp inp {1k * rscale}
-rsn drvn inn {1k * rscale}
+* noisy=0 keeps their noise out of the ctle's figures
+rsp drvp inp {1k * rscale} noisy=0
+rsn drvn inn {1k * rscale} noisy=0
 
-xdut inp inn outp outn nbias pd vddc vss ctle2
+xdut inp inn outp outn nbias cal pd vddc vss ctle2
 
 * two strongarm input pairs: 3 fF of gate per output until the slicer exists
 clp outp vss 3f
@@ -34,9 +36,12 @@ cln outn vss 3f
 * its reference stays on, so the pd switch alone must hold the tails off
 irefo vdd nbiaso 20u
 nrefo nbiaso nbiaso vss vss nmos_slvt l=20n nfin=1 m=2
-xoff cm cm offp offn nbiaso pdo vddo vss ctle2
+xoff cm cm offp offn nbiaso vss pdo vddo vss ctle2
 clpo offp vss 3f
 clno offn vss 3f
+
+* klu gives wrong .noise results
+.option sparse
 
 .control
 set noaskquit
@@ -51,6 +56,8 @@ set cm1v = $&cm1
 set cm2v = $&cm2
 set iduta = $&idut
 set ioffa = $&ioff
+let vsupply = v(vdd)
+set vsupplyv = $&vsupply
 
 * small-signal response at the dut pins
 ac dec 100 1e7 5e10
@@ -85,6 +92,37 @@ set f1pkv = $&f1pk
 set g2pkv = $&g2pk
 set f2pkv = $&f2pk
 
+* zeros: where each stage first rises 3 dB above its dc gain
+let g21 = g2 / g1
+let g21dc = g21[0]
+let k = 1
+let fz1 = 0
+let fz2 = 0
+while k < n
+  if fz1 = 0
+    if g1[k] >= sqrt(2) * g1dc
+      let fz1 = real(frequency[k]) / 1e9
+    end
+  end
+  if fz2 = 0
+    if g21[k] >= sqrt(2) * g21dc
+      let fz2 = real(frequency[k]) / 1e9
+    end
+  end
+  let k = k + 1
+end
+set fz1v = $&fz1
+set fz2v = $&fz2
+
+* noise at the output to 16 GHz, and referred to the differential input
+noise v(outp, outn) vdif dec 50 1e6 16e9
+setplot noise2
+let onoise = onoise_total * 1e3
+let inoise = inoise_total * 1e3
+set onoisev = $&onoise
+set inoisev = $&inoise
+setplot ac1
+
 * gain at the nyquist frequency, on its own point
 ac lin 1 8e9 8e9
 let g1at8 = mag((v(xdut.midp) - v(xdut.midn)) / (v(inp) - v(inn)))
@@ -96,6 +134,30 @@ set g2at8v = $&g2at8
 set pk1dbv = $&pk1db
 set pk2dbv = $&pk2db
 set drivev = $&drive
+
+* cal high: both degeneration capacitors switched out
+alter vcal dc = $vsupplyv
+ac dec 100 1e7 5e10
+let gc = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
+let gcdc = gc[0]
+set gcdcv = $&gcdc
+let n = length(gc)
+let k = 1
+let fcal = 0
+while k < n
+  if fcal = 0
+    if gc[k] <= $gcdcv / sqrt(2)
+      let fcal = real(frequency[k]) / 1e9
+    end
+  end
+  let k = k + 1
+end
+set fcalv = $&fcal
+ac lin 1 8e9 8e9
+let gcat8 = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
+let calflat = 20 * log10(gcat8 / $gcdcv)
+set calflatv = $&calflat
+alter vcal dc = 0
 
 * low-frequency compression: input that gives 150 mV out, against the linear gain
 dc vdif 0 0.8 2m
@@ -137,6 +199,13 @@ echo "ctle2_gain_8g = $g2at8v"
 echo "ctle2_peaking_db = $pk2dbv"
 echo "ctle2_peak_gain = $g2pkv"
 echo "ctle2_peak_ghz = $f2pkv"
+echo "ctle_zero_ghz = $fz1v"
+echo "ctle2_zero_ghz = $fz2v"
+echo "ctle2_cal_dc_gain = $gcdcv"
+echo "ctle2_cal_flatness_db = $calflatv"
+echo "ctle2_cal_bw_ghz = $fcalv"
+echo "ctle2_noise_out_mv = $onoisev"
+echo "ctle2_noise_in_mv = $inoisev"
 echo "ctle_cm_v = $cm1v"
 echo "ctle2_cm_v = $cm2v"
 echo "ctle2_current_ua = $iduta"

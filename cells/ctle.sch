@@ -24,7 +24,7 @@ T {matches R1} 520 -420 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 500 -390 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 500 -330 0 0 {name=l4 lab=outp}
 C {asap7/nfet.sym} -320 -200 0 0 {name=N1 model=nmos_slvt l=20n nfin=4 m=\{fins/4\}}
-T {fins, a multiple of 4: about 2 uA per fin for a high gm/Id} -280 -290 0 0 0.2 0.2 {}
+T {fins, a multiple of 4: about 1 uA per fin for a high gm/Id} -280 -290 0 0 0.2 0.2 {}
 T {slvt lifts the sources, so the tails stay saturated at ss} -280 -270 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -300 -230 0 1 {name=l5 lab=outn}
 C {devices/lab_pin.sym} -340 -200 0 0 {name=l6 lab=inp}

@@ -1,0 +1,236 @@
+#!/usr/bin/env python3
+"""Choose the CTLE degeneration against lane 2's channel, the low-pass and the adder.
+
+usage: tune_ctle.py [--corners tt ss] [--bits N]
+
+The victim's pad voltage passes the termination tap (half the swing), an SDC of
+gain 1, the low-pass at 2.5 GHz / (rscale cscale), the adder's main path and the
+two CTLE stages as measured in ngspice. Each stage's transfer is taken from one
+cascade run per grid row, so a stage-1 setting is combined with every stage-2
+setting without a run of its own. The eye is PRBS7 on lane 2 alone.
+"""
+
+import argparse
+import os
+import subprocess
+import sys
+import tempfile
+import tomllib
+
+import numpy as np
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, ROOT)
+
+from model import channel as board  # noqa: E402
+from model import lane as lanemodel  # noqa: E402
+from model import measure  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
+
+UI = lanemodel.UI
+STEP = 1e-12
+TAP = 0.5
+SDC_GAIN = 1.0
+LPF_POLE = 2.5e9
+ADDER_GAIN = 1.6
+MAX_LATENCY = 24
+SETTLE_BITS = 40
+QUIET = 40e-9
+HEIGHT_KEPT = 0.9
+
+# grid: zero frequency and rdeg of each stage
+STAGE1 = [(zero, rdeg) for zero in (1.2e9, 1.5e9, 1.9e9) for rdeg in (2.0e3, 3.0e3)]
+STAGE2 = [(zero, rdeg) for zero in (4.0e9, 5.0e9, 6.0e9) for rdeg in (0.9e3, 1.3e3)]
+
+
+def capacitance(zero, rdeg):
+    return round(1 / (2 * np.pi * rdeg * zero) * 1e16) / 1e16
+
+
+def corners(limits):
+    with open(limits, "rb") as handle:
+        table = tomllib.load(handle)
+    return {row["name"]: row for row in table["corner"]}
+
+
+def lane_corner(row):
+    params = row["params"]
+    return lanemodel.Corner(row["name"], row["vdd"], params["rscale"], params["cscale"],
+                            params["txswing"], params["txedge"], params["txres"], params["padcap"])
+
+
+# ngspice runs
+
+def deck(row, settings):
+    params = row["params"]
+    model = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7", "models", "ngspice",
+                         f"7nm_{row['process'].upper()}.pm")
+    lines = [f"ctle stage transfers at {row['name']}", f".include {model}", f".temp {row['temp']}",
+             f".param vdd={row['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    lines += [f".include {os.path.join(ROOT, 'build', 'cells', 'ctle.spice')}",
+              f".include {os.path.join(ROOT, 'spice', 'ctle2.sp')}",
+              "vsup vdd 0 {vdd}", "vgnd vss 0 0", "vpd pd 0 0", "vcal cal 0 0",
+              "iref vdd nbias 20u", "nref nbias nbias vss vss nmos_slvt l=20n nfin=1 m=2",
+              "vcm cm 0 {vdd - 0.225 * rscale}", "vdif dif 0 dc 0 ac 1",
+              "edp drvp cm dif 0 0.5", "edn drvn cm dif 0 -0.5",
+              "rsp drvp inp {1k * rscale}", "rsn drvn inn {1k * rscale}"]
+    for index, ((zero1, rdeg1), (zero2, rdeg2)) in enumerate(settings):
+        lines += [f"x{index} inp inn op{index} on{index} nbias cal pd vdd vss ctle2 "
+                  f"rdeg1={rdeg1:g} cdeg1={capacitance(zero1, rdeg1):g} "
+                  f"rdeg2={rdeg2:g} cdeg2={capacitance(zero2, rdeg2):g}",
+                  f"clp{index} op{index} vss 3f", f"cln{index} on{index} vss 3f"]
+    lines += [".option sparse", ".control", "ac dec 40 1e6 60e9"]
+    probes = " ".join(f"v(x{index}.midp,x{index}.midn) v(op{index},on{index})"
+                      for index in range(len(settings)))
+    lines += [f"wrdata stages.txt v(inp,inn) {probes}", "echo tune_ctle_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_stages(path, count):
+    """Stage transfers from a wrdata table: freqs, stage 1 and stage 2 per setting."""
+    try:
+        table = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    columns = 2 * (1 + 2 * count)
+    if table.ndim != 2 or table.shape[1] != columns or table.shape[0] < 10:
+        raise MeasureError(f"{path} is not a table of {columns} columns")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a value that is not a number")
+    freqs = table[:, 0]
+    if np.any(np.diff(freqs) <= 0):
+        raise MeasureError(f"{path}: frequency does not increase")
+    vin = table[:, 1] + 1j * table[:, 2]
+    first, second = [], []
+    for index in range(count):
+        mid = table[:, 4 * index + 3] + 1j * table[:, 4 * index + 4]
+        out = table[:, 4 * index + 5] + 1j * table[:, 4 * index + 6]
+        first.append(mid / vin)
+        second.append(out / mid)
+    return freqs, first, second
+
+
+def measure_stages(row, settings, osdi):
+    with tempfile.TemporaryDirectory() as work:
+        with open(os.path.join(work, ".spiceinit"), "w") as handle:
+            handle.write(f"set num_threads=1\nosdi {osdi}\n")
+        with open(os.path.join(work, "run.sp"), "w") as handle:
+            handle.write(deck(row, settings))
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
+        if result.returncode != 0 or "tune_ctle_done" not in result.stdout:
+            raise MeasureError(f"ngspice did not finish at {row['name']}:\n{result.stdout[-2000:]}")
+        return read_stages(os.path.join(work, "stages.txt"), len(settings))
+
+
+# model of the path
+
+def resample(freqs, measured_freqs, transfer):
+    """Interpolated transfer, zero beyond the measured band."""
+    result = (np.interp(freqs, measured_freqs, transfer.real)
+              + 1j * np.interp(freqs, measured_freqs, transfer.imag))
+    result[freqs > measured_freqs[-1]] = 0
+    return result
+
+
+def front_end(freqs, line, corner):
+    """Victim pad to adder output, per volt of open-circuit transmitter swing."""
+    pad = np.empty(len(freqs), dtype=complex)
+    live = freqs > 0
+    pad[live] = line.far_end(freqs[live], source=corner.txres, load=50.0 * corner.rscale,
+                             near_cap=corner.padcap, far_cap=corner.padcap)[:, 1, 1]
+    pad[~live] = line.far_end(np.array([1e6]), source=corner.txres,
+                              load=50.0 * corner.rscale)[0, 1, 1].real
+    pole = LPF_POLE / (corner.rscale * corner.cscale)
+    lowpass = 1 / (1 + 1j * freqs / pole)
+    return pad * TAP * SDC_GAIN * lowpass * ADDER_GAIN
+
+
+def slicer_wave(path, bits, corner):
+    """Slicer input for PRBS bits through a path given as a function of frequency."""
+    duration = len(bits) * UI
+    times, source = lanemodel.transmitter(bits, corner, STEP, duration)
+    size = 1 << int(np.ceil(np.log2(len(times) + QUIET / STEP)))
+    freqs = np.fft.rfftfreq(size, STEP)
+    deviation = np.zeros(size)
+    deviation[:len(times)] = source - (corner.vdd - corner.txswing)
+    wave = np.fft.irfft(np.fft.rfft(deviation) * path(freqs), n=size)[:len(times)]
+    return times, wave
+
+
+def eye_figures(times, wave, bits, corner):
+    """Height (V) and width (UI) of the victim's eye, counted after the settling bits."""
+    count = len(bits) - SETTLE_BITS - MAX_LATENCY - 2
+    found = measure.eye(times, wave, bits, UI, corner.txedge / 2, SETTLE_BITS, count, MAX_LATENCY)
+    if found.height <= 0:
+        raise MeasureError("the eye is closed or inverted")
+    return found.height, found.width_ui
+
+
+def choose(rows, corner="ss"):
+    """Widest eye at the corner among rows whose height there is within 10% of the best height."""
+    best_height = max(row[corner][0] for row in rows)
+    kept = [row for row in rows if row[corner][0] >= HEIGHT_KEPT * best_height]
+    return max(kept, key=lambda row: row[corner][1])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corners", nargs="+", default=["tt", "ss"])
+    parser.add_argument("--bits", type=int, default=400)
+    args = parser.parse_args()
+
+    with open(os.path.join(ROOT, "signoff", "lane.toml"), "rb") as handle:
+        osdi = os.path.expandvars(tomllib.load(handle)["spice"]["osdi"][0])
+    table = corners(os.path.join(ROOT, "signoff", "lane.limits.toml"))
+    line = board.fit_tan_delta(board.Channel.build())
+    bits = measure.prbs(7, args.bits)
+    settings = list(zip(STAGE1, STAGE2))
+
+    results = {}
+    for name in args.corners:
+        row = table[name]
+        corner = lane_corner(row)
+        freqs, first, second = measure_stages(row, settings, osdi)
+        for index1, stage1 in enumerate(STAGE1):
+            for index2, stage2 in enumerate(STAGE2):
+                ctle = first[index1] * second[index2]
+
+                def path(grid, ctle=ctle):
+                    return front_end(grid, line, corner) * resample(grid, freqs, ctle)
+
+                times, wave = slicer_wave(path, bits, corner)
+                try:
+                    figures = eye_figures(times, wave, bits, corner)
+                except MeasureError:
+                    figures = (0.0, 0.0)
+                at8 = np.argmin(np.abs(freqs - 8e9))
+                peaking = 20 * np.log10(abs(ctle[at8]) / abs(ctle[0]))
+                results.setdefault((stage1, stage2), {"setting": (stage1, stage2)})
+                results[(stage1, stage2)][name] = figures + (peaking, abs(ctle[at8]))
+
+    print("zero1_ghz rdeg1 cdeg1_ff zero2_ghz rdeg2 cdeg2_ff "
+          + " ".join(f"{name}_height_mv {name}_width_ui {name}_peaking_db {name}_gain_8g"
+                     for name in args.corners))
+    rows = list(results.values())
+    for row in rows:
+        (zero1, rdeg1), (zero2, rdeg2) = row["setting"]
+        text = (f"{zero1 / 1e9:.1f} {rdeg1:g} {capacitance(zero1, rdeg1) * 1e15:.1f} "
+                f"{zero2 / 1e9:.1f} {rdeg2:g} {capacitance(zero2, rdeg2) * 1e15:.1f}")
+        for name in args.corners:
+            height, width, peaking, gain = row[name]
+            text += f" {height * 1e3:.1f} {width:.3f} {peaking:.2f} {gain:.2f}"
+        print(text)
+
+    chosen = choose(rows, "ss" if "ss" in args.corners else args.corners[0])
+    (zero1, rdeg1), (zero2, rdeg2) = chosen["setting"]
+    print(f"chosen: rdeg1={rdeg1:g} cdeg1={capacitance(zero1, rdeg1) * 1e15:.1f}f "
+          f"rdeg2={rdeg2:g} cdeg2={capacitance(zero2, rdeg2) * 1e15:.1f}f")
+    for name in args.corners:
+        height, width, peaking, gain = chosen[name]
+        print(f"{name}: eye_height_mv = {height * 1e3:.1f}, eye_width_ui = {width:.3f}, "
+              f"peaking_db = {peaking:.2f}, gain_8g = {gain:.2f}")
+
+
+if __name__ == "__main__":
+    main()
