@@ -7,7 +7,8 @@ The victim's pad voltage passes the termination tap (half the swing), an SDC of
 gain 1, the low-pass at 2.5 GHz / (rscale cscale), the adder's main path and the
 two CTLE stages as measured in ngspice. Each stage's transfer is taken from one
 cascade run per grid row, so a stage-1 setting is combined with every stage-2
-setting without a run of its own. The eye is PRBS7 on lane 2 alone.
+setting without a run of its own. The eye is PRBS7 on lane 2 alone, with the
+neighbours' canceller paths at their ideal gains.
 """
 
 import argparse
@@ -36,6 +37,7 @@ ADDER_GAIN = 1.6
 MAX_LATENCY = 24
 SETTLE_BITS = 40
 QUIET = 40e-9
+BAND = 60e9
 HEIGHT_KEPT = 0.9
 
 # grid: zero frequency and rdeg of each stage
@@ -80,7 +82,7 @@ def deck(row, settings):
                   f"rdeg1={rdeg1:g} cdeg1={capacitance(zero1, rdeg1):g} "
                   f"rdeg2={rdeg2:g} cdeg2={capacitance(zero2, rdeg2):g}",
                   f"clp{index} op{index} vss 3f", f"cln{index} on{index} vss 3f"]
-    lines += [".option sparse", ".control", "ac dec 40 1e6 60e9"]
+    lines += [".option sparse", ".control", f"ac dec 40 1e6 {BAND:g}"]
     probes = " ".join(f"v(x{index}.midp,x{index}.midn) v(op{index},on{index})"
                       for index in range(len(settings)))
     lines += [f"wrdata stages.txt v(inp,inn) {probes}", "echo tune_ctle_done", ".endc", ".end"]
@@ -88,12 +90,13 @@ def deck(row, settings):
 
 
 def read_stages(path, count):
-    """Stage transfers from a wrdata table: freqs, stage 1 and stage 2 per setting."""
+    """Stage transfers from a wrdata table, which repeats the frequency before the real
+    and imaginary parts of every vector: freqs, stage 1 and stage 2 per setting."""
     try:
         table = np.loadtxt(path)
     except (OSError, ValueError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
-    columns = 2 * (1 + 2 * count)
+    columns = 3 * (1 + 2 * count)
     if table.ndim != 2 or table.shape[1] != columns or table.shape[0] < 10:
         raise MeasureError(f"{path} is not a table of {columns} columns")
     if not np.all(np.isfinite(table)):
@@ -104,8 +107,8 @@ def read_stages(path, count):
     vin = table[:, 1] + 1j * table[:, 2]
     first, second = [], []
     for index in range(count):
-        mid = table[:, 4 * index + 3] + 1j * table[:, 4 * index + 4]
-        out = table[:, 4 * index + 5] + 1j * table[:, 4 * index + 6]
+        mid = table[:, 6 * index + 4] + 1j * table[:, 6 * index + 5]
+        out = table[:, 6 * index + 7] + 1j * table[:, 6 * index + 8]
         first.append(mid / vin)
         second.append(out / mid)
     return freqs, first, second
@@ -134,16 +137,23 @@ def resample(freqs, measured_freqs, transfer):
 
 
 def front_end(freqs, line, corner):
-    """Victim pad to adder output, per volt of open-circuit transmitter swing."""
-    pad = np.empty(len(freqs), dtype=complex)
+    """Lane 2's transmitter to the adder output, per volt of open-circuit swing.
+
+    Lane 2 passes the low-pass. The share of its energy that couples onto lanes 1
+    and 3 passes their high-pass paths at the gain k = 2 pi fp beta that cancels
+    their own crosstalk, as the trained VGAs do."""
+    pads = np.empty((len(freqs), 3), dtype=complex)
     live = freqs > 0
-    pad[live] = line.far_end(freqs[live], source=corner.txres, load=50.0 * corner.rscale,
-                             near_cap=corner.padcap, far_cap=corner.padcap)[:, 1, 1]
-    pad[~live] = line.far_end(np.array([1e6]), source=corner.txres,
-                              load=50.0 * corner.rscale)[0, 1, 1].real
+    pads[live] = line.far_end(freqs[live], source=corner.txres, load=50.0 * corner.rscale,
+                              near_cap=corner.padcap, far_cap=corner.padcap)[:, :3, 1]
+    pads[~live] = line.far_end(np.array([1e6]), source=corner.txres,
+                               load=50.0 * corner.rscale)[0, :3, 1].real
     pole = LPF_POLE / (corner.rscale * corner.cscale)
     lowpass = 1 / (1 + 1j * freqs / pole)
-    return pad * TAP * SDC_GAIN * lowpass * ADDER_GAIN
+    highpass = (1j * freqs / pole) * lowpass
+    gains = [2 * np.pi * pole * line.fext_ps(1, aggressor) * 1e-12 for aggressor in (0, 2)]
+    total = pads[:, 1] * lowpass + highpass * (gains[0] * pads[:, 0] + gains[1] * pads[:, 2])
+    return total * TAP * SDC_GAIN * ADDER_GAIN
 
 
 def slicer_wave(path, bits, corner):
@@ -154,7 +164,12 @@ def slicer_wave(path, bits, corner):
     freqs = np.fft.rfftfreq(size, STEP)
     deviation = np.zeros(size)
     deviation[:len(times)] = source - (corner.vdd - corner.txswing)
-    wave = np.fft.irfft(np.fft.rfft(deviation) * path(freqs), n=size)[:len(times)]
+    # the lines' exact response is not evaluated above the measured band
+    spectrum = np.fft.rfft(deviation)
+    band = freqs <= BAND
+    spectrum[band] *= path(freqs[band])
+    spectrum[~band] = 0
+    wave = np.fft.irfft(spectrum, n=size)[:len(times)]
     return times, wave
 
 
