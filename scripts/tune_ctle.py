@@ -176,10 +176,16 @@ def slicer_wave(path, bits, corner):
 def eye_figures(times, wave, bits, corner):
     """Height (V) and width (UI) of the victim's eye, counted after the settling bits."""
     count = len(bits) - SETTLE_BITS - MAX_LATENCY - 2
-    found = measure.eye(times, wave, bits, UI, corner.txedge / 2, SETTLE_BITS, count, MAX_LATENCY)
+    start = corner.txedge / 2
+    found = measure.eye(times, wave, bits, UI, start, SETTLE_BITS, count, MAX_LATENCY)
     if found.height <= 0:
         raise MeasureError("the eye is closed or inverted")
-    return found.height, found.width_ui
+
+    # The phase grid of one latency ends at a whole UI and closes an eye that straddles
+    # it, which can only shorten the width. Measure again centred and keep the wider.
+    start += found.phase - UI / 2
+    centred = measure.eye(times, wave, bits, UI, start, SETTLE_BITS, count, MAX_LATENCY)
+    return found.height, max(found.width_ui, centred.width_ui)
 
 
 def choose(rows, corner="ss"):
