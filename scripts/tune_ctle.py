@@ -7,8 +7,9 @@ The victim's pad voltage passes the termination tap (half the swing), an SDC of
 gain 1, the low-pass at 2.5 GHz / (rscale cscale), the adder's main path and the
 two CTLE stages as measured in ngspice. Each stage's transfer is taken from one
 cascade run per grid row, so a stage-1 setting is combined with every stage-2
-setting without a run of its own. The eye is PRBS7 on lane 2 alone, with the
-neighbours' canceller paths at their ideal gains.
+setting without a run of its own. The eye is lane 2's PRBS7, alone and with
+lanes 1, 3 and 4 (PRBS9, 11 and 15) through the canceller at its ideal gains.
+The setting is chosen on the eye with every lane.
 """
 
 import argparse
@@ -41,8 +42,8 @@ BAND = 60e9
 HEIGHT_KEPT = 0.9
 
 # grid: zero frequency and rdeg of each stage
-STAGE1 = [(zero, rdeg) for zero in (1.2e9, 1.5e9, 1.9e9) for rdeg in (2.0e3, 3.0e3)]
-STAGE2 = [(zero, rdeg) for zero in (4.0e9, 5.0e9, 6.0e9) for rdeg in (0.9e3, 1.3e3)]
+STAGE1 = [(zero, rdeg) for zero in (1.2e9, 1.5e9, 1.9e9) for rdeg in (1.5e3, 2.0e3, 3.0e3)]
+STAGE2 = [(zero, rdeg) for zero in (4.0e9, 5.0e9, 6.0e9) for rdeg in (0.7e3, 0.9e3, 1.3e3)]
 
 
 def capacitance(zero, rdeg):
@@ -136,18 +137,19 @@ def resample(freqs, measured_freqs, transfer):
     return result
 
 
-def front_end(freqs, line, corner):
-    """Lane 2's transmitter to the adder output, per volt of open-circuit swing.
+def front_end(freqs, line, corner, driven=1):
+    """One transmitter (lanes 0 to 3) to the adder output, per volt of open-circuit swing.
 
-    Lane 2 passes the low-pass. The share of its energy that couples onto lanes 1
-    and 3 passes their high-pass paths at the gain k = 2 pi fp beta that cancels
-    their own crosstalk, as the trained VGAs do."""
+    Lane 2's pad passes the low-pass, and the pads of lanes 1 and 3 pass their
+    high-pass paths at the gain k = 2 pi fp beta that cancels their crosstalk on
+    lane 2, as trained VGAs would. For the victim this adds back the share of its
+    energy that couples onto the neighbours."""
     pads = np.empty((len(freqs), 3), dtype=complex)
     live = freqs > 0
     pads[live] = line.far_end(freqs[live], source=corner.txres, load=50.0 * corner.rscale,
-                              near_cap=corner.padcap, far_cap=corner.padcap)[:, :3, 1]
+                              near_cap=corner.padcap, far_cap=corner.padcap)[:, :3, driven]
     pads[~live] = line.far_end(np.array([1e6]), source=corner.txres,
-                               load=50.0 * corner.rscale)[0, :3, 1].real
+                               load=50.0 * corner.rscale)[0, :3, driven].real
     pole = LPF_POLE / (corner.rscale * corner.cscale)
     lowpass = 1 / (1 + 1j * freqs / pole)
     highpass = (1j * freqs / pole) * lowpass
@@ -156,21 +158,29 @@ def front_end(freqs, line, corner):
     return total * TAP * SDC_GAIN * ADDER_GAIN
 
 
-def slicer_wave(path, bits, corner):
-    """Slicer input for PRBS bits through a path given as a function of frequency."""
+def source_spectrum(bits, corner):
+    """Times, frequencies and spectrum of a bench transmitter's swing about its mid level,
+    padded with quiet time so that the wrap-around of the FFT stays quiet."""
     duration = len(bits) * UI
     times, source = lanemodel.transmitter(bits, corner, STEP, duration)
     size = 1 << int(np.ceil(np.log2(len(times) + QUIET / STEP)))
-    freqs = np.fft.rfftfreq(size, STEP)
     deviation = np.zeros(size)
     deviation[:len(times)] = source - (corner.vdd - corner.txswing)
+    return times, np.fft.rfftfreq(size, STEP), np.fft.rfft(deviation)
+
+
+def wave_of(spectrum, freqs, path_values, count):
     # the lines' exact response is not evaluated above the measured band
-    spectrum = np.fft.rfft(deviation)
     band = freqs <= BAND
-    spectrum[band] *= path(freqs[band])
-    spectrum[~band] = 0
-    wave = np.fft.irfft(spectrum, n=size)[:len(times)]
-    return times, wave
+    full = np.zeros(len(freqs), dtype=complex)
+    full[band] = spectrum[band] * path_values
+    return np.fft.irfft(full, n=2 * (len(freqs) - 1))[:count]
+
+
+def slicer_wave(path, bits, corner):
+    """Slicer input for PRBS bits through a path given as a function of frequency."""
+    times, freqs, spectrum = source_spectrum(bits, corner)
+    return times, wave_of(spectrum, freqs, path(freqs[freqs <= BAND]), len(times))
 
 
 def eye_figures(times, wave, bits, corner):
@@ -205,42 +215,61 @@ def main():
         osdi = os.path.expandvars(tomllib.load(handle)["spice"]["osdi"][0])
     table = corners(os.path.join(ROOT, "signoff", "lane.limits.toml"))
     line = board.fit_tan_delta(board.Channel.build())
-    bits = measure.prbs(7, args.bits)
+    stimulus = lanemodel.stimulus(args.bits)
+    victim = stimulus[1]
     settings = list(zip(STAGE1, STAGE2))
+    cases = ("victim", "lanes")
 
     results = {}
     for name in args.corners:
         row = table[name]
         corner = lane_corner(row)
         freqs, first, second = measure_stages(row, settings, osdi)
+
+        # adder output spectra of the victim alone and of all four lanes
+        adder = {}
+        for driven, bits in enumerate(stimulus):
+            times, grid, spectrum = source_spectrum(bits, corner)
+            band = grid[grid <= BAND]
+            part = spectrum[:len(band)] * front_end(band, line, corner, driven)
+            adder["lanes"] = adder.get("lanes", 0) + part
+            if driven == 1:
+                adder["victim"] = part
+
+        at8 = np.argmin(np.abs(freqs - 8e9))
         for index1, stage1 in enumerate(STAGE1):
             for index2, stage2 in enumerate(STAGE2):
                 ctle = first[index1] * second[index2]
+                equaliser = resample(band, freqs, ctle)
+                entry = results.setdefault((stage1, stage2), {"setting": (stage1, stage2)})
+                for case in cases:
+                    padded = np.zeros(len(grid), dtype=complex)
+                    padded[:len(band)] = adder[case]
+                    wave = wave_of(padded, grid, equaliser, len(times))
+                    try:
+                        figures = eye_figures(times, wave, victim, corner)
+                    except MeasureError:
+                        figures = (0.0, 0.0)
+                    entry[f"{name}_{case}"] = figures
+                entry[name] = entry[f"{name}_lanes"]
+                entry[f"{name}_ctle"] = (20 * np.log10(abs(ctle[at8]) / abs(ctle[0])), abs(ctle[at8]))
 
-                def path(grid, ctle=ctle):
-                    return front_end(grid, line, corner) * resample(grid, freqs, ctle)
-
-                times, wave = slicer_wave(path, bits, corner)
-                try:
-                    figures = eye_figures(times, wave, bits, corner)
-                except MeasureError:
-                    figures = (0.0, 0.0)
-                at8 = np.argmin(np.abs(freqs - 8e9))
-                peaking = 20 * np.log10(abs(ctle[at8]) / abs(ctle[0]))
-                results.setdefault((stage1, stage2), {"setting": (stage1, stage2)})
-                results[(stage1, stage2)][name] = figures + (peaking, abs(ctle[at8]))
-
-    print("zero1_ghz rdeg1 cdeg1_ff zero2_ghz rdeg2 cdeg2_ff "
-          + " ".join(f"{name}_height_mv {name}_width_ui {name}_peaking_db {name}_gain_8g"
-                     for name in args.corners))
+    heading = "zero1_ghz rdeg1 cdeg1_ff zero2_ghz rdeg2 cdeg2_ff"
+    for name in args.corners:
+        heading += f" {name}_peaking_db {name}_gain_8g"
+        for case in cases:
+            heading += f" {name}_{case}_height_mv {name}_{case}_width_ui"
+    print(heading)
     rows = list(results.values())
     for row in rows:
         (zero1, rdeg1), (zero2, rdeg2) = row["setting"]
         text = (f"{zero1 / 1e9:.1f} {rdeg1:g} {capacitance(zero1, rdeg1) * 1e15:.1f} "
                 f"{zero2 / 1e9:.1f} {rdeg2:g} {capacitance(zero2, rdeg2) * 1e15:.1f}")
         for name in args.corners:
-            height, width, peaking, gain = row[name]
-            text += f" {height * 1e3:.1f} {width:.3f} {peaking:.2f} {gain:.2f}"
+            text += " {:.2f} {:.2f}".format(*row[f"{name}_ctle"])
+            for case in cases:
+                height, width = row[f"{name}_{case}"]
+                text += f" {height * 1e3:.1f} {width:.3f}"
         print(text)
 
     chosen = choose(rows, "ss" if "ss" in args.corners else args.corners[0])
@@ -248,9 +277,12 @@ def main():
     print(f"chosen: rdeg1={rdeg1:g} cdeg1={capacitance(zero1, rdeg1) * 1e15:.1f}f "
           f"rdeg2={rdeg2:g} cdeg2={capacitance(zero2, rdeg2) * 1e15:.1f}f")
     for name in args.corners:
-        height, width, peaking, gain = chosen[name]
-        print(f"{name}: eye_height_mv = {height * 1e3:.1f}, eye_width_ui = {width:.3f}, "
-              f"peaking_db = {peaking:.2f}, gain_8g = {gain:.2f}")
+        peaking, gain = chosen[f"{name}_ctle"]
+        text = f"{name}: peaking_db = {peaking:.2f}, gain_8g = {gain:.2f}"
+        for case in cases:
+            height, width = chosen[f"{name}_{case}"]
+            text += f", {case}_height_mv = {height * 1e3:.1f}, {case}_width_ui = {width:.3f}"
+        print(text)
 
 
 if __name__ == "__main__":
