@@ -44,8 +44,8 @@ C {asap7/cap.sym} 1500 -200 0 0 {name=C1 value=cdeg}
 T {cdeg: zero at 1 / (2 pi rdeg cdeg)} 1520 -260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1500 -230 0 0 {name=l15 lab=srcp}
 C {devices/lab_pin.sym} 1500 -170 0 0 {name=l16 lab=capn}
-C {asap7/nfet.sym} 1780 -200 0 0 {name=N6 model=nmos_slvt l=20n nfin=4 m=16}
-T {64 fins: about 90 ohm on, so the switch pole stays above 40 GHz with 45 fF} 1820 -260 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1780 -200 0 0 {name=N6 model=nmos_slvt l=20n nfin=4 m=128}
+T {512 fins: a smaller switch costs peaking (64 fins lose 1.9 dB at ss with 57 fF)} 1820 -260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1800 -230 0 1 {name=l29 lab=capn}
 C {devices/lab_pin.sym} 1760 -200 0 0 {name=l30 lab=calb}
 C {devices/lab_pin.sym} 1800 -170 0 1 {name=l31 lab=srcn}
