@@ -2,7 +2,7 @@ v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
-template="name=x1 rdeg=2.5k cdeg=45f fins=384 load=500 tail=40"}
+template="name=x1 rdeg=1.5k cdeg=70.7f fins=384 load=500 tail=40"}
 V {}
 S {}
 E {}

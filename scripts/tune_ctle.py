@@ -5,14 +5,14 @@ usage: tune_ctle.py [--corners tt ss] [--bits N]
 
 The victim's pad voltage passes the termination tap (half the swing), an SDC of
 gain 1, the low-pass at 2.5 GHz / (rscale cscale), the adder's main path and the
-two CTLE stages as measured in ngspice. Each stage's transfer is taken from one
-cascade run per grid row, so a stage-1 setting is combined with every stage-2
-setting without a run of its own. The eye is lane 2's PRBS7, alone and with
+two CTLE stages as measured in ngspice, one cascade for every pair of stage
+settings, because stage 2's degeneration moves its input load on stage 1. The eye is lane 2's PRBS7, alone and with
 lanes 1, 3 and 4 (PRBS9, 11 and 15) through the canceller at its ideal gains.
 The setting is chosen on the eye with every lane.
 """
 
 import argparse
+import itertools
 import os
 import subprocess
 import sys
@@ -39,11 +39,11 @@ MAX_LATENCY = 24
 SETTLE_BITS = 40
 QUIET = 40e-9
 BAND = 60e9
-HEIGHT_KEPT = 0.9
+HEIGHT_KEPT = 0.8
 
 # grid: zero frequency and rdeg of each stage
-STAGE1 = [(zero, rdeg) for zero in (1.2e9, 1.5e9, 1.9e9) for rdeg in (1.5e3, 2.0e3, 3.0e3)]
-STAGE2 = [(zero, rdeg) for zero in (4.0e9, 5.0e9, 6.0e9) for rdeg in (0.7e3, 0.9e3, 1.3e3)]
+STAGE1 = [(zero, rdeg) for zero in (1.2e9, 1.5e9, 1.9e9) for rdeg in (1.0e3, 1.5e3, 2.0e3)]
+STAGE2 = [(zero, rdeg) for zero in (4.0e9, 5.0e9, 6.0e9) for rdeg in (0.5e3, 0.7e3, 0.9e3)]
 
 
 def capacitance(zero, rdeg):
@@ -199,7 +199,7 @@ def eye_figures(times, wave, bits, corner):
 
 
 def choose(rows, corner="ss"):
-    """Widest eye at the corner among rows whose height there is within 10% of the best height."""
+    """Widest eye at the corner among rows whose height there is within 20% of the best height."""
     best_height = max(row[corner][0] for row in rows)
     kept = [row for row in rows if row[corner][0] >= HEIGHT_KEPT * best_height]
     return max(kept, key=lambda row: row[corner][1])
@@ -217,7 +217,7 @@ def main():
     line = board.fit_tan_delta(board.Channel.build())
     stimulus = lanemodel.stimulus(args.bits)
     victim = stimulus[1]
-    settings = list(zip(STAGE1, STAGE2))
+    settings = list(itertools.product(STAGE1, STAGE2))
     cases = ("victim", "lanes")
 
     results = {}
@@ -237,22 +237,21 @@ def main():
                 adder["victim"] = part
 
         at8 = np.argmin(np.abs(freqs - 8e9))
-        for index1, stage1 in enumerate(STAGE1):
-            for index2, stage2 in enumerate(STAGE2):
-                ctle = first[index1] * second[index2]
-                equaliser = resample(band, freqs, ctle)
-                entry = results.setdefault((stage1, stage2), {"setting": (stage1, stage2)})
-                for case in cases:
-                    padded = np.zeros(len(grid), dtype=complex)
-                    padded[:len(band)] = adder[case]
-                    wave = wave_of(padded, grid, equaliser, len(times))
-                    try:
-                        figures = eye_figures(times, wave, victim, corner)
-                    except MeasureError:
-                        figures = (0.0, 0.0)
-                    entry[f"{name}_{case}"] = figures
-                entry[name] = entry[f"{name}_lanes"]
-                entry[f"{name}_ctle"] = (20 * np.log10(abs(ctle[at8]) / abs(ctle[0])), abs(ctle[at8]))
+        for index, setting in enumerate(settings):
+            ctle = first[index] * second[index]
+            equaliser = resample(band, freqs, ctle)
+            entry = results.setdefault(setting, {"setting": setting})
+            for case in cases:
+                padded = np.zeros(len(grid), dtype=complex)
+                padded[:len(band)] = adder[case]
+                wave = wave_of(padded, grid, equaliser, len(times))
+                try:
+                    figures = eye_figures(times, wave, victim, corner)
+                except MeasureError:
+                    figures = (0.0, 0.0)
+                entry[f"{name}_{case}"] = figures
+            entry[name] = entry[f"{name}_lanes"]
+            entry[f"{name}_ctle"] = (20 * np.log10(abs(ctle[at8]) / abs(ctle[0])), abs(ctle[at8]))
 
     heading = "zero1_ghz rdeg1 cdeg1_ff zero2_ghz rdeg2 cdeg2_ff"
     for name in args.corners:

@@ -93,7 +93,7 @@ class ChooseTest(unittest.TestCase):
 
     def test_taller_wins_when_other_falls_short(self):
         tall = {"setting": "tall", "ss": (0.100, 0.30)}
-        short = {"setting": "short", "ss": (0.080, 0.40)}
+        short = {"setting": "short", "ss": (0.075, 0.40)}
         for rows in ([tall, short], [short, tall]):
             self.assertEqual(tune_ctle.choose(rows)["setting"], "tall")
 
