@@ -23,8 +23,9 @@ edn drvn cm dif 0 -0.5
 
 * resistive adder output as source impedance
 * noisy=0 keeps their noise out of the ctle's figures
-rsp drvp inp {1k * rscale} noisy=0
+rsp drvp inpx {1k * rscale} noisy=0
 rsn drvn inn {1k * rscale} noisy=0
+vinp inpx inp 0
 
 xdut inp inn outp outn nbias cal pd vddc vss ctle2
 
@@ -130,6 +131,8 @@ let g2at8 = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
 let pk1db = 20 * log10(g1at8 / $g1dcv)
 let pk2db = 20 * log10(g2at8 / $g2dcv)
 let drive = 0.15 / mag(v(outp) - v(outn))
+let cin = imag(i(vinp) / v(inp)) / (2 * pi * 8e9) * 1e15
+set cinv = $&cin
 set g2at8v = $&g2at8
 set pk1dbv = $&pk1db
 set pk2dbv = $&pk2db
@@ -206,6 +209,7 @@ echo "ctle2_cal_flatness_db = $calflatv"
 echo "ctle2_cal_bw_ghz = $fcalv"
 echo "ctle2_noise_out_mv = $onoisev"
 echo "ctle2_noise_in_mv = $inoisev"
+echo "ctle2_input_ff = $cinv"
 echo "ctle_cm_v = $cm1v"
 echo "ctle2_cm_v = $cm2v"
 echo "ctle2_current_ua = $iduta"
