@@ -86,6 +86,67 @@ DC gain rising at ss
    The split tails' output resistance (about 5 kohm at ss) sits in parallel
    with Rs/2. Fix: Rs is set at tt and the corner spread is reported.
 
+Tails in triode at ss after the pole moved
+   With the canceller's pole at 2.5 GHz the pair needs far more degeneration.
+   lvt pairs of 64 and 96 fins left their sources at 0.09 V at ss, so the
+   split tails fell into triode and shunted Rs. The pair's dc gain rose from
+   0.50 at tt to 0.91 at ss and its peaking fell from 12.5 to 8.7 dB. Stacked
+   tails had no headroom left. Fix: slvt pairs at about 1 uA per fin, whose
+   sources sit at 0.22 V at ss.
+
+Peaking lost in the cal switch
+   A 64-fin switch in series with 57 fF gave 1.6 dB less peaking at ss than a
+   512-fin one, because its on-resistance sets a pole with the capacitor.
+   Fix: 512 fins.
+
+Stage transfers taken from different runs
+   The first tuning script combined stage 1 from one cascade run with stage 2
+   from another and read the peaking 0.7 dB above the testbench, because
+   stage 2's degeneration changes its input load on stage 1. Fix: every pair
+   of settings is simulated.
+
+Eye cut at the end of the phase grid
+   The eye measurement scans one latency over phases from 0 to 1 UI, so an eye
+   whose centre falls near a whole UI is closed at the end of the grid. A
+   fully open eye read 0.81 UI. Fix: tune_ctle.py measures again with the
+   centre moved to mid-grid and keeps the wider of the two widths.
+
+Peaking short of 18 dB at ss
+   The planned 18 dB for the pair at ss was not reached at the setting that
+   gives the widest eye. Three sizings were run on the stage deck before the
+   model chose the degeneration:
+
+   ==========================================================  ===============
+   change                                                      peaking at ss
+   ==========================================================  ===============
+   lvt pairs of 64 and 96 fins, 0.88 mW                        7.5 dB
+   slvt pairs of 128 and 192 fins, 1.1 mW                      13.5 dB
+   slvt pairs of 384 and 576 fins, 1.2 mW, 64-fin switch       16.5 dB
+   the same with a 512-fin switch, degeneration from the model 16.9 dB
+   ==========================================================  ===============
+
+   Settings that reach 18.2 to 18.7 dB at ss exist on the grid of
+   scripts/tune_ctle.py (a first zero at 1.2 GHz), but they narrow the modelled
+   eye at tt to 0.33 UI against 0.351 UI at the chosen setting. The stretch row
+   ctle_peaking_slow_plan keeps the planned figure in view.
+
+Load on the adder
+   The 384-fin first stage presents 17 fF per side at 8 GHz (8.6 fF at
+   1 GHz), against 3.7 fF for the old 96-fin lvt stage. Fewer fins cost
+   peaking and gain at 8 GHz:
+
+   ======  ==============  =============  ==============
+   fins    input at 8 GHz  peaking at ss  gain at 8 GHz
+   ======  ==============  =============  ==============
+   96      4.7 fF          13.8 dB        3.39 (tt)
+   128     6.2 fF          14.8 dB        3.64 (tt)
+   192     9.1 fF          15.9 dB        3.89 (tt)
+   384     17.2 fF         16.9 dB        4.06 (tt)
+   ======  ==============  =============  ==============
+
+   Not fixed. The adder's output pole with this load is not in the tuning
+   model, so the adder's own testbench must carry the ctle2 input as its load.
+
 Slicer
 ------
 
