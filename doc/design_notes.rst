@@ -113,17 +113,17 @@ Eye cut at the end of the phase grid
 
 Peaking short of 18 dB at ss
    The planned 18 dB for the pair at ss was not reached at the setting that
-   gives the widest eye. Three sizings were run on the stage deck before the
+   gives the widest eye. Each sizing was run in a two-stage AC deck before the
    model chose the degeneration:
 
-   ==========================================================  ===============
-   change                                                      peaking at ss
-   ==========================================================  ===============
-   lvt pairs of 64 and 96 fins, 0.88 mW                        7.5 dB
-   slvt pairs of 128 and 192 fins, 1.1 mW                      13.5 dB
-   slvt pairs of 384 and 576 fins, 1.2 mW, 64-fin switch       16.5 dB
-   the same with a 512-fin switch, degeneration from the model 16.9 dB
-   ==========================================================  ===============
+   ============================================================  =============
+   change                                                        peaking at ss
+   ============================================================  =============
+   lvt pairs of 64 and 96 fins, 0.88 mW                          7.5 dB
+   slvt pairs of 128 and 192 fins, 1.1 mW                        13.5 dB
+   slvt pairs of 384 and 576 fins, 1.2 mW, 64-fin switch         16.5 dB
+   the same with a 512-fin switch, degeneration from the model   16.9 dB
+   ============================================================  =============
 
    Settings that reach 18.2 to 18.7 dB at ss exist on the grid of
    scripts/tune_ctle.py (a first zero at 1.2 GHz), but they narrow the modelled
@@ -132,8 +132,8 @@ Peaking short of 18 dB at ss
 
 Load on the adder
    The 384-fin first stage presents 17 fF per side at 8 GHz (8.6 fF at
-   1 GHz), against 3.7 fF for the old 96-fin lvt stage. Fewer fins cost
-   peaking and gain at 8 GHz:
+   1 GHz), against 3.7 fF for the old 96-fin lvt stage. Fewer fins at the same
+   degeneration cost peaking and gain at 8 GHz:
 
    ======  ==============  =============  ==============
    fins    input at 8 GHz  peaking at ss  gain at 8 GHz
