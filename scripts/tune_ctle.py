@@ -3,12 +3,9 @@
 
 usage: tune_ctle.py [--corners tt ss] [--bits N]
 
-The victim's pad voltage passes the termination tap (half the swing), an SDC of
-gain 1, the low-pass at 2.5 GHz / (rscale cscale), the adder's main path and the
-two CTLE stages as measured in ngspice, one cascade for every pair of stage
-settings, because stage 2's degeneration moves its input load on stage 1. The eye is lane 2's PRBS7, alone and with
-lanes 1, 3 and 4 (PRBS9, 11 and 15) through the canceller at its ideal gains.
-The setting is chosen on the eye with every lane.
+Every pair of stage settings is simulated as a cascade, because stage 2's
+degeneration moves its input load on stage 1. The other blocks are ideal, and
+the canceller runs at the gains that null the crosstalk at low frequency.
 """
 
 import argparse
@@ -105,6 +102,8 @@ def read_stages(path, count):
     freqs = table[:, 0]
     if np.any(np.diff(freqs) <= 0):
         raise MeasureError(f"{path}: frequency does not increase")
+    if not np.all(table[:, 0::3] == freqs[:, None]):
+        raise MeasureError(f"{path}: the vectors are not on one frequency column")
     vin = table[:, 1] + 1j * table[:, 2]
     first, second = [], []
     for index in range(count):

@@ -70,7 +70,7 @@ class StagesTest(unittest.TestCase):
 
     def test_garbled_tables_fail(self):
         for name in ("ctle_stages_nan.txt", "ctle_stages_short.txt", "ctle_stages_order.txt",
-                     "missing.txt"):
+                     "ctle_stages_shifted.txt", "missing.txt"):
             with self.subTest(name=name), self.assertRaises(MeasureError):
                 tune_ctle.read_stages(os.path.join(CASES, name), 1)
 
