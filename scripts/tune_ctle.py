@@ -38,6 +38,10 @@ QUIET = 40e-9
 BAND = 60e9
 HEIGHT_KEPT = 0.8
 
+class ClosedEye(MeasureError):
+    pass
+
+
 # grid: zero frequency and rdeg of each stage
 STAGE1 = [(zero, rdeg) for zero in (1.2e9, 1.5e9, 1.9e9) for rdeg in (1.0e3, 1.5e3, 2.0e3)]
 STAGE2 = [(zero, rdeg) for zero in (4.0e9, 5.0e9, 6.0e9) for rdeg in (0.5e3, 0.7e3, 0.9e3)]
@@ -188,7 +192,7 @@ def eye_figures(times, wave, bits, corner):
     start = corner.txedge / 2
     found = measure.eye(times, wave, bits, UI, start, SETTLE_BITS, count, MAX_LATENCY)
     if found.height <= 0:
-        raise MeasureError("the eye is closed or inverted")
+        raise ClosedEye("the eye is closed or inverted")
 
     # The phase grid of one latency ends at a whole UI and closes an eye that straddles
     # it, which can only shorten the width. Measure again centred and keep the wider.
@@ -200,6 +204,8 @@ def eye_figures(times, wave, bits, corner):
 def choose(rows, corner="ss"):
     """Widest eye at the corner among rows whose height there is within 20% of the best height."""
     best_height = max(row[corner][0] for row in rows)
+    if not best_height > 0:
+        raise MeasureError(f"no setting opens the eye at {corner}")
     kept = [row for row in rows if row[corner][0] >= HEIGHT_KEPT * best_height]
     return max(kept, key=lambda row: row[corner][1])
 
@@ -246,7 +252,7 @@ def main():
                 wave = wave_of(padded, grid, equaliser, len(times))
                 try:
                     figures = eye_figures(times, wave, victim, corner)
-                except MeasureError:
+                except ClosedEye:
                     figures = (0.0, 0.0)
                 entry[f"{name}_{case}"] = figures
             entry[name] = entry[f"{name}_lanes"]

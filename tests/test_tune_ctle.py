@@ -50,8 +50,14 @@ class EyeTest(unittest.TestCase):
 
     def test_inverted_path_fails(self):
         times, wave = tune_ctle.slicer_wave(flat(-2.0), self.bits, CORNER)
-        with self.assertRaises(MeasureError):
+        with self.assertRaises(tune_ctle.ClosedEye):
             tune_ctle.eye_figures(times, wave, self.bits, CORNER)
+
+    def test_short_waveform_fails_as_garbled(self):
+        times, wave = tune_ctle.slicer_wave(flat(1.0), self.bits, CORNER)
+        with self.assertRaises(MeasureError) as caught:
+            tune_ctle.eye_figures(times[:500], wave[:500], self.bits, CORNER)
+        self.assertNotIsInstance(caught.exception, tune_ctle.ClosedEye)
 
     def test_single_pole_narrows_eye(self):
         times, wave = tune_ctle.slicer_wave(lambda f: 1 / (1 + 1j * f / 3e9), self.bits, CORNER)
@@ -90,6 +96,11 @@ class ChooseTest(unittest.TestCase):
         low = {"setting": "low", "ss": (0.050, 0.50)}
         for rows in ([tall, kept, low], [low, kept, tall]):
             self.assertEqual(tune_ctle.choose(rows)["setting"], "kept")
+
+    def test_no_open_eye_fails(self):
+        rows = [{"setting": "a", "ss": (0.0, 0.0)}, {"setting": "b", "ss": (0.0, 0.0)}]
+        with self.assertRaises(MeasureError):
+            tune_ctle.choose(rows)
 
     def test_taller_wins_when_other_falls_short(self):
         tall = {"setting": "tall", "ss": (0.100, 0.30)}
