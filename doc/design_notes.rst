@@ -123,17 +123,18 @@ Peaking short of 18 dB at ss
    slvt pairs of 128 and 192 fins, 1.1 mW                        13.5 dB
    slvt pairs of 384 and 576 fins, 1.2 mW, 64-fin switch         16.5 dB
    the same with a 512-fin switch, degeneration from the model   16.9 dB
+   first-stage load from 500 to 520 ohm, for gain at 8 GHz       16.7 dB
    ============================================================  =============
 
    Settings that reach 18.2 to 18.7 dB at ss exist on the grid of
    scripts/tune_ctle.py (a first zero at 1.2 GHz), but they narrow the modelled
-   eye at tt to 0.33 UI against 0.351 UI at the chosen setting. The stretch row
+   eye at tt to 0.33 UI against 0.352 UI at the chosen setting. The stretch row
    ctle_peaking_slow_plan keeps the planned figure in view.
 
 Load on the adder
-   The 384-fin first stage presents 17 fF per side at 8 GHz (8.6 fF at
+   The 384-fin first stage presents 17.5 fF per side at 8 GHz (8.6 fF at
    1 GHz), against 3.7 fF for the old 96-fin lvt stage. Fewer fins at the same
-   degeneration cost peaking and gain at 8 GHz:
+   degeneration and a 500 ohm load cost peaking and gain at 8 GHz:
 
    ======  ==============  =============  ==============
    fins    input at 8 GHz  peaking at ss  gain at 8 GHz
