@@ -202,11 +202,17 @@ echo "ctle2_gain_8g = $g2at8v"
 echo "ctle2_peaking_db = $pk2dbv"
 echo "ctle2_peak_gain = $g2pkv"
 echo "ctle2_peak_ghz = $f2pkv"
-echo "ctle_zero_ghz = $fz1v"
-echo "ctle2_zero_ghz = $fz2v"
+if $fz1v > 0
+  echo "ctle_zero_ghz = $fz1v"
+end
+if $fz2v > 0
+  echo "ctle2_zero_ghz = $fz2v"
+end
 echo "ctle2_cal_dc_gain = $gcdcv"
 echo "ctle2_cal_flatness_db = $calflatv"
-echo "ctle2_cal_bw_ghz = $fcalv"
+if $fcalv > 0
+  echo "ctle2_cal_bw_ghz = $fcalv"
+end
 echo "ctle2_noise_out_mv = $onoisev"
 echo "ctle2_noise_in_mv = $inoisev"
 echo "ctle2_input_ff = $cinv"
