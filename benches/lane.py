@@ -470,7 +470,7 @@ def dc_transfers(run):
         f"vcm_in mid 0 {adder_cm}",
         "vx inp mid 0",
         "ex inn mid inp mid -1",
-        "xctle inp inn cp cn nbias z 0 vdd2 0 ctle2",
+        "xctle inp inn cp cn nbias z z vdd2 0 ctle2",
         "xs0 cp cn z hi z z z z z z q0 q0b vdd2 0 slicer",
         "xs1 cp cn z hi z z z z z z q1 q1b vdd2 0 slicer",
         ".control",
