@@ -125,29 +125,41 @@ def eye(times, values, bits, ui, start, first, count, max_latency, steps=64):
         raise MeasureError("waveform too short for the counted bits")
     latency, row = best
     centre = int(np.argmax(row))
-    return Eye(height=float(row[centre]), width_ui=open_width(row, centre),
+    # the open region is followed across the UI's ends at the same latency, so an eye
+    # centred near a phase of zero keeps both of its edges
+    around = np.arange(-steps, 2 * steps) * ui / steps
+    if start + (first + count + latency + 2) * ui > times[-1] or start + (first + latency - 1) * ui < times[0]:
+        raise MeasureError("waveform too short to follow the eye across the UI's ends")
+    wide = heights(times, values, bits, ui, start, latency, first, count, around)
+    return Eye(height=float(row[centre]), width_ui=open_width(wide, centre + steps, steps),
                phase=float(phases[centre]), latency=latency, first=first, count=count)
 
 
-def open_width(row, centre):
-    """Share of the UI over which the eye is open around the centre phase. Heights on
-    a circular grid of phases; each edge is the interpolated zero crossing of the
-    height between the last open and the first closed phase."""
-    steps = len(row)
+def open_width(row, centre, steps=None):
+    """Share of the UI over which the eye is open around the centre phase. Without steps
+    the heights lie on a circular grid of one UI; with steps they lie on a straight grid
+    of that many phases a UI. Each edge is the interpolated zero crossing of the height
+    between the last open and the first closed phase."""
+    circular = steps is None
+    steps = len(row) if circular else steps
     if row[centre] <= 0:
         return 0.0
     width = 0.0
     for direction in (1, -1):
         index = centre
-        for _ in range(steps - 1):
-            following = (index + direction) % steps
+        while True:
+            following = index + direction
+            if circular:
+                following %= len(row)
+            elif not 0 <= following < len(row):
+                break
             if row[following] <= 0:
                 width += row[index] / (row[index] - row[following])
                 break
             width += 1
             index = following
-        else:
-            return 1.0
+            if width >= steps:
+                return 1.0
     return min(width, steps) / steps
 
 

@@ -98,6 +98,25 @@ class EyeTest(unittest.TestCase):
                 self.assertAlmostEqual(found.width_ui, width, delta=0.002)
                 self.assertAlmostEqual(found.height, 2 * (1 - np.cos(np.pi * width)), delta=0.01)
 
+    def test_width_of_an_eye_centred_on_the_ui_edge(self):
+        # the same eye read from a start half a UI later has its centre at phase zero
+        width = 0.3547
+        times = np.arange(0, 100e-12 + 150 * UI, STEP)
+        index = np.clip(np.floor((times - 100e-12) / UI).astype(int), 0, len(self.bits) - 1)
+        offset = (times - 100e-12) / UI - index - 0.5
+        shape = np.cos(2 * np.pi * offset) - np.cos(np.pi * width)
+        values = np.where(self.bits[index] == 1, shape, -shape)
+        for start in (100e-12 + UI / 2, 100e-12 + UI / 2 - 0.01 * UI, 100e-12 + UI / 2 + 0.01 * UI):
+            with self.subTest(start=start):
+                found = measure.eye(times, values, self.bits, UI, start, 5, 120, 2)
+                self.assertAlmostEqual(found.width_ui, width, delta=0.002)
+
+    def test_open_width_on_a_straight_grid(self):
+        row = np.array([-1.0, 1.0, 3.0, 1.0, -3.0, -1.0, 2.0, 2.0])
+        self.assertAlmostEqual(measure.open_width(row, 2, 8), (1.25 + 1.5) / 8)
+        # open to the end of a straight grid counts only up to its last phase
+        self.assertAlmostEqual(measure.open_width(row, 7, 8), (1 + 2 / 3) / 8)
+
     def test_open_width_edges_and_limits(self):
         row = np.array([-1.0, 1.0, 3.0, 1.0, -3.0, -1.0, -1.0, -1.0])
         # right edge a quarter step past index 3, left edge half a step before index 1
