@@ -2,9 +2,9 @@ PYTHON := build/venv/bin/python
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(LEAVES))
 
-.PHONY: all venv netlists channel lane test signoff plots clean
+.PHONY: all venv netlists channel stimulus lane test signoff plots clean
 
-all: netlists channel
+all: netlists channel stimulus
 
 venv: build/venv/.done
 
@@ -24,6 +24,13 @@ channel: build/channel/channel.sp
 build/channel/channel.sp: model/channel.py scripts/make_channel.py build/venv/.done
 	$(PYTHON) scripts/make_channel.py build/channel
 
+stimulus: build/stimulus/prbs7_16g.pwl build/stimulus/prbs7_8g.pwl
+
+build/stimulus/prbs7_%g.pwl: scripts/prbs_pwl.py
+	@mkdir -p build/stimulus
+	python3 scripts/prbs_pwl.py vtx$* tx$* 0 $* > $@.tmp
+	mv $@.tmp $@
+
 lane: all
 	signoff sim signoff/lane.toml lane --corner tt
 
@@ -37,4 +44,4 @@ plots: all
 	$(PYTHON) scripts/plots.py doc
 
 clean:
-	rm -rf build/cells build/channel build/signoff
+	rm -rf build/cells build/channel build/stimulus build/signoff
