@@ -104,14 +104,12 @@ let fourth = time ge 92e-9
 let target = final1 * first + final2 * second + final3 * third + final4 * fourth
 let edge = 2e-9 * first + 32e-9 * second + 62e-9 * third + 92e-9 * fourth
 let late = (abs(v(xfe.vref) - target) gt $halfstep) * (time - edge) * (time ge 2e-9)
-let settle = max(late)
-let each = vector(4)
-let each[0] = max(late * first)
-let each[1] = max(late * second)
-let each[2] = max(late * third)
-let each[3] = max(late * fourth)
-let eachns = each * 1e9
-echo "settling of the four code changes in ns: $&eachns"
+let settle = vecmax(late)
+let each1 = 1e9 * vecmax(late * first)
+let each2 = 1e9 * vecmax(late * second)
+let each3 = 1e9 * vecmax(late * third)
+let each4 = 1e9 * vecmax(late * fourth)
+echo "settling after each code change: $&each1 $&each2 $&each3 $&each4 ns"
 let settlens = settle * 1e9
 let ok = (ended ge 122e-9 * 0.999999) and (final1 gt 0) and (final2 gt 0) and (final3 gt 0) and (final4 gt 0)
 if ok
