@@ -5,7 +5,7 @@ import unittest
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 LEVELS = ["frontend", "neighbour", "xtc", "ctle2", "slicer", "demux", "clocks", "lane2"]
-LEAVES = ["term", "sdc", "lpf", "hpf", "vga", "adder", "ctle", "strongarm", "srlatch", "dff", "clkbuf", "bias"]
+LEAVES = ["term", "vrefdac", "sdc", "lpf", "hpf", "vga", "adder", "ctle", "strongarm", "srlatch", "dff", "clkbuf", "bias"]
 
 
 def subcircuits(path):
@@ -91,7 +91,7 @@ class LaneNetlistTest(unittest.TestCase):
     def test_neighbour_front_end_is_transistors_only(self):
         seen = set()
         self.walk("neighbour", seen)
-        self.assertTrue({"term", "sdc", "bias"} <= seen)
+        self.assertTrue({"term", "vrefdac", "sdc", "bias"} <= seen)
 
     def test_no_other_level_files(self):
         self.assertEqual(self.unlisted, [], "a SPICE file outside the listed levels could stand in for a block")
