@@ -65,6 +65,43 @@ Probe names of port nets
    Probes such as x.xterm.vref returned no vector, because a port net takes the
    parent's name. Fix: probe x.vref.
 
+Reference followed the payload
+   With vref taken from a 50 ns low-pass of the tap in data, 800 equal bits
+   moved vref by 56 mV at tt, because the filter settles to whatever the line
+   carries. Fix: in data vref is a trained 6-bit DAC referred to vdd, selected
+   by refsel high, and the low-pass is used only in parked calibration. The
+   shift over 800 equal bits is now under 0.1 mV at every corner
+   (term_longrun).
+
+Held reference leaked and went stale
+   The held vref (1 pF behind a one-fin transmission gate) drifted
+   0.22 mV/us at ss, and a retrain after an idle in the final check started
+   from a held data-mean level. Fix: nothing is held on a capacitor. The DAC
+   code lives in the logic's registers, and the tracking filter is selected
+   only while the lanes are parked.
+
+Tracking ripple of 4.9 mV at 8 Gb/s
+   A single 50 ns pole let through 4.9 mV peak-to-peak of PRBS7 at 8 Gb/s at
+   ff, where rscale and cscale shorten the time constant to 36 ns. Fix: two
+   poles of 25 ns each (25 kohm with 1 pF, then 100 kohm with 0.15 pF and the
+   0.1 pF on vref), which fall twice as fast above the PRBS7 line spacing and
+   still settle within 1% in about 170 ns.
+
+DAC settling of 21 ns at ss
+   A full-scale code change (0 to 63) took 20.4 ns at tt and 21.1 ns at ss to
+   come within half a step, with 2-fin and then 4-fin lvt switches in the
+   six-deep tree. The tree's on resistance dominated the 0.1 pF on vref. Fix:
+   8-fin switches, 15.5 ns at ss. Leakage through the off branches times the on
+   resistance does not change with the width, so the error at code 0 stays at
+   0.23 mV at ss.
+
+Reference in idle
+   With refsel high nothing in the reference drifts in idle. pd high opens the
+   foot of the DAC string, so vref rises to vdd and no current flows. On wake
+   vref returns to the trained code within the DAC settling time, well inside
+   the 50 ns settle timer, and a long idle needs no retraining of the
+   reference.
+
 CTLE
 ----
 
