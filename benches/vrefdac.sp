@@ -30,12 +30,12 @@ vr0 r0 0 dc 0
 .else
 
 * codes 0, 63, 0, 31, 32 at 2, 32, 62 and 92 ns
-vr5 r5 0 pwl(0 0 2n 0 2.02n {vdd} 32n {vdd} 32.02n 0 92n 0 92.02n {vdd})
-vr4 r4 0 pwl(0 0 2n 0 2.02n {vdd} 32n {vdd} 32.02n 0 62n 0 62.02n {vdd} 92n {vdd} 92.02n 0)
-vr3 r3 0 pwl(0 0 2n 0 2.02n {vdd} 32n {vdd} 32.02n 0 62n 0 62.02n {vdd} 92n {vdd} 92.02n 0)
-vr2 r2 0 pwl(0 0 2n 0 2.02n {vdd} 32n {vdd} 32.02n 0 62n 0 62.02n {vdd} 92n {vdd} 92.02n 0)
-vr1 r1 0 pwl(0 0 2n 0 2.02n {vdd} 32n {vdd} 32.02n 0 62n 0 62.02n {vdd} 92n {vdd} 92.02n 0)
-vr0 r0 0 pwl(0 0 2n 0 2.02n {vdd} 32n {vdd} 32.02n 0 62n 0 62.02n {vdd} 92n {vdd} 92.02n 0)
+vr5 r5 0 pwl(0 0 2n 0 2.1n {vdd} 32n {vdd} 32.1n 0 92n 0 92.1n {vdd})
+vr4 r4 0 pwl(0 0 2n 0 2.1n {vdd} 32n {vdd} 32.1n 0 62n 0 62.1n {vdd} 92n {vdd} 92.1n 0)
+vr3 r3 0 pwl(0 0 2n 0 2.1n {vdd} 32n {vdd} 32.1n 0 62n 0 62.1n {vdd} 92n {vdd} 92.1n 0)
+vr2 r2 0 pwl(0 0 2n 0 2.1n {vdd} 32n {vdd} 32.1n 0 62n 0 62.1n {vdd} 92n {vdd} 92.1n 0)
+vr1 r1 0 pwl(0 0 2n 0 2.1n {vdd} 32n {vdd} 32.1n 0 62n 0 62.1n {vdd} 92n {vdd} 92.1n 0)
+vr0 r0 0 pwl(0 0 2n 0 2.1n {vdd} 32n {vdd} 32.1n 0 62n 0 62.1n {vdd} 92n {vdd} 92.1n 0)
 
 .endif
 
@@ -76,7 +76,7 @@ while $code < 64
 end
 set bottom = $last
 let span = 1000 * ($supply - $bottom)
-let toperror = 1000 * ($supply - $top)
+let toperror = 1000 * abs($supply - $top)
 let stepmv = 1000 * $stepmax
 let halfstep = ($top - $bottom) / 63 / 2
 set span = $&span
@@ -87,7 +87,7 @@ set halfstep = $&halfstep
 * settling after four code changes
 alterparam phase = 2
 reset
-tran 1p 122n 0 20p
+tran 1p 122n 0 5p
 let ended = time[length(time) - 1]
 let final1 = -1
 let final2 = -1
