@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {6-bit r-2r dac referred to vdd: a leg at vss for each set bit, so code 0 is vdd} -380 -620 0 0 0.3 0.3 {}
-T {the shunt to vdd scales the ladder by 0.27, so the span is a ratio of resistors times vdd} -380 -590 0 0 0.3 0.3 {}
+T {the shunt to vdd scales the ladder by 0.28, so the span is a ratio of resistors times vdd} -380 -590 0 0 0.3 0.3 {}
 T {pd high lifts every leg to vdd, and no current flows} -380 -560 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -560 -500 0 0 {name=p1 lab=r5}
 C {devices/ipin.sym} -560 -460 0 0 {name=p2 lab=r4}
@@ -19,7 +19,7 @@ C {devices/iopin.sym} -560 -180 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -560 -140 0 0 {name=p10 lab=vss}
 T {power-down} -340 -520 0 0 0.25 0.25 {}
 C {asap7/pfet.sym} -300 -440 0 0 {name=N1 model=pmos_rvt l=20n nfin=2 m=1}
-T {2 fins: drives the six nand gates} -270 -470 0 0 0.2 0.2 {}
+T {2 fins: the nand gates switch only with pd} -270 -470 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -280 -470 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} -320 -440 0 0 {name=l12 lab=pd}
 C {devices/lab_pin.sym} -280 -410 0 1 {name=l13 lab=pdb}
@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} -280 -290 0 1 {name=l17 lab=vss}
 C {devices/lab_pin.sym} -280 -320 0 1 {name=l18 lab=vss}
 T {leg drivers: nand of the code bit and pdb} -40 -520 0 0 0.25 0.25 {}
 C {asap7/pfet.sym} 0 -440 0 0 {name=N3 model=pmos_lvt l=20n nfin=24 m=1}
-T {24 fins: about 1% of a leg, so leg mismatch stays under 0.1 step} 30 -470 0 0 0.2 0.2 {}
+T {24 fins: leg switches far below 12k, steps within 0.1 of nominal} 30 -470 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -470 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} -20 -440 0 0 {name=l20 lab=r0}
 C {devices/lab_pin.sym} 20 -410 0 1 {name=l21 lab=leg0}
@@ -206,7 +206,7 @@ C {asap7/res.sym} 900 120 0 0 {name=R7 value=12k}
 C {devices/lab_pin.sym} 900 90 0 0 {name=l131 lab=leg5}
 C {devices/lab_pin.sym} 900 150 0 0 {name=l132 lab=vdac}
 C {asap7/res.sym} -100 300 0 0 {name=R8 value=6k}
-T {R: 10k keeps the output near 2.7 kohm} -80 290 0 0 0.2 0.2 {}
+T {R: 6k keeps the output near 1.7 kohm, for 0.8 pF on vref} -80 290 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -100 270 0 0 {name=l133 lab=node0}
 C {devices/lab_pin.sym} -100 330 0 0 {name=l134 lab=node1}
 C {asap7/res.sym} 100 300 0 0 {name=R9 value=6k}
@@ -222,6 +222,6 @@ C {asap7/res.sym} 700 300 0 0 {name=R12 value=6k}
 C {devices/lab_pin.sym} 700 270 0 0 {name=l141 lab=node4}
 C {devices/lab_pin.sym} 700 330 0 0 {name=l142 lab=vdac}
 C {asap7/res.sym} 1300 300 0 0 {name=R13 value=2.33k}
-T {0.27 of the ladder, 0.18 V of span at ss and 3.1 mV steps at ff} 1320 290 0 0 0.2 0.2 {}
+T {0.28 of the ladder: 0.18 V of span at ss, 3.3 mV steps at ff} 1320 290 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1300 270 0 0 {name=l143 lab=vdd}
 C {devices/lab_pin.sym} 1300 330 0 0 {name=l144 lab=vdac}

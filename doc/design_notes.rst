@@ -70,37 +70,59 @@ Reference followed the payload
    moved vref by 56 mV at tt, because the filter settles to whatever the line
    carries. Fix: in data vref is a trained 6-bit DAC referred to vdd, selected
    by refsel high, and the low-pass is used only in parked calibration. The
-   shift over 800 equal bits is now under 0.1 mV at every corner
+   shift over 800 equal bits is now under 0.001 mV at every corner
    (term_longrun).
 
 Held reference leaked and went stale
    The held vref (1 pF behind a one-fin transmission gate) drifted
    0.22 mV/us at ss, and a retrain after an idle in the final check started
    from a held data-mean level. Fix: nothing is held on a capacitor. The DAC
-   code lives in the logic's registers, and the tracking filter is selected
+   code is kept in the logic's registers, and the tracking filter is selected
    only while the lanes are parked.
 
 Tracking ripple of 4.9 mV at 8 Gb/s
    A single 50 ns pole let through 4.9 mV peak-to-peak of PRBS7 at 8 Gb/s at
    ff, where rscale and cscale shorten the time constant to 36 ns. Fix: two
-   poles of 25 ns each (25 kohm with 1 pF, then 100 kohm with 0.15 pF and the
-   0.1 pF on vref), which fall twice as fast above the PRBS7 line spacing and
-   still settle within 1% in about 170 ns.
+   poles of 25 ns and 20 ns (12.5 kohm with 2 pF, then 25 kohm with the
+   0.8 pF on vref).
 
-DAC settling of 21 ns at ss
-   A full-scale code change (0 to 63) took 20.4 ns at tt and 21.1 ns at ss to
-   come within half a step, with 2-fin and then 4-fin lvt switches in the
-   six-deep tree. The tree's on resistance dominated the 0.1 pF on vref. Fix:
-   8-fin switches, 15.5 ns at ss. Leakage through the off branches times the on
-   resistance does not change with the width, so the error at code 0 stays at
-   0.23 mV at ss.
+Kickback of the SDC gate on vref
+   The first two-pole filter had only 0.1 pF on vref and gave 11.4 mV of
+   ripple at 16 Gb/s and 12.4 mV at 8 Gb/s at ff, although the filter node
+   itself moved by 3.4 mV. The SDC's reference gate couples the 88 mV swing of
+   its tail onto vref. Fix: 0.8 pF from vref to vdd, which the DAC must also
+   drive.
+
+DAC too slow for 0.8 pF
+   A 64-tap string DAC with a six-deep PMOS tree settled a full-scale code
+   change in 20.4 ns at tt with 2-fin switches, 21.1 ns at ss with 4-fin
+   switches and 15.5 ns at ss with 8-fin switches, all into 0.1 pF. Its output
+   resistance, about 24 kohm at ss from the settling, could not drive 0.8 pF.
+   It also held 153 transistors, which every front end of the lane run
+   carries. Fix: an R-2R
+   ladder (12 kohm legs, 6 kohm series) with a 2.33 kohm shunt to vdd, so the
+   span is 0.28 vdd and the output resistance about 1.7 kohm. Each leg is
+   driven by a NAND of its code bit and pdb, whose 24-fin pull-up and
+   48-fin series pull-down keep the leg mismatch under 0.1 step.
+
+Term bench slow with the DAC
+   Five front ends with their DACs in one 270 ns PRBS run did not finish in
+   20 minutes at ff. Fix: the tracking circuits use the term and sdc leaves
+   with a source on vdac behind the open switch, only the probed nodes are
+   saved, and the parked levels come from an operating point of two full
+   front ends in a second phase.
+
+DAC bench stopped at ff
+   With 20 ps code edges and a 20 ps step limit the run stopped with a time
+   step too small at the first code change at ff. Fix: 100 ps code edges and
+   a 5 ps step limit.
 
 Reference in idle
-   With refsel high nothing in the reference drifts in idle. pd high opens the
-   foot of the DAC string, so vref rises to vdd and no current flows. On wake
-   vref returns to the trained code within the DAC settling time, well inside
-   the 50 ns settle timer, and a long idle needs no retraining of the
-   reference.
+   With refsel high nothing in the reference drifts in idle, so a long idle
+   needs no retraining of the reference. pd high lifts every DAC leg to vdd,
+   vref rises to vdd and the ladder draws no current. On wake vref returns to
+   the trained code within the DAC settling time (16.7 ns at ss), inside the
+   50 ns settle timer.
 
 CTLE
 ----
