@@ -60,8 +60,8 @@ clqn outnq vss {25f * cscale}
 .control
 set noaskquit
 
-* 34 periods at 16 Gb/s and 17 at 8 Gb/s both end at 269.875 ns, over five filter time
-* constants at ss. The max step of 5 ps gives the same ripple as 1 ps within 0.04 mV.
+* 34 periods at 16 Gb/s and 17 at 8 Gb/s both end at 269.875 ns. The filters start at the
+* data mean, because each transmitter sits at its mid level for the operating point.
 save v(vref16) v(tap16) v(vref8) v(vdd)
 let stop = 269.875e-9
 tran 1p 269.875n 0 5p

@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} -280 -290 0 1 {name=l17 lab=vss}
 C {devices/lab_pin.sym} -280 -320 0 1 {name=l18 lab=vss}
 T {leg drivers: nand of the code bit and pdb} -40 -520 0 0 0.25 0.25 {}
 C {asap7/pfet.sym} 0 -440 0 0 {name=N3 model=pmos_lvt l=20n nfin=24 m=1}
-T {24 fins: leg switches far below 12k, steps within 0.1 of nominal} 30 -470 0 0 0.2 0.2 {}
+T {24 fins: leg switches far below 12k, steps within 0.1 step of nominal} 30 -470 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -470 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} -20 -440 0 0 {name=l20 lab=r0}
 C {devices/lab_pin.sym} 20 -410 0 1 {name=l21 lab=leg0}
