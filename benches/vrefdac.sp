@@ -111,7 +111,7 @@ let each3 = 1e9 * vecmax(late * third)
 let each4 = 1e9 * vecmax(late * fourth)
 echo "settling after each code change: $&each1 $&each2 $&each3 $&each4 ns"
 let settlens = settle * 1e9
-let ok = (ended ge 122e-9 * 0.999999) and (final1 gt 0) and (final2 gt 0) and (final3 gt 0) and (final4 gt 0)
+let ok = ($code eq 64) and (ended ge 122e-9 * 0.999999) and (final1 gt 0) and (final2 gt 0) and (final3 gt 0) and (final4 gt 0)
 if ok
   echo "span_mv = $span"
   echo "top_error_mv = $toperror"
