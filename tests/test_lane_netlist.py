@@ -108,7 +108,7 @@ class LaneNetlistTest(unittest.TestCase):
     def test_neighbour_front_end_is_transistors_only(self):
         seen = set()
         self.walk("neighbour", seen)
-        self.assertTrue({"term", "sdc", "bias"} <= seen)
+        self.assertTrue({"term", "vrefdac", "sdc", "bias"} <= seen)
 
     def test_slicer_clocks_come_from_the_buffers_alone(self):
         elements = self.levels["lane2"]
