@@ -392,8 +392,8 @@ def receiver_ac(run, reference, cal=0):
         "+ d0 d1 d2 d3 d4 d5 d6 d7 vdd2 0 lane2",
         ".control",
         "op",
-        "let sdc = v(x2.xrx.cp) - v(x2.xrx.cn)",
-        "let adc = v(x2.xrx.ap) - v(x2.xrx.an)",
+        "let sdc = v(x2.cp) - v(x2.cn)",
+        "let adc = v(x2.ap) - v(x2.an)",
         "echo \"slicer_dc = $&sdc\"",
         "echo \"adder_dc = $&adc\"",
     ]
@@ -405,8 +405,8 @@ def receiver_ac(run, reference, cal=0):
             for other in (1, 2, 3):
                 body.append(f"alter vp{other} acmag = {1 if other == lane else 0}")
             body.append("ac dec 20 1e6 60e9")
-            sdc = {1: "v(n1p,n1n)", 2: "v(x2.xrx.sp,x2.xrx.sn)", 3: "v(n3p,n3n)"}[lane]
-            body.append(f"wrdata rx_{cal}_{code}_{lane}.txt v(x2.xrx.ap,x2.xrx.an) v(x2.xrx.cp,x2.xrx.cn) {sdc}")
+            sdc = {1: "v(n1p,n1n)", 2: "v(x2.sp,x2.sn)", 3: "v(n3p,n3n)"}[lane]
+            body.append(f"wrdata rx_{cal}_{code}_{lane}.txt v(x2.ap,x2.an) v(x2.cp,x2.cn) {sdc}")
     body += [".endc"]
     text = run.simulate(f"receiver_ac_{cal}", "\n".join(body))
     slicer_dc = float(re.search(r"slicer_dc = (\S+)", text).group(1))
