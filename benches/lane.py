@@ -92,18 +92,33 @@ class Run:
         lines += [f".include {os.path.join(ROOT, 'spice', level + '.sp')}" for level in LEVELS]
         return "\n".join(lines)
 
-    def simulate(self, name, body, end_time=None):
-        deck = os.path.join(self.work, name + ".sp")
-        with open(deck, "w") as handle:
-            handle.write(f"{name}\n{self.includes()}\n{body}\n.end\n")
-        log = os.path.join(self.work, name + ".log")
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=self.work, stdout=handle,
-                                    stderr=subprocess.STDOUT)
-        text = open(log).read()
-        if result.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE) or "aborted" in text:
-            raise BenchError(f"ngspice failed on {name}, see {log}")
-        return text
+    def simulate(self, name, body):
+        return self.simulate_all([(name, body)])[0]
+
+    def simulate_all(self, jobs):
+        """Runs the decks side by side, one ngspice process each, and returns their logs."""
+        started = []
+        for name, body in jobs:
+            deck = os.path.join(self.work, name + ".sp")
+            with open(deck, "w") as handle:
+                handle.write(f"{name}\n{self.includes()}\n{body}\n.end\n")
+            log = os.path.join(self.work, name + ".log")
+            handle = open(log, "w")
+            process = subprocess.Popen(["ngspice", "-b", deck], cwd=self.work, stdout=handle,
+                                       stderr=subprocess.STDOUT)
+            started.append((name, log, handle, process))
+        texts = []
+        failed = []
+        for name, log, handle, process in started:
+            process.wait()
+            handle.close()
+            text = open(log).read()
+            if process.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE) or "aborted" in text:
+                failed.append(f"{name} (see {log})")
+            texts.append(text)
+        if failed:
+            raise BenchError("ngspice failed on " + ", ".join(failed))
+        return texts
 
 
 def read_table(path, columns):
@@ -262,8 +277,8 @@ def receiver_noise(run, reference, codes):
         "xn3 pad3 n3p n3n iref3 0 vdd2 0 neighbour",
         "xrx pad n1p n1n n3p n3n hi " + dac_pins(reference, "lo") + " lo " + code_pins(codes),
         "+ sp sn ap an cp cn nbias pbias vcm lo vdd2 0 receiver",
-        f"xs0 cp cn lo {trim} q0 q0b vdd2 0 slicer",
-        f"xs180 cp cn lo {trim} q180 q180b vdd2 0 slicer",
+        f"xs0 cp cn lo {trim} q0 q0b vdd2 0 strongarm",
+        f"xs180 cp cn lo {trim} q180 q180b vdd2 0 strongarm",
         ".options sparse",
         ".control",
         "noise v(cp,cn) vpad dec 20 1e6 50e9",
@@ -365,7 +380,16 @@ def dac_pins(code, low="0"):
     return " ".join("hi" if (code >> bit) & 1 else low for bit in range(5, -1, -1))
 
 
-def receiver_ac(run, reference, cal=0):
+def receiver_ac(run, reference):
+    """AC transfers of the receiver with the equaliser peaking and flat (cal high), the
+    two decks run side by side."""
+    jobs = [receiver_ac_deck(run, reference, cal) for cal in (0, 1)]
+    texts = run.simulate_all(jobs)
+    curves = dc_transfers(run)
+    return [receiver_from_tables(run, cal, text, curves) for cal, text in zip((0, 1), texts)]
+
+
+def receiver_ac_deck(run, reference, cal):
     """AC transfer from the pads of lanes 1 to 3 to the adder output and the slicer input,
     with vref from the DAC at code reference and the equaliser flat when cal is set."""
     c = run.corner
@@ -387,13 +411,17 @@ def receiver_ac(run, reference, cal=0):
         "vtrim0 t6 0 {vdd}", "vtrim1 t0 0 0",
         "vhi hi 0 {vdd}",
         f"vcal cal 0 {c.vdd if cal else 0}",
-        "x2 pad2 n1p n1n n3p n3n 0 0 0 0 iref2 0 0 hi cal " + dac_pins(reference) + " a2 a1 a0 b2 b1 b0",
-        "+ t6 t0 t0 t0 t0 t0 t0 t6 t0 t0 t0 t0 t0 t0",
-        "+ d0 d1 d2 d3 d4 d5 d6 d7 vdd2 0 lane2",
+        "xbias iref2 0 nbias pbias vcm vdd2 0 bias",
+        "xrx pad2 n1p n1n n3p n3n hi " + dac_pins(reference) + " cal a2 a1 a0 b2 b1 b0",
+        "+ sp sn ap an cp cn nbias pbias vcm 0 vdd2 0 receiver",
+        "* both latches as the equaliser's load, clock low; the sr latches are left out",
+        "* because their two stable states slow every operating point",
+        "xs0 cp cn 0 t6 t0 t0 t0 t0 t0 t0 q0 q0b vdd2 0 strongarm",
+        "xs180 cp cn 0 t6 t0 t0 t0 t0 t0 t0 q180 q180b vdd2 0 strongarm",
         ".control",
         "op",
-        "let sdc = v(x2.cp) - v(x2.cn)",
-        "let adc = v(x2.ap) - v(x2.an)",
+        "let sdc = v(cp) - v(cn)",
+        "let adc = v(ap) - v(an)",
         "echo \"slicer_dc = $&sdc\"",
         "echo \"adder_dc = $&adc\"",
     ]
@@ -405,10 +433,13 @@ def receiver_ac(run, reference, cal=0):
             for other in (1, 2, 3):
                 body.append(f"alter vp{other} acmag = {1 if other == lane else 0}")
             body.append("ac dec 20 1e6 60e9")
-            sdc = {1: "v(n1p,n1n)", 2: "v(x2.sp,x2.sn)", 3: "v(n3p,n3n)"}[lane]
-            body.append(f"wrdata rx_{cal}_{code}_{lane}.txt v(x2.ap,x2.an) v(x2.cp,x2.cn) {sdc}")
+            sdc = {1: "v(n1p,n1n)", 2: "v(sp,sn)", 3: "v(n3p,n3n)"}[lane]
+            body.append(f"wrdata rx_{cal}_{code}_{lane}.txt v(ap,an) v(cp,cn) {sdc}")
     body += [".endc"]
-    text = run.simulate(f"receiver_ac_{cal}", "\n".join(body))
+    return f"receiver_ac_{cal}", "\n".join(body)
+
+
+def receiver_from_tables(run, cal, text, curves):
     slicer_dc = float(re.search(r"slicer_dc = (\S+)", text).group(1))
     adder_dc = float(re.search(r"adder_dc = (\S+)", text).group(1))
     adder, slicer, sdc = {}, {}, {}
@@ -428,7 +459,7 @@ def receiver_ac(run, reference, cal=0):
         sdc[code] = np.array(sdc[code]).T
     receiver = lanemodel.Receiver(freqs, adder, slicer, slicer_dc, adder_dc)
     receiver.sdc = sdc
-    receiver.sdc_curve, receiver.after_curve = dc_transfers(run)
+    receiver.sdc_curve, receiver.after_curve = curves
     return receiver
 
 
@@ -471,8 +502,8 @@ def dc_transfers(run):
         "vx inp mid 0",
         "ex inn mid inp mid -1",
         "xctle inp inn cp cn nbias z z vdd2 0 ctle2",
-        "xs0 cp cn z hi z z z z z z q0 q0b vdd2 0 slicer",
-        "xs1 cp cn z hi z z z z z z q1 q1b vdd2 0 slicer",
+        "xs0 cp cn z hi z z z z z z q0 q0b vdd2 0 strongarm",
+        "xs1 cp cn z hi z z z z z z q1 q1b vdd2 0 strongarm",
         ".control",
         "dc vx -0.4 0.4 0.005",
         "wrdata ctle_dc.txt v(cp,cn)",
@@ -580,12 +611,13 @@ def clock_timing(run):
 # model
 
 def build_model(run, reference):
+    """The lane model with the equaliser peaking, and the receiver with it flat."""
     line = board.fit_tan_delta(board.Channel.build())
-    receiver = receiver_ac(run, reference)
+    receiver, flat = receiver_ac(run, reference)
     low = np.argmin(np.abs(receiver.freqs - 100e6))
     if receiver.slicer[0][low, 1].real <= 0:
         raise BenchError("the receiver inverts lane 2's data between pad and slicer")
-    return lanemodel.LaneModel(line, run.corner, receiver)
+    return lanemodel.LaneModel(line, run.corner, receiver), flat
 
 
 def choose_codes(model, bits):
@@ -629,12 +661,12 @@ def measure_blocks(run, timing=True):
     levels = dac_levels(run)
     # the AC operating point takes the DAC code nearest the tap's data mean
     start = int(np.argmin(np.abs(levels - tap_mean(run.corner))))
-    model = build_model(run, start)
+    model, flat = build_model(run, start)
     blocks = {
         "bits": bits,
         "levels": levels,
         "model": model,
-        "cal_receiver": receiver_ac(run, start, cal=1),
+        "cal_receiver": flat,
         "trims": trim_levels(run),
         "poles": tracking_poles(run),
         "settle": bias_settle(run),
@@ -777,8 +809,8 @@ def xtalk_deck(run, neighbour, code, reference, bits, duration, name):
         "xbias iref2 lo nbias pbias vcm vdd2 0 bias",
         "xrx f2 n1p n1n n3p n3n hi " + dac_pins(reference, "lo") + " lo " + code_pins(codes),
         "+ sp sn ap an cp cn nbias pbias vcm lo vdd2 0 receiver",
-        f"xs0 cp cn lo {trim} q0 q0b vdd2 0 slicer",
-        f"xs180 cp cn lo {trim} q180 q180b vdd2 0 slicer",
+        f"xs0 cp cn lo {trim} q0 q0b vdd2 0 strongarm",
+        f"xs180 cp cn lo {trim} q180 q180b vdd2 0 strongarm",
         ".control",
         "save v(ap) v(an)",
         f"tran {STEP:.3e} {duration:.5e} 0 {MAX_STEP:.1e}",
