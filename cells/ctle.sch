@@ -50,6 +50,10 @@ C {devices/lab_pin.sym} 1800 -230 0 1 {name=l29 lab=capn}
 C {devices/lab_pin.sym} 1760 -200 0 0 {name=l30 lab=calb}
 C {devices/lab_pin.sym} 1800 -170 0 1 {name=l31 lab=srcn}
 C {devices/lab_pin.sym} 1800 -200 0 1 {name=l32 lab=vss}
+C {asap7/res.sym} 2200 -200 0 0 {name=R4 value=200k}
+T {keeps capn defined at dc with cal high; beside rdeg it lowers the flat gain by 0.7%} 2220 -260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2200 -230 0 0 {name=l90 lab=capn}
+C {devices/lab_pin.sym} 2200 -170 0 0 {name=l91 lab=srcn}
 C {asap7/pfet.sym} 1780 0 0 0 {name=N7 model=pmos_rvt l=20n nfin=2 m=1}
 T {cal inverter: a static gate, two fins each side} 1820 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1800 -30 0 1 {name=l33 lab=vdd}
