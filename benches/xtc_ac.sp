@@ -216,21 +216,24 @@ set fh3v = $&fh3
 set gv3v = $&gv3
 set fend3 = $&fend
 
-* large-signal gain of the victim path at the long-run level of +-0.25 V
+* incremental gain of the victim path across +-0.125 V at the lpf output
 alter vdif3 ac = 0
-dc vdif2 -0.3 0.3 5m
+dc vdif2 -0.15 0.15 5m
 let vod = v(outp) - v(outn)
-let vid = v(vp) - v(vn)
-let dvo = deriv(vod)
-let dvi = deriv(vid)
-let g = dvo / dvi
+let vid = v(xdut.lp) - v(xdut.ln)
+let g = deriv(vod) / deriv(vid)
 let n = length(g)
-let k0 = floor(n / 2)
-let kh = n - 11
-let kl = 10
-let cmp = 100 * (1 - (abs(g[kh]) + abs(g[kl])) / (2 * abs(g[k0])))
+let cmp = 100 * (1 - (abs(g[5]) + abs(g[55])) / (2 * abs(g[30])))
+let edge = vid[55]
 set cmpv = $&cmp
+set edgev = $&edge
 set dcpts = $&n
+
+* output noise with both vgas at code 7, 10 MHz to 20 GHz
+alter vdif2 ac = 1
+noise v(outp, outn) vdif2 dec 20 1e7 2e10
+let vnoise = sqrt(onoise_total) * 1000
+set vnoisev = $&vnoise
 
 * lane 1 path at code 7 with a full 250 mV neighbour edge against a 25 mV one
 tran 0.5p 400p
@@ -323,8 +326,13 @@ if ok > 0
   echo "hpf3_own_fp_ghz = $&o3g"
   echo "fp_tracking_pct = $&tw"
 end
-if $dcpts = 121
-  echo "main_compression_pct = $cmpv"
+if $dcpts = 61
+  if $edgev > 0.124
+    echo "main_compression_pct = $cmpv"
+  end
+end
+if $?vnoisev
+  echo "adder_noise_mv = $vnoisev"
 end
 if $tendl > 399e-12
   if $tends > 399e-12
