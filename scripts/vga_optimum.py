@@ -134,7 +134,7 @@ def analyse(freqs, main, paths, channel_transfer, corner):
         figures[f"n{lane}_best_code"] = best
         figures[f"n{lane}_residual_ratio"] = ratios[best]
         figures[f"n{lane}_optimum_code"] = optimum
-        figures[f"n{lane}_rounding_cost"] = ratios[int(round(optimum))] - span / spans[0]
+        figures[f"n{lane}_rounding_cost"] = ratios[best] - span / spans[0]
     return figures
 
 
