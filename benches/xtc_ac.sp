@@ -229,10 +229,10 @@ set cmpv = $&cmp
 set edgev = $&edge
 set dcpts = $&n
 
-* output noise with both vgas at code 7, 10 MHz to 20 GHz
+* output noise with both vgas at code 7, 10 MHz to 20 GHz; onoise_total is already rms
 alter vdif2 ac = 1
 noise v(outp, outn) vdif2 dec 20 1e7 2e10
-let vnoise = sqrt(onoise_total) * 1000
+let vnoise = onoise_total * 1000
 set vnoisev = $&vnoise
 
 * lane 1 path at code 7 with a full 250 mV neighbour edge against a 25 mV one
