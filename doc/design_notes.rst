@@ -65,6 +65,61 @@ Probe names of port nets
    Probes such as x.xterm.vref returned no vector, because a port net takes the
    parent's name. Fix: probe x.vref.
 
+Canceller
+---------
+
+VGA optima near code 0.6 after the pole moved
+   With the common pole at 2.5 GHz at tt (lpf 2.74 kohm with 22.2 fF, hpf
+   2.5 fF series with 18.5 fF shunt), the VGA gain that cancels each
+   neighbour falls about four times, and with the adder's main-path gain of
+   0.33 the continuous optimum of both neighbours fell to code 0.6 at every
+   corner (scripts/vga_optimum.py on the xtc_residual transfers). Fix: the
+   hpf is a capacitive divider, 2.5 fF in series against 23 fF in all, so its
+   passband is near 0.11. The optima are then 5.0 and 4.8 at tt, 5.4 and 5.4
+   at ss, and 5.3 and 5.2 at ff (lane 1, lane 3), with rounding costs of 0.03
+   or less. The shunt capacitor scales with cscale, which keeps the hpf
+   within 1.2% of the lpf at every corner. If the adder gain is raised, the
+   series capacitor must rise with it.
+
+Adder main-path gain of 1.5 not reached with a linear output
+   The adder's gain from the lpf output is 0.33 to 0.36 against 1.5, because
+   the PMOS bleed that supplies the VGA current sets the output resistance.
+   Three designs were simulated in a working deck with the bias leaf, both
+   VGAs at code 7 and the inputs at vdd - 0.15 V, and none is committed.
+   Compression is the drop of the incremental gain at +-0.125 V differential
+   input against its value at zero.
+
+   1. Degenerated pair on nbias tails, 6 kohm loads, an lvt bleed of 80
+      two-fin stacks a side whose gate was set by a search for a 0.47 V
+      output common mode in place of a CMFB. Gain 1.13 to 1.28 at tt with
+      26% to 28% compression. The tails sat 0.13 to 0.2 V above vss and left
+      saturation with the signal, and the bleed entered triode on the rising
+      output.
+   2. Resistive tails (no tail saturation), 1.5 kohm loads carrying most of
+      the current, a 128-fin lvt pair and stacked VGA tails (about half the
+      current). Gain 1.43, 1.18 and 1.73 at tt, ss and ff with 1.7%, 4.8%
+      and 22% compression. With 1.6 kohm loads and 160 fins it reached 1.68,
+      1.34 and 2.09 with 14%, 5.5% and 41%.
+   3. The same with an rvt pair and a transistor CMFB (20 kohm sense
+      resistors, an NMOS pair steering the current of the bleed's diode, the
+      reference taken from vcm). Gain 2.91, 1.56 and 3.13 at tt, ss and ff,
+      so the gain row was met, but with 64%, 25% and 70% compression.
+
+   In every run the incremental gain at +-0.125 V stayed between 0.7 and
+   1.4 whatever the gain at zero. The rising output leaves the bleed less than
+   0.15 V, and the falling output brings the main pair's drain within a
+   threshold of its gate, which sits at vdd - 0.15 V plus the signal. A bleed
+   that carries the VGA current also sets the output resistance, and its
+   output resistance moves by about 2 between ss and ff. Not fixed. The
+   adder is unchanged (gain 0.33 at tt), and a lower input common mode from
+   the SDC is the most direct way to open the window.
+
+Integrated noise taken as a power
+   The first output noise figure of xtc_ac read 52 mV rms because the bench
+   took the square root of onoise_total, which ngspice already gives in volts
+   rms. Fix: the figure is onoise_total itself, 2.6 mV rms at tt from 10 MHz
+   to 20 GHz with both VGAs at code 7.
+
 CTLE
 ----
 
