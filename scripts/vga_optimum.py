@@ -3,11 +3,8 @@
 
 usage: vga_optimum.py [FOLDER]
 
-FOLDER (default $SIGNOFF_DIR) holds the canceller's AC transfers that
-benches/xtc_residual.sp writes at one corner: main_codeC.txt, lane1_codeC.txt
-and lane3_codeC.txt for C = 0 to 7, each the differential adder output for a
-unit differential SDC source on one path. The corner comes from the SIGNOFF_*
-variables. Prints figures as "name = value" and exits non-zero on bad input.
+FOLDER defaults to $SIGNOFF_DIR, where benches/xtc_residual.sp writes the
+canceller's transfers at the corner that the SIGNOFF_* variables name.
 """
 
 import os
