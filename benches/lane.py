@@ -698,7 +698,9 @@ def measure_blocks(run, timing=True):
 
 def train_on_model(run, tests=("lane_training",)):
     """The logic trained on the lane model in Icarus; fails the bench when it does not train."""
-    results = harness.run_training(link_from_blocks, os.path.join(run.work, "logic"), list(tests))
+    # the simulator imports the factory by module name, which must not be __main__
+    import lane
+    results = harness.run_training(lane.link_from_blocks, os.path.join(run.work, "logic"), list(tests))
     trained = results["lane_training"] if "lane_training" in results else None
     if trained is not None and not trained["trained"]:
         raise BenchError(f"the logic did not train on the model: step {trained['state']}, "
