@@ -24,6 +24,8 @@ def link_path(make_link):
 
 
 def simulate(toplevel, sources, tests, out_dir, environment, module="cases"):
+    # the runner hands sys.path to the simulator, which runs in out_dir
+    sys.path[:] = [os.path.abspath(path) if path else path for path in sys.path]
     runner = get_runner("icarus")
     build_dir = os.path.join(out_dir, "build_" + toplevel)
     runner.build(sources=sources, hdl_toplevel=toplevel, build_dir=build_dir,
@@ -52,7 +54,7 @@ def run_cases(make_link, out_dir=None, cases=None):
         if os.path.exists(os.path.join(out_dir, stale)):
             os.remove(os.path.join(out_dir, stale))
 
-    paths = [HERE] + [path for path in sys.path if path and os.path.isdir(path)]
+    paths = [HERE] + [os.path.abspath(path) for path in sys.path if path and os.path.isdir(path)]
     environment = {
         "LOGIC_LINK": link_path(make_link),
         "LOGIC_OUT": os.path.abspath(out_dir),
@@ -109,7 +111,7 @@ def run_training(make_link, out_dir, tests):
     for test in tests:
         if os.path.exists(os.path.join(out_dir, names[test])):
             os.remove(os.path.join(out_dir, names[test]))
-    paths = [HERE] + [path for path in sys.path if path and os.path.isdir(path)]
+    paths = [HERE] + [os.path.abspath(path) for path in sys.path if path and os.path.isdir(path)]
     environment = {
         "LOGIC_LINK": link_path(make_link),
         "LOGIC_OUT": os.path.abspath(out_dir),
