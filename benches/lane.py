@@ -652,7 +652,8 @@ def link_from_blocks(rate):
     folder = os.environ.get("LANE_LINK_DIR")
     if not folder or not os.path.exists(link_file(folder, rate)):
         raise BenchError(f"no saved lane model at {rate / 1e9:g} Gb/s; LANE_LINK_DIR is {folder}")
-    return lanelink.Link(lanelink.load_params(link_file(folder, rate)), seed=1, noisy=True)
+    noisy = os.environ.get("LANE_LINK_NOISY", "1") == "1"
+    return lanelink.Link(lanelink.load_params(link_file(folder, rate)), seed=1, noisy=noisy)
 
 
 def measure_blocks(run, timing=True):
