@@ -99,25 +99,88 @@ Second review
    * - S1
      - The held reference leaks away in a long idle: at ss it drifts toward vdd, din stays at 0, the hold is never released and wake fails.
      - high
-     - The held reference is good for a limited idle (term bench: 0.22 mV/us at ss, 2 mV in about 9 us). The logic must release the hold on a timer, never only on din, and treat a longer idle as a stale reference that needs four time constants of tracking before its check. The model's hold needs the leakage.
-     - benches/term.sp (vref_drift_mv_per_us). Logic and model not built: pending key reference_idle.
+     - Nothing is held. In data vref comes from a 6-bit DAC referred to vdd (vrefdac), whose code the logic keeps through idle, so the length of an idle does not matter.
+     - Model bench wake after 1 us and after 100 us of idle at 16 and 8 Gb/s (wake_ns_16g_long, wake_ns_8g_long); vrefdac bench settling (reference_dac_settle).
    * - S2
      - The reference follows the payload: 800 equal bits move vref by about 60 mV at tt, which misreads the next isolated bit.
      - high
-     - Open. A payload-independent reference during data needs either a trained reference held by the logic or a bounded disparity on the payload.
-     - Row reference_long_run of signoff/lane.toml (benches/term_longrun.sp, 56 mV at tt against 2 mV), pending.
+     - In data vref is the DAC at the code found by reference training (the middle of the error-free codes), so the payload does not move it.
+     - Row reference_long_run (benches/term_longrun.sp, refsel on the DAC, 800 equal bits) at every corner.
    * - S3
      - Retraining after an idle during the final PRBS check starts offset calibration with vref still held at the data mean, 100 mV from the parked tap.
      - high
-     - When wake leads to full retraining, the logic releases the hold as pd falls and waits four reference time constants before offset calibration.
-     - Logic bench, not built: pending key logic_idle_each_step.
+     - Retraining starts with refsel low and the lanes parked, and waits four reference time constants of tracking before offset calibration. No hold exists.
+     - Logic bench cases idle_step_* (idle asserted in every training step, each followed by wake).
    * - S4
      - partner_prbs has no payload state, so a partner resuming payload at wake is checked as PRBS and the lane retrains.
      - medium
-     - The partner sends payload only while trained is high and otherwise obeys partner_prbs; trained clears on idle and sets again after the wake check.
-     - Logic bench, not built: pending key partner_payload.
+     - The partner sends payload on lane 2 only while trained is high and otherwise obeys partner_prbs; trained clears on idle and sets again after the wake check.
+     - Logic bench case payload.
    * - S5
      - Six trim bits of under 4 mV reach about 125 mV, less than three sigma of path offset plus the crosstalk read with the VGA off.
      - high
-     - Seven trim bits, code 64 no trim, span over +-170 mV with steps under 3.2 mV. Threshold searches that reach an end code are to be flagged by the logic.
-     - Rows trim_span_three_sigma and trim_step of signoff/lane.toml (benches/slicer.sp) at every corner. End-code flag: pending key logic.
+     - Seven trim bits, code 64 no trim, span over +-170 mV with steps under 3.2 mV. A threshold search that ends at an end code sets a range flag.
+     - Rows trim_span_three_sigma and trim_step (benches/slicer.sp) at every corner. Range flag: logic bench (doc/logic.rst, FLAGS register).
+
+Review of the first lane
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R14
+     - With the common pole near 10 GHz the residual at the adder output cannot reach 0.30 through this channel, because lane 1's own through path has a notch near 7 GHz where no derivative of it cancels the crosstalk. Ideal filters give 0.36 and 0.38 at ss.
+     - high
+     - Pole at 2.5 GHz at tt. The VGAs are calibrated with the CTLE flat (cal input), which the residual at the slicer does not depend on.
+     - scripts/pole_scan.py (doc/pole_scan.png). Row pole_tracking (xtc_ac). Row xtalk_residual_slow (xtalk bench, transistors, at the logic's codes).
+   * - R15
+     - An SDC with gain 2.4 compresses 63 to 82% over +-150 mV at 0.665 V.
+     - high
+     - Degenerated stacked pair with a crossed linearising pair, gain near 0.9; the gain moves behind the adder.
+     - Rows sdc_gain, sdc_compression_slow, sdc_gain_shift and sdc_bandwidth (benches/sdc.sp).
+   * - R16
+     - A reference taken from the lane's own data follows the payload and leaks when held.
+     - high
+     - Trained 6-bit DAC in data, tracking filter only in parked calibration, chosen by refsel.
+     - Rows reference_long_run, reference_ripple, reference_ripple_8g and reference_dac_* (term, term_longrun and vrefdac benches).
+   * - R17
+     - The eye width on a 1/64 UI grid meets 0.35 UI at ss by one grid step.
+     - medium
+     - The width interpolates the zero crossings of the height and follows the eye across the UI's ends at the best latency.
+     - tests/test_measure.py (a width between grid points, an eye centred on the UI edge). Lane bench at ss.
+   * - R18
+     - The slicer's trim and input gates add noise and an input pole that no transient shows.
+     - medium
+     - The slicer bench reports input-referred noise and input bandwidth; the model carries the receiver's .noise at the slicer input.
+     - Lane benches (noise_at_slicer_mv, from .noise of the receiver with both latches as load). Slicer figures: see signoff/pending.
+   * - R19
+     - After a 2.5 GHz low-pass the CTLE needs about 18 dB of peaking at 8 GHz at ss.
+     - high
+     - Two stages with zeros near 1.5 and 4 GHz, output poles near 13 GHz at ss raised by current. The model's widest eye at ss comes at 16.75 dB, which is kept.
+     - Rows ctle_peaking_slow, ctle_peaking_slow_plan (stretch) and ctle_cal_flatness (benches/ctle.sp). Lane eye at ss.
+   * - R20
+     - Wake at 8 Gb/s misses 200 ns once the handshake and a clock-counted pipeline are included.
+     - high
+     - Settle timer 50 ns, check 48 ns, timers in nanoseconds through the rate register.
+     - Model bench wake_ns at 16 and 8 Gb/s after a short and a long idle (wake_time). Logic bench case wake_8g.
+   * - R21
+     - With the pole five times lower the VGA optima fall to code 1.
+     - medium
+     - Adder main-path gain raised, VGA optima kept between codes 4 and 7.
+     - Rows adder_gain and adder_cm_shift (xtc_ac); scripts/vga_optimum.py in the xtc_residual bench at every corner; logic bench case model_optimum.
+   * - R22
+     - One trained bit for every lane lets lane 2's idle stop the bus.
+     - medium
+     - trained governs lane 2's payload only; neighbours obey partner_prbs only while lane 2 calibrates.
+     - Logic bench case payload.
+   * - R23
+     - The eye width at ss is set by the channel and trades against the residual.
+     - high
+     - Pole at 2.5 GHz and a CTLE with two different zeros, chosen with scripts/tune_ctle.py; the model prints its width over a million bits beside the transistor width.
+     - Lane bench at ss (eye_width_slow). Model bench long_width_ui_16g.
