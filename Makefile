@@ -52,8 +52,15 @@ test: all rtl
 signoff: all
 	signoff run signoff/lane.toml
 
+# plots from the run folders of `signoff run`; RUNS names another run's spec folder
+RUNS ?= build/signoff/lane/spec
+
 plots: all
-	$(PYTHON) scripts/plots.py doc
+	$(PYTHON) scripts/plots.py channel doc/channel.png
+	$(PYTHON) scripts/pole_scan.py doc/pole_scan.png
+	$(PYTHON) scripts/plots.py eye $(RUNS)/lane/tt doc/eye_tt.png
+	$(PYTHON) scripts/plots.py eye $(RUNS)/lane/ss doc/eye_ss.png
+	$(PYTHON) scripts/plots.py training $(RUNS)/model/tt/logic/training_trace.csv doc/training_tt.png
 
 clean:
 	rm -rf build/cells build/channel build/stimulus build/signoff build/rtl

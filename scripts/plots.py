@@ -3,10 +3,13 @@
 
 usage: plots.py channel OUT.png
        plots.py eye RUNDIR OUT.png
+       plots.py training TRACE.csv OUT.png
 
 channel draws the coupled channel's loss and far-end crosstalk from the model.
 eye draws the slicer-input eye of a lane bench run folder (lane_slicer.txt and
-figures.json, as benches/lane.py leaves them).
+figures.json, as benches/lane.py leaves them). training draws the codes against
+time from the trace that the logic's training on the model leaves
+(logic/training_trace.csv in a lane, model or xtalk run folder).
 """
 
 import json
@@ -71,11 +74,36 @@ def eye_plot(run, out):
     figure.savefig(out, dpi=90)
 
 
+def training_plot(trace, out):
+    data = np.genfromtxt(trace, delimiter=",", names=True)
+    if data.size < 2:
+        sys.exit(f"{trace} holds no training steps")
+    times = data["time_ns"] / 1e3
+    figure, axes = plt.subplots(3, 1, figsize=(6.4, 5.2), sharex=True)
+    axes[0].step(times, data["trim0"], where="post", label="trim0")
+    axes[0].step(times, data["trim180"], where="post", label="trim180")
+    axes[0].set_ylabel("trim code")
+    axes[1].step(times, data["vga1"], where="post", label="vga1")
+    axes[1].step(times, data["vga3"], where="post", label="vga3")
+    axes[1].set_ylabel("vga code")
+    axes[2].step(times, data["vref"], where="post", label="vref")
+    axes[2].step(times, data["state"], where="post", label="sequence step")
+    axes[2].set_ylabel("code, step")
+    axes[2].set_xlabel("time from reset (us)")
+    for axis in axes:
+        axis.legend(fontsize=7, loc="upper right")
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
 def main():
     if len(sys.argv) == 3 and sys.argv[1] == "channel":
         channel_plot(sys.argv[2])
     elif len(sys.argv) == 4 and sys.argv[1] == "eye":
         eye_plot(sys.argv[2], sys.argv[3])
+    elif len(sys.argv) == 4 and sys.argv[1] == "training":
+        training_plot(sys.argv[2], sys.argv[3])
     else:
         sys.exit(__doc__)
 
