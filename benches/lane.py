@@ -346,13 +346,13 @@ def bias_settle(run):
         "vpd pd 0 pwl(0 {vdd} 10n {vdd} 10.02n 0)",
         "xbias iref pd nbias pbias vcm vdd2 0 bias",
         ".control",
-        "tran 10p 110n",
+        "tran 20p 1010n",
         "wrdata bias_settle.txt v(nbias) v(pbias)",
         ".endc",
     ]
     run.simulate("bias_settle", "\n".join(lines))
     data = read_table(os.path.join(run.work, "bias_settle.txt"), 2)
-    if data[-1, 0] < 109.9e-9:
+    if data[-1, 0] < 1009e-9:
         raise BenchError("bias_settle: the transient stopped early")
     times = data[:, 0]
     settled = 0.0
@@ -362,6 +362,8 @@ def bias_settle(run):
         outside = np.flatnonzero(np.abs(wave - final) > 0.01 * abs(final))
         if len(outside) == 0 or final == 0:
             raise BenchError("bias_settle: the bias did not move when pd fell")
+        if times[outside[-1]] > 900e-9:
+            raise BenchError("bias_settle: the bias is still moving 900 ns after pd fell")
         settled = max(settled, times[min(outside[-1] + 1, len(times) - 1)] - 10e-9)
     return settled
 
