@@ -1,6 +1,7 @@
-xtc ac testbench: poles, gains, common mode and supply current of the crosstalk canceller
+xtc ac testbench: poles, gains, bandwidth, common mode and supply current of the crosstalk canceller
 
 .include $ROOT/spice/xtc.sp
+.include $ROOT/spice/ctle2.sp
 
 * supplies, dut on its own source for the current figure
 vsup vdd 0 {vdd}
@@ -51,15 +52,11 @@ vb0 b0 0 {vdd}
 
 xdut vp vn n1p n1n n3p n3n outp outn a2 a1 a0 b2 b1 b0 nbias pbias vcm pd vddx vss xtc
 
-* load: stand-in for the ctle input stage (32-fin pair, split 150 uA tails, 3k with 25 fF)
-nl1 dl1 outp sl1 vss nmos_slvt l=20n nfin=4 m=8
-nl2 dl2 outn sl2 vss nmos_slvt l=20n nfin=4 m=8
-nlt1 sl1 nbias vss vss nmos_slvt l=20n nfin=5 m=3
-nlt2 sl2 nbias vss vss nmos_slvt l=20n nfin=5 m=3
-rls sl1 sl2 {3k * rscale}
-cls sl1 sl2 {25f * cscale}
-rll1 vdd dl1 {1.5k * rscale}
-rll2 vdd dl2 {1.5k * rscale}
+* load: the equaliser itself, flat, on the bench supply so the current figure stays the canceller's
+vcal cal 0 0
+xload outp outn eqp eqn nbias cal pd vdd vss ctle2
+ceqp eqp vss 3f
+ceqn eqn vss 3f
 
 .csparam supply = {vdd}
 
@@ -149,6 +146,20 @@ while k < n
 end
 set flpfv = $&flpf
 set flov = $&flo
+
+* adder output pole into the equaliser: 3 dB down on its own transfer
+let hmag = mag(hadd)
+let fadd = -1
+let k = 1
+while k < n
+  if fadd < 0
+    if hmag[k] <= hmag[0] / sqrt(2)
+      let fadd = real(frequency[k - 1] + (frequency[k] - frequency[k - 1]) * (hmag[0] / sqrt(2) - hmag[k - 1]) / (hmag[k] - hmag[k - 1]))
+    end
+  end
+  let k = k + 1
+end
+set faddv = $&fadd
 
 * lane 1 path: hpf pole at 45 degrees of lead (90 of the differentiator less 45), from the
 * sdc source and from the hpf input pins, and the gain at the passband as the first-order
@@ -264,6 +275,12 @@ echo "adder_cm_shift_mv = $cmshiftv"
 if $fend2 > 0.99e11
   echo "main_gain = $mainvv"
   echo "adder_gain = $addvv"
+end
+if $fend2 > 0.99e11
+  if $faddv > 0
+    let faddg = $faddv / 1e9
+    echo "adder_bw_ghz = $&faddg"
+  end
 end
 if $fend1 > 0.99e11
   if $fh1v > 0
