@@ -242,9 +242,79 @@ Adder main-path gain of 1.5 not reached with a linear output
    0.15 V, and the falling output brings the main pair's drain within a
    threshold of its gate, which sits at vdd - 0.15 V plus the signal. A bleed
    that carries the VGA current also sets the output resistance, and its
-   output resistance moves by about 2 between ss and ff. Not fixed. The
-   adder is unchanged (gain 0.33 at tt), and a lower input common mode from
-   the SDC is the most direct way to open the window.
+   output resistance moves by about 2 between ss and ff. Not fixed. A lower
+   input common mode from the SDC is the most direct way to open the window.
+
+   Four more designs were run in the same working deck, now with ctle2 as the
+   load. Gains are from the lpf output at low frequency and compression as
+   above (xtc_ac's main_compression_pct), at tt unless three corners are
+   given (tt, ss, ff).
+
+   ==  ==========================================  ==================  ====================  ===============
+   #   change                                      gain                compression           output CM
+   ==  ==========================================  ==================  ====================  ===============
+   4   CMFB on a stacked slvt bleed, 2 kohm        2.18 and 2.10       61% and 50%           0.39 and 0.48 V
+       loads, 128-fin lvt pair on resistive
+       tails (two bleed sizes)
+   5   200 ohm loads, a weak-inversion bleed of    1.31, 1.14, 1.39    7.8%, 8.9%, 9.2%      0.49 V at every
+       194 uA a side, 256-fin rvt pair on 120                                                corner
+       ohm tails, 400 ohm degeneration
+   6   24-fin slvt pair, 2 and 3 kohm loads, a     1.02 and 1.49       9.4% and 30%          0.57 and 0.49 V
+       weak-inversion bleed without CMFB
+   7   the first adder with its degeneration       0.57, 0.50, 0.70    5.9%, 9.0%, 9.5%      0.473, 0.421,
+       lowered from 9.1 to 2.4 kohm (committed)                                              0.491 V
+   ==  ==========================================  ==================  ====================  ===============
+
+   With resistor loads alone, a rising load supply (1.0 V in place of vdd)
+   cut the compression from 23% to 5.8% at the same gain, so the main pair's
+   triode region on the falling output sets most of it. Design 5 is linear
+   but fails elsewhere (next entry). In design 6 the common mode follows the
+   bleed size by 0.3 V, so a CMFB would be needed before any corner run. Wider
+   tails at 1.5 uA per fin from a local mirror, with 1.5 kohm degeneration,
+   gave 0.51 at 5.3% (ss) and 0.77 at 6.1% (ff), but the common mode then moved
+   from 0.457 to 0.517 V over the corners, so it was not committed.
+
+   Design 7 is the committed compromise. Its degeneration is the lowest that
+   keeps compression under 10% at ss and ff, and the gain row is still missed
+   by a factor of 2.6 to 3.
+
+VGA path lost with a low-resistance adder load
+   Design 5 above reached 1.31 at tt with 7.8% compression, but its VGA gain
+   at code 7 fell from 0.227 to 0.036 and the lpf's own pole fell from 2.51 to
+   1.80 GHz. The VGAs drive the same output resistance as the main path, so the
+   VGA optimum depends only on the ratio of the VGA transconductance to the
+   main path's effective transconductance. That ratio fell 26 times, while a
+   capacitive hpf divider can give back at most about 6 (a passband near 0.6).
+   The 256 fins of gate added about 9 fF to the lpf's 22.2 fF. Fix: none of
+   design 5 is kept. The main path's effective transconductance can rise by
+   at most about 6 times over the first adder's 0.2 mS, so a gain of 1.5 needs
+   an output resistance of at least about 1.2 kohm, and the input pair must
+   stay near the first adder's gate area.
+
+VGA optima after the adder gain rose
+   The main gain rose 1.75 times at tt, so each VGA must give 1.75 times more
+   at its optimum, above code 7 with the old divider. Fix: the hpf series
+   capacitor is 4.2 fF against 16.8 fF of shunt, the same 21 fF in all, so the
+   pole and the tracking are unchanged.
+
+   =======  ======================  ====================  ====================
+   corner   optimum (lane 1, 3)     rounding cost         pole tracking
+   =======  ======================  ====================  ====================
+   tt       5.26, 5.03              0.008, 0.001          0.23%
+   ss       4.50, 4.49              0.022, 0.035          0.90%
+   ff       6.68, 6.57              0.012, 0.016          -0.56%
+   =======  ======================  ====================  ====================
+
+   The spread from 4.5 to 6.7 follows the adder gain, which now moves by 40%
+   from ss to ff. tests/faults/hpf_old_pole.patch was regenerated against the
+   new schematic and still fails pole_tracking (313% at tt).
+
+Adder measured into a stand-in load
+   xtc_ac loaded the adder with a 32-fin pair, well under the 17.5 fF of the
+   384-fin equaliser stage. Fix: the bench loads the adder with ctle2 itself
+   (flat, on the bench supply) and prints the adder's own 3 dB bandwidth
+   (adder_bw_ghz). With design 7 it is 8.08, 7.52 and 8.44 GHz at tt, ss and
+   ff. The output noise is 2.10, 1.90 and 2.56 mV rms.
 
 Integrated noise taken as a power
    The first output noise figure of xtc_ac read 52 mV rms because the bench
