@@ -1,6 +1,7 @@
 xtc residual testbench: transfers from each sdc to the adder output at every vga code
 
 .include $ROOT/spice/xtc.sp
+.include $ROOT/spice/ctle2.sp
 
 * supplies
 vsup vdd 0 {vdd}
@@ -50,15 +51,11 @@ vb0 b0 0 {vdd}
 
 xdut vp vn n1p n1n n3p n3n outp outn a2 a1 a0 b2 b1 b0 nbias pbias vcm pd vdd vss xtc
 
-* load: stand-in for the ctle input stage (32-fin pair, split 150 uA tails, 3k with 25 fF)
-nl1 dl1 outp sl1 vss nmos_slvt l=20n nfin=4 m=8
-nl2 dl2 outn sl2 vss nmos_slvt l=20n nfin=4 m=8
-nlt1 sl1 nbias vss vss nmos_slvt l=20n nfin=5 m=3
-nlt2 sl2 nbias vss vss nmos_slvt l=20n nfin=5 m=3
-rls sl1 sl2 {3k * rscale}
-cls sl1 sl2 {25f * cscale}
-rll1 vdd dl1 {1.5k * rscale}
-rll2 vdd dl2 {1.5k * rscale}
+* load: the equaliser itself, flat
+vcal cal 0 0
+xload outp outn eqp eqn nbias cal pd vdd vss ctle2
+ceqp eqp vss 3f
+ceqn eqn vss 3f
 
 .csparam supply = {vdd}
 

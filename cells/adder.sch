@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 10 -260 0 0 {name=l6 lab=inn}
 C {devices/lab_pin.sym} 50 -230 0 1 {name=l7 lab=s2}
 C {devices/lab_pin.sym} 50 -260 0 1 {name=l8 lab=vss}
 C {asap7/nfet.sym} 360 -260 0 0 {name=N3 model=nmos_slvt l=20n nfin=5 m=2}
-T {104 uA a side from nbias, five times the signal current of a 0.25 V input} 390 -290 0 0 0.2 0.2 {}
+T {104 uA a side from nbias, 2.7 times the signal current at 0.125 V differential} 390 -290 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 380 -290 0 1 {name=l9 lab=s1}
 C {devices/lab_pin.sym} 340 -260 0 0 {name=l10 lab=nbias}
 C {devices/lab_pin.sym} 380 -230 0 1 {name=l11 lab=vss}

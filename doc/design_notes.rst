@@ -294,26 +294,28 @@ VGA path lost with a low-resistance adder load
 VGA optima after the adder gain rose
    The main gain rose 1.75 times at tt, so each VGA must give 1.75 times more
    at its optimum, above code 7 with the old divider. Fix: the hpf series
-   capacitor is 4.2 fF against 16.8 fF of shunt, the same 21 fF in all, so the
-   pole and the tracking are unchanged.
+   capacitor is 4.3 fF against 16.7 fF of shunt, the same 21 fF in all, so the
+   pole and the tracking are unchanged. The optima below are from xtc_residual
+   with ctle2 as the load.
 
    =======  ======================  ====================  ====================
    corner   optimum (lane 1, 3)     rounding cost         pole tracking
    =======  ======================  ====================  ====================
-   tt       5.26, 5.03              0.008, 0.001          0.23%
-   ss       4.50, 4.49              0.022, 0.035          0.90%
-   ff       6.68, 6.57              0.012, 0.016          -0.56%
+   tt       5.29, 5.08              0.004, 0.003          0.23%
+   ss       4.36, 4.45              0.023, 0.032          0.90%
+   ff       6.67, 6.62              0.012, 0.025          -0.56%
    =======  ======================  ====================  ====================
 
-   The spread from 4.5 to 6.7 follows the adder gain, which now moves by 40%
-   from ss to ff. tests/faults/hpf_old_pole.patch was regenerated against the
-   new schematic and still fails pole_tracking (313% at tt).
+   The spread from 4.4 to 6.7 follows the adder gain, which now moves by 40%
+   from ss to ff, so a design with a wider gain spread would push one corner
+   out of codes 4 to 7. tests/faults/hpf_old_pole.patch was regenerated
+   against the new schematic and still fails pole_tracking (313% at tt).
 
 Adder measured into a stand-in load
-   xtc_ac loaded the adder with a 32-fin pair, well under the 17.5 fF of the
-   384-fin equaliser stage. Fix: the bench loads the adder with ctle2 itself
-   (flat, on the bench supply) and prints the adder's own 3 dB bandwidth
-   (adder_bw_ghz). With design 7 it is 8.08, 7.52 and 8.44 GHz at tt, ss and
+   xtc_ac and xtc_residual loaded the adder with a 32-fin pair, well under the
+   17.5 fF of the 384-fin equaliser stage. Fix: both benches load the adder
+   with ctle2 itself (flat, on the bench supply), and xtc_ac prints the
+   adder's own 3 dB bandwidth (adder_bw_ghz). With design 7 it is 8.08, 7.52 and 8.44 GHz at tt, ss and
    ff. The output noise is 2.10, 1.90 and 2.56 mV rms.
 
 Integrated noise taken as a power
