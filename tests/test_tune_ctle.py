@@ -39,7 +39,9 @@ class EyeTest(unittest.TestCase):
         for delay in (0.0, 300e-12):
             times, wave = tune_ctle.slicer_wave(lambda f: pole(f) * flat(1.0, delay)(f), self.bits, CORNER)
             figures.append(tune_ctle.eye_figures(times, wave, self.bits, CORNER))
-        self.assertLess(figures[0][1], 0.9)
+        # a 5 GHz pole smears the crossings over about 8% of the UI
+        self.assertGreater(figures[0][1], 0.85)
+        self.assertLess(figures[0][1], 0.95)
         self.assertAlmostEqual(figures[0][0], figures[1][0], delta=0.005)
         self.assertAlmostEqual(figures[0][1], figures[1][1], delta=0.01)
 
