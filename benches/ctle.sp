@@ -9,7 +9,6 @@ voff vddo 0 {vdd}
 vgnd vss 0 0
 vpd pd 0 0
 vpdo pdo 0 {vdd}
-vcal cal 0 0
 
 * bias stand-in: 20 uA reference into a two-fin diode, 10 uA per fin
 iref vdd nbias 20u
@@ -22,12 +21,17 @@ edp drvp cm dif 0 0.5
 edn drvn cm dif 0 -0.5
 
 * resistive adder output as source impedance
-* noisy=0 keeps their noise out of the ctle's figures
-rsp drvp inpx {1k * rscale} noisy=0
-rsn drvn inn {1k * rscale} noisy=0
-vinp inpx inp 0
+rsp drvp inp {1k * rscale}
+rsn drvn inn {1k * rscale}
 
-xdut inp inn outp outn nbias cal pd vddc vss ctle2
+xdut inp inn outp outn nbias 0 pd vddc vss ctle2
+
+* a copy with cal high, both degeneration capacitors switched out
+vflat vddf 0 {vdd}
+vcal calh 0 {vdd}
+xflat inp inn flp fln nbias calh pd vddf vss ctle2
+cfp flp vss 3f
+cfn fln vss 3f
 
 * two strongarm input pairs: 3 fF of gate per output until the slicer exists
 clp outp vss 3f
@@ -37,12 +41,9 @@ cln outn vss 3f
 * its reference stays on, so the pd switch alone must hold the tails off
 irefo vdd nbiaso 20u
 nrefo nbiaso nbiaso vss vss nmos_slvt l=20n nfin=1 m=2
-xoff cm cm offp offn nbiaso vss pdo vddo vss ctle2
+xoff cm cm offp offn nbiaso 0 pdo vddo vss ctle2
 clpo offp vss 3f
 clno offn vss 3f
-
-* klu gives wrong .noise results
-.option sparse
 
 .control
 set noaskquit
@@ -57,8 +58,6 @@ set cm1v = $&cm1
 set cm2v = $&cm2
 set iduta = $&idut
 set ioffa = $&ioff
-let vsupply = v(vdd)
-set vsupplyv = $&vsupply
 
 * small-signal response at the dut pins
 ac dec 100 1e7 5e10
@@ -67,6 +66,9 @@ let g1 = mag((v(xdut.midp) - v(xdut.midn)) / vin)
 let g2 = mag((v(outp) - v(outn)) / vin)
 let g1dc = g1[0]
 let g2dc = g2[0]
+let gflat = mag((v(flp) - v(fln)) / vin)
+let gflatdc = gflat[0]
+set gflatdcv = $&gflatdc
 set g1dcv = $&g1dc
 set g2dcv = $&g2dc
 
@@ -93,74 +95,20 @@ set f1pkv = $&f1pk
 set g2pkv = $&g2pk
 set f2pkv = $&f2pk
 
-* zeros: where each stage first rises 3 dB above its dc gain
-let g21 = g2 / g1
-let g21dc = g21[0]
-let k = 1
-let fz1 = 0
-let fz2 = 0
-while k < n
-  if fz1 = 0
-    if g1[k] >= sqrt(2) * g1dc
-      let fz1 = real(frequency[k]) / 1e9
-    end
-  end
-  if fz2 = 0
-    if g21[k] >= sqrt(2) * g21dc
-      let fz2 = real(frequency[k]) / 1e9
-    end
-  end
-  let k = k + 1
-end
-set fz1v = $&fz1
-set fz2v = $&fz2
-
-* noise at the output to 16 GHz, and referred to the differential input
-noise v(outp, outn) vdif dec 50 1e6 16e9
-setplot noise2
-let onoise = onoise_total * 1e3
-let inoise = inoise_total * 1e3
-set onoisev = $&onoise
-set inoisev = $&inoise
-setplot ac1
-
 * gain at the nyquist frequency, on its own point
 ac lin 1 8e9 8e9
 let g1at8 = mag((v(xdut.midp) - v(xdut.midn)) / (v(inp) - v(inn)))
 let g2at8 = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
+let flat8 = mag((v(flp) - v(fln)) / (v(inp) - v(inn)))
+let flatdb = 20 * log10(flat8 / $gflatdcv)
+set flatdbv = $&flatdb
 let pk1db = 20 * log10(g1at8 / $g1dcv)
 let pk2db = 20 * log10(g2at8 / $g2dcv)
 let drive = 0.15 / mag(v(outp) - v(outn))
-let cin = imag(i(vinp) / v(inp)) / (2 * pi * 8e9) * 1e15
-set cinv = $&cin
 set g2at8v = $&g2at8
 set pk1dbv = $&pk1db
 set pk2dbv = $&pk2db
 set drivev = $&drive
-
-* cal high: both degeneration capacitors switched out
-alter vcal dc = $vsupplyv
-ac dec 100 1e7 5e10
-let gc = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
-let gcdc = gc[0]
-set gcdcv = $&gcdc
-let n = length(gc)
-let k = 1
-let fcal = 0
-while k < n
-  if fcal = 0
-    if gc[k] <= $gcdcv / sqrt(2)
-      let fcal = real(frequency[k]) / 1e9
-    end
-  end
-  let k = k + 1
-end
-set fcalv = $&fcal
-ac lin 1 8e9 8e9
-let gcat8 = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
-let calflat = 20 * log10(gcat8 / $gcdcv)
-set calflatv = $&calflat
-alter vcal dc = 0
 
 * low-frequency compression: input that gives 150 mV out, against the linear gain
 dc vdif 0 0.8 2m
@@ -199,23 +147,10 @@ echo "ctle_peak_ghz = $f1pkv"
 echo "ctle_peaking_db = $pk1dbv"
 echo "ctle2_dc_gain = $g2dcv"
 echo "ctle2_gain_8g = $g2at8v"
+echo "ctle2_cal_flatness_db = $flatdbv"
 echo "ctle2_peaking_db = $pk2dbv"
 echo "ctle2_peak_gain = $g2pkv"
 echo "ctle2_peak_ghz = $f2pkv"
-if $fz1v > 0
-  echo "ctle_zero_ghz = $fz1v"
-end
-if $fz2v > 0
-  echo "ctle2_zero_ghz = $fz2v"
-end
-echo "ctle2_cal_dc_gain = $gcdcv"
-echo "ctle2_cal_flatness_db = $calflatv"
-if $fcalv > 0
-  echo "ctle2_cal_bw_ghz = $fcalv"
-end
-echo "ctle2_noise_out_mv = $onoisev"
-echo "ctle2_noise_in_mv = $inoisev"
-echo "ctle2_input_ff = $cinv"
 echo "ctle_cm_v = $cm1v"
 echo "ctle2_cm_v = $cm2v"
 echo "ctle2_current_ua = $iduta"

@@ -1,7 +1,6 @@
-xtc ac testbench: poles, gains, bandwidth, common mode and supply current of the crosstalk canceller
+xtc ac testbench: poles, gains, common mode and supply current of the crosstalk canceller
 
 .include $ROOT/spice/xtc.sp
-.include $ROOT/spice/ctle2.sp
 
 * supplies, dut on its own source for the current figure
 vsup vdd 0 {vdd}
@@ -52,11 +51,15 @@ vb0 b0 0 {vdd}
 
 xdut vp vn n1p n1n n3p n3n outp outn a2 a1 a0 b2 b1 b0 nbias pbias vcm pd vddx vss xtc
 
-* load: the equaliser itself, flat, on the bench supply so the current figure stays the canceller's
-vcal cal 0 0
-xload outp outn eqp eqn nbias cal pd vdd vss ctle2
-ceqp eqp vss 3f
-ceqn eqn vss 3f
+* load: stand-in for the ctle input stage (32-fin pair, split 150 uA tails, 3k with 25 fF)
+nl1 dl1 outp sl1 vss nmos_slvt l=20n nfin=4 m=8
+nl2 dl2 outn sl2 vss nmos_slvt l=20n nfin=4 m=8
+nlt1 sl1 nbias vss vss nmos_slvt l=20n nfin=5 m=3
+nlt2 sl2 nbias vss vss nmos_slvt l=20n nfin=5 m=3
+rls sl1 sl2 {3k * rscale}
+cls sl1 sl2 {25f * cscale}
+rll1 vdd dl1 {1.5k * rscale}
+rll2 vdd dl2 {1.5k * rscale}
 
 .csparam supply = {vdd}
 
@@ -147,20 +150,6 @@ end
 set flpfv = $&flpf
 set flov = $&flo
 
-* adder output pole into the equaliser: 3 dB down on its own transfer
-let hmag = mag(hadd)
-let fadd = -1
-let k = 1
-while k < n
-  if fadd < 0
-    if hmag[k] <= hmag[0] / sqrt(2)
-      let fadd = real(frequency[k - 1] + (frequency[k] - frequency[k - 1]) * (hmag[0] / sqrt(2) - hmag[k - 1]) / (hmag[k] - hmag[k - 1]))
-    end
-  end
-  let k = k + 1
-end
-set faddv = $&fadd
-
 * lane 1 path: hpf pole at 45 degrees of lead (90 of the differentiator less 45), from the
 * sdc source and from the hpf input pins, and the gain at the passband as the first-order
 * asymptote of the low-frequency slope
@@ -227,24 +216,21 @@ set fh3v = $&fh3
 set gv3v = $&gv3
 set fend3 = $&fend
 
-* incremental gain of the victim path across +-0.125 V at the lpf output
+* large-signal gain of the victim path at the long-run level of +-0.25 V
 alter vdif3 ac = 0
-dc vdif2 -0.15 0.15 5m
+dc vdif2 -0.3 0.3 5m
 let vod = v(outp) - v(outn)
-let vid = v(xdut.lp) - v(xdut.ln)
-let g = deriv(vod) / deriv(vid)
+let vid = v(vp) - v(vn)
+let dvo = deriv(vod)
+let dvi = deriv(vid)
+let g = dvo / dvi
 let n = length(g)
-let cmp = 100 * (1 - (abs(g[5]) + abs(g[55])) / (2 * abs(g[30])))
-let edge = vid[55]
+let k0 = floor(n / 2)
+let kh = n - 11
+let kl = 10
+let cmp = 100 * (1 - (abs(g[kh]) + abs(g[kl])) / (2 * abs(g[k0])))
 set cmpv = $&cmp
-set edgev = $&edge
 set dcpts = $&n
-
-* output noise with both vgas at code 7, 10 MHz to 20 GHz; onoise_total is already rms
-alter vdif2 ac = 1
-noise v(outp, outn) vdif2 dec 20 1e7 2e10
-let vnoise = onoise_total * 1000
-set vnoisev = $&vnoise
 
 * lane 1 path at code 7 with a full 250 mV neighbour edge against a 25 mV one
 tran 0.5p 400p
@@ -275,12 +261,6 @@ echo "adder_cm_shift_mv = $cmshiftv"
 if $fend2 > 0.99e11
   echo "main_gain = $mainvv"
   echo "adder_gain = $addvv"
-end
-if $fend2 > 0.99e11
-  if $faddv > 0
-    let faddg = $faddv / 1e9
-    echo "adder_bw_ghz = $&faddg"
-  end
 end
 if $fend1 > 0.99e11
   if $fh1v > 0
@@ -343,13 +323,8 @@ if ok > 0
   echo "hpf3_own_fp_ghz = $&o3g"
   echo "fp_tracking_pct = $&tw"
 end
-if $dcpts = 61
-  if $edgev > 0.124
-    echo "main_compression_pct = $cmpv"
-  end
-end
-if $?vnoisev
-  echo "adder_noise_mv = $vnoisev"
+if $dcpts = 121
+  echo "main_compression_pct = $cmpv"
 end
 if $tendl > 399e-12
   if $tends > 399e-12

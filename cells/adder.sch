@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 10 -260 0 0 {name=l6 lab=inn}
 C {devices/lab_pin.sym} 50 -230 0 1 {name=l7 lab=s2}
 C {devices/lab_pin.sym} 50 -260 0 1 {name=l8 lab=vss}
 C {asap7/nfet.sym} 360 -260 0 0 {name=N3 model=nmos_slvt l=20n nfin=5 m=2}
-T {104 uA a side from nbias, 2.7 times the signal current at 0.125 V differential} 390 -290 0 0 0.2 0.2 {}
+T {104 uA a side from nbias, five times the signal current of a 0.25 V input} 390 -290 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 380 -290 0 1 {name=l9 lab=s1}
 C {devices/lab_pin.sym} 340 -260 0 0 {name=l10 lab=nbias}
 C {devices/lab_pin.sym} 380 -230 0 1 {name=l11 lab=vss}
@@ -41,8 +41,8 @@ C {devices/lab_pin.sym} 710 -290 0 1 {name=l13 lab=s2}
 C {devices/lab_pin.sym} 670 -260 0 0 {name=l14 lab=nbias}
 C {devices/lab_pin.sym} 710 -230 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 710 -260 0 1 {name=l16 lab=vss}
-C {asap7/res.sym} -300 -110 0 0 {name=R1 value=2.4k}
-T {2.4k: the most main gain that stays under 10% compression at +-0.125 V at ss and ff} -280 -120 0 0 0.2 0.2 {}
+C {asap7/res.sym} -300 -110 0 0 {name=R1 value=9.1k}
+T {9.1k sets the main gain against the vga steps (best code near 4 at tt) and keeps 0.25 V inputs linear} -280 -120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -300 -140 0 0 {name=l17 lab=s1}
 C {devices/lab_pin.sym} -300 -80 0 0 {name=l18 lab=s2}
 C {asap7/nfet.sym} 30 -110 0 0 {name=N5 model=nmos_slvt l=20n nfin=8 m=1}

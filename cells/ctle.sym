@@ -2,7 +2,7 @@ v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
-template="name=x1 rdeg=1.5k cdeg=70.7f fins=384 load=500 tail=40"}
+template="name=x1 rdeg=4.8k cdeg=14f fins=160"}
 V {}
 S {}
 E {}
@@ -21,7 +21,7 @@ B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
 B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
 T {@symname} -20 -5 0 0 0.25 0.25 {}
 T {@name} -55 65 0 0 0.2 0.2 {}
-T {rdeg=@rdeg cdeg=@cdeg fins=@fins load=@load tail=@tail} -5 65 0 0 0.15 0.15 {}
+T {rdeg=@rdeg cdeg=@cdeg fins=@fins} -5 65 0 0 0.15 0.15 {}
 T {inp} -55 -47 0 0 0.15 0.15 {}
 T {inn} -55 -27 0 0 0.15 0.15 {}
 T {nbias} -55 13 0 0 0.15 0.15 {}

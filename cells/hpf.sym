@@ -2,7 +2,7 @@ v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
-template="name=x1 rshunt=3.0k"}
+template="name=x1 rshunt=1.89k"}
 V {}
 S {}
 E {}

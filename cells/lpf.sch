@@ -5,25 +5,25 @@ V {}
 S {}
 E {}
 T {series resistor and shunt capacitor on each side: phase compensator of the victim path} -380 -420 0 0 0.3 0.3 {}
-T {its rc, adder input included, equals that of each hpf with its vga input} -380 -390 0 0 0.3 0.3 {}
+T {its total shunt capacitance equals the hpf series capacitor, so both load the sdc alike} -380 -390 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -560 -300 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -560 -260 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -560 -220 0 0 {name=p3 lab=outp}
 C {devices/opin.sym} -560 -180 0 0 {name=p4 lab=outn}
 C {devices/iopin.sym} -560 -140 0 0 {name=p5 lab=vss}
 C {asap7/res.sym} -300 -260 0 0 {name=R1 value=2.74k}
-T {2.74k for noise: own pole at 2.5 GHz with 23.2 fF in all} -280 -270 0 0 0.2 0.2 {}
+T {own pole at 13.5 GHz with 4.30 fF in all; 10.3 GHz behind the sdc with its other loads} -280 -270 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -300 -290 0 0 {name=l1 lab=inp}
 C {devices/lab_pin.sym} -300 -230 0 0 {name=l2 lab=outp}
 C {asap7/res.sym} 30 -260 0 0 {name=R2 value=2.74k}
 T {matches R1} 50 -270 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 30 -290 0 0 {name=l3 lab=inn}
 C {devices/lab_pin.sym} 30 -230 0 0 {name=l4 lab=outn}
-C {asap7/cap.sym} -300 -110 0 0 {name=C1 value=22.2f}
-T {22.2 fF plus about 1 fF of adder input} -280 -120 0 0 0.2 0.2 {}
+C {asap7/cap.sym} -300 -110 0 0 {name=C1 value=3.34f}
+T {3.34 fF plus 0.96 fF of adder input: equal to the hpf series capacitor} -280 -120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -300 -140 0 0 {name=l5 lab=outp}
 C {devices/lab_pin.sym} -300 -80 0 0 {name=l6 lab=vss}
-C {asap7/cap.sym} 30 -110 0 0 {name=C2 value=22.2f}
+C {asap7/cap.sym} 30 -110 0 0 {name=C2 value=3.34f}
 T {matches C1} 50 -120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 30 -140 0 0 {name=l7 lab=outn}
 C {devices/lab_pin.sym} 30 -80 0 0 {name=l8 lab=vss}

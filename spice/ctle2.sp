@@ -1,12 +1,14 @@
 * ctle2: two ctle stages in cascade
 
-* degeneration chosen by scripts/tune_ctle.py against the channel, the low-pass and the adder
-.subckt ctle2 inp inn outp outn nbias cal pd vdd vss rdeg1=1.5k cdeg1=70.7f rdeg2=700 cdeg2=56.8f
+* degeneration chosen with the lane model against the channel and the canceller:
+* 2.4k and 17f (zero near 3.9 GHz) open the modelled eye from 28 to 128 mV at tt,
+* because the canceller's high-pass paths already lift the victim's high frequencies
+.subckt ctle2 inp inn outp outn nbias cal pd vdd vss rdeg1=2.4k cdeg1=17f rdeg2=2.4k cdeg2=17f
 
-* first stage: low zero, 384 fins at about 1 uA per fin for gm/Id
-x1 inp inn midp midn nbias cal pd vdd vss ctle rdeg={rdeg1} cdeg={cdeg1} fins=384 load=520 tail=40
+* first stage: 96 fins keep the load on the adder near 3.7 fF a side
+x1 inp inn midp midn nbias cal pd vdd vss ctle rdeg={rdeg1} cdeg={cdeg1} fins=96
 
-* second stage: high zero, its output poles near 12 GHz at ss
-x2 midp midn outp outn nbias cal pd vdd vss ctle rdeg={rdeg2} cdeg={cdeg2} fins=576 load=400 tail=48
+* second stage: the gate load of its 160 fins sets the first stage's peak near 10 GHz
+x2 midp midn outp outn nbias cal pd vdd vss ctle rdeg={rdeg2} cdeg={cdeg2} fins=160
 
 .ends ctle2

@@ -6,10 +6,10 @@
 xlpf vp vn lp ln vss lpf
 
 * neighbour paths
-* rshunt keeps each hpf rc on the lpf 2.74k times 23.2 fF; the vga input adds 0.13 fF
-* plus 0.90 fF per unit that cscale does not scale, so rshunt follows unit
-xhpf1 n1p n1n h1p h1n vcm vss hpf rshunt={2.74k * 23.2f / (21f + 0.13f + 0.90f * unit1)}
-xhpf3 n3p n3n h3p h3n vcm vss hpf rshunt={2.74k * 23.2f / (21f + 0.13f + 0.90f * unit3)}
+* rshunt keeps r times shunt capacitance of each hpf equal to the lpf's (2.74k with 4.30f);
+* the vga input adds 0.13f plus 0.90f per unit, so rshunt follows unit
+xhpf1 n1p n1n h1p h1n vcm vss hpf rshunt={2.74k * 4.30f / (4.30f + 0.13f + 0.90f * unit1)}
+xhpf3 n3p n3n h3p h3n vcm vss hpf rshunt={2.74k * 4.30f / (4.30f + 0.13f + 0.90f * unit3)}
 xvga1 h1p h1n outp outn a2 a1 a0 nbias pd vdd vss vga unit={unit1}
 xvga3 h3p h3n outp outn b2 b1 b0 nbias pd vdd vss vga unit={unit3}
 
