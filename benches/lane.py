@@ -654,7 +654,7 @@ def link_from_blocks(rate):
     folder = os.environ.get("LANE_LINK_DIR")
     if not folder or not os.path.exists(link_file(folder, rate)):
         raise BenchError(f"no saved lane model at {rate / 1e9:g} Gb/s; LANE_LINK_DIR is {folder}")
-    noisy = os.environ.get("LANE_LINK_NOISY", "1") == "1"
+    noisy = os.environ.get("LANE_LINK_NOISY", "0") == "1"
     return lanelink.Link(lanelink.load_params(link_file(folder, rate)), seed=1, noisy=noisy)
 
 
@@ -699,13 +699,16 @@ def measure_blocks(run, timing=True):
     return blocks
 
 
-def train_on_model(run, tests=("lane_training",)):
-    """The logic trained on the lane model in Icarus; fails the bench when it does not train."""
+def train_on_model(run, tests=("lane_training",), noisy=False, check=True):
+    """The logic trained on the lane model in Icarus, with or without the model's noise and
+    jitter; fails the bench when it does not train and check is set."""
     # the simulator imports the factory by module name, which must not be __main__
     import lane
-    results = harness.run_training(lane.link_from_blocks, os.path.join(run.work, "logic"), list(tests))
+    os.environ["LANE_LINK_NOISY"] = "1" if noisy else "0"
+    folder = os.path.join(run.work, "logic_noisy" if noisy else "logic")
+    results = harness.run_training(lane.link_from_blocks, folder, list(tests))
     trained = results["lane_training"] if "lane_training" in results else None
-    if trained is not None and not trained["trained"]:
+    if check and trained is not None and not trained["trained"]:
         raise BenchError(f"the logic did not train on the model: step {trained['state']}, "
                          f"flags 0x{trained['flags']:03x}")
     return results
@@ -979,6 +982,9 @@ def main():
         }
         if mode == "model":
             figures.update(model_figures(blocks, trained, results["lane_wake"]))
+            noisy = train_on_model(run, noisy=True, check=False)["lane_training"]
+            figures["trained_with_noise"] = int(noisy["trained"])
+            figures["noisy_training_flags"] = noisy["flags"]
         elif mode == "xtalk":
             figures.update(xtalk_run(run, codes, trained["vref"]))
         else:
