@@ -4,6 +4,13 @@ Design notes
 Each entry is a failure met during design, its cause and the fix. Entries are
 grouped by block.
 
+Entries marked "second front end" belong to the front end designed for the
+review of the first lane (a linear SDC of gain 0.9, the canceller's pole at
+2.5 GHz and a CTLE with 16.75 dB of peaking at ss). Each of its blocks met most
+of its own rows, but together they closed the lane's eye, so the lane keeps
+the first front end. The entry "Second front end closed the eye" under Lane
+gives the figures.
+
 Channel
 -------
 
@@ -57,7 +64,7 @@ SDC compression over +-150 mV
    0.2 V and the input sits near vdd. Fix: the gain is lowered to about 0.9
    and the pair is degenerated, as in the next entry.
 
-Degenerated SDC short of 10% at ss
+Degenerated SDC short of 10% at ss (second front end)
    At ss the tap spans 0.415 V to 0.715 V against a supply of 0.665 V. The
    tap-side device must stay saturated at the top of that range while its tail
    stays saturated at the bottom, which leaves room for a load drop of only
@@ -113,7 +120,7 @@ Degenerated SDC short of 10% at ss
    voltage fell from 0.34 V to 0.24 V and its output conductance rose by 60%.
    Stacking two rvt devices in each arm holds the parked gain within 2%.
 
-SDC bench bias read low
+SDC bench bias read low (second front end)
    Every attempt above but the last ran from a bare two-fin diode fed with
    the 20 uA reference. The bias leaf sets nbias 21 mV higher at ss (0.383 V
    against 0.362 V), because its diode works at a small drain-source voltage,
@@ -122,7 +129,7 @@ SDC bench bias read low
    feeds each copy from its own bias leaf, and the tails were cut from 208 to
    184 fins.
 
-SDC response stays within 3 dB to 100 GHz
+SDC response stays within 3 dB to 100 GHz (second front end)
    Into the canceller load the response dips by 1.9 dB near 16 GHz, where the
    hpf replicas and the lpf look resistive, and rises again above it, so the
    -3 dB search found no crossing. Fix: the bench reports 100 GHz, the end of
@@ -200,7 +207,7 @@ Reference in idle
 Canceller
 ---------
 
-VGA optima near code 0.6 after the pole moved
+VGA optima near code 0.6 after the pole moved (second front end)
    With the common pole at 2.5 GHz at tt (lpf 2.74 kohm with 22.2 fF, hpf
    2.5 fF series with 18.5 fF shunt), the VGA gain that cancels each
    neighbour falls about four times, and with the adder's main-path gain of
@@ -213,7 +220,7 @@ VGA optima near code 0.6 after the pole moved
    within 1.2% of the lpf at every corner. If the adder gain is raised, the
    series capacitor must rise with it.
 
-Adder main-path gain of 1.5 not reached with a linear output
+Adder main-path gain of 1.5 not reached with a linear output (second front end)
    The adder's gain from the lpf output is 0.33 to 0.36 against 1.5, because
    the PMOS bleed that supplies the VGA current sets the output resistance.
    Three designs were simulated in a working deck with the bias leaf, both
@@ -278,7 +285,7 @@ Adder main-path gain of 1.5 not reached with a linear output
    keeps compression under 10% at ss and ff, and the gain row is still missed
    by a factor of 2.6 to 3.
 
-VGA path lost with a low-resistance adder load
+VGA path lost with a low-resistance adder load (second front end)
    Design 5 above reached 1.31 at tt with 7.8% compression, but its VGA gain
    at code 7 fell from 0.227 to 0.036 and the lpf's own pole fell from 2.51 to
    1.80 GHz. The VGAs drive the same output resistance as the main path, so the
@@ -291,7 +298,7 @@ VGA path lost with a low-resistance adder load
    an output resistance of at least about 1.2 kohm, and the input pair must
    stay near the first adder's gate area.
 
-VGA optima after the adder gain rose
+VGA optima after the adder gain rose (second front end)
    The main gain rose 1.75 times at tt, so each VGA must give 1.75 times more
    at its optimum, above code 7 with the old divider. Fix: the hpf series
    capacitor is 4.3 fF against 16.7 fF of shunt, the same 21 fF in all, so the
@@ -311,14 +318,14 @@ VGA optima after the adder gain rose
    out of codes 4 to 7. tests/faults/hpf_old_pole.patch was regenerated
    against the new schematic and still fails pole_tracking (313% at tt).
 
-Adder measured into a stand-in load
+Adder measured into a stand-in load (second front end)
    xtc_ac and xtc_residual loaded the adder with a 32-fin pair, well under the
    17.5 fF of the 384-fin equaliser stage. Fix: both benches load the adder
    with ctle2 itself (flat, on the bench supply), and xtc_ac prints the
    adder's own 3 dB bandwidth (adder_bw_ghz). With design 7 it is 8.08, 7.52 and 8.44 GHz at tt, ss and
    ff. The output noise is 2.10, 1.90 and 2.56 mV rms.
 
-Integrated noise taken as a power
+Integrated noise taken as a power (second front end)
    The first output noise figure of xtc_ac read 52 mV rms because the bench
    took the square root of onoise_total, which ngspice already gives in volts
    rms. Fix: the figure is onoise_total itself, 2.6 mV rms at tt from 10 MHz
@@ -345,7 +352,7 @@ DC gain rising at ss
    The split tails' output resistance (about 5 kohm at ss) sits in parallel
    with Rs/2. Fix: Rs is set at tt and the corner spread is reported.
 
-Tails in triode at ss after the pole moved
+Tails in triode at ss after the pole moved (second front end)
    With the canceller's pole at 2.5 GHz the pair needs far more degeneration.
    lvt pairs of 64 and 96 fins left their sources at 0.09 V at ss, so the
    split tails fell into triode and shunted Rs. The pair's dc gain rose from
@@ -353,24 +360,26 @@ Tails in triode at ss after the pole moved
    tails had no headroom left. Fix: slvt pairs at about 1 uA per fin, whose
    sources sit at 0.22 V at ss.
 
-Peaking lost in the cal switch
+Peaking lost in the cal switch (second front end)
    A 64-fin switch in series with 57 fF gave 1.6 dB less peaking at ss than a
    512-fin one, because its on-resistance sets a pole with the capacitor.
    Fix: 512 fins.
 
-Stage transfers taken from different runs
+Stage transfers taken from different runs (second front end)
    The first tuning script combined stage 1 from one cascade run with stage 2
    from another and read the peaking 0.7 dB above the testbench, because
    stage 2's degeneration changes its input load on stage 1. Fix: every pair
    of settings is simulated.
 
 Eye cut at the end of the phase grid
-   The eye measurement scans one latency over phases from 0 to 1 UI, so an eye
-   whose centre falls near a whole UI is closed at the end of the grid. A
-   fully open eye read 0.81 UI. Fix: tune_ctle.py measures again with the
-   centre moved to mid-grid and keeps the wider of the two widths.
+   The eye measurement scanned one latency over phases from 0 to 1 UI and
+   wrapped round at the ends, so an eye whose centre falls near a whole UI
+   was closed at the end of the grid. A fully open eye read 0.81 UI, and a
+   0.355 UI eye centred on the UI edge read 0.185 UI. Fix: model/measure.py
+   follows the open region across the UI's ends at the best latency
+   (tests/test_measure.py holds both cases).
 
-Peaking short of 18 dB at ss
+Peaking short of 18 dB at ss (second front end)
    The planned 18 dB for the pair at ss was not reached at the setting that
    gives the widest eye. Each sizing was run in a two-stage AC deck before the
    model chose the degeneration:
@@ -390,7 +399,7 @@ Peaking short of 18 dB at ss
    eye at tt to 0.33 UI against 0.352 UI at the chosen setting. The stretch row
    ctle_peaking_slow_plan keeps the planned figure in view.
 
-Load on the adder
+Load on the adder (second front end)
    The 384-fin first stage presents 17.5 fF per side at 8 GHz (8.6 fF at
    1 GHz), against 3.7 fF for the old 96-fin lvt stage. Fewer fins at the same
    degeneration and a 500 ohm load cost peaking and gain at 8 GHz:
@@ -517,6 +526,22 @@ Equaliser peaking too high
 Time step too small at ff
    With a 2 ps largest step the ff lane run stopped at 100 ps on lane 1's pad.
    Fix: 1 ps, as the first runs used.
+
+Second front end closed the eye
+   With the linear SDC (gain 0.85 to 0.91), the canceller at 2.5 GHz with the
+   adder at its old gain of 0.33 and the CTLE at 16.75 dB of peaking (DC gain
+   0.63), the transistor lane at tt read 0 errors over 280 bits but an eye of
+   12.5 mV and 0.39 UI, against 40 mV at ss. The adder redesign raised its
+   gain only to 0.57 (0.50 at ss) within 10% compression, and the lane model
+   then gave a worst-case margin over 262,144 bits of 1.0 mV at tt and
+   -0.9 mV at ss without noise, with 6.3 mV rms of noise at the slicer input.
+   The gain lost in the SDC and in the CTLE's DC gain is not recovered by an
+   adder whose input sits at the SDC's output common mode near vdd - 0.13 V.
+   Fix: none in this release. The lane keeps the first front end (SDC gain
+   2.4, pole near 10 GHz, 9 dB CTLE) with the reference DAC and the CTLE's cal
+   switch added. The review items R14, R15, R19 and R21 stay open in
+   signoff/pending with these figures. A lower SDC output common mode, about
+   0.45 V, is the change that the adder attempts point to.
 
 Model
 -----
