@@ -55,8 +55,9 @@ signoff/pending with their reasons.
 
 ## Using it
 
-The project needs these tools on the PATH: ngspice (45), xschem, python3
-(3.11, with venv), make, and `signoff`, the project's sign-off tool. Only a last
+The project needs these tools on the PATH: ngspice (45), xschem, Icarus
+Verilog (iverilog and vvp), Yosys (with read_slang), python3 (3.11, with venv;
+cocotb comes with `make venv`), make, and `signoff`, the project's sign-off tool. Only a last
 line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means
 that everything that failed stands in signoff/pending. The ASAP7 kit is read
 from `$PDK_ROOT/asap7`.
@@ -77,9 +78,10 @@ signoff/lane.toml` whole and prints signoff/pending.
 |---|---|
 | cells/ | xschem leaf cells and their symbols; cells/asap7/ holds the FinFET, resistor and capacitor symbols |
 | spice/ | hand-written levels above the leaves, up to lane2 |
-| benches/ | ngspice block benches and the lane bench driver benches/lane.py |
-| model/ | the channel (cross-section solver, exact response, SPICE ladder), the lane model and the measurements |
-| scripts/ | leaf netlister, channel writer, plots |
+| rtl/ | the logic rx_ctrl in SystemVerilog and its Yosys synthesis script (doc/logic.rst) |
+| benches/ | ngspice block benches, the lane bench driver benches/lane.py (lane, model and xtalk), the logic bench benches/logic.py and its cocotb testbench in benches/logic/ |
+| model/ | the channel (cross-section solver, exact response, SPICE ladder), the lane model, the decision model that the logic trains on, the million-bit estimate and the measurements |
+| scripts/ | leaf netlister, channel writer, PRBS stimulus writer, pole scan, plots |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests of the channel, the measurements and the lane netlist |
-| doc/ | datasheet, review table, design notes and plots |
+| tests/ | unit tests of the channel, the measurements, the models, the logic and the lane netlist; tests/faults/ holds the deliberate test bugs of the [[fault]] entries |
+| doc/ | datasheet, logic reference, review table, design notes and plots |
