@@ -22,12 +22,12 @@ First review
      - The SDC leaves its linear range at ss: a pair with 0.13 V of overdrive is fully switched at +-0.19 V, so after runs of equal bits the victim's own crosstalk passes at 0 to 46% while the VGA paths pass it in full.
      - high
      - Termination as two 25 ohm with the SDC on the tap (+-100 mV about vdd - 0.1 V). Target: under 10% compression over +-150 mV.
-     - benches/sdc.sp (sdc_compression_pct). Not met: pending key sdc_compression.
+     - benches/sdc.sp (sdc_compression_pct). Not met in the lane's SDC: pending key sdc_compression (see R15).
    * - R2
      - Offset trim runs before the VGAs are on, and each VGA pair adds offset, so the trimmed slicer is off by 14 to 25 mV once the codes are set.
      - high
      - Offset, then VGA calibration, then offset again at the final codes; each VGA code judged by half the span between its upper and lower thresholds.
-     - Mismatch bench and logic bench, not built: pending keys offset_bench and logic.
+     - The logic runs offset, VGA, then offset calibration (logic bench, normal case, which checks every step). Mismatch bench not built: pending key offset_bench.
    * - R3
      - Calibration (parked at vdd) and data run the SDC at operating points 0.2 V apart, and a tail near triode moves the gain by a third, so the trained code mis-cancels in data.
      - medium
@@ -36,23 +36,23 @@ First review
    * - R4
      - The lane run cannot settle vref when each pad starts at its first bit, 200 mV from the mean.
      - high
-     - Bench transmitters sit at their mid level for the operating point and start their PRBS at time zero. The lane bench fails when vref is more than 2 mV from the line mean at the first counted bit.
-     - benches/lane.py, every corner (vref_offset_mv).
+     - Bench transmitters sit at their mid level for the operating point and start their PRBS at time zero. With the reference DAC (R16) nothing has to settle: the lane bench fails when vref is more than 2 mV from the DAC's level at the first counted bit or moves more than 2 mV over the counted bits.
+     - benches/lane.py, every corner (vref_offset_mv, vref_drift_mv).
    * - R5
      - A 20 ns reference filter ripples 9 to 12 mV on PRBS7.
      - medium
      - 50 ns filter on the half-swing tap.
-     - benches/term.sp (vref_ripple_mv, vref_ripple_8g_mv). Met at 16 Gb/s; 4.9 mV at 8 Gb/s and ff against 3 mV: pending key vref_ripple_8g.
+     - Rows reference_ripple and reference_ripple_8g (benches/term.sp, two poles of 25 and 20 ns) at every corner.
    * - R6
      - The reference is unsettled after a lane changes from parked to PRBS, so the final check of a healthy lane fails for tens of ns.
      - high
      - Four ss reference time constants after every change of partner_prbs; at wake vref stays held until din toggles.
-     - Logic bench, not built: pending key logic.
+     - Logic bench: every step checked for four time constants after a change of partner_prbs (normal case), partner resuming 0, 20 and 60 ns late (partner_late).
    * - R7
      - The sampling phase came from a model with no clock path, while buffers and StrongARM aperture move the decision by about 25 ps.
      - high
      - Clock-to-sampling delay measured per corner and carried into the bench clock phase.
-     - benches/lane.py (clk_to_sample_ps, clk_to_q_ps) at every corner; benches/slicer.sp (clk_to_sample_ps).
+     - benches/lane.py (clk_to_sample_ps, clk_to_q_ps) at every corner and row sampling_instant (the bench's instant within 5 ps of the transistor eye centre); benches/slicer.sp (clk_to_sample_ps).
    * - R8
      - Model and transistor eyes measure different things (a million noisy bits against 254 noiseless ones).
      - high
@@ -62,27 +62,27 @@ First review
      - One VGA sizing cannot cover both neighbours: lane 3 lands near code 1.5 at ss.
      - high
      - Two VGA unit sizes from the channel's coupling ratio.
-     - benches/lane.py (model_residual_1, model_residual_3 and the chosen codes); xtalk bench not built: pending key xtalk_bench.
+     - Two unit sizes (unit1 2, unit3 1). Logic bench case model_optimum; xtalk bench at ss (row xtalk_residual_slow).
    * - R10
      - A missing aggressor passes as a cancelled one when the partner ignores partner_prbs.
      - high
      - Residual with the VGA off measured first and an absent aggressor flagged below a floor register.
-     - Logic bench, not built: pending key logic.
+     - Logic bench cases absent and swapped.
    * - R11
      - Idle during calibration keeps codes under trial.
      - medium
      - Idle restores any code under trial; wake from an interrupted training retrains in full.
-     - Logic bench, not built: pending key logic.
+     - Logic bench cases idle_step_1 to idle_step_12.
    * - R12
      - Wake at 8 Gb/s takes 320 ns when timers count cycles.
      - medium
      - Timers count nanoseconds through a rate register.
-     - Logic and model benches, not built: pending keys logic and model_bench.
+     - Logic bench case wake_8g; model bench wake_ns_8g_short and wake_ns_8g_long (wake_time).
    * - R13
      - A circuit fault aimed at the lane row reruns the lane at every corner, about 250 CPU minutes.
      - medium
      - Faults aim at block benches and the model, never at the lane run.
-     - Faults not built: pending keys fault_circuit_block, fault_circuit_model, fault_logic, fault_layout.
+     - Faults dac_shunt_typo (vrefdac bench), bias_slow_wake (model bench, wake_time) and vga_keeps_last_code (logic bench). Layout fault: pending key fault_layout. CI wall time: datasheet.
 
 Second review
 -------------
@@ -137,13 +137,13 @@ Review of the first lane
    * - R14
      - With the common pole near 10 GHz the residual at the adder output cannot reach 0.30 through this channel, because lane 1's own through path has a notch near 7 GHz where no derivative of it cancels the crosstalk. Ideal filters give 0.36 and 0.38 at ss.
      - high
-     - Pole at 2.5 GHz at tt. The VGAs are calibrated with the CTLE flat (cal input), which the residual at the slicer does not depend on.
-     - scripts/pole_scan.py (doc/pole_scan.png). Row pole_tracking (xtc_ac). Row xtalk_residual_slow (xtalk bench, transistors, at the logic's codes).
+     - Planned: pole at 2.5 GHz at tt. Built and measured as the second front end, whose eye closed in the lane (doc/design_notes.rst), so the lane keeps the 10 GHz pole. The VGAs are calibrated with the CTLE flat (cal input), which is in the lane.
+     - scripts/pole_scan.py (doc/pole_scan.png). Row xtalk_residual_slow (xtalk bench, transistors, at the logic's codes). Open: pending key pole_move.
    * - R15
      - An SDC with gain 2.4 compresses 63 to 82% over +-150 mV at 0.665 V.
      - high
-     - Degenerated stacked pair with a crossed linearising pair, gain near 0.9; the gain moves behind the adder.
-     - Rows sdc_gain, sdc_compression_slow, sdc_gain_shift and sdc_bandwidth (benches/sdc.sp).
+     - Planned: a degenerated stacked pair with a crossed linearising pair, gain near 0.9. Built (8.0% at ss), but the gain could not be moved behind the adder, so it is not in the lane.
+     - benches/sdc.sp. Open: pending key sdc_compression.
    * - R16
      - A reference taken from the lane's own data follows the payload and leaks when held.
      - high
@@ -158,12 +158,12 @@ Review of the first lane
      - The slicer's trim and input gates add noise and an input pole that no transient shows.
      - medium
      - The slicer bench reports input-referred noise and input bandwidth; the model carries the receiver's .noise at the slicer input.
-     - Lane benches (noise_at_slicer_mv, from .noise of the receiver with both latches as load). Slicer figures: see signoff/pending.
+     - Lane benches (noise_at_slicer_mv, from .noise of the receiver with both latches as load). Slicer figures: pending key slicer_noise.
    * - R19
      - After a 2.5 GHz low-pass the CTLE needs about 18 dB of peaking at 8 GHz at ss.
      - high
-     - Two stages with zeros near 1.5 and 4 GHz, output poles near 13 GHz at ss raised by current. The model's widest eye at ss comes at 16.75 dB, which is kept.
-     - Rows ctle_peaking_slow, ctle_peaking_slow_plan (stretch) and ctle_cal_flatness (benches/ctle.sp). Lane eye at ss.
+     - Planned with the pole move. Built as the second front end's CTLE (16.75 dB at ss, five recorded attempts). The lane keeps the 9 dB CTLE that suits its 10 GHz pole, with the cal switch added.
+     - Row ctle_cal_flatness (benches/ctle.sp). Open: pending key ctle_peaking.
    * - R20
      - Wake at 8 Gb/s misses 200 ns once the handshake and a clock-counted pipeline are included.
      - high
@@ -172,8 +172,8 @@ Review of the first lane
    * - R21
      - With the pole five times lower the VGA optima fall to code 1.
      - medium
-     - Adder main-path gain raised, VGA optima kept between codes 4 and 7.
-     - Rows adder_gain and adder_cm_shift (xtc_ac); scripts/vga_optimum.py in the xtc_residual bench at every corner; logic bench case model_optimum.
+     - Planned: adder main-path gain raised to 1.5. Seven recorded attempts reached 0.57 within 10% compression; the lane keeps its pole at 10 GHz, where the VGA optima stay at codes 4 and 5.
+     - Logic bench case model_optimum. Open: pending key adder_gain.
    * - R22
      - One trained bit for every lane lets lane 2's idle stop the bus.
      - medium
@@ -182,5 +182,5 @@ Review of the first lane
    * - R23
      - The eye width at ss is set by the channel and trades against the residual.
      - high
-     - Pole at 2.5 GHz and a CTLE with two different zeros, chosen with scripts/tune_ctle.py; the model prints its width over a million bits beside the transistor width.
+     - Planned: pole at 2.5 GHz and a CTLE with two different zeros. Not in the lane (see R14). The model prints its width over a million bits beside the transistor width.
      - Lane bench at ss (eye_width_slow). Model bench long_width_ui_16g.
