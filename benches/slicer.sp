@@ -2,18 +2,22 @@ slicer testbench: trim characteristic, sampling instant, clock to q and power
 
 .include $ROOT/spice/slicer.sp
 
+* klu gives wrong .noise results
+.options sparse
+
 * supplies, the slicer on its own source for the power figure
 vsup vdd 0 {vdd}
 vdut vdut 0 {vdd}
 vclock clocksupply 0 {vdd}
 vgnd vss 0 0
 
-.param cm=0.475 offset=0 stepsize=0 steptime=1n toggle=0 level=0
+.param cm=0.475 offset=0 stepsize=0 steptime=1n ramp=5p toggle=0 level=0
+.param clockrest=0 charge=0 injectat=1n probe=0
 .param b6=1 b5=0 b4=0 b3=0 b2=0 b1=0 b0=0
 
 * differential input: a dc part, a step, a toggle every period and a prbs7 stretch
-vdc base 0 {offset}
-vstep step base pwl(0 {-stepsize} {steptime} {-stepsize} {steptime + 5p} {stepsize})
+vdc base 0 {offset} ac {1 - probe}
+vstep step base pwl(0 {-stepsize} {steptime} {-stepsize} {steptime + ramp} {stepsize})
 vtoggle toggle step pulse({-toggle} {toggle} 118p 10p 10p 115p 250p)
 vdata data toggle pwl(0 {-level} 117.5p {-level} 132.5p {level} 492.5p {level} 507.5p {-level}
 + 617.5p {-level} 632.5p {level} 742.5p {level} 757.5p {-level} 867.5p {-level} 882.5p {level}
@@ -26,13 +30,14 @@ ep sourcep common data 0 0.5
 en sourcen common data 0 -0.5
 
 * ctle2 output stand-in: its 1.5k load resistor on each side and its wire
-rsp sourcep inp {1.5k * rscale}
-rsn sourcen inn {1.5k * rscale}
+* the stand-in is kept noiseless because its noise is counted with the ctle
+rsp sourcep inp {1.5k * rscale} noisy=0
+rsn sourcen inn {1.5k * rscale} noisy=0
 cwp inp vss {wirecap}
 cwn inn vss {wirecap}
 
 * clock: 0 to vdd behind 50 ohm with 10 ps edges, then an inverter pair as the clock buffer's last stages
-vck clocksource 0 pulse(0 {vdd} 50p 10p 10p 52.5p 125p)
+vck clocksource 0 pulse({clockrest} {vdd} 50p 10p 10p 52.5p 125p)
 rck clocksource clockin 50
 nck1p clockmid clockin clocksupply clocksupply pmos_slvt l=20n nfin=2 m=1
 nck1n clockmid clockin vss vss nmos_slvt l=20n nfin=2 m=1
@@ -50,6 +55,10 @@ vt1 trim1 0 {b1 * vdd}
 vt0 trim0 0 {b0 * vdd}
 
 xdut inp inn clk trim6 trim5 trim4 trim3 trim2 trim1 trim0 q qb vdut vss slicer
+
+* charge probes on the integration nodes, idle unless charge or probe is set
+iinjp xdut.xlatch.intp vss pulse(0 {charge / 0.5p} {injectat} 0.1p 0.1p 0.4p 1) ac {probe}
+iinjn xdut.xlatch.intn vss pulse(0 {-charge / 0.5p} {injectat} 0.1p 0.1p 0.4p 1)
 
 * demux stand-in: two flip-flop inputs on q, each a two-fin lvt inverter, and qb unused as in the lane
 nlp qload q clocksupply clocksupply pmos_lvt l=20n nfin=2 m=2
@@ -98,6 +107,42 @@ let power = 0
 let spanmv = 0
 let span = 1
 let lastcode = -2
+let gategain = 0
+let corner = 0
+let bandlow = 0
+let bandhigh = 0
+let clockhigh = 0
+let density = 0
+let intnoise = 0
+let gatenoise = 0
+let intcap = 0
+let point = 0
+let reference = 0
+let weight = 0
+let chargeweight = 0
+let weightsum = 0
+let squaresum = 0
+let quantile = 0
+let fraction = 0
+let dcinput = 0
+let spot0 = 0
+let spot1 = 0
+let spot2 = 0
+let spot3 = 0
+let spot4 = 0
+let squares = 0
+let inputpower = 0
+let boltzmann = 0
+let prechargepower = 0
+let pairpower = 0
+let noisemv = 0
+let inputmv = 0
+let pairmv = 0
+let aperture = 0
+let bandghz = 0
+let bandlowghz = 0
+let gatenoisemv = 0
+let lastweight = 0
 
 * trim ladders at every code, clk low
 let code = 0
@@ -284,6 +329,191 @@ if edge < 150p or crossing < 120p
   let failed = failed + 1
 end
 
+* input bandwidth at code 64, the gates with clk low and then with clk held high
+alterparam stepsize = 0
+reset
+ac dec 50 1e8 1e12
+let gateacross = mag(v(xdut.xlatch.gatep) - v(xdut.xlatch.gaten))
+let gategain = gateacross[0]
+let corner = gategain * 0.7071
+let bandlow = 0
+meas ac bandlow when gateacross=$&corner fall=1
+let clockhigh = 2 * half
+alterparam clockrest = $&clockhigh
+reset
+ac dec 50 1e8 1e12
+let gateacross = mag(v(xdut.xlatch.gatep) - v(xdut.xlatch.gaten))
+let bandhigh = 0
+meas ac bandhigh when gateacross=$&corner fall=1
+alterparam clockrest = 0
+if bandlow < 1e9 or bandhigh < 1e9 or gategain < 0.3
+  let failed = failed + 1
+end
+
+* noise with clk low: input density at the pins, kt/c of the integration nodes
+reset
+noise v(xdut.xlatch.gatep, xdut.xlatch.gaten) vdc lin 2 1e8 1.1e8
+let density = inoise_total^2 / 1e7
+noise v(xdut.xlatch.intp, xdut.xlatch.intn) vdc dec 20 1e6 2e12
+let intnoise = onoise_total
+noise v(xdut.xlatch.gatep, xdut.xlatch.gaten) vdc dec 20 1e6 2e12
+let gatenoise = onoise_total / gategain
+alterparam probe = 1
+reset
+ac lin 1 1e10 1e10
+let admittance = imag(1 / v(xdut.xlatch.intp))
+let intcap = abs(admittance) / (2 * pi * 1e10)
+alterparam probe = 0
+if density <= 0 or intnoise <= 0 or gatenoise <= 0 or intcap <= 0
+  let failed = failed + 1
+end
+
+* threshold shift from 1 aC taken off intp and put on intn, in 2 ps steps across the clock edge
+* Point 0 runs with no charge and gives the threshold that the others are read against.
+alterparam charge = 0
+let point = 0
+while point < 11
+  if point > 0
+    let moment = edge + 2p * (point - 2)
+    alterparam injectat = $&moment
+    alterparam charge = 1e-18
+  end
+  let low = -0.01
+  let high = 0.01
+  let count = 0
+  while count < 13
+    if count < 11
+      let middle = (low + high) / 2
+    end
+    if count = 11
+      let middle = -0.01
+    end
+    if count = 12
+      let middle = 0.01
+    end
+    alterparam offset = $&middle
+    reset
+    tran 1p 305p
+    if time[length(time) - 1] < 304p
+      let failed = failed + 1
+    end
+    let decision = -1
+    meas tran decision find v(q) at=300p
+    if count < 11
+      if decision > half
+        let high = middle
+      else
+        let low = middle
+      end
+    end
+    if count = 11
+      if decision < 0 or decision > half
+        let failed = failed + 1
+      end
+    end
+    if count = 12
+      if decision < half
+        let failed = failed + 1
+      end
+    end
+    let count = count + 1
+  end
+  let threshold = (low + high) / 2
+  if point = 0
+    let reference = threshold
+  else
+    let weight = abs(threshold - reference) / 2e-18
+    let chargeweight = max(chargeweight, weight)
+    let lastweight = weight
+    let weightsum = weightsum + weight * 2p
+    let squaresum = squaresum + weight^2 * 2p
+  end
+  let point = point + 1
+end
+alterparam charge = 0
+alterparam offset = 0
+if lastweight > 0.05 * chargeweight
+  let failed = failed + 1
+end
+
+* sampling function from the pins: a 10 mV step with 1 ps edges, 10 to 90% of its weight
+alterparam ramp = 1p
+alterparam stepsize = 0.01
+let quantile = 0
+while quantile < 5
+  let fraction = 0.1 + 0.2 * quantile
+  let dcinput = reference + 0.01 * (2 * fraction - 1)
+  alterparam offset = $&dcinput
+  let early = 130p
+  let late = 260p
+  let count = 0
+  while count < 14
+    if count = 0
+      let moment = early
+    end
+    if count = 1
+      let moment = late
+    end
+    if count > 1
+      let moment = (early + late) / 2
+    end
+    alterparam steptime = $&moment
+    reset
+    tran 1p 305p
+    if time[length(time) - 1] < 304p
+      let failed = failed + 1
+    end
+    let decision = -1
+    meas tran decision find v(q) at=300p
+    if count = 0
+      if decision < half
+        let failed = failed + 1
+      end
+    end
+    if count = 1
+      if decision < 0 or decision > half
+        let failed = failed + 1
+      end
+    end
+    if count > 1
+      if decision > half
+        let early = moment
+      else
+        let late = moment
+      end
+    end
+    let count = count + 1
+  end
+  let spot{$&quantile} = (early + late) / 2
+  let quantile = quantile + 1
+end
+alterparam ramp = 5p
+alterparam stepsize = 0
+alterparam offset = 0
+if spot1 <= spot0 or spot2 <= spot1 or spot3 <= spot2 or spot4 <= spot3
+  let failed = failed + 1
+end
+
+* noise sums
+* The input path's white density at the pins is integrated over the noise bandwidth of the measured
+* sampling function, whose weight outside 10 to 90% is spread over the neighbouring bin (a gaussian
+* reads within 1%, a rectangle 10% low). The pair adds the kt/c frozen on the integration nodes and
+* its channel noise, both read through the measured charge weight, with gamma 1 and the pair's gm
+* taken from the gain that the input itself sees through the same weight.
+let squares = 0.04 / (spot1 - spot0) + 0.04 / (spot2 - spot1) + 0.04 / (spot3 - spot2) + 0.04 / (spot4 - spot3)
+let squares = squares + 0.01 / (spot1 - spot0) + 0.01 / (spot4 - spot3)
+let inputpower = density * squares / 2
+let boltzmann = 1.380649e-23 * ($temp + 273.15)
+let prechargepower = (intnoise * chargeweight * intcap)^2
+let pairpower = 4 * boltzmann * squaresum / (gategain * weightsum)
+let noisemv = 1000 * sqrt(inputpower + prechargepower + pairpower)
+let inputmv = 1000 * sqrt(inputpower)
+let pairmv = 1000 * sqrt(prechargepower + pairpower)
+let aperture = (spot4 - spot0) * 1e12
+let bandghz = min(bandlow, bandhigh) / 1e9
+let bandlowghz = bandlow / 1e9
+let gatenoisemv = gatenoise * 1000
+
 * clock to q and to the strongarm decision, +-5 mV toggling every period
 alterparam stepsize = 0
 alterparam toggle = 0.005
@@ -339,6 +569,14 @@ if failed = 0 and reversals = 0 and rises = 127 and falls = 0
   echo "clk_to_q_ps = $&toq"
   echo "clk_to_decision_ps = $&todecision"
   echo "power_uw = $&power"
+  echo "slicer_input_bw_ghz = $&bandghz"
+  echo "slicer_input_bw_precharge_ghz = $&bandlowghz"
+  echo "slicer_gate_gain = $&gategain"
+  echo "slicer_noise_mv = $&noisemv"
+  echo "slicer_noise_input_mv = $&inputmv"
+  echo "slicer_noise_pair_mv = $&pairmv"
+  echo "slicer_noise_gate_ktc_mv = $&gatenoisemv"
+  echo "slicer_aperture_ps = $&aperture"
 else
   echo "slicer bench failed: $&failed failed checks, $&reversals reversed steps, dac steps $&rises up and $&falls down"
 end
