@@ -353,6 +353,87 @@ Step reversal at the 63/64 carry
    switches, a copy switch in each end leg, and half a switch's resistance
    added to each arm.
 
+Noise and input bandwidth not seen in transient
+   The trim ladders drive each input gate through about 10 kohm, and ngspice
+   devices are silent in transient, so the slicer testbench takes both figures
+   from small-signal runs at code 64 with the CTLE's 1.5 kohm as the source.
+   The input bandwidth is the -3 dB frequency from the pins to the gate
+   difference. With clk low the pair is off and each gate carries about
+   0.38 fF. With clk held high the pair conducts and the pole falls by about
+   half. slicer_input_bw_ghz is the lower of the two, because each gate
+   spends half of every period in each state. No transfer to the integration
+   nodes is given, because they are held at vdd while clk is low and have no
+   operating point while it is high.
+
+   The input path (R1, R2, both ladders and their switches) is a white
+   density at the pins from .noise with clk low, integrated over the noise
+   bandwidth of the sampling function that the testbench measures from the
+   pins with a 10 mV step at 10, 30, 50, 70 and 90% of its weight. The pair
+   adds the kT/C left on the integration nodes when the precharge opens and
+   its own channel noise, both referred to the pins through the threshold
+   shift that 1 aC moved from intp to intn causes at 2 ps steps across the
+   clock edge, with gamma taken as 1 and the pair's gm taken from the gain
+   that the input sees through the same weights.
+
+   The method leaves out the rise of the gate capacitance during evaluation
+   (the sampling function holds it for the signal, but the density is taken
+   with clk low), the precharge noise of the latch nodes, the noise added
+   during regeneration, flicker noise and clock jitter. The CTLE's load
+   resistor is noiseless in the testbench because its noise is counted with
+   the CTLE.
+
+   ======  ==============  =============  ==========  =====  ==========  =====  ==========
+   corner  bw, clk high    bw, clk low    gate gain   noise  input path  pair   aperture
+   ======  ==============  =============  ==========  =====  ==========  =====  ==========
+   tt      21.5            40.0           0.771       5.54   4.57        3.14   10.9
+   ss      21.2            35.8           0.771       6.45   5.12        3.91   12.6
+   ff      21.8            45.5           0.771       5.11   4.30        2.77   9.5
+   ======  ==============  =============  ==========  =====  ==========  =====  ==========
+
+   Bandwidths are in GHz, noise in mV rms differential at the pins, and the
+   aperture is the 10 to 90% width of the sampling function in ps.
+
+   A hand estimate at tt agrees. The gates see 10.4 kohm (12 kohm and the
+   source against the 46 kohm ladder), so 4kTR gives 18 nV/rtHz differential
+   at the gates and 23 nV/rtHz at the pins after the 0.77 divider, which is
+   what .noise reads. kT/C on 0.38 fF is 4.7 mV differential at the gates and
+   6.1 mV at the pins, against 6.4 mV from the .noise integral
+   (slicer_noise_gate_ktc_mv). The measured sampling function passes 40 GHz
+   of noise bandwidth against 63 GHz for the gate pole alone, which brings
+   the input path to 4.6 mV. The integration nodes hold 0.31 fF, so kT/C
+   there is 5.3 mV differential, and 1 aC shifts the threshold by at most
+   0.53 mV, so the precharge adds about 0.8 mV at the pins and the pair's
+   channel noise the remaining 3.0 mV of the pair's part.
+
+Input-referred noise above the eye budget
+   The eye budget allows 3 mV rms differential at the slicer input, and the
+   testbench reads 5.5, 6.4 and 5.1 mV at tt, ss and ff. kT/C on the small
+   gate capacitance and a pair that integrates for only a few picoseconds set
+   it. One change was simulated at tt: both ladders at half their resistance
+   (45 kohm legs and 22.95 kohm arms) with smaller gate resistors.
+
+   ==========================  =====  ==========  =====  =======  =====  =====  =========  =====
+   R1 and R2, ladder legs      noise  input path  pair   bw       span   step   to sample  power
+   ==========================  =====  ==========  =====  =======  =====  =====  =========  =====
+   12 kohm, 90 kohm (kept)     5.54   4.57        3.14   21.5     181.9  2.96   0.08       20.9
+   5.3 kohm, 45 kohm           5.06   3.82        3.32   41.9     159.1  2.56   0.90       24.7
+   6.1 kohm, 45 kohm           5.28   4.05        3.39   38.6     183.2  2.95   0.83       24.8
+   ==========================  =====  ==========  =====  =======  =====  =====  =========  =====
+
+   Noise is in mV, bw (clk high) in GHz, span and step in mV, clock to sample
+   in ps and power in uW. The first try kept the ratio of R1 plus the
+   1.5 kohm source to the ladder, but the testbench reads the threshold at the
+   pins, so the span fell with the ratio of R1 alone. The second try restores
+   the span and the step. It lowers the noise by 5% only, because the faster
+   gate also narrows the sampling function, whose wider noise bandwidth gives
+   much of the lower density back, and the pair's part does not move. It would double the
+   slicers' load on the CTLE (15 kohm per side for both slicers instead of
+   30 kohm, about 5% of the CTLE's gain into its 1.5 kohm), so the cell is
+   unchanged. The pair's part can only fall with a slower integration (more
+   capacitance on the integration nodes or less tail current), which costs
+   clock-to-decision time. The model and the budget must carry the figure as
+   measured.
+
 Clock buffer and bias
 ---------------------
 
