@@ -1,4 +1,4 @@
-slicer testbench: trim characteristic, sampling instant, clock to q and power
+slicer testbench: trim characteristic, sampling instant, input bandwidth, noise, clock to q and power
 
 .include $ROOT/spice/slicer.sp
 
@@ -57,6 +57,7 @@ vt0 trim0 0 {b0 * vdd}
 xdut inp inn clk trim6 trim5 trim4 trim3 trim2 trim1 trim0 q qb vdut vss slicer
 
 * charge probes on the integration nodes, idle unless charge or probe is set
+* They reach the nets inside xdut by their flattened names, so a netlist that renames intp or intn breaks them.
 iinjp xdut.xlatch.intp vss pulse(0 {charge / 0.5p} {injectat} 0.1p 0.1p 0.4p 1) ac {probe}
 iinjn xdut.xlatch.intn vss pulse(0 {-charge / 0.5p} {injectat} 0.1p 0.1p 0.4p 1)
 
