@@ -373,6 +373,32 @@ def pad_mean(corner):
     return corner.vdd - corner.txswing * 50 * corner.rscale / (corner.txres + 50 * corner.rscale)
 
 
+def start_slicer_noise(run):
+    """Starts the slicer bench's deck at the corner in the background: its .noise and
+    sampling-weight runs give the slicer's own input-referred noise."""
+    lines = open(os.path.join(ROOT, "benches", "slicer.sp")).read().replace("$ROOT", ROOT).split("\n")
+    body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+    deck = os.path.join(run.work, "slicer_noise.sp")
+    with open(deck, "w") as handle:
+        handle.write(f"slicer_noise\n.include {run.header}\n.include {run.netlist}\n{body}\n.end\n")
+    log = open(os.path.join(run.work, "slicer_noise.log"), "w")
+    return subprocess.Popen(["ngspice", "-b", deck], cwd=run.work, stdout=log, stderr=subprocess.STDOUT), log
+
+
+def finish_slicer_noise(started):
+    process, log = started
+    process.wait()
+    log.close()
+    text = open(log.name).read()
+    found = re.search(r"^slicer_noise_mv = (\S+)", text, re.MULTILINE)
+    if process.returncode != 0 or not found:
+        raise BenchError(f"the slicer's noise run failed, see {log.name}")
+    value = float(found.group(1)) * 1e-3
+    if not np.isfinite(value) or value <= 0:
+        raise BenchError(f"the slicer's noise run gave {value}")
+    return value
+
+
 def tap_mean(corner):
     """The tap's data mean, half way between vdd and the pad's mean."""
     return (corner.vdd + pad_mean(corner)) / 2
@@ -658,8 +684,10 @@ def link_from_blocks(rate):
     return lanelink.Link(lanelink.load_params(link_file(folder, rate)), seed=1, noisy=noisy)
 
 
-def measure_blocks(run, timing=True):
-    """Every block simulation that the model takes at the corner."""
+def measure_blocks(run, timing=True, slicer=False):
+    """Every block simulation that the model takes at the corner. With slicer set, the
+    slicer's own noise joins the receiver's in the model's noise."""
+    slicer_run = start_slicer_noise(run) if slicer else None
     bits = lanemodel.stimulus(TX_BITS)
     levels = dac_levels(run)
     # the AC operating point takes the DAC code nearest the tap's data mean
@@ -677,7 +705,9 @@ def measure_blocks(run, timing=True):
     codes, ratios = choose_codes(model, bits)
     blocks["model_codes"] = codes
     blocks["model_ratios"] = ratios
-    blocks["noise"] = receiver_noise(run, start, codes)
+    blocks["receiver_noise"] = receiver_noise(run, start, codes)
+    blocks["slicer_noise"] = finish_slicer_noise(slicer_run) if slicer_run else 0.0
+    blocks["noise"] = float(np.hypot(blocks["receiver_noise"], blocks["slicer_noise"]))
     sample = None
     if timing:
         blocks["timing"] = clock_timing(run)
@@ -962,7 +992,8 @@ def main():
     mode = sys.argv[1]
     try:
         run = Run()
-        blocks = measure_blocks(run, timing=mode != "xtalk")
+        # training runs without noise, so only the model bench needs the slicer's own noise
+        blocks = measure_blocks(run, timing=mode != "xtalk", slicer=mode == "model")
         results = train_on_model(run, ("lane_training", "lane_wake") if mode == "model" else ("lane_training",))
         trained = results["lane_training"]
         codes = (trained["vga1"], trained["vga3"])
@@ -978,9 +1009,10 @@ def main():
             "model_vga3_code": blocks["model_codes"][1],
             "model_residual_1": float(blocks["model_ratios"][1][codes[0]]),
             "model_residual_3": float(blocks["model_ratios"][3][codes[1]]),
-            "noise_at_slicer_mv": blocks["noise"] * 1e3,
+            "receiver_noise_mv": blocks["receiver_noise"] * 1e3,
         }
         if mode == "model":
+            figures["slicer_noise_mv"] = blocks["slicer_noise"] * 1e3
             figures.update(model_figures(blocks, trained, results["lane_wake"]))
             noisy = train_on_model(run, noisy=True, check=False)["lane_training"]
             figures["trained_with_noise"] = int(noisy["trained"])
