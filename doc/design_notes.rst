@@ -622,7 +622,10 @@ Second front end closed the eye
    2.4, pole near 10 GHz, 9 dB CTLE) with the reference DAC and the CTLE's cal
    switch added. The review items R14, R15, R19 and R21 stay open in
    signoff/pending with these figures. A lower SDC output common mode, about
-   0.45 V, is the change that the adder attempts point to.
+   0.45 V, is the change that the adder attempts point to. A later CTLE with
+   twice the current (gain at 8 GHz 8.2 / 7.75 / 6.1 at tt / ss / ff, nine
+   recorded attempts) lifted the four-lane model eye at ss over 400 bits to
+   46 mV and 0.353 UI with the adder at 0.50; it was not run in transistors.
 
 Model
 -----
