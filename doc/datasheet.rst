@@ -10,8 +10,10 @@ transistors and lane 4 is a bench source with a bench termination.
 
 Every figure below names the run that made it. "lane bench" is
 ``signoff sim signoff/lane.toml lane --corner C``, which runs the block
-simulations, the lane model and the transistor lane at that corner; a block
-bench is ``signoff sim signoff/lane.toml BENCH --corner C``. Figures marked
+simulations, trains the logic on the lane model and runs the transistor lane
+with the trained codes at that corner; "model bench" and "xtalk bench" are the
+same command with model and xtalk, and a block bench is
+``signoff sim signoff/lane.toml BENCH --corner C``. Figures marked
 *model* come from the lane model, all others from transistors in ngspice.
 Schematics are simulated with estimated wire loads (0.15 fF on every net a leaf
 drives); nothing is drawn, so no figure comes from an extracted layout.
@@ -20,15 +22,23 @@ Operation
 ---------
 
 The termination holds the line at vdd through two 25 ohm resistors, and its tap
-carries half the line swing, 100 mV either side of vdd - 0.1 V. The reference
-vref is the tap through a 50 ns low-pass that can be held. The SDC converts the
+carries half the line swing, 100 mV either side of vdd - 0.1 V. In data the
+reference vref comes from a 6-bit DAC referred to vdd (vrefdac), at the code
+that the logic's reference training puts at the vertical centre of the eye. In
+parked calibration refsel selects instead a two-pole low-pass of the tap (25
+and 20 ns), which follows the parked line. Nothing is held on a capacitor, so
+neither the payload nor the length of an idle moves vref. The SDC converts the
 tap against vref to a differential signal. Lane 2's own signal passes an RC
 low-pass, and the SDC outputs of lanes 1 and 3 pass RC high-passes with the
 same pole and 3-bit VGAs. The adder sums the three currents, so the crosstalk
 that each neighbour puts on lane 2, close to -j w beta times its received
 signal, cancels at the codes where the VGA gain is beta wp. A two-stage CTLE,
 two StrongARM slicers clocked at 8 GHz on opposite phases and a two-level 1:2
-demux per phase deliver eight bits every 500 ps.
+demux per phase deliver eight bits every 500 ps. The CTLE's cal input opens a
+switch in series with each stage's degeneration capacitor, so the logic
+calibrates the VGAs with the equaliser flat. The logic rx_ctrl (doc/logic.rst)
+trains the slicer trims, the VGA codes and the reference code and handles idle
+and wake.
 
 Ports of the lane level
 -----------------------
@@ -54,9 +64,15 @@ Ports of the lane level
    * - iref
      - in
      - 20 uA reference current
-   * - hold
+   * - refsel
      - in
-     - high holds vref
+     - high takes vref from the DAC, low from the tap's low-pass
+   * - cal
+     - in
+     - high switches out the CTLE's degeneration capacitors (flat)
+   * - r5 to r0
+     - in
+     - reference DAC code, 0 is vdd, each step about 3 mV lower
    * - pd
      - in
      - high turns every bias off
@@ -86,14 +102,16 @@ Lane results
 
 PRBS7 on lane 2 at 16 Gb/s, with PRBS9, PRBS11 and PRBS15 on lanes 1, 3 and
 4, goes from the bench transmitters through the pads and the coupled channel
-into the transistor receiver. The lane bench compares the demux words, taken
-on the rising edge of the buffered 2 GHz clock, with the bits sent, after the
-first 24 bits. The VGA codes are those of smallest residual at the adder output
-in the lane model, and the 8 GHz clock phase is the model's best sampling
-instant less the simulated clock-to-sampling delay of the clock buffer and
-slicer (review item R7). Trim is at code 64; mismatch is not simulated in this
-run. A run of 280 bits proves no error rate: it shows that the eye is open and
-the decisions are right over the bits simulated.
+into the transistor receiver. The lane bench first simulates the blocks at the
+corner, builds the lane model from them and runs rx_ctrl in Icarus around that
+model until it is trained. The transistor run then uses the logic's codes: the
+VGA codes, both slicer trims and the reference DAC code, with refsel high and
+cal low. The 8 GHz clock phase is the model's best sampling instant less the
+simulated clock-to-sampling delay of the clock buffer and slicer (R7). The
+bench compares the demux words with the bits sent after the first 24 bits. A
+run of 280 bits proves no error rate; it shows the eye and the decisions over
+the bits simulated. The logic trains on the model without noise (see the model
+results below).
 
 .. list-table::
    :header-rows: 1
@@ -115,73 +133,173 @@ the decisions are right over the bits simulated.
      - 280
    * - eye height at the slicer input, differential, transistors
      - 40 mV or more at ss
-     - 115.6 mV
-     - 90.4 mV
-     - 74.4 mV
+     - 127.3 mV
+     - 118.1 mV
+     - 94.0 mV
    * - eye width at the slicer input, transistors
      - 0.35 UI or more at ss
-     - 0.359 UI
-     - 0.359 UI
-     - 0.359 UI
+     - 0.364 UI
+     - 0.375 UI
+     - 0.358 UI
    * - energy per bit of lane 2, transistors
      - 1.0 pJ/bit or less at tt
-     - 0.306 pJ/bit
-     - 0.267 pJ/bit
-     - 0.349 pJ/bit
+     - 0.311 pJ/bit
+     - 0.271 pJ/bit
+     - 0.355 pJ/bit
    * - model eye height on the same stimulus, window and phase, *model*
      -
-     - 125.6 mV
-     - 100.0 mV
-     - 85.0 mV
+     - 132.2 mV
+     - 123.8 mV
+     - 103.0 mV
    * - relative difference of model and transistor eye heights
      - 0.20 or less
-     - 0.087
-     - 0.106
-     - 0.143
-   * - VGA codes, lane 1 and lane 3, *model*
-     - between 3 and 6
+     - 0.038
+     - 0.049
+     - 0.096
+   * - codes from the logic: VGA lane 1 and lane 3, trims, reference DAC, *model*
+     -
+     - 5, 3; 63, 63; 30
+     - 5, 3; 63, 63; 34
+     - 5, 3; 64, 64; 27
+   * - model's adder-output optimum, lane 1 and lane 3, *model*
+     -
      - 5, 4
      - 5, 5
      - 5, 4
-   * - residual at the adder output at those codes against VGA off, lane 1 and lane 3, *model*
-     -
-     - 0.40, 0.43
-     - 0.36, 0.41
-     - 0.43, 0.46
    * - bench edge to the slicer's sampling instant (R7)
      -
      - 21.9 ps
-     - 26.9 ps
+     - 27.1 ps
      - 19.0 ps
-   * - bench edge to the SR-latch output
-     -
-     - 45.7 ps
-     - 56.9 ps
-     - 38.9 ps
-   * - vref less the line's data mean at the first counted bit (R4)
-     - within 2 mV
-     - -1.19 mV
-     - -0.91 mV
-     - -1.55 mV
+   * - sampling instant against the transistor eye centre
+     - within 5 ps
+     - 1.95 ps
+     - 0.00 ps
+     - 0.00 ps
+   * - vref against the DAC level at the first counted bit, and its movement over the counted bits
+     - within 2 mV each
+     - 0.11, 1.32 mV
+     - 0.04, 0.91 mV
+     - 0.17, 1.67 mV
 
-The tt and ss figures are from the lane bench runs build/lane3_tt and
-build/lane3_ss, the ff figures from build/lane4_ff; the vref figures at tt and
-ss are read from the first two runs' waveforms with the line mean at the
-operating point, as the bench now takes it. The eye width is found on a grid of
-1/64 UI, so 0.359 UI is 23 steps.
-
-Without the canceller (both VGA codes at 0) the model's eye at tt is closed by
-177 mV, and at the calibrated codes it is open by 126 mV (lane bench tt,
-build/lane3_tt, replayed in the model at both codes). The residual through
-the real channel is larger than the 0.30 of the specification's row, which is
-judged on a transistor bench not yet built: at 1W the neighbours' modes differ
-by 70 ps, so the crosstalk is no longer a pure derivative that the first-order
-high-pass matches at every frequency.
+The runs are ``signoff sim signoff/lane.toml lane --corner C`` at tt, ss and
+ff. The eye width interpolates the height's zero crossings on a 1/64 UI grid
+and follows the open region across the ends of the UI.
 
 .. image:: eye_tt.png
 
-The eye is lane bench tt (build/lane3_tt), drawn by ``scripts/plots.py eye``.
+.. image:: eye_ss.png
 
+The eyes are the lane bench runs at tt and ss, drawn by ``make plots``
+(``scripts/plots.py eye``).
+
+Crosstalk
+~~~~~~~~~
+
+The xtalk bench sends one neighbour's PRBS through the channel into the
+receiver with every other transmitter quiet at its mid level, and compares the
+adder output's peak-to-peak at the logic's code with the same aggressor and
+that VGA off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ss
+   * - residual at the adder output, lane 1 at code 5, transistors
+     - 0.30 or less
+     - 0.386 (27.4 mV against 71.0 mV)
+   * - residual at the adder output, lane 3 at code 3, transistors
+     - 0.30 or less
+     - 0.485 (16.2 mV against 33.3 mV)
+
+The run is ``signoff sim signoff/lane.toml xtalk --corner ss``. With the pole
+near 10 GHz the ideal residual floor at ss is 0.36 and 0.38 (below); the row is
+open in signoff/pending.
+
+.. image:: pole_scan.png
+
+``scripts/pole_scan.py`` draws the best residual at the adder output at ss
+against the pole, with ideal filters, continuous VGA gain and a PRBS
+aggressor through the channel model: 0.356 and 0.384 at 10 GHz, 0.198 and
+0.247 at 2.5 GHz, 0.182 and 0.232 at 2 GHz (pole at tt, divided by 1.32 at ss).
+
+Model and training
+~~~~~~~~~~~~~~~~~~
+
+The model bench builds the lane model from the block simulations at the
+corner, trains rx_ctrl on it, measures wake after 1 us and after 100 us of
+idle at 16 and 8 Gb/s, and runs a million bits at both rates on the 16 Gb/s
+codes. The noise is the receiver's .noise at the slicer input with both
+latches as load, and the slicer's own input-referred noise from the slicer
+deck run at the corner, in quadrature; the jitter is an assumed 1 ps rms,
+because the bench clocks are ideal and ngspice's devices are silent in
+transient. Every rate is an estimate under that noise and jitter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss
+     - ff
+   * - wake from idle to trained, 16 and 8 Gb/s, short and long idle, *model*
+     - 200 ns or less
+     - 103.5, 109 ns
+     - 103.5, 109 ns
+     - 103.5, 109 ns
+   * - full training from reset, *model*
+     - 20 us or less (stretch)
+     - 15.0 us
+     - 15.1 us
+     - 15.0 us
+   * - noise at the slicer input, receiver and slicer, rms differential
+     -
+     - 12.5, 5.5 mV
+     - 11.8, 6.4 mV
+     - 12.2, 5.1 mV
+   * - errors over 1,048,576 bits at 16 Gb/s, *model*
+     - 0
+     - see signoff run
+     - 60
+     - see signoff run
+   * - errors over 1,048,576 bits at 8 Gb/s, *model*
+     - 0
+     - 0
+     - 0
+     - 0
+   * - worst-case noise-free margin at 16 and 8 Gb/s, *model*
+     -
+     - 41.5, 64.5 mV
+     - 11.4, 69.1 mV
+     - 37.7, 61.8 mV
+   * - eye over the million bits at 16 Gb/s, height and width, noise-free, *model*
+     -
+     - 119 mV, 0.243 UI
+     - 83.7 mV, 0.223 UI
+     - 104 mV, 0.269 UI
+   * - training with the stated noise
+     -
+     - time-out, lane 1
+     - time-out, lane 1
+     - time-out, lane 1
+
+The runs are ``signoff sim signoff/lane.toml model --corner C``; the ss errors
+and noise are from the run with the slicer's noise included. The logic's
+residual reading is the trim span over which a slicer still sees the residual,
+which grows by several noise sigma, so VGA calibration ends in a time-out when
+the model carries its noise; training and wake above run on the model without
+noise. The logic bench (``signoff sim signoff/lane.toml logic``) closes 24
+cases around the same model at tt with no failure, the unreachable aggressor
+ending in its time-out flag and no unknown output after reset
+(doc/logic.rst).
+
+.. image:: training_tt.png
+
+The training trace is the model bench at tt (logic/training_trace.csv in its
+run folder), drawn by ``make plots``.
 
 Channel
 -------
@@ -259,33 +377,40 @@ its deck states. The review items R1, R3, R5, R7 and R9 are read here.
      - target
      - bench
    * - term
-     - vref ripple on PRBS7, 16 Gb/s (R5)
-     - 2.28 mV
-     - 1.70 mV
-     - 2.90 mV
+     - vref ripple on PRBS7 with refsel low, 16 Gb/s (R5)
+     - 1.10 mV
+     - 0.78 mV
+     - 1.39 mV
      - under 3 mV
      - term
    * - term
-     - vref ripple on PRBS7, 8 Gb/s (R5)
-     - 3.79 mV
-     - 2.85 mV
-     - 4.87 mV
+     - vref ripple on PRBS7 with refsel low, 8 Gb/s (R5)
+     - 1.50 mV
+     - 1.01 mV
+     - 2.06 mV
      - under 3 mV
      - term
    * - term
-     - held vref drift with the tap at vdd
-     - 0.004 mV/us
-     - 0.219 mV/us
-     - -0.006 mV/us
-     -
-     - term
-   * - term
-     - vref shift after 800 equal bits
-     - 56.0 mV
-     -
-     -
-     -
+     - vref shift over 800 equal bits, refsel on the DAC
+     - 0 mV
+     - 0.0004 mV
+     - 0 mV
+     - under 2 mV
      - term_longrun
+   * - vrefdac
+     - span at code 63, largest step
+     - 191.0, 3.15 mV
+     - 181.1, 3.02 mV
+     - 200.6, 3.30 mV
+     - 170 mV or more, under 3.7 mV
+     - vrefdac
+   * - vrefdac
+     - settling after a code change, worst of four
+     - 11.2 ns
+     - 16.7 ns
+     - 7.6 ns
+     - within 20 ns
+     - vrefdac
    * - sdc
      - gain
      - 2.42
@@ -379,10 +504,17 @@ its deck states. The review items R1, R3, R5, R7 and R9 are read here.
      - xtc_ac
    * - ctle2
      - gain at low frequency and at 8 GHz
-     - 1.48, 4.08
-     - 1.62, 4.48
-     - 1.38, 2.95
+     - 1.48, 4.19
+     - 1.62, 4.43
+     - 1.38, 3.18
      - set with the model
+     - ctle
+   * - ctle2
+     - gain at 8 GHz over dc with cal high
+     - -2.11 dB
+     - -2.51 dB
+     - -1.69 dB
+     - -3 to 1 dB
      - ctle
    * - ctle2
      - output common mode, supply current
@@ -404,6 +536,13 @@ its deck states. The review items R1, R3, R5, R7 and R9 are read here.
      - 2.78 mV
      - 3.17 mV
      - under 4 mV
+     - slicer
+   * - slicer
+     - input-referred noise, rms differential, and input bandwidth (R18)
+     - 5.54 mV, 21.5 GHz
+     - 6.45 mV, 21.2 GHz
+     - 5.11 mV, 21.8 GHz
+     -
      - slicer
    * - slicer
      - sampling instant after the clk pin's crossing (R7)
@@ -463,7 +602,7 @@ crosstalk is no longer a pure derivative of the received neighbour signal.
 Power
 -----
 
-Lane 2 draws 4.9 mW at tt (lane bench, 0.306 pJ/bit at 16 Gb/s), against a
+Lane 2 draws 5.0 mW at tt (lane bench, 0.311 pJ/bit at 16 Gb/s), against a
 budget of 14 mW. The termination carries most of it: its two 25 ohm resistors
 pass the line's mean current of 4 mA from vdd, 2.8 mW. The block figures at tt
 are:
@@ -503,10 +642,10 @@ are:
      - 0.23 mW
      - 2.0 mW
      - clkbuf
-   * - bias and reference
-     - 0.10 mW
+   * - bias and reference DAC
+     - 0.10 mW and 0.03 mW
      - 0.2 mW
-     - bias
+     - bias, vrefdac (49 uA at code 32)
 
 Continuous integration
 ----------------------

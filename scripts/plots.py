@@ -71,7 +71,7 @@ def eye_plot(run, out):
                    f"{figures['eye_width_ui']:.2f} UI", fontsize=9)
     axis.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(out, dpi=90)
+    figure.savefig(out, dpi=60)
 
 
 def training_plot(trace, out):

@@ -40,18 +40,24 @@ from transistors. The full table with every corner is in doc/datasheet.rst.
 | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | bit errors over 280 bits, PRBS7 through the coupled channel | 0 | 0 | 0 | 0 | transistors, lane bench |
-| eye height at the slicer input, differential | 40 mV at ss | 115.6 mV | 90.4 mV | 74.4 mV | transistors, lane bench |
-| eye width at the slicer input | 0.35 UI at ss | 0.359 UI | 0.359 UI | 0.359 UI | transistors, lane bench |
-| energy of lane 2 with termination and clock buffers | 1.0 pJ/bit at tt | 0.306 pJ/bit | 0.267 pJ/bit | 0.349 pJ/bit | transistors, lane bench |
-| model eye height against transistors | within 20% | 8.7% | 10.6% | 14.3% | model replay of the lane run |
-| VGA codes, lane 1 and lane 3 | | 5, 4 | 5, 5 | 5, 4 | model (smallest residual) |
+| eye height at the slicer input, differential | 40 mV at ss | 127.3 mV | 118.1 mV | 94.0 mV | transistors, lane bench |
+| eye width at the slicer input | 0.35 UI at ss | 0.364 UI | 0.375 UI | 0.358 UI | transistors, lane bench |
+| energy of lane 2 with termination and clock buffers | 1.0 pJ/bit at tt | 0.311 pJ/bit | 0.271 pJ/bit | 0.355 pJ/bit | transistors, lane bench |
+| model eye height against transistors | within 20% | 3.8% | 4.9% | 9.6% | model replay of the lane run |
+| VGA codes, lane 1 and lane 3, found by the logic on the model | | 5, 3 | 5, 3 | 5, 3 | model with rx_ctrl, lane bench |
+| residual crosstalk at the adder output, worse neighbour | 0.30 at ss | | 0.485 | | transistors, xtalk bench |
+| wake from idle to trained, 16 and 8 Gb/s | 200 ns | 109 ns | 109 ns | 109 ns | model with rx_ctrl, model bench |
+| full training from reset | 20 us (stretch) | 15.0 us | 15.1 us | 15.0 us | model with rx_ctrl, model bench |
+| errors over a million bits at 8 Gb/s, estimate | 0 | 0 | 0 | 0 | model bench |
+| logic bench: failed cases of 24 | 0 | 0 | | | Icarus and cocotb around the model |
 | loss of one matched line at 8 GHz | 14.0 to 14.3 dB | 14.10 dB | | | SPICE ladder, channel bench |
 | slicer trim span, each polarity | 80 mV | 181.9 mV | 172.5 mV | 191.2 mV | transistors, slicer bench |
 
-The lane bench runs are `signoff sim signoff/lane.toml lane --corner C`. The
-rows not met yet, and the parts not built yet (the logic, its bench and flow,
-the mismatch, model, crosstalk and idle benches, and the four faults), stand in
-signoff/pending with their reasons.
+The lane, model and xtalk bench runs are `signoff sim signoff/lane.toml BENCH
+--corner C`. Rows not met yet and parts not built yet (among them the residual
+crosstalk, the million-bit error estimate at 16 Gb/s, the mismatch and idle
+benches, the logic's flow and the layout fault) stand in signoff/pending with
+their reasons and best figures.
 
 ## Using it
 
