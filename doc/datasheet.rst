@@ -262,9 +262,9 @@ transient. Every rate is an estimate under that noise and jitter.
      - 12.2, 5.1 mV
    * - errors over 1,048,576 bits at 16 Gb/s, *model*
      - 0
-     - see signoff run
+     - 0
      - 60
-     - see signoff run
+     - 2
    * - errors over 1,048,576 bits at 8 Gb/s, *model*
      - 0
      - 0
@@ -286,8 +286,9 @@ transient. Every rate is an estimate under that noise and jitter.
      - time-out, lane 1
      - time-out, lane 1
 
-The runs are ``signoff sim signoff/lane.toml model --corner C``; the ss errors
-and noise are from the run with the slicer's noise included. The logic's
+The runs are the model bench at each corner in the CI run of ``signoff run
+signoff/lane.toml``; the margins and eyes are noise-free and the errors carry
+the stated noise. The logic's
 residual reading is the trim span over which a slicer still sees the residual,
 which grows by several noise sigma, so VGA calibration ends in a time-out when
 the model carries its noise; training and wake above run on the model without
@@ -651,6 +652,10 @@ Continuous integration
 ----------------------
 
 The whole of ``bash .ci/run`` on a clean clone (build from source, tests,
-``signoff run signoff/lane.toml`` with the lane bench at tt, ss and ff side by
-side) took 1718 s on 8 cores for the first transistor lane.
+``signoff run signoff/lane.toml`` with the lane, model and xtalk benches at tt,
+ss and ff side by side, the logic bench and the three faults) took 3383 s on 8
+cores, against an aim of 30 minutes. The rows took 1595 s and the faults 1639 s,
+most of it the wake fault, which reruns the model bench with its training and
+wake cases at every corner. The first transistor lane without the logic took
+1718 s.
 
