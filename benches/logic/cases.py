@@ -8,6 +8,8 @@ from cocotb.clock import Clock
 from cocotb.triggers import Event, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
+from model.link import Controls
+
 # seq states
 S_SETTLE = 1
 S_PARK = 2
@@ -55,21 +57,6 @@ IDLE_NS = 1000
 SHORT_IDLE_NS = 20
 PAYLOAD_NS = 2000
 CODE_FIELDS = ("trim0", "trim180", "vga1", "vga3", "vref")
-
-
-@dataclass
-class Controls:
-    pd: int = 1
-    clk_en: int = 0
-    refsel: int = 0
-    ctle_cal: int = 0
-    vref: int = 0
-    vga1: int = 0
-    vga3: int = 0
-    trim0: int = 64
-    trim180: int = 64
-    partner_prbs: int = 0
-    trained: int = 0
 
 
 @dataclass(frozen=True)
