@@ -600,6 +600,65 @@ neighbour's edge. Through the real channel the residual at the adder output is
 larger (lane bench, model), because at 1W the coupling is strong enough that the
 crosstalk is no longer a pure derivative of the received neighbour signal.
 
+Crossed corners
+---------------
+
+The short block benches were run once outside CI at two crossings that the
+specification's ranges allow: slow transistors cold (ss at 0 C, 0.665 V) and
+fast transistors hot at low supply (ff at 100 C, 0.665 V). Every row that these
+benches carry was met at both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, 0 C, 0.665 V
+     - ff, 100 C, 0.665 V
+     - bench
+   * - vref ripple at 16 and 8 Gb/s, refsel low
+     - 0.87, 1.11 mV
+     - 1.20, 1.84 mV
+     - term
+   * - vref shift over 800 equal bits, refsel on the DAC
+     - 0.0001 mV
+     - 0.0007 mV
+     - term_longrun
+   * - DAC span, largest step, settling
+     - 181.4 mV, 3.00 mV, 15.5 ns
+     - 181.2 mV, 3.00 mV, 8.4 ns
+     - vrefdac
+   * - CTLE gain at dc and at 8 GHz, flatness with cal high, output common mode
+     - 1.95, 5.61, -2.58 dB, 0.438 V
+     - 1.21, 2.52, -1.66 dB, 0.483 V
+     - ctle
+   * - slicer trim span, largest step, noise
+     - 172.8 mV, 2.78 mV, 5.41 mV
+     - 172.7 mV, 2.73 mV, 6.23 mV
+     - slicer
+   * - clock buffer delay and duty cycle
+     - 26.2 ps, 49.8%
+     - 22.6 ps, 49.5%
+     - clkbuf
+   * - flip-flop setup and hold
+     - 8.2, 0.05 ps
+     - 6.2, 0.07 ps
+     - dff
+   * - bias settling after pd falls
+     - 15.4 ns
+     - 11.2 ns
+     - bias
+
+The runs are ``signoff sim signoff/lane.toml BENCH --corner ss --at temp=0``
+and ``--corner ff --at temp=100 --at vdd=0.665``. Two results need the lane
+run at these crossings, which was not made: the CTLE's gain at 8 GHz falls to
+2.52 (6.3 dB of peaking) when fast and hot at low supply, below its 3.18 at ff,
+and its output common mode falls to 0.438 V when slow and cold, below the 0.45 V
+at which the slicer was characterised. The crossing of passives against
+transistors (rscale and cscale at 1.15 with ff devices, at 0.85 with ss) ran
+only on the bias bench (vcm 0.523 and 0.479 V, settling 14.4 and 13.1 ns),
+because signoff refuses a --at of rscale for a deck that does not itself use
+the parameter; the other benches take it only inside their leaves.
+
 Power
 -----
 
