@@ -421,14 +421,13 @@ def receiver_ac_deck(run, reference, cal):
     """AC transfer from the pads of lanes 1 to 3 to the adder output and the slicer input,
     with vref from the DAC at code reference and the equaliser flat when cal is set."""
     c = run.corner
-    pad_mean = c.vdd - c.txswing * 50 * c.rscale / (c.txres + 50 * c.rscale)
     body = [
         "vdd2 vdd2 0 {vdd}",
         "vdd1 vdd1 0 {vdd}",
         "vdd3 vdd3 0 {vdd}",
-        f"vp1 pad1 0 dc {pad_mean} ac 0",
-        f"vp2 pad2 0 dc {pad_mean} ac 0",
-        f"vp3 pad3 0 dc {pad_mean} ac 0",
+        f"vp1 pad1 0 dc {pad_mean(c)} ac 0",
+        f"vp2 pad2 0 dc {pad_mean(c)} ac 0",
+        f"vp3 pad3 0 dc {pad_mean(c)} ac 0",
         "ir1 0 iref1 20u", "rr1 iref1 0 1meg",
         "ir2 0 iref2 20u", "rr2 iref2 0 1meg",
         "ir3 0 iref3 20u", "rr3 iref3 0 1meg",
@@ -496,8 +495,6 @@ def dc_transfers(run):
     tap - vref, with vref at the tap's data mean, and the equaliser's output
     against its input about the adder's output common mode, slicers as the load."""
     c = run.corner
-    pad_mean = c.vdd - c.txswing * 50 * c.rscale / (c.txres + 50 * c.rscale)
-    tap_mean = (c.vdd + pad_mean) / 2
     common = [
         "vdd2 vdd2 0 {vdd}",
         "ir 0 iref 20u", "rr iref 0 1meg",
@@ -506,7 +503,7 @@ def dc_transfers(run):
         "vhi hi 0 {vdd}",
     ]
     body = "\n".join(common + [
-        f"vref ref 0 {tap_mean}",
+        f"vref ref 0 {tap_mean(c)}",
         "vx in ref 0",
         "xsdc in ref sp sn nbias 0 vdd2 0 sdc",
         "xxtc sp sn z z z z ap an z z z z z z nbias pbias vcm 0 vdd2 0 xtc",
