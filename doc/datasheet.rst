@@ -649,11 +649,18 @@ benches carry was met at both.
      - bias
 
 The runs are ``signoff sim signoff/lane.toml BENCH --corner ss --at temp=0``
-and ``--corner ff --at temp=100 --at vdd=0.665``. One result needs the lane run
-at its crossing, which was not made: the CTLE's gain at 8 GHz falls to 2.52
-(6.3 dB of peaking) when fast and hot at low supply, below its 3.18 at ff. Its
-output common mode slow and cold (0.438 V) is close to the 0.435 V at ss, where
-the lane runs without error. The crossing of passives against
+and ``--corner ff --at temp=100 --at vdd=0.665``. The CTLE's gain at 8 GHz falls
+to 2.52 (6.3 dB of peaking) when fast and hot at low supply, below its 3.18 at
+ff. Its output common mode slow and cold (0.438 V) is close to the 0.435 V at
+ss.
+
+The lane bench was then run once at each crossing (``signoff sim
+signoff/lane.toml lane`` with the same options). Fast and hot at low supply the
+logic trained (codes 6 and 3, vref 30) and the transistor lane read 0 errors
+over 280 bits, but its eye was only 30.3 mV and 0.293 UI, against 94.0 mV and
+0.358 UI at ff, because the CTLE's gain at 8 GHz falls there. Slow and cold the
+logic ended training with the lane 3 time-out flag on the model, so no
+transistor run followed. The crossing of passives against
 transistors (rscale and cscale at 1.15 with ff devices, at 0.85 with ss) ran
 only on the bias bench (vcm 0.523 and 0.479 V, settling 14.4 and 13.1 ns),
 because signoff refuses a --at of rscale for a deck that does not itself use
