@@ -8,10 +8,8 @@ LEVELS = ["frontend", "neighbour", "xtc", "ctle2", "receiver", "slicer", "demux"
 LEAVES = ["term", "vrefdac", "sdc", "lpf", "hpf", "vga", "adder", "ctle", "strongarm", "srlatch", "dff", "clkbuf", "bias"]
 
 
-def subcircuits(path):
-    """Subcircuit name -> list of element lines, continuation lines joined."""
-    found = {}
-    current = None
+def joined_lines(path):
+    """The file's lines with SPICE continuation lines joined to the line before."""
     lines = []
     for raw in open(path):
         line = raw.rstrip("\n")
@@ -19,7 +17,14 @@ def subcircuits(path):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    for line in lines:
+    return lines
+
+
+def subcircuits(path):
+    """Subcircuit name -> list of element lines, continuation lines joined."""
+    found = {}
+    current = None
+    for line in joined_lines(path):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -39,14 +44,7 @@ def subcircuits(path):
 def subcircuit_headers(path):
     """Subcircuit name -> its port names, continuation lines joined."""
     found = {}
-    joined = []
-    for raw in open(path):
-        line = raw.rstrip("\n")
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    for line in joined:
+    for line in joined_lines(path):
         words = line.split()
         if words and words[0].lower() == ".subckt":
             found[words[1]] = [word for word in words[2:] if "=" not in word]
