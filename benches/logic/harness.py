@@ -23,6 +23,15 @@ def link_path(make_link):
     return f"{module}:{name}"
 
 
+def simulator_environment(make_link, out_dir):
+    paths = [HERE] + [os.path.abspath(path) for path in sys.path if path and os.path.isdir(path)]
+    return {
+        "LOGIC_LINK": link_path(make_link),
+        "LOGIC_OUT": os.path.abspath(out_dir),
+        "PYTHONPATH": os.pathsep.join(dict.fromkeys(paths)),
+    }
+
+
 def simulate(toplevel, sources, tests, out_dir, environment, module="cases"):
     # the runner hands sys.path to the simulator, which runs in out_dir
     sys.path[:] = [os.path.abspath(path) if path else path for path in sys.path]
@@ -54,12 +63,7 @@ def run_cases(make_link, out_dir=None, cases=None):
         if os.path.exists(os.path.join(out_dir, stale)):
             os.remove(os.path.join(out_dir, stale))
 
-    paths = [HERE] + [os.path.abspath(path) for path in sys.path if path and os.path.isdir(path)]
-    environment = {
-        "LOGIC_LINK": link_path(make_link),
-        "LOGIC_OUT": os.path.abspath(out_dir),
-        "PYTHONPATH": os.pathsep.join(dict.fromkeys(paths)),
-    }
+    environment = simulator_environment(make_link, out_dir)
     simulate("tb_rx_ctrl", RTL + [TESTBENCH], names, out_dir, environment)
     simulate("rx_ctrl", RTL, ["reset_unknowns"], out_dir, environment)
 
@@ -111,12 +115,7 @@ def run_training(make_link, out_dir, tests):
     for test in tests:
         if os.path.exists(os.path.join(out_dir, names[test])):
             os.remove(os.path.join(out_dir, names[test]))
-    paths = [HERE] + [os.path.abspath(path) for path in sys.path if path and os.path.isdir(path)]
-    environment = {
-        "LOGIC_LINK": link_path(make_link),
-        "LOGIC_OUT": os.path.abspath(out_dir),
-        "PYTHONPATH": os.pathsep.join(dict.fromkeys(paths)),
-    }
+    environment = simulator_environment(make_link, out_dir)
     simulate("tb_rx_ctrl", RTL + [TESTBENCH], tests, out_dir, environment, module="training")
     results = {}
     for test in tests:
