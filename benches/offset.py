@@ -147,7 +147,9 @@ def read_shown(path):
         raise OffsetError(f"{path} was not written")
     shown = {}
     names = None
-    for line in open(path):
+    with open(path) as handle:
+        lines = handle.readlines()
+    for line in lines:
         words = line.split()
         if not words:
             continue
@@ -341,7 +343,8 @@ class Bench:
         for path in self.files:
             if not os.path.exists(path):
                 raise OffsetError(f"{path} is missing")
-            texts.append(open(path).read())
+            with open(path) as handle:
+                texts.append(handle.read())
         self.paths = device_paths(read_subcircuits(texts), top_instances(self.base))
         self.mismatch = {seed: draw_mismatch(self.paths, seed, self.sigma) for seed in SEEDS}
         self.processes = processes
@@ -369,7 +372,8 @@ class Bench:
             seed, name, log, process = running.pop(0)
             process.wait()
             log.close()
-            text = open(log.name).read()
+            with open(log.name) as handle:
+                text = handle.read()
             if process.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE) or "aborted" in text:
                 failed.append(f"{name} (see {log.name})")
         if failed:
