@@ -8,6 +8,7 @@ Runs inside a signoff command bench like benches/lane.py. Prints figures as
 
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -85,6 +86,26 @@ def read_subcircuits(texts):
                 elif words[0].startswith("x"):
                     current["instances"].append(instance(words))
     return found
+
+
+def read_included(path, seen=None):
+    """The file's text and those of the files it includes, depth first."""
+    seen = set() if seen is None else seen
+    path = os.path.abspath(path)
+    if path in seen:
+        return []
+    seen.add(path)
+    if not os.path.exists(path):
+        raise OffsetError(f"{path} is missing")
+    with open(path) as handle:
+        text = handle.read()
+    texts = [text]
+    for line in text.split("\n"):
+        words = line.split(None, 1)
+        if len(words) == 2 and words[0].lower() in (".include", ".inc"):
+            name = words[1].strip().strip("'\"")
+            texts += read_included(os.path.join(os.path.dirname(path), name), seen)
+    return texts
 
 
 def instance(words):
@@ -341,10 +362,7 @@ class Bench:
         self.base = circuit(run, codes, reference)
         texts = []
         for path in self.files:
-            if not os.path.exists(path):
-                raise OffsetError(f"{path} is missing")
-            with open(path) as handle:
-                texts.append(handle.read())
+            texts += read_included(path)
         self.paths = device_paths(read_subcircuits(texts), top_instances(self.base))
         self.mismatch = {seed: draw_mismatch(self.paths, seed, self.sigma) for seed in SEEDS}
         self.processes = processes
@@ -409,8 +427,10 @@ def main():
         codes = (trained["vga1"], trained["vga3"])
         bench = Bench(run, codes, trained["vref"], int(os.environ.get("OFFSET_PROCESSES", PROCESSES)))
         keys = [(seed, slicer) for seed in SEEDS for slicer in SLICERS]
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         found, _ = search(bench.decide, keys)
         confirmed = bench.confirm(found)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
         results = {key: settle(found[key], *confirmed[key], blocks["trims"]) for key in keys}
         with open(os.path.join(run.work, "offset_seeds.txt"), "w") as handle:
             for (seed, slicer), result in results.items():
@@ -420,6 +440,7 @@ def main():
         figures["vga1_code"] = codes[0]
         figures["vga3_code"] = codes[1]
         figures["devices"] = len(bench.paths)
+        figures["simulation_cpu_min"] = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
         for key, value in figures.items():
             print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
         problems = []

@@ -138,6 +138,13 @@ class DeviceTest(unittest.TestCase):
             "n.xc.xsecond.n1", "n.xc.xsecond.xamp.n1", "n.xc.xsecond.xamp.n2",
         ]))
 
+    def test_includes_are_followed(self):
+        texts = offset.read_included(case("offset_top.sp"))
+        self.assertEqual(len(texts), 2)
+        self.assertIn("chain", offset.read_subcircuits(texts))
+        with self.assertRaises(offset.OffsetError):
+            offset.read_included(case("offset_top_missing.sp"))
+
     def test_top_instances_of_a_deck(self):
         body = "vdd vdd 0 0.7\nxc in out vdd 0\n+ chain\n.control\nxnot a b chain\n.endc"
         self.assertEqual(offset.top_instances(body), [("xc", "chain")])
