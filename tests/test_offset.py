@@ -64,6 +64,11 @@ class SearchTest(unittest.TestCase):
             self.assertFalse(result["bracketed"])
             self.assertGreater(result["residual"], 120e-3)
 
+    def test_flip_at_an_end_code_fails(self):
+        result = offset.settle(0, True, False, LEVELS)
+        self.assertTrue(result["bracketed"] and result["end"])
+        self.assertAlmostEqual(result["residual"], 128e-3, places=9)
+
     def test_flip_not_bracketed(self):
         same = offset.settle(70, True, True, LEVELS)
         reversed_flip = offset.settle(70, False, True, LEVELS)
