@@ -36,6 +36,8 @@ MAX_STEP = 2e-12
 # a q that sits between these fractions of vdd at the read is no decision
 LOGIC_LOW = 0.2
 LOGIC_HIGH = 0.8
+# codes read beyond a pair that does not flip, to bound the residual that the logic leaves
+WALKED = 5
 
 
 class OffsetError(RuntimeError):
@@ -277,6 +279,24 @@ def settle(code, low_ones, high_ones, levels):
     }
 
 
+def walk_codes(code, low_ones, high_ones):
+    """Codes read past an unbracketed pair, away from the search result, until WALKED codes."""
+    if code in (0, TOP_CODE) or bool(low_ones) != bool(high_ones):
+        return []
+    if low_ones:
+        return [step for step in range(code + 2, code + 2 + WALKED) if step <= TOP_CODE]
+    return [step for step in range(code - 1, code - 1 - WALKED, -1) if step >= 0]
+
+
+def walked_residual(code, decisions, levels):
+    """Bound on the residual at code from decisions at codes around it, or None when no
+    pair of adjacent codes reads ones below and zeros above."""
+    bounds = [max(abs(levels[low] - levels[code]), abs(levels[low + 1] - levels[code]))
+              for low, ones in decisions.items()
+              if ones and decisions.get(low + 1) is False]
+    return max(bounds) if bounds else None
+
+
 def summary(results):
     """Figures over every seed and slicer. results maps (seed, slicer) to settle's output."""
     if not results:
@@ -290,6 +310,7 @@ def summary(results):
         "sigma_mv": float(np.sqrt(np.mean(offsets ** 2))) * 1e3,
         "end_code_seeds": len({seed for (seed, _), result in results.items() if result["end"]}),
         "unbracketed": sum(not result["bracketed"] for result in results.values()),
+        "walked_residual_mv": max(result.get("walked", result["residual"]) for result in results.values()) * 1e3,
     }
 
 
@@ -414,6 +435,26 @@ class Bench:
         return {(seed, slicer): [keeps(*found[seed][side][slicer]) for side in (0, 1)]
                 for seed in SEEDS for slicer in SLICERS}
 
+    def walk(self, codes, confirmed):
+        """Decisions of each unbracketed slicer at the codes beyond its pair, the other
+        slicer held at its search result. Returns {key: {code: decision}} with the pair included."""
+        decisions = {}
+        settings = {}
+        owners = {}
+        for (seed, slicer), code in codes.items():
+            low, high = neighbours(code)
+            decisions[(seed, slicer)] = {low: confirmed[(seed, slicer)][0], high: confirmed[(seed, slicer)][1]}
+            for step in walk_codes(code, *confirmed[(seed, slicer)]):
+                pair = tuple(step if other == slicer else codes[(seed, other)] for other in SLICERS)
+                settings.setdefault(seed, []).append(pair)
+                owners.setdefault(seed, []).append((slicer, step))
+        if settings:
+            found = self.simulate(settings)
+            for seed, steps in owners.items():
+                for index, (slicer, step) in enumerate(steps):
+                    decisions[(seed, slicer)][step] = keeps(*found[seed][index][slicer])
+        return decisions
+
 
 def main():
     try:
@@ -426,12 +467,18 @@ def main():
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         found, _ = search(bench.decide, keys)
         confirmed = bench.confirm(found)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
         results = {key: settle(found[key], *confirmed[key], blocks["trims"]) for key in keys}
+        walked = bench.walk(found, confirmed)
+        for key, result in results.items():
+            bound = walked_residual(found[key], walked[key], blocks["trims"])
+            if bound is not None and not result["end"]:
+                result["walked"] = bound
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(os.path.join(run.work, "offset_seeds.txt"), "w") as handle:
             for (seed, slicer), result in results.items():
                 handle.write(f"seed {seed} {slicer} code {result['code']} offset_mv {result['offset'] * 1e3:.3f} "
-                             f"residual_mv {result['residual'] * 1e3:.3f} bracketed {int(result['bracketed'])}\n")
+                             f"residual_mv {result['residual'] * 1e3:.3f} bracketed {int(result['bracketed'])} "
+                             f"walked_mv {result.get('walked', float('nan')) * 1e3:.3f}\n")
         figures = summary(results)
         figures["vga1_code"] = codes[0]
         figures["vga3_code"] = codes[1]

@@ -76,6 +76,20 @@ class SearchTest(unittest.TestCase):
             self.assertFalse(result["bracketed"])
             self.assertAlmostEqual(result["residual"], 14e-3, places=9)
 
+    def test_walk_bounds_the_residual_left(self):
+        self.assertEqual(offset.walk_codes(70, True, True), [72, 73, 74, 75, 76])
+        self.assertEqual(offset.walk_codes(70, False, False), [69, 68, 67, 66, 65])
+        self.assertEqual(offset.walk_codes(70, True, False), [])
+        self.assertEqual(offset.walk_codes(127, True, True), [])
+        self.assertEqual(offset.walk_codes(124, True, True), [126, 127])
+        above = {70: True, 71: True, 72: True, 73: False, 74: False}
+        below = {70: False, 71: False, 69: False, 68: True}
+        self.assertAlmostEqual(offset.walked_residual(70, above, LEVELS), 6e-3, places=9)
+        self.assertAlmostEqual(offset.walked_residual(70, below, LEVELS), 4e-3, places=9)
+        self.assertAlmostEqual(offset.walked_residual(70, {70: True, 71: False}, LEVELS), 2e-3, places=9)
+        self.assertIsNone(offset.walked_residual(70, {70: True, 71: True, 72: True}, LEVELS))
+        self.assertIsNone(offset.walked_residual(70, {70: False, 71: True}, LEVELS))
+
     def test_missing_decision_fails(self):
         def decide(trials):
             return {key: True for key in list(trials)[1:]}
@@ -103,6 +117,12 @@ class SummaryTest(unittest.TestCase):
             self.assertEqual(figures["seeds"], 2)
             self.assertEqual(figures["end_code_seeds"], 1)
             self.assertEqual(figures["unbracketed"], 1)
+            self.assertAlmostEqual(figures["walked_residual_mv"], 3.0)
+        walked = dict(second, walked=2e-3)
+        for results in ({1: first, 2: walked}, {1: walked, 2: first}):
+            results = {(seed, "q0"): result for seed, result in results.items()}
+            self.assertAlmostEqual(offset.summary(results)["walked_residual_mv"], 2.0)
+            self.assertAlmostEqual(offset.summary(results)["residual_mv"], 3.0)
 
     def test_both_slicers_count_one_seed(self):
         figures = offset.summary({(3, "q0"): self.result(1e-3, 1e-3), (3, "q180"): self.result(-2e-3, 2e-3)})
