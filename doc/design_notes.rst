@@ -685,3 +685,50 @@ Link eye above the replay
    fit to the replay reaches only 132 mV. Not fixed: the estimate's margin is
    optimistic by about this much, while the residuals, the VGA optima and the
    eye centre agree with the replay.
+
+Mismatch
+--------
+
+Path offset beyond the trim span
+   With delvtrand drawn at 15 mV sigma for each of the 290 devices from the
+   termination to both slicers, the offset at the slicer input before trim is
+   77.8 mV rms over the 16 seeds and both slicers at tt. Seed 15 leaves slicer
+   0 above code 127 (over 203 mV), where the trim spans 182 mV each way, so
+   the logic would raise its offset range flag and stop training. Of the 77.8
+   mV, 73 mV rms is common to both slicers and 26 mV is each slicer's own. An
+   operating point of the parked path with the draws of one block at a time
+   (the same 16 seeds) gives these rms offsets at the slicer input:
+
+   ======= ==========
+   block   offset, mV
+   ======= ==========
+   vga1    48.9
+   ctle    41.8
+   adder   35.0
+   sdc     24.9
+   vga3    19.4
+   all     75.4
+   ======= ==========
+
+   The bias, termination and DAC add under 0.1 mV. vthsigma is the same for
+   every device whatever its fin count, so larger devices do not lower these
+   figures. Not fixed: the offset of the canceller and the equaliser, or the
+   trim span, must change before slicer_offset_trimmed can be met.
+
+One slicer's trim moves the other's input
+   Each trim ladder draws current through its slicer's 12 kohm input
+   resistors from the CTLE outputs that both slicers share, so one slicer's
+   code moves cp - cn by about 0.31 mV a step (20 mV at either end code, in the
+   parked path at tt). offset_cal searches both slicers in the same steps,
+   and a slicer's upper bits are decided while the other slicer sits up to 32
+   codes from its final code. In 3 of the 32 searches the final code and the
+   code above gave the same decision with both slicers at their final codes.
+   Reading past that pair found the flip one or two codes away, which bounds
+   the residual left by the logic at 6.5 and 9.8 mV. Not fixed: a last pass of
+   one-code steps in offset_cal until the pair flips, with both slicers at
+   their codes, would bring every slicer within one step (3.3 mV).
+
+Time step too small in the parked transient
+   With a largest step of 3 ps some seeds stopped at 380 ps with a time step
+   too small at iref. Fix: the transients run with 1 ps steps and a largest
+   step of 2 ps.
