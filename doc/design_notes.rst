@@ -724,7 +724,8 @@ One slicer's trim moves the other's input
    codes from its final code. In 3 of the 32 searches the final code and the
    code above gave the same decision with both slicers at their final codes.
    Reading past that pair found the flip one or two codes away, which bounds
-   the residual left by the logic at 6.5 and 9.8 mV. Not fixed: a last pass of
+   the residual left by the logic at 6.5, 3.3 and 9.8 mV (seeds 8, 10 and 16,
+   slicer 180). Not fixed: a last pass of
    one-code steps in offset_cal until the pair flips, with both slicers at
    their codes, would bring every slicer within one step (3.3 mV).
 
