@@ -398,8 +398,9 @@ class Bench:
                 seed = waiting.pop(0)
                 name = f"offset_{self.round}_seed{seed:02d}"
                 path = os.path.join(self.run.work, name + ".sp")
+                body = deck(self.run, name, self.base, self.mismatch[seed], settings[seed])
                 with open(path, "w") as handle:
-                    handle.write(f"{name}\n{includes}\n{deck(self.run, name, self.base, self.mismatch[seed], settings[seed])}\n.end\n")
+                    handle.write(f"{name}\n{includes}\n{body}\n.end\n")
                 log = open(os.path.join(self.run.work, name + ".log"), "w")
                 process = subprocess.Popen(["ngspice", "-b", path], cwd=self.run.work, stdout=log,
                                            stderr=subprocess.STDOUT)
@@ -462,7 +463,8 @@ def main():
         blocks = lane.measure_blocks(run, timing=False)
         trained = lane.train_on_model(run)["lane_training"]
         codes = (trained["vga1"], trained["vga3"])
-        bench = Bench(run, codes, trained["vref"], int(os.environ.get("OFFSET_PROCESSES", PROCESSES)))
+        processes = min(PROCESSES, int(os.environ.get("OFFSET_PROCESSES", PROCESSES)))
+        bench = Bench(run, codes, trained["vref"], processes)
         keys = [(seed, slicer) for seed in SEEDS for slicer in SLICERS]
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         found, _ = search(bench.decide, keys)
