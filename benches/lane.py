@@ -57,8 +57,10 @@ XTALK_SETTLE = 40
 CK4_AFTER_S0 = 97e-12
 CK2_AFTER_S0 = 312.5e-12
 
-# delay search of the clock-to-sampling instant
-SEARCH_STEPS = 10
+# delay search of the clock-to-sampling instant: each round runs its points side by side and
+# narrows the span to one of its gaps, 140 ps / 8^4 after four rounds
+SEARCH_ROUNDS = 4
+SEARCH_POINTS = 7
 # the sampling instant is searched from 50 ps before to 90 ps after the bench edge
 SEARCH_BEFORE = 50e-12
 SEARCH_AFTER = 90e-12
@@ -374,13 +376,44 @@ def pad_mean(corner):
 
 
 def start_slicer_noise(run):
-    """Starts the slicer bench's deck at the corner in the background: its .noise and
+    """Starts the noise part of the slicer bench at the corner in the background: its .noise and
     sampling-weight runs give the slicer's own input-referred noise."""
-    lines = open(os.path.join(ROOT, "benches", "slicer.sp")).read().replace("$ROOT", ROOT).split("\n")
-    body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+    bench = open(os.path.join(ROOT, "benches", "slicer.sp")).read().replace("$ROOT", ROOT).split("\n")
+    circuit = "\n".join(bench[1:bench.index(".control")])
+    control = [
+        ".control",
+        "set noaskquit",
+        "let failed = 0",
+        "let half = 0",
+        "let gategain = 0",
+        "let edge = 0",
+        "op",
+        "let half = v(vdd) / 2",
+        "reset",
+        "ac lin 1 1e8 1e8",
+        "let gateacross = mag(v(xdut.xlatch.gatep) - v(xdut.xlatch.gaten))",
+        "let gategain = gateacross[0]",
+        "reset",
+        "tran 1p 305p",
+        "if time[length(time) - 1] < 304p",
+        "  let failed = failed + 1",
+        "end",
+        "meas tran edge when v(clk)=$&half rise=2",
+        "if edge < 150p or gategain < 0.3",
+        "  let failed = failed + 1",
+        "end",
+        f".include {os.path.join(ROOT, 'benches', 'slicer_noise.inc')}",
+        "if failed = 0",
+        "  echo \"slicer_noise_mv = $&noisemv\"",
+        "else",
+        "  echo \"slicer noise run failed: $&failed failed checks\"",
+        "end",
+        ".endc",
+    ]
     deck = os.path.join(run.work, "slicer_noise.sp")
     with open(deck, "w") as handle:
-        handle.write(f"slicer_noise\n.include {run.header}\n.include {run.netlist}\n{body}\n.end\n")
+        handle.write(f"slicer_noise\n.include {run.header}\n.include {run.netlist}\n{circuit}\n")
+        handle.write("\n".join(control) + "\n.end\n")
     log = open(os.path.join(run.work, "slicer_noise.log"), "w")
     return subprocess.Popen(["ngspice", "-b", deck], cwd=run.work, stdout=log, stderr=subprocess.STDOUT), log
 
@@ -391,7 +424,8 @@ def finish_slicer_noise(started):
     log.close()
     text = open(log.name).read()
     found = re.search(r"^slicer_noise_mv = (\S+)", text, re.MULTILINE)
-    if process.returncode != 0 or not found:
+    broken = re.search(r"^\s*Error", text, re.MULTILINE) or "aborted" in text
+    if process.returncode != 0 or broken or not found:
         raise BenchError(f"the slicer's noise run failed, see {log.name}")
     value = float(found.group(1)) * 1e-3
     if not np.isfinite(value) or value <= 0:
@@ -605,23 +639,31 @@ def clock_timing(run):
             raise BenchError(f"timing: {key} was not printed")
         return float(found.group(1))
 
-    def decide(step_time, name, full=False):
-        text = run.simulate(name, deck(step_time, full))
-        return figure(text, "final") > vdd / 2, text
+    def decided(text):
+        return figure(text, "final") > vdd / 2
 
     early = target - SEARCH_BEFORE
     late = target + SEARCH_AFTER
-    decided_early, early_text = decide(early, "timing_early", full=True)
-    decided_late, _ = decide(late, "timing_late")
-    if not decided_early or decided_late:
-        raise BenchError("the slicer's decision does not flip inside the search span")
-    for index in range(SEARCH_STEPS):
-        middle = (early + late) / 2
-        decided, _ = decide(middle, f"timing_{index}")
-        if decided:
-            early = middle
-        else:
-            late = middle
+    jobs = [("timing_early", deck(early, True)), ("timing_late", deck(late, False))]
+    for sweep in range(SEARCH_ROUNDS):
+        points = [early + (late - early) * (index + 1) / (SEARCH_POINTS + 1) for index in range(SEARCH_POINTS)]
+        jobs += [(f"timing_{sweep}_{index}", deck(point, False)) for index, point in enumerate(points)]
+        texts = run.simulate_all(jobs)
+        jobs = []
+        if sweep == 0:
+            early_text = texts[0]
+            if not decided(texts[0]) or decided(texts[1]):
+                raise BenchError("the slicer's decision does not flip inside the search span")
+            texts = texts[2:]
+
+        # the span closes on the first point that decides low
+        decisions = [decided(text) for text in texts]
+        flip = decisions.index(False) if False in decisions else len(points)
+        if flip > 0:
+            early = points[flip - 1]
+        if flip < len(points):
+            late = points[flip]
+
     bench_edge = figure(early_text, "edge")
     # the input crosses zero halfway through its 5 ps step
     sample = (early + late) / 2 + 2.5e-12

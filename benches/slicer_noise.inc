@@ -1,0 +1,203 @@
+* The deck must have set half, gategain, edge and failed, and hold code 64 and stepsize 0, before this is read.
+* The vectors are made in the const plot, because one made in an analysis's plot is lost at the next analysis.
+setplot const
+let density = 0
+let intnoise = 0
+let gatenoise = 0
+let intcap = 0
+let point = 0
+let moment = 0
+let low = 0
+let high = 0
+let count = 0
+let middle = 0
+let decision = 0
+let threshold = 0
+let reference = 0
+let weight = 0
+let chargeweight = 0
+let lastweight = 0
+let weightsum = 0
+let squaresum = 0
+let quantile = 0
+let fraction = 0
+let dcinput = 0
+let early = 0
+let late = 0
+let spot0 = 0
+let spot1 = 0
+let spot2 = 0
+let spot3 = 0
+let spot4 = 0
+let squares = 0
+let inputpower = 0
+let boltzmann = 0
+let prechargepower = 0
+let pairpower = 0
+let noisemv = 0
+let inputmv = 0
+let pairmv = 0
+let aperture = 0
+let gatenoisemv = 0
+
+* noise with clk low: input density at the pins, kt/c of the integration nodes
+reset
+noise v(xdut.xlatch.gatep, xdut.xlatch.gaten) vdc lin 2 1e8 1.1e8
+let density = inoise_total^2 / 1e7
+noise v(xdut.xlatch.intp, xdut.xlatch.intn) vdc dec 20 1e6 2e12
+let intnoise = onoise_total
+noise v(xdut.xlatch.gatep, xdut.xlatch.gaten) vdc dec 20 1e6 2e12
+let gatenoise = onoise_total / gategain
+alterparam probe = 1
+reset
+ac lin 1 1e10 1e10
+let admittance = imag(1 / v(xdut.xlatch.intp))
+let intcap = abs(admittance) / (2 * pi * 1e10)
+alterparam probe = 0
+if density <= 0 or intnoise <= 0 or gatenoise <= 0 or intcap <= 0
+  let failed = failed + 1
+end
+
+* threshold shift from 1 aC taken off intp and put on intn, in 2 ps steps across the clock edge
+* Point 0 runs with no charge and gives the threshold that the others are read against.
+alterparam charge = 0
+let point = 0
+while point < 11
+  if point > 0
+    let moment = edge + 2p * (point - 2)
+    alterparam injectat = $&moment
+    alterparam charge = 1e-18
+  end
+  let low = -0.01
+  let high = 0.01
+  let count = 0
+  while count < 13
+    if count < 11
+      let middle = (low + high) / 2
+    end
+    if count = 11
+      let middle = -0.01
+    end
+    if count = 12
+      let middle = 0.01
+    end
+    alterparam offset = $&middle
+    reset
+    tran 1p 305p
+    if time[length(time) - 1] < 304p
+      let failed = failed + 1
+    end
+    let decision = -1
+    meas tran decision find v(q) at=300p
+    if count < 11
+      if decision > half
+        let high = middle
+      else
+        let low = middle
+      end
+    end
+    if count = 11
+      if decision < 0 or decision > half
+        let failed = failed + 1
+      end
+    end
+    if count = 12
+      if decision < half
+        let failed = failed + 1
+      end
+    end
+    let count = count + 1
+  end
+  let threshold = (low + high) / 2
+  if point = 0
+    let reference = threshold
+  else
+    let weight = abs(threshold - reference) / 2e-18
+    let chargeweight = max(chargeweight, weight)
+    let lastweight = weight
+    let weightsum = weightsum + weight * 2p
+    let squaresum = squaresum + weight^2 * 2p
+  end
+  let point = point + 1
+end
+alterparam charge = 0
+alterparam offset = 0
+if lastweight > 0.05 * chargeweight
+  let failed = failed + 1
+end
+
+* sampling function from the pins: a 10 mV step with 1 ps edges, 10 to 90% of its weight
+alterparam ramp = 1p
+alterparam stepsize = 0.01
+let quantile = 0
+while quantile < 5
+  let fraction = 0.1 + 0.2 * quantile
+  let dcinput = reference + 0.01 * (2 * fraction - 1)
+  alterparam offset = $&dcinput
+  let early = 130p
+  let late = 260p
+  let count = 0
+  while count < 14
+    if count = 0
+      let moment = early
+    end
+    if count = 1
+      let moment = late
+    end
+    if count > 1
+      let moment = (early + late) / 2
+    end
+    alterparam steptime = $&moment
+    reset
+    tran 1p 305p
+    if time[length(time) - 1] < 304p
+      let failed = failed + 1
+    end
+    let decision = -1
+    meas tran decision find v(q) at=300p
+    if count = 0
+      if decision < half
+        let failed = failed + 1
+      end
+    end
+    if count = 1
+      if decision < 0 or decision > half
+        let failed = failed + 1
+      end
+    end
+    if count > 1
+      if decision > half
+        let early = moment
+      else
+        let late = moment
+      end
+    end
+    let count = count + 1
+  end
+  let spot{$&quantile} = (early + late) / 2
+  let quantile = quantile + 1
+end
+alterparam ramp = 5p
+alterparam stepsize = 0
+alterparam offset = 0
+if spot1 <= spot0 or spot2 <= spot1 or spot3 <= spot2 or spot4 <= spot3
+  let failed = failed + 1
+end
+
+* noise sums
+* The input path's white density at the pins is integrated over the noise bandwidth of the measured
+* sampling function, whose weight outside 10 to 90% is spread over the neighbouring bin (a gaussian
+* reads within 1%, a rectangle 10% low). The pair adds the kt/c frozen on the integration nodes and
+* its channel noise, both read through the measured charge weight, with gamma 1 and the pair's gm
+* taken from the gain that the input itself sees through the same weight.
+let squares = 0.04 / (spot1 - spot0) + 0.04 / (spot2 - spot1) + 0.04 / (spot3 - spot2) + 0.04 / (spot4 - spot3)
+let squares = squares + 0.01 / (spot1 - spot0) + 0.01 / (spot4 - spot3)
+let inputpower = density * squares / 2
+let boltzmann = 1.380649e-23 * ($temp + 273.15)
+let prechargepower = (intnoise * chargeweight * intcap)^2
+let pairpower = 4 * boltzmann * squaresum / (gategain * weightsum)
+let noisemv = 1000 * sqrt(inputpower + prechargepower + pairpower)
+let inputmv = 1000 * sqrt(inputpower)
+let pairmv = 1000 * sqrt(prechargepower + pairpower)
+let aperture = (spot4 - spot0) * 1e12
+let gatenoisemv = gatenoise * 1000
