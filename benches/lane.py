@@ -9,6 +9,7 @@ SIGNOFF_DIR and the corner parameters come from the environment. Prints
 figures as "name = value" and exits non-zero when a simulation or a check fails.
 """
 
+import concurrent.futures
 import json
 import os
 import re
@@ -446,8 +447,10 @@ def receiver_ac(run, reference):
     """AC transfers of the receiver with the equaliser peaking and flat (cal high), the
     two decks run side by side."""
     jobs = [receiver_ac_deck(run, reference, cal) for cal in (0, 1)]
-    texts = run.simulate_all(jobs)
-    curves = dc_transfers(run)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        transfers = pool.submit(dc_transfers, run)
+        texts = run.simulate_all(jobs)
+        curves = transfers.result()
     return [receiver_from_tables(run, cal, text, curves) for cal, text in zip((0, 1), texts)]
 
 
@@ -728,28 +731,36 @@ def measure_blocks(run, timing=True, slicer=False):
     slicer's own noise joins the receiver's in the model's noise."""
     slicer_run = start_slicer_noise(run) if slicer else None
     bits = lanemodel.stimulus(TX_BITS)
-    levels = dac_levels(run)
-    # the AC operating point takes the DAC code nearest the tap's data mean
-    start = int(np.argmin(np.abs(levels - tap_mean(run.corner))))
-    model, flat = build_model(run, start)
-    blocks = {
-        "bits": bits,
-        "levels": levels,
-        "model": model,
-        "cal_receiver": flat,
-        "trims": trim_levels(run),
-        "poles": tracking_poles(run),
-        "settle": bias_settle(run),
-    }
-    codes, ratios = choose_codes(model, bits)
-    blocks["model_codes"] = codes
-    blocks["model_ratios"] = ratios
-    blocks["receiver_noise"] = receiver_noise(run, start, codes)
+
+    # blocks that need nothing from the model run on a second thread beside the chain from the dac
+    def independent():
+        found = {"trims": trim_levels(run), "poles": tracking_poles(run), "settle": bias_settle(run)}
+        if timing:
+            found["timing"] = clock_timing(run)
+        return found
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        beside = pool.submit(independent)
+        levels = dac_levels(run)
+        # the AC operating point takes the DAC code nearest the tap's data mean
+        start = int(np.argmin(np.abs(levels - tap_mean(run.corner))))
+        model, flat = build_model(run, start)
+        codes, ratios = choose_codes(model, bits)
+        receiver = receiver_noise(run, start, codes)
+        blocks = {
+            "bits": bits,
+            "levels": levels,
+            "model": model,
+            "cal_receiver": flat,
+            "model_codes": codes,
+            "model_ratios": ratios,
+            "receiver_noise": receiver,
+        }
+        blocks.update(beside.result())
     blocks["slicer_noise"] = finish_slicer_noise(slicer_run) if slicer_run else 0.0
     blocks["noise"] = float(np.hypot(blocks["receiver_noise"], blocks["slicer_noise"]))
     sample = None
     if timing:
-        blocks["timing"] = clock_timing(run)
         _, _, eye = model_eye(model, bits, codes)
         sample = run.corner.txedge / 2 + eye.latency * UI + eye.phase
     responses, params = {}, {}
