@@ -59,9 +59,9 @@ CK4_AFTER_S0 = 97e-12
 CK2_AFTER_S0 = 312.5e-12
 
 # delay search of the clock-to-sampling instant: each round runs its points side by side and
-# narrows the span to one of its gaps, 140 ps / 8^4 after four rounds
-SEARCH_ROUNDS = 4
-SEARCH_POINTS = 7
+# narrows the span to one of its gaps, 140 ps / 4^5 after five rounds
+SEARCH_ROUNDS = 5
+SEARCH_POINTS = 3
 # the sampling instant is searched from 50 ps before to 90 ps after the bench edge
 SEARCH_BEFORE = 50e-12
 SEARCH_AFTER = 90e-12
@@ -391,7 +391,7 @@ def start_slicer_noise(run):
         "op",
         "let half = v(vdd) / 2",
         "reset",
-        "ac lin 1 1e8 1e8",
+        "ac dec 50 1e8 1e12",
         "let gateacross = mag(v(xdut.xlatch.gatep) - v(xdut.xlatch.gaten))",
         "let gategain = gateacross[0]",
         "reset",
@@ -647,25 +647,29 @@ def clock_timing(run):
 
     early = target - SEARCH_BEFORE
     late = target + SEARCH_AFTER
-    jobs = [("timing_early", deck(early, True)), ("timing_late", deck(late, False))]
-    for sweep in range(SEARCH_ROUNDS):
-        points = [early + (late - early) * (index + 1) / (SEARCH_POINTS + 1) for index in range(SEARCH_POINTS)]
-        jobs += [(f"timing_{sweep}_{index}", deck(point, False)) for index, point in enumerate(points)]
-        texts = run.simulate_all(jobs)
-        jobs = []
-        if sweep == 0:
-            early_text = texts[0]
-            if not decided(texts[0]) or decided(texts[1]):
-                raise BenchError("the slicer's decision does not flip inside the search span")
-            texts = texts[2:]
 
-        # the span closes on the first point that decides low
-        decisions = [decided(text) for text in texts]
-        flip = decisions.index(False) if False in decisions else len(points)
-        if flip > 0:
-            early = points[flip - 1]
-        if flip < len(points):
-            late = points[flip]
+    # the full deck at the early end is slow, so it runs beside the rounds and is checked after them
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        full = pool.submit(run.simulate, "timing_early", deck(early, True))
+        jobs = [("timing_late", deck(late, False))]
+        for sweep in range(SEARCH_ROUNDS):
+            points = [early + (late - early) * (index + 1) / (SEARCH_POINTS + 1) for index in range(SEARCH_POINTS)]
+            jobs += [(f"timing_{sweep}_{index}", deck(point, False)) for index, point in enumerate(points)]
+            texts = run.simulate_all(jobs)
+            if sweep == 0:
+                decided_late = decided(texts.pop(0))
+            jobs = []
+
+            # the span closes on the first point that decides low
+            decisions = [decided(text) for text in texts]
+            flip = decisions.index(False) if False in decisions else len(points)
+            if flip > 0:
+                early = points[flip - 1]
+            if flip < len(points):
+                late = points[flip]
+        early_text = full.result()
+    if not decided(early_text) or decided_late:
+        raise BenchError("the slicer's decision does not flip inside the search span")
 
     bench_edge = figure(early_text, "edge")
     # the input crosses zero halfway through its 5 ps step
@@ -734,13 +738,11 @@ def measure_blocks(run, timing=True, slicer=False):
 
     # blocks that need nothing from the model run on a second thread beside the chain from the dac
     def independent():
-        found = {"trims": trim_levels(run), "poles": tracking_poles(run), "settle": bias_settle(run)}
-        if timing:
-            found["timing"] = clock_timing(run)
-        return found
+        return {"trims": trim_levels(run), "poles": tracking_poles(run), "settle": bias_settle(run)}
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         beside = pool.submit(independent)
+        timed = pool.submit(clock_timing, run) if timing else None
         levels = dac_levels(run)
         # the AC operating point takes the DAC code nearest the tap's data mean
         start = int(np.argmin(np.abs(levels - tap_mean(run.corner))))
@@ -757,6 +759,8 @@ def measure_blocks(run, timing=True, slicer=False):
             "receiver_noise": receiver,
         }
         blocks.update(beside.result())
+        if timed:
+            blocks["timing"] = timed.result()
     blocks["slicer_noise"] = finish_slicer_noise(slicer_run) if slicer_run else 0.0
     blocks["noise"] = float(np.hypot(blocks["receiver_noise"], blocks["slicer_noise"]))
     sample = None
