@@ -378,7 +378,8 @@ def pad_mean(corner):
 
 def start_slicer_noise(run):
     """Starts the noise part of the slicer bench at the corner in the background: its .noise and
-    sampling-weight runs give the slicer's own input-referred noise."""
+    sampling-weight runs, read against the clock edge that its sampling-instant runs find, give
+    the slicer's own input-referred noise."""
     bench = open(os.path.join(ROOT, "benches", "slicer.sp")).read().replace("$ROOT", ROOT).split("\n")
     circuit = "\n".join(bench[1:bench.index(".control")])
     control = [
@@ -387,20 +388,15 @@ def start_slicer_noise(run):
         "let failed = 0",
         "let half = 0",
         "let gategain = 0",
-        "let edge = 0",
         "op",
         "let half = v(vdd) / 2",
+        f".include {os.path.join(ROOT, 'benches', 'slicer_instant.inc')}",
+        "alterparam stepsize = 0",
         "reset",
         "ac dec 50 1e8 1e12",
         "let gateacross = mag(v(xdut.xlatch.gatep) - v(xdut.xlatch.gaten))",
         "let gategain = gateacross[0]",
-        "reset",
-        "tran 1p 305p",
-        "if time[length(time) - 1] < 304p",
-        "  let failed = failed + 1",
-        "end",
-        "meas tran edge when v(clk)=$&half rise=2",
-        "if edge < 150p or gategain < 0.3",
+        "if gategain < 0.3",
         "  let failed = failed + 1",
         "end",
         f".include {os.path.join(ROOT, 'benches', 'slicer_noise.inc')}",

@@ -96,8 +96,6 @@ let early = 0
 let late = 0
 let moment = 0
 let edge = 0
-let crossing = 0
-let sample = 0
 let toq = 0
 let todecision = 0
 let edgecount = 0
@@ -237,69 +235,7 @@ foreach common 0.45 0.50
   end
 end
 
-* sampling instant: a +-5 mV step moved across the second clock edge
-alterparam cm = 0.475
-alterparam offset = 0
-alterparam stepsize = 0.005
-let bit = 0
-while bit < 6
-  alterparam b{$&bit} = 0
-  let bit = bit + 1
-end
-alterparam b6 = 1
-let early = 130p
-let late = 260p
-let count = 0
-while count < 14
-  if count = 0
-    let moment = early
-  end
-  if count = 1
-    let moment = late
-  end
-  if count > 1
-    let moment = (early + late) / 2
-  end
-  alterparam steptime = $&moment
-  reset
-  tran 1p 305p
-  if time[length(time) - 1] < 304p
-    let failed = failed + 1
-  end
-  let decision = -1
-  meas tran decision find v(q) at=300p
-  if count = 0
-    if decision < half
-      let failed = failed + 1
-    end
-  end
-  if count = 1
-    if decision < 0 or decision > half
-      let failed = failed + 1
-    end
-  end
-  if count > 1
-    if decision > half
-      let early = moment
-    else
-      let late = moment
-    end
-  end
-  let count = count + 1
-end
-let moment = (early + late) / 2
-alterparam steptime = $&moment
-reset
-tran 1p 305p
-let edge = 0
-meas tran edge when v(clk)=$&half rise=2
-let crossing = 0
-let across = v(inp) - v(inn)
-meas tran crossing when across=0 rise=1 from=120p
-let sample = (crossing - edge) * 1e12
-if edge < 150p or crossing < 120p
-  let failed = failed + 1
-end
+.include slicer_instant.inc
 
 * input bandwidth at code 64, the gates with clk low and then with clk held high
 alterparam stepsize = 0
