@@ -441,7 +441,7 @@ def dac_pins(code, low="0"):
 
 def receiver_ac(run, reference):
     """AC transfers of the receiver with the equaliser peaking and flat (cal high), the
-    two decks run side by side."""
+    two decks run side by side and beside the DC transfers."""
     jobs = [receiver_ac_deck(run, reference, cal) for cal in (0, 1)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         transfers = pool.submit(dc_transfers, run)
