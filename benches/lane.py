@@ -9,6 +9,7 @@ SIGNOFF_DIR and the corner parameters come from the environment. Prints
 figures as "name = value" and exits non-zero when a simulation or a check fails.
 """
 
+import concurrent.futures
 import json
 import os
 import re
@@ -57,8 +58,10 @@ XTALK_SETTLE = 40
 CK4_AFTER_S0 = 97e-12
 CK2_AFTER_S0 = 312.5e-12
 
-# delay search of the clock-to-sampling instant
-SEARCH_STEPS = 10
+# delay search of the clock-to-sampling instant: each round runs its points side by side and
+# narrows the span to one of its gaps, 140 ps / 4^5 after five rounds
+SEARCH_ROUNDS = 5
+SEARCH_POINTS = 3
 # the sampling instant is searched from 50 ps before to 90 ps after the bench edge
 SEARCH_BEFORE = 50e-12
 SEARCH_AFTER = 90e-12
@@ -374,13 +377,40 @@ def pad_mean(corner):
 
 
 def start_slicer_noise(run):
-    """Starts the slicer bench's deck at the corner in the background: its .noise and
-    sampling-weight runs give the slicer's own input-referred noise."""
-    lines = open(os.path.join(ROOT, "benches", "slicer.sp")).read().replace("$ROOT", ROOT).split("\n")
-    body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+    """Starts the noise part of the slicer bench at the corner in the background: its .noise and
+    sampling-weight runs, read against the clock edge that its sampling-instant runs find, give
+    the slicer's own input-referred noise."""
+    bench = open(os.path.join(ROOT, "benches", "slicer.sp")).read().replace("$ROOT", ROOT).split("\n")
+    circuit = "\n".join(bench[1:bench.index(".control")])
+    control = [
+        ".control",
+        "set noaskquit",
+        "let failed = 0",
+        "let half = 0",
+        "let gategain = 0",
+        "op",
+        "let half = v(vdd) / 2",
+        f".include {os.path.join(ROOT, 'benches', 'slicer_instant.inc')}",
+        "alterparam stepsize = 0",
+        "reset",
+        "ac dec 50 1e8 1e12",
+        "let gateacross = mag(v(xdut.xlatch.gatep) - v(xdut.xlatch.gaten))",
+        "let gategain = gateacross[0]",
+        "if gategain < 0.3",
+        "  let failed = failed + 1",
+        "end",
+        f".include {os.path.join(ROOT, 'benches', 'slicer_noise.inc')}",
+        "if failed = 0",
+        "  echo \"slicer_noise_mv = $&noisemv\"",
+        "else",
+        "  echo \"slicer noise run failed: $&failed failed checks\"",
+        "end",
+        ".endc",
+    ]
     deck = os.path.join(run.work, "slicer_noise.sp")
     with open(deck, "w") as handle:
-        handle.write(f"slicer_noise\n.include {run.header}\n.include {run.netlist}\n{body}\n.end\n")
+        handle.write(f"slicer_noise\n.include {run.header}\n.include {run.netlist}\n{circuit}\n")
+        handle.write("\n".join(control) + "\n.end\n")
     log = open(os.path.join(run.work, "slicer_noise.log"), "w")
     return subprocess.Popen(["ngspice", "-b", deck], cwd=run.work, stdout=log, stderr=subprocess.STDOUT), log
 
@@ -391,7 +421,8 @@ def finish_slicer_noise(started):
     log.close()
     text = open(log.name).read()
     found = re.search(r"^slicer_noise_mv = (\S+)", text, re.MULTILINE)
-    if process.returncode != 0 or not found:
+    broken = re.search(r"^\s*Error", text, re.MULTILINE) or "aborted" in text
+    if process.returncode != 0 or broken or not found:
         raise BenchError(f"the slicer's noise run failed, see {log.name}")
     value = float(found.group(1)) * 1e-3
     if not np.isfinite(value) or value <= 0:
@@ -410,10 +441,12 @@ def dac_pins(code, low="0"):
 
 def receiver_ac(run, reference):
     """AC transfers of the receiver with the equaliser peaking and flat (cal high), the
-    two decks run side by side."""
+    two decks run side by side and beside the DC transfers."""
     jobs = [receiver_ac_deck(run, reference, cal) for cal in (0, 1)]
-    texts = run.simulate_all(jobs)
-    curves = dc_transfers(run)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        transfers = pool.submit(dc_transfers, run)
+        texts = run.simulate_all(jobs)
+        curves = transfers.result()
     return [receiver_from_tables(run, cal, text, curves) for cal, text in zip((0, 1), texts)]
 
 
@@ -605,23 +638,35 @@ def clock_timing(run):
             raise BenchError(f"timing: {key} was not printed")
         return float(found.group(1))
 
-    def decide(step_time, name, full=False):
-        text = run.simulate(name, deck(step_time, full))
-        return figure(text, "final") > vdd / 2, text
+    def decided(text):
+        return figure(text, "final") > vdd / 2
 
     early = target - SEARCH_BEFORE
     late = target + SEARCH_AFTER
-    decided_early, early_text = decide(early, "timing_early", full=True)
-    decided_late, _ = decide(late, "timing_late")
-    if not decided_early or decided_late:
+
+    # the full deck at the early end is slow, so it runs beside the rounds and is checked after them
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        full = pool.submit(run.simulate, "timing_early", deck(early, True))
+        jobs = [("timing_late", deck(late, False))]
+        for sweep in range(SEARCH_ROUNDS):
+            points = [early + (late - early) * (index + 1) / (SEARCH_POINTS + 1) for index in range(SEARCH_POINTS)]
+            jobs += [(f"timing_{sweep}_{index}", deck(point, False)) for index, point in enumerate(points)]
+            texts = run.simulate_all(jobs)
+            if sweep == 0:
+                decided_late = decided(texts.pop(0))
+            jobs = []
+
+            # the span closes on the first point that decides low
+            decisions = [decided(text) for text in texts]
+            flip = decisions.index(False) if False in decisions else len(points)
+            if flip > 0:
+                early = points[flip - 1]
+            if flip < len(points):
+                late = points[flip]
+        early_text = full.result()
+    if not decided(early_text) or decided_late:
         raise BenchError("the slicer's decision does not flip inside the search span")
-    for index in range(SEARCH_STEPS):
-        middle = (early + late) / 2
-        decided, _ = decide(middle, f"timing_{index}")
-        if decided:
-            early = middle
-        else:
-            late = middle
+
     bench_edge = figure(early_text, "edge")
     # the input crosses zero halfway through its 5 ps step
     sample = (early + late) / 2 + 2.5e-12
@@ -686,28 +731,36 @@ def measure_blocks(run, timing=True, slicer=False):
     slicer's own noise joins the receiver's in the model's noise."""
     slicer_run = start_slicer_noise(run) if slicer else None
     bits = lanemodel.stimulus(TX_BITS)
-    levels = dac_levels(run)
-    # the AC operating point takes the DAC code nearest the tap's data mean
-    start = int(np.argmin(np.abs(levels - tap_mean(run.corner))))
-    model, flat = build_model(run, start)
-    blocks = {
-        "bits": bits,
-        "levels": levels,
-        "model": model,
-        "cal_receiver": flat,
-        "trims": trim_levels(run),
-        "poles": tracking_poles(run),
-        "settle": bias_settle(run),
-    }
-    codes, ratios = choose_codes(model, bits)
-    blocks["model_codes"] = codes
-    blocks["model_ratios"] = ratios
-    blocks["receiver_noise"] = receiver_noise(run, start, codes)
+
+    # blocks that need nothing from the model run on a second thread beside the chain from the dac
+    def independent():
+        return {"trims": trim_levels(run), "poles": tracking_poles(run), "settle": bias_settle(run)}
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        beside = pool.submit(independent)
+        timed = pool.submit(clock_timing, run) if timing else None
+        levels = dac_levels(run)
+        # the AC operating point takes the DAC code nearest the tap's data mean
+        start = int(np.argmin(np.abs(levels - tap_mean(run.corner))))
+        model, flat = build_model(run, start)
+        codes, ratios = choose_codes(model, bits)
+        receiver = receiver_noise(run, start, codes)
+        blocks = {
+            "bits": bits,
+            "levels": levels,
+            "model": model,
+            "cal_receiver": flat,
+            "model_codes": codes,
+            "model_ratios": ratios,
+            "receiver_noise": receiver,
+        }
+        blocks.update(beside.result())
+        if timed:
+            blocks["timing"] = timed.result()
     blocks["slicer_noise"] = finish_slicer_noise(slicer_run) if slicer_run else 0.0
     blocks["noise"] = float(np.hypot(blocks["receiver_noise"], blocks["slicer_noise"]))
     sample = None
     if timing:
-        blocks["timing"] = clock_timing(run)
         _, _, eye = model_eye(model, bits, codes)
         sample = run.corner.txedge / 2 + eye.latency * UI + eye.phase
     responses, params = {}, {}
