@@ -572,6 +572,24 @@ def dc_transfers(run):
     return (sdc[:, 0], sdc[:, 1]), (2 * ctle[:, 0], ctle[:, 1])
 
 
+def flip_search(decide, early, late, rounds=SEARCH_ROUNDS, count=SEARCH_POINTS):
+    """Narrows early..late around the instant at which the decision turns from high to low.
+    decide takes a round's instants and returns their decisions, so a round runs side by side."""
+    for _ in range(rounds):
+        points = [early + (late - early) * (index + 1) / (count + 1) for index in range(count)]
+        decisions = list(decide(points))
+        if len(decisions) != len(points):
+            raise BenchError(f"timing: {len(decisions)} decisions for {len(points)} instants")
+
+        # the span closes on the first point that decides low
+        flip = decisions.index(False) if False in decisions else len(points)
+        if flip > 0:
+            early = points[flip - 1]
+        if flip < len(points):
+            late = points[flip]
+    return early, late
+
+
 def clock_timing(run):
     """Bench 8 GHz edge to the slicer's sampling instant and to its output, and the
     4 and 2 GHz clock buffers' delays, with the buffers, slicers and demux as in the lane."""
@@ -645,25 +663,24 @@ def clock_timing(run):
     late = target + SEARCH_AFTER
 
     # the full deck at the early end is slow, so it runs beside the rounds and is checked after them
+    rounds = []
+    late_decision = []
+
+    def decide(points):
+        jobs = [(f"timing_{len(rounds)}_{index}", deck(point, False)) for index, point in enumerate(points)]
+        if not rounds:
+            jobs.insert(0, ("timing_late", deck(late, False)))
+        texts = run.simulate_all(jobs)
+        if not rounds:
+            late_decision.append(decided(texts.pop(0)))
+        rounds.append(points)
+        return [decided(text) for text in texts]
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         full = pool.submit(run.simulate, "timing_early", deck(early, True))
-        jobs = [("timing_late", deck(late, False))]
-        for sweep in range(SEARCH_ROUNDS):
-            points = [early + (late - early) * (index + 1) / (SEARCH_POINTS + 1) for index in range(SEARCH_POINTS)]
-            jobs += [(f"timing_{sweep}_{index}", deck(point, False)) for index, point in enumerate(points)]
-            texts = run.simulate_all(jobs)
-            if sweep == 0:
-                decided_late = decided(texts.pop(0))
-            jobs = []
-
-            # the span closes on the first point that decides low
-            decisions = [decided(text) for text in texts]
-            flip = decisions.index(False) if False in decisions else len(points)
-            if flip > 0:
-                early = points[flip - 1]
-            if flip < len(points):
-                late = points[flip]
+        early, late = flip_search(decide, early, late)
         early_text = full.result()
+    decided_late = late_decision[0]
     if not decided(early_text) or decided_late:
         raise BenchError("the slicer's decision does not flip inside the search span")
 

@@ -1,0 +1,42 @@
+import os
+import sys
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import lane  # noqa: E402
+
+
+def slicer(flip):
+    """Stand-in decisions: high for an input step that comes before the sampling instant."""
+    def decide(points):
+        return [point < flip for point in points]
+    return decide
+
+
+class FlipSearchTest(unittest.TestCase):
+    def test_known_instant(self):
+        early, late = lane.flip_search(slicer(37.3e-12), -50e-12, 90e-12)
+        self.assertLessEqual(early, 37.3e-12)
+        self.assertGreater(late, 37.3e-12)
+        self.assertLess(late - early, 140e-12 / 4 ** 5 * 1.01)
+
+    def test_instant_near_either_end(self):
+        for flip in (-49.9e-12, 89.9e-12):
+            early, late = lane.flip_search(slicer(flip), -50e-12, 90e-12)
+            self.assertAlmostEqual((early + late) / 2, flip, delta=0.2e-12)
+
+    def test_swapped_sense_does_not_find_the_instant(self):
+        def inverted(points):
+            return [point >= 37.3e-12 for point in points]
+        early, late = lane.flip_search(inverted, -50e-12, 90e-12)
+        self.assertGreater(abs((early + late) / 2 - 37.3e-12), 10e-12)
+
+    def test_short_round_fails(self):
+        with self.assertRaises(lane.BenchError):
+            lane.flip_search(lambda points: [True], -50e-12, 90e-12)
+
+
+if __name__ == "__main__":
+    unittest.main()
