@@ -1,4 +1,7 @@
-clkbuf testbench: duty cycle, skew, delay and power at 8, 4 and 2 GHz
+clkbuf testbench: duty cycle, skew, delay, edge rate, jitter and power at 8, 4 and 2 GHz
+
+* klu gives wrong .noise results
+.options sparse
 
 .param per8 = 125p
 .param per4 = 250p
@@ -50,10 +53,54 @@ xidle inidle off outidle outbidle vddidle 0 clkbuf size=8
 cidle outidle 0 5f
 cidleb outbidle 0 1f
 
+* 8 GHz phase held at dc for .noise, on the lane load of out0; the source
+* resistor is kept noiseless because the bench clock's jitter is counted apart
+vsupnoise vddnoise 0 {vdd}
+vbias srcbias 0 dc {vdd/2} ac 1
+rbias srcbias inbias 50 noisy=0
+xnoise inbias en outnoise outbnoise vddnoise 0 clkbuf size=8
+cnoise outnoise 0 5f
+cnoiseb outbnoise 0 1f
+* the noise run's own operating point does not converge unaided
+.nodeset v(xnoise.drive2)={vdd} v(xnoise.driveb2)=0 v(outnoise)=0 v(outbnoise)={vdd}
+
 .control
+let ok = 1
+let noise_ok = 1
+let noise_rms = 0
+let crossing_error = 1
+
+* The two cross-coupled pairs make the held buffer bistable, so out has no dc
+* bias at vdd/2. The noise is taken at the crossing of the gated input stage,
+* the slowest edge of the chain, and the later stages are left out of the jitter.
+let low = 0
+let high = 1
+let step = 0
+while step < 28
+  let middle = (low + high)/2
+  alter vbias dc = $&middle
+  op
+  if v(xnoise.gated) < v(vddnoise)/2
+    let high = middle
+  else
+    let low = middle
+  end
+  let crossing_error = v(xnoise.gated) - v(vddnoise)/2
+  let step = step + 1
+end
+if abs(crossing_error) > 5m
+  let noise_ok = 0
+  echo "error: the held input stage did not settle at its crossing"
+end
+
+noise v(xnoise.gated) vbias dec 20 1e6 1e12
+let noise_rms = onoise_total
+if noise_rms <= 0
+  let noise_ok = 0
+end
+
 tran 0.25p 3.05n
 
-let ok = 1
 let supply = v(vdd0)[0]
 let half = supply/2
 if time[length(time)-1] < 3.04e-9
@@ -75,6 +122,64 @@ if tin < 0 | tinf < 0 | tout < 0 | toutf < 0
 end
 let delay_ps = (tout - tin)*1e12
 let delay_fall_ps = (toutf - tinf)*1e12
+
+* edge rate at the slicer clock input, slower edge of cycle 16
+let low20 = 0.2*supply
+let high80 = 0.8*supply
+let r20 = -1
+let r80 = -1
+let f80 = -1
+let f20 = -1
+let slope_rise = 0
+let slope_fall = 0
+meas tran r20 when v(out0)=$&low20 rise=16
+meas tran r80 when v(out0)=$&high80 rise=16
+meas tran f80 when v(out0)=$&high80 fall=16
+meas tran f20 when v(out0)=$&low20 fall=16
+let out_slope = deriv(v(out0))
+meas tran slope_rise find out_slope at=$&tout
+meas tran slope_fall find out_slope at=$&toutf
+if r20 < 0 | r80 < r20 | f80 < 0 | f20 < f80 | slope_rise <= 0 | slope_fall >= 0
+  let ok = 0
+end
+let edge_ps = (r80 - r20)*1e12
+if f20 - f80 > r80 - r20
+  let edge_ps = (f20 - f80)*1e12
+end
+let slope = slope_rise
+if -slope_fall < slope_rise
+  let slope = -slope_fall
+end
+let slew_mv_per_ps = slope*1e-9
+
+* random jitter of the input stage, its output noise over its slower slope
+let gated_fall = -1
+let gated_rise = -1
+let gated_slope_fall = 0
+let gated_slope_rise = 0
+meas tran gated_fall when v(x0.gated)=$&half fall=16
+meas tran gated_rise when v(x0.gated)=$&half rise=16
+if gated_fall < 0 | gated_rise < 0
+  let ok = 0
+else
+  let gated_slope_wave = deriv(v(x0.gated))
+  meas tran gated_slope_fall find gated_slope_wave at=$&gated_fall
+  meas tran gated_slope_rise find gated_slope_wave at=$&gated_rise
+end
+if gated_slope_fall >= 0 | gated_slope_rise <= 0
+  let ok = 0
+end
+let gated_slope = gated_slope_rise
+if -gated_slope_fall < gated_slope_rise
+  let gated_slope = -gated_slope_fall
+end
+let jitter_fs = 0
+if gated_slope > 0
+  let jitter_fs = noise_rms/gated_slope*1e15
+end
+if noise_ok = 0
+  let ok = 0
+end
 
 * duty cycle and out/outb skew over one cycle after 2 ns, every buffer
 foreach node 0 180 4 2
@@ -169,6 +274,9 @@ if ok
   echo "clkbuf_idle_uw = $&power_idle"
   echo "clkbuf_idle_out_mv = $&idle_out_mv"
   echo "clkbuf_idle_outb_mv = $&idle_outb_mv"
+  echo "clkbuf_edge_ps = $&edge_ps"
+  echo "clkbuf_slew_mv_per_ps = $&slew_mv_per_ps"
+  echo "clkbuf_jitter_fs = $&jitter_fs"
 else
   echo "error: a clkbuf measurement failed, no figures printed"
 end
