@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(LEAVES))
 
-.PHONY: all venv netlists channel stimulus lane rtl logic test signoff plots clean
+.PHONY: all venv netlists channel stimulus lane rtl logic test signoff plots budget clean
 
 all: netlists channel stimulus
 
@@ -61,6 +61,10 @@ plots: all
 	$(PYTHON) scripts/plots.py eye $(RUNS)/lane/tt doc/eye_tt.png
 	$(PYTHON) scripts/plots.py eye $(RUNS)/lane/ss doc/eye_ss.png
 	$(PYTHON) scripts/plots.py training $(RUNS)/model/tt/logic/training_trace.csv doc/training_tt.png
+	$(PYTHON) scripts/plots.py bathtub $(RUNS)/model/ss doc/bathtub_ss.png
+
+budget: build/venv/.done
+	$(PYTHON) scripts/budget.py $(RUNS)
 
 clean:
 	rm -rf build/cells build/channel build/stimulus build/signoff build/rtl
