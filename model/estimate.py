@@ -1,8 +1,9 @@
 """Long-run error estimate and long-window eye of lane 2 from the pulse responses."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
+from scipy.special import erfc
 
 from . import lane as lanemodel
 from . import link
@@ -28,6 +29,14 @@ class LongEye:
     height: float
     width_ui: float
     phase_ui: float
+    bits: int
+
+
+@dataclass
+class Bathtub:
+    phases_ui: np.ndarray
+    rates: np.ndarray
+    vref_code: int
     bits: int
 
 
@@ -174,3 +183,63 @@ def figures(responses_by_rate, params_by_rate, codes, trims=(64, 64), vref_code=
         result["vref_code"] = found.vref_code
     return result
 
+
+
+def _moved(table, count):
+    """table (..., taps) with entry j holding tap j + count, zero past either end."""
+    moved = np.zeros_like(table)
+    taps = table.shape[-1]
+    if count >= 0 and count < taps:
+        moved[..., :taps - count] = table[..., count:]
+    elif count < 0 and -count < taps:
+        moved[..., -count:] = table[..., :taps + count]
+    return moved
+
+
+def shifted(params, shift):
+    """params with every tap sampled shift (s) later. Taps lie one UI apart and carry
+    their slopes, so the samples between them follow by cubic Hermite interpolation."""
+    ui = params.ui
+    whole = int(np.floor(shift / ui))
+    u = shift / ui - whole
+    before, after = _moved(params.pulses, whole), _moved(params.pulses, whole + 1)
+    slope_before, slope_after = _moved(params.slopes, whole), _moved(params.slopes, whole + 1)
+    pulses = ((2 * u**3 - 3 * u**2 + 1) * before + (u**3 - 2 * u**2 + u) * ui * slope_before
+              + (3 * u**2 - 2 * u**3) * after + (u**3 - u**2) * ui * slope_after)
+    slopes = ((6 * u**2 - 6 * u) * (before - after) / ui
+              + (3 * u**2 - 4 * u + 1) * slope_before + (3 * u**2 - 2 * u) * slope_after)
+    return replace(params, pulses=pulses, slopes=slopes)
+
+
+def bathtub(params, codes, trims=(64, 64), vref_code=None, steps=PHASES, count=BITS, patterns=None):
+    """Estimated error rate of lane 2 at steps + 1 sampling phases from half a UI before
+    to half a UI after the sampling instant of params. Every bit errs with the Gaussian
+    tail of its noise-free distance to the threshold over sqrt(noise^2 + (slope *
+    jitter)^2), and the rate is the mean over the bits. The reference is centred at the
+    sampling instant unless vref_code is given."""
+    if steps < 2:
+        raise ValueError("a bathtub needs at least two steps")
+    patterns = patterns if patterns is not None else Patterns(count)
+    bits = patterns.bits
+    if vref_code is None:
+        vref_code = centred_vref(params, slicer_levels(params, patterns, codes), bits, trims)
+    shift = -params.lf_gain * (params.dac_levels[vref_code] - params.tap_mean)
+    thresholds = (params.trim_levels[list(trims)] - params.offsets)[np.arange(patterns.count) % 2]
+    signs = (2 * bits - 1) * params.polarity
+
+    phases = np.linspace(-0.5, 0.5, steps + 1)
+    rates = np.empty(len(phases))
+    for index, phase in enumerate(phases):
+        moved = shifted(params, phase * params.ui)
+        quiet = slicer_levels(moved, patterns, codes) + shift
+        slope = slicer_levels(moved, patterns, codes, jitter=1.0) + shift - quiet
+        gain = 1.0
+        if params.after_curve is not None:
+            inputs, outputs = params.after_curve
+            gain = np.interp(quiet, inputs, np.gradient(outputs, inputs))
+        distance = (_curve(params, quiet) - thresholds) * signs
+        sigma = np.hypot(params.noise_rms, gain * slope * params.jitter_rms)
+        safe = np.where(sigma > 0, sigma, 1.0)
+        chance = np.where(sigma > 0, 0.5 * erfc(distance / (safe * np.sqrt(2))), distance <= 0)
+        rates[index] = chance.mean()
+    return Bathtub(phases_ui=phases, rates=rates, vref_code=int(vref_code), bits=patterns.count)

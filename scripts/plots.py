@@ -4,12 +4,15 @@
 usage: plots.py channel OUT.png
        plots.py eye RUNDIR OUT.png
        plots.py training TRACE.csv OUT.png
+       plots.py bathtub RUNDIR OUT.png
 
 channel draws the coupled channel's loss and far-end crosstalk from the model.
 eye draws the slicer-input eye of a lane bench run folder (lane_slicer.txt and
 figures.json, as benches/lane.py leaves them). training draws the codes against
 time from the trace that the logic's training on the model leaves
-(logic/training_trace.csv in a lane, model or xtalk run folder).
+(logic/training_trace.csv in a lane, model or xtalk run folder). bathtub draws the
+estimated error rate at 16 Gb/s against the sampling phase from a model bench run
+folder (link_16g.npz and figures.json), on the codes, trims and reference trained there.
 """
 
 import json
@@ -25,7 +28,9 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from model import channel as board  # noqa: E402
+from model import estimate  # noqa: E402
 from model import lane as lanemodel  # noqa: E402
+from model import link  # noqa: E402
 
 
 def channel_plot(out):
@@ -97,6 +102,34 @@ def training_plot(trace, out):
     figure.savefig(out, dpi=80)
 
 
+def bathtub_plot(run, out):
+    try:
+        params = link.load_params(os.path.join(run, "link_16g.npz"))
+        with open(os.path.join(run, "figures.json")) as handle:
+            figures = json.load(handle)
+        codes = (int(figures["vga1_code"]), int(figures["vga3_code"]))
+        trims = (int(figures["trim0_code"]), int(figures["trim180_code"]))
+        counted = figures["errors_16g"] / figures["bits_16g"]
+        tub = estimate.bathtub(params, codes, trims, int(figures["vref_code"]))
+    except (OSError, KeyError, ValueError, TypeError, link.LinkError, estimate.MeasureError) as error:
+        sys.exit(f"bathtub: {run}: {error}")
+    phases = tub.phases_ui * params.ui * 1e12
+    figure, axis = plt.subplots(figsize=(5.2, 3.6))
+    axis.semilogy(phases, np.maximum(tub.rates, 1e-30), color="tab:blue", marker=".", label="estimate")
+    if counted > 0:
+        axis.semilogy([0], [counted], "o", color="tab:red", label=f"counted, {figures['bits_16g']} bits")
+    axis.axhline(1e-12, color="grey", lw=0.5)
+    axis.set_ylim(1e-20, 1)
+    axis.set_xlabel("sampling phase from the bench instant (ps)")
+    axis.set_ylabel("error rate")
+    axis.set_title(f"lane 2 at 16 Gb/s, model: {params.noise_rms * 1e3:.1f} mV rms noise, "
+                   f"{params.jitter_rms * 1e12:.1f} ps rms jitter", fontsize=9)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out, dpi=60)
+
+
 def main():
     if len(sys.argv) == 3 and sys.argv[1] == "channel":
         channel_plot(sys.argv[2])
@@ -104,6 +137,8 @@ def main():
         eye_plot(sys.argv[2], sys.argv[3])
     elif len(sys.argv) == 4 and sys.argv[1] == "training":
         training_plot(sys.argv[2], sys.argv[3])
+    elif len(sys.argv) == 4 and sys.argv[1] == "bathtub":
+        bathtub_plot(sys.argv[2], sys.argv[3])
     else:
         sys.exit(__doc__)
 

@@ -105,5 +105,53 @@ class LongEyeTest(unittest.TestCase):
         self.assertAlmostEqual(wide.width_ui, 0.8, places=6)
 
 
+class BathtubTest(unittest.TestCase):
+
+    def test_centre_of_a_clean_eye_is_the_gaussian_tail(self):
+        tub = estimate.bathtub(single_tap(noise_rms=0.025), (4, 2), steps=8, count=1 << 14)
+        self.assertEqual(tub.phases_ui[4], 0.0)
+        self.assertAlmostEqual(tub.rates[4] / q_function(0.05 / 0.025), 1.0, delta=0.01)
+        self.assertEqual(tub.vref_code, 37)
+
+    def test_quarter_ui_follows_the_hermite_pulse(self):
+        # a lone tap with no slope keeps 27/32 of itself a quarter UI off and
+        # leaks 5/32 into the neighbouring bit
+        tub = estimate.bathtub(single_tap(noise_rms=0.025), (4, 2), steps=4, count=1 << 14)
+        main, leak = 0.05 * 27 / 32, 0.05 * 5 / 32
+        expected = 0.5 * (q_function((main + leak) / 0.025) + q_function((main - leak) / 0.025))
+        for index in (1, 3):
+            self.assertAlmostEqual(tub.rates[index] / expected, 1.0, delta=0.02)
+        self.assertGreater(tub.rates[0], tub.rates[1])
+        self.assertGreater(tub.rates[4], tub.rates[3])
+
+    def test_jitter_turns_into_voltage_by_the_slope(self):
+        params = single_tap(jitter_rms=1e-12)
+        params.slopes[:, 1, :, 1, :, params.precursors] = 2.5e10
+        tub = estimate.bathtub(params, (4, 2), steps=2, count=1 << 14)
+        self.assertAlmostEqual(tub.rates[1] / q_function(0.05 / 0.025), 1.0, delta=0.01)
+
+    def test_no_noise_counts_closed_bits(self):
+        tub = estimate.bathtub(single_tap(), (0, 0), steps=2, count=1 << 14)
+        found = estimate.errors(single_tap(), (0, 0), vref_code=tub.vref_code, count=1 << 14)
+        self.assertGreater(found.errors, 0)
+        self.assertAlmostEqual(tub.rates[1], found.errors / found.bits, places=12)
+
+    def test_shift_of_a_whole_ui_moves_the_taps(self):
+        params = single_tap()
+        moved = estimate.shifted(params, params.ui)
+        np.testing.assert_allclose(moved.pulses[..., :-1], params.pulses[..., 1:], atol=1e-15)
+        self.assertTrue(np.all(moved.pulses[..., -1] == 0))
+
+    def test_too_few_steps_fail(self):
+        with self.assertRaises(ValueError):
+            estimate.bathtub(single_tap(noise_rms=0.025), (4, 2), steps=1, count=1 << 10)
+
+    def test_garbled_slopes_fail(self):
+        params = single_tap()
+        params.slopes[0, 0, 0, 0, 0, 0] = np.nan
+        with self.assertRaises(link.LinkError):
+            estimate.bathtub(params, (4, 2), steps=2, count=1 << 10)
+
+
 if __name__ == "__main__":
     unittest.main()
