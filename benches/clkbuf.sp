@@ -53,16 +53,15 @@ xidle inidle off outidle outbidle vddidle 0 clkbuf size=8
 cidle outidle 0 5f
 cidleb outbidle 0 1f
 
-* 8 GHz phase held at dc for .noise, on the lane load of out0; the source
-* resistor is kept noiseless because the bench clock's jitter is counted apart
+* 8 GHz phase held at dc for .noise, on the lane load of out0. The source
+* resistor is kept noiseless because the bench clock's jitter is counted apart.
+* vbias carries an ac value because the noise run did not converge without one.
 vsupnoise vddnoise 0 {vdd}
 vbias srcbias 0 dc {vdd/2} ac 1
 rbias srcbias inbias 50 noisy=0
 xnoise inbias en outnoise outbnoise vddnoise 0 clkbuf size=8
 cnoise outnoise 0 5f
 cnoiseb outbnoise 0 1f
-* the noise run's own operating point does not converge unaided
-.nodeset v(xnoise.drive2)={vdd} v(xnoise.driveb2)=0 v(outnoise)=0 v(outbnoise)={vdd}
 
 .control
 let ok = 1
@@ -70,9 +69,9 @@ let noise_ok = 1
 let noise_rms = 0
 let crossing_error = 1
 
-* The two cross-coupled pairs make the held buffer bistable, so out has no dc
-* bias at vdd/2. The noise is taken at the crossing of the gated input stage,
-* the slowest edge of the chain, and the later stages are left out of the jitter.
+* The cross-coupled pairs make the held buffer bistable, so out has no dc bias
+* at vdd/2. The noise is taken at the crossing of the gated input stage, the
+* slowest edge of the chain, and the later stages are left out of the jitter.
 let low = 0
 let high = 1
 let step = 0
