@@ -11,8 +11,9 @@ height h and width w:
     Q        = (h / 2 - s * sigma_t) / sigma_v
     rate     = erfc(Q / sqrt 2) / 2, for a bit that meets the inner eye
 
-sigma_v is the model's noise at the slicer input. The rate holds for the
-worst pattern only, so it bounds the model's count of errors from above.
+sigma_v is the model's noise at the slicer input. The rate is that of a bit
+on the inner eye at the centre phase, not a mean over the patterns as in the
+model's count of errors.
 """
 
 import json
