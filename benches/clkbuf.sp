@@ -75,7 +75,7 @@ let crossing_error = 1
 let low = 0
 let high = 1
 let step = 0
-while step < 28
+while step < 20
   let middle = (low + high)/2
   alter vbias dc = $&middle
   op
