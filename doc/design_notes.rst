@@ -537,6 +537,14 @@ Bias settling of 55 ns at ss
 nbias 13.7 mV above vss in idle
    A 1-fin pd pull-down was too weak at ss. Fix: 4 fins, 3.4 mV.
 
+No crossing bias in the held clock buffer
+   The buffer's two cross-coupled pairs make a held copy bistable, so a
+   bisection of its input with op landed on either branch and failed at ff.
+   Fix: the jitter figure takes the .noise of the gated input stage 30 mV off
+   its crossing (found by a dc sweep) over that stage's own slope, and the held
+   copy is parked before the transient. The later stages are left out, so
+   clkbuf_jitter_fs is a lower bound.
+
 Benches
 -------
 
@@ -685,6 +693,16 @@ Link eye above the replay
    fit to the replay reaches only 132 mV. Not fixed: the estimate's margin is
    optimistic by about this much, while the residuals, the VGA optima and the
    eye centre agree with the replay.
+
+Sampling phase of the million-bit estimate
+   The bathtub of the model bench at ss (doc/bathtub_ss.png) puts the lowest
+   estimated rate, 3.3e-7, about 5 ps ahead of the bench instant, where the
+   estimate is 5.0e-5 (60 errors counted in 1,048,576 bits). The bench instant
+   is the centre of the noise-free eye over the lane run's 330 bits, which the
+   transistor lane is checked against (sampling_instant). Not fixed: a phase
+   chosen with noise and jitter over the long window would lower
+   model_errors_16g at ss, and must still land within 5 ps of the transistor
+   eye centre.
 
 Mismatch
 --------
