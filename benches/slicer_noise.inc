@@ -6,6 +6,7 @@ let intnoise = 0
 let gatenoise = 0
 let intcap = 0
 let point = 0
+let more = 0
 let moment = 0
 let low = 0
 let high = 0
@@ -60,9 +61,12 @@ end
 
 * threshold shift from 1 aC taken off intp and put on intn, in 2 ps steps across the clock edge
 * Point 0 runs with no charge and gives the threshold that the others are read against.
+* With a slower latch (doubled wire load) the weight lasts longer, so the steps go on past
+* point 10 until it falls under 5% of its peak, up to point 20.
 alterparam charge = 0
 let point = 0
-while point < 11
+let more = 1
+while more > 0
   if point > 0
     let moment = edge + 2p * (point - 2)
     alterparam injectat = $&moment
@@ -119,6 +123,13 @@ while point < 11
     let squaresum = squaresum + weight^2 * 2p
   end
   let point = point + 1
+  let more = 0
+  if point < 11
+    let more = 1
+  end
+  if point >= 11 and point < 21 and lastweight > 0.05 * chargeweight
+    let more = 1
+  end
 end
 alterparam charge = 0
 alterparam offset = 0

@@ -515,6 +515,14 @@ Input-referred noise above the eye budget
    clock-to-decision time. The model and the budget must carry the figure as
    measured.
 
+Slicer noise window short at 0.30 fF
+   With the wire load doubled at ss the latch resolves more slowly, and the
+   charge weight 16 ps after the clock edge was still above 5% of its peak, so
+   the noise run failed its own window check and the model bench stopped. Fix:
+   the charge steps go on past point 10 until the weight falls under 5%, up to
+   point 20. At 0.15 fF the steps end at point 10 as before, so the slicer
+   bench's figures do not change.
+
 Clock buffer and bias
 ---------------------
 
