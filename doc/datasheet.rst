@@ -225,6 +225,48 @@ against the pole, with ideal filters, continuous VGA gain and a PRBS
 aggressor through the channel model: 0.356 and 0.384 at 10 GHz, 0.198 and
 0.247 at 2.5 GHz, 0.182 and 0.232 at 2 GHz (pole at tt, divided by 1.32 at ss).
 
+Mismatch
+~~~~~~~~
+
+The offset bench parks every lane (pads at vdd through the transmitter
+resistance, refsel and cal low) and draws delvtrand at vthsigma (15 mV) for
+each of the 290 FinFETs from the termination to both slicers, on 16 fixed
+seeds. The VGAs sit at the logic's codes from the model at tt. For each seed
+the bench runs offset_cal's successive-approximation search of both trims on
+the transistors, one short transient a step, and then checks that the final
+code and the code above it decide differently. The residual is the trim step
+between them. A search that ends at an end code or never flips counts with
+its whole offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+   * - seeds simulated
+     - 16 or more
+     - 16
+   * - worst residual offset after trim, transistors
+     - 10 mV or less
+     - 204.7 mV
+   * - offset before trim, worst and rms over 32 slicers
+     -
+     - 203.1 mV, 77.8 mV
+   * - searches ending at an end code, or not bracketing the flip
+     -
+     - 1, 4
+   * - worst residual with the one search beyond the trim left out
+     -
+     - 9.8 mV
+
+The run is ``signoff sim signoff/lane.toml offset --corner tt`` (4 minutes on 8
+cores, 14 CPU minutes with the training). The path offset is larger than the
+trim was sized for: 73 mV rms of it is common to both slicers, most of it from
+vga1, the CTLE and the adder, and one seed lies beyond the 182 mV trim span.
+The row is open in signoff/pending, and doc/design_notes.rst (Mismatch) gives
+the breakdown. The second offset pass of R2 runs here at the final VGA codes.
+
 Model and training
 ~~~~~~~~~~~~~~~~~~
 
@@ -232,8 +274,8 @@ The model bench builds the lane model from the block simulations at the
 corner, trains rx_ctrl on it, measures wake after 1 us and after 100 us of
 idle at 16 and 8 Gb/s, and runs a million bits at both rates on the 16 Gb/s
 codes. The noise is the receiver's .noise at the slicer input with both
-latches as load, and the slicer's own input-referred noise from the slicer
-deck run at the corner, in quadrature; the jitter is an assumed 1 ps rms,
+latches as load, and the slicer's own input-referred noise from the noise
+part of the slicer deck run at the corner, in quadrature; the jitter is an assumed 1 ps rms,
 because the bench clocks are ideal and ngspice's devices are silent in
 transient. Every rate is an estimate under that noise and jitter.
 

@@ -27,7 +27,7 @@ First review
      - Offset trim runs before the VGAs are on, and each VGA pair adds offset, so the trimmed slicer is off by 14 to 25 mV once the codes are set.
      - high
      - Offset, then VGA calibration, then offset again at the final codes; each VGA code judged by half the span between its upper and lower thresholds.
-     - The logic runs offset, VGA, then offset calibration (logic bench, normal case, which checks every step). Mismatch bench not built: pending key offset_bench.
+     - The logic runs offset, VGA, then offset calibration (logic bench, normal case, which checks every step). The offset bench (``signoff sim signoff/lane.toml offset --corner tt``) runs the second pass on transistors at the trained VGA codes over 16 seeds: the path offset is 77.8 mV rms, one seed lies beyond the trim span and the worst residual is 204.7 mV, so slicer_offset_trimmed is open in signoff/pending.
    * - R3
      - Calibration (parked at vdd) and data run the SDC at operating points 0.2 V apart, and a tail near triode moves the gain by a third, so the trained code mis-cancels in data.
      - medium
@@ -158,7 +158,7 @@ Review of the first lane
      - The slicer's trim and input gates add noise and an input pole that no transient shows.
      - medium
      - The slicer bench reports input-referred noise and input bandwidth; the model carries the receiver's .noise at the slicer input.
-     - benches/slicer.sp (slicer_noise_mv, slicer_input_bw_ghz) at every corner. Model bench: noise_mv is the receiver's .noise at the slicer input (receiver_noise_mv) and the slicer's own (slicer_noise_mv, from the slicer deck run at the corner) in quadrature.
+     - benches/slicer.sp (slicer_noise_mv, slicer_input_bw_ghz) at every corner. Model bench: noise_mv is the receiver's .noise at the slicer input (receiver_noise_mv) and the slicer's own (slicer_noise_mv, from the noise part of the slicer deck, benches/slicer_noise.inc, run at the corner) in quadrature.
    * - R19
      - After a 2.5 GHz low-pass the CTLE needs about 18 dB of peaking at 8 GHz at ss.
      - high
