@@ -9,8 +9,9 @@ idle testbench: lane 2 supply power awake and in idle, bias settling on wake
 .include $ROOT/spice/clocks.sp
 .include $ROOT/spice/lane2.sp
 
-* idle from the operating point, wake at 4 ns
-.param wake = 4n
+* each analysis is its own circuit: awake (1), idle (2), wake with the line and clocks quiet (3)
+.param phase = 1
+.param wake = 1n
 .param edge = 20p
 
 * supplies
@@ -18,23 +19,34 @@ vsup vdd 0 {vdd}
 vhi hi 0 {vdd}
 vlo lo 0 0
 
-* 20 uA reference with its 1 Mohm, returned to vdd so that its power counts in vsup.
-* In idle the bias pulls iref to vdd and the reference draws nothing.
+* 20 uA reference with its 1 Mohm, returned to vdd so that its power counts in vsup. In idle the
+* bias returns it to vdd through its pd switch, so it adds nothing there.
 iref vdd iref 20u
 rref vdd iref 1meg
+* routing capacitance of the reference, without which the wake run fails to converge on iref
+ciref iref 0 10f
 
-* power-down and clock enable from the logic
-vpd pd 0 pwl(0 {vdd} {wake} {vdd} {wake + edge} 0)
-ven en 0 pwl(0 0 {wake} 0 {wake + edge} {vdd})
-
-* bench transmitter: the partner parks the line at vdd in idle and sends PRBS7 when awake
-.include $ROOT/build/stimulus/prbs7_16g.pwl
-btx tx 0 v = {vdd} - ({vdd} - v(tx16)) * v(en) / {vdd}
+* bench transmitter behind txres
 rtx tx pad {txres}
 cpad pad 0 {padcap}
 
 * neighbour outputs held at a DC level, which the canceller's high-pass blocks
 vnbr nbr 0 0.45
+
+.if (phase == 3)
+
+* Bias settling is taken with the line parked and the bench clocks held low. Their edges would
+* hold the time step near 1 ps for the whole wake, while nbias sees only gate loads.
+* The step is still limited to 5 ps, because the idle lane fails to converge at larger steps.
+vpd pd 0 pwl(0 {vdd} {wake} {vdd} {wake + edge} 0)
+ven en 0 pwl(0 0 {wake} 0 {wake + edge} {vdd})
+vtx tx 0 {vdd}
+vc8a ck8a 0 0
+vc8b ck8b 0 0
+vc4 ck4 0 0
+vc2 ck2 0 0
+
+.else
 
 * bench clocks behind 50 ohm, 10 ps edges, running in idle as they do on the chip
 vc8a c8a_src 0 pulse(0 {vdd} 35p 10p 10p 52.5p 125p)
@@ -46,7 +58,26 @@ rc4 c4_src ck4 50
 vc2 c2_src 0 pulse(0 {vdd} 375p 10p 10p 240p 500p)
 rc2 c2_src ck2 50
 
-* codes held at mid values in both states, as power hardly depends on them:
+.endif
+
+.if (phase == 1)
+
+* awake, PRBS7 from make stimulus
+vpd pd 0 0
+ven en 0 {vdd}
+.include $ROOT/build/stimulus/prbs7_16g.pwl
+vtx tx tx16 0
+
+.elseif (phase == 2)
+
+* idle, the partner parks the line at vdd
+vpd pd 0 {vdd}
+ven en 0 0
+vtx tx 0 {vdd}
+
+.endif
+
+* codes held at mid values in every analysis, as power hardly depends on them:
 * VGA 4 and 4, trims 64, vref code 32, refsel 1, cal 0
 x2 pad nbr nbr nbr nbr ck8a ck8b ck4 ck2 iref pd en hi lo
 + hi lo lo lo lo lo hi lo lo hi lo lo
@@ -54,84 +85,89 @@ x2 pad nbr nbr nbr nbr ck8a ck8b ck4 ck2 iref pd en hi lo
 + d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 lane2
 
 .control
-save i(vsup) v(vdd) v(pd) v(pad) v(x2.nbias) v(x2.c0)
-tran 0.5p 38n 0 1p
+set noaskquit
 
-let ok = 1
+* awake: 1 ns from the operating point, then 8 ns (128 UI, 16 periods of ck2)
+save i(vsup) v(vdd) v(pad) v(x2.nbias) v(x2.c0)
+tran 0.5p 9n 0 1p
 let supply = v(vdd)[0]
-let half = supply/2
-if time[length(time)-1] < 37.99e-9
-  let ok = 0
-  echo "error: the transient stopped early"
+set supply = "$&supply"
+if time[length(time)-1] < 8.999e-9
+  set failed
+  echo "error: the awake run stopped early"
 end
+let current = 1
+let pad_low = -1
+let clock_high = -1
+let nbias_mean = -1
+meas tran current avg i(vsup) from=1n to=9n
+meas tran pad_low min v(pad) from=1n to=9n
+meas tran clock_high max v(x2.c0) from=1n to=9n
+meas tran nbias_mean avg v(x2.nbias) from=1n to=9n
+if current >= 0 | pad_low < 0 | pad_low > supply - 0.2 | clock_high < 0.9*supply | nbias_mean <= 0
+  set failed
+  echo "error: an awake measure failed, or the line or slicer clock did not move"
+end
+let power = -current*supply
+set awake_power = "$&power"
+set nbias_awake = "$&nbias_mean"
 
+* idle: 0.25 ns from the operating point, then 1 ns (two periods of ck2)
+alterparam phase = 2
+reset
+save i(vsup) v(pad) v(x2.c0)
+tran 0.5p 1.25n 0 1p
+if time[length(time)-1] < 1.249e-9
+  set failed
+  echo "error: the idle run stopped early"
+end
+let current = 1
+let pad_low = -1
+let clock_high = -1
+meas tran current avg i(vsup) from=0.25n to=1.25n
+meas tran pad_low min v(pad) from=0.25n to=1.25n
+meas tran clock_high max v(x2.c0) from=0.25n to=1.25n
+if current >= 0 | pad_low < $supply - 0.01 | clock_high < 0 | clock_high > 0.1*$supply
+  set failed
+  echo "error: an idle measure failed, or the line or slicer clock moved"
+end
+let power = -current*$supply
+set idle_power = "$&power"
+
+* wake: nbias within 1% of its level at the end, which must be the awake level
+alterparam phase = 3
+reset
+save v(x2.nbias) v(pd)
+tran 5p 31n 0 5p
+if time[length(time)-1] < 30.99e-9
+  set failed
+  echo "error: the wake run stopped early"
+end
 let twake = -1
+let half = $supply/2
 meas tran twake when v(pd)=$&half fall=1
-if twake < 0
-  let ok = 0
+let final = v(x2.nbias)[length(time)-1]
+let settle = vecmax(time * (abs(v(x2.nbias) - final) gt 0.01*final)) - twake
+if twake < 0 | settle <= 0 | settle > 25n
+  set failed
+  echo "error: nbias did not settle within 25 ns of the wake"
+end
+if abs(final - $nbias_awake) > 0.01*$nbias_awake
+  set failed
+  echo "error: nbias after the wake is not at its awake level"
 end
 
-* windows: idle from 1 ns to the wake, awake over 8 ns (16 periods of ck2) from 26 ns after it
-let idle_to = twake
-let awake_from = twake + 26n
-let awake_to = awake_from + 8n
-
-* supply current, positive into the lane; a failed measure keeps the positive sentinel
-let iidle = 1
-let iawake = 1
-meas tran iidle avg i(vsup) from=1n to=$&idle_to
-meas tran iawake avg i(vsup) from=$&awake_from to=$&awake_to
-if iidle > 0.5 | iawake > 0.5
-  let ok = 0
-end
-let idle_power = -iidle*supply
-let awake_power = -iawake*supply
-if awake_power <= 0
-  let ok = 0
-  echo "error: no supply power awake"
-end
-
-* line parked at vdd and slicer clock stopped in idle, both moving when awake
-let pad_idle = -1
-let pad_awake = -1
-let clock_idle = -1
-let clock_awake = -1
-meas tran pad_idle min v(pad) from=1n to=$&idle_to
-meas tran pad_awake min v(pad) from=$&awake_from to=$&awake_to
-meas tran clock_idle max v(x2.c0) from=1n to=$&idle_to
-meas tran clock_awake max v(x2.c0) from=$&awake_from to=$&awake_to
-if pad_idle < supply - 0.01 | pad_awake > supply - 0.2 | pad_awake < 0
-  let ok = 0
-  echo "error: the line is not parked in idle or not driven when awake"
-end
-if clock_idle > 0.1*supply | clock_idle < 0 | clock_awake < 0.9*supply
-  let ok = 0
-  echo "error: the slicer clock runs in idle or stops when awake"
-end
-
-* nbias settling: last time it is more than 1% from its level at the end of the run
-let nbias_final = v(x2.nbias)[length(time)-1]
-let settle = vecmax(time * (abs(v(x2.nbias) - nbias_final) gt 0.01*nbias_final)) - twake
-if nbias_final < 0.05 | settle <= 0
-  let ok = 0
-  echo "error: nbias did not move on wake"
-end
-if settle > awake_from - twake
-  let ok = 0
-  echo "error: nbias still moving in the awake window"
-end
-
-let active_power_mw = awake_power*1e3
-let idle_power_mw = idle_power*1e3
-let power_ratio = idle_power/awake_power
+let active_power_mw = $awake_power*1e3
+let idle_power_mw = $idle_power*1e3
+let power_ratio = $idle_power/$awake_power
 let bias_settle_ns = settle*1e9
-if ok
+if $?failed
+  echo "error: an idle bench measurement failed, no figures printed"
+else
   echo "active_power_mw = $&active_power_mw"
   echo "idle_power_mw = $&idle_power_mw"
   echo "power_ratio = $&power_ratio"
   echo "bias_settle_ns = $&bias_settle_ns"
-else
-  echo "error: an idle measurement failed, no figures printed"
 end
 .endc
 
