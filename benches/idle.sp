@@ -87,28 +87,36 @@ x2 pad nbr nbr nbr nbr ck8a ck8b ck4 ck2 iref pd en hi lo
 .control
 set noaskquit
 
+* Averages, extremes and crossings are taken by vector arithmetic, because meas prints its
+* own lines, which would be read as figures.
+
 * awake: 1 ns from the operating point, then 8 ns (128 UI, 16 periods of ck2)
 save i(vsup) v(vdd) v(pad) v(x2.nbias) v(x2.c0)
 tran 0.5p 9n 0 1p
 let supply = v(vdd)[0]
 set supply = "$&supply"
-if time[length(time)-1] < 8.999e-9
+let last = length(time) - 1
+if time[last] < 8.999e-9
   set failed
   echo "error: the awake run stopped early"
 end
-let current = 1
-let pad_low = -1
-let clock_high = -1
-let nbias_mean = -1
-meas tran current avg i(vsup) from=1n to=9n
-meas tran pad_low min v(pad) from=1n to=9n
-meas tran clock_high max v(x2.c0) from=1n to=9n
-meas tran nbias_mean avg v(x2.nbias) from=1n to=9n
-if current >= 0 | pad_low < 0 | pad_low > supply - 0.2 | clock_high < 0.9*supply | nbias_mean <= 0
+let early = time[0,last-1]
+let late = time[1,last]
+let inside = (early ge 1n) and (late le 9n)
+let span = mean((late - early)*inside)*length(early)
+let supply_current = -i(vsup)
+let charge = mean(0.5*(supply_current[0,last-1] + supply_current[1,last])*(late - early)*inside)*length(early)
+let nbias_wave = v(x2.nbias)
+let nbias_area = mean(0.5*(nbias_wave[0,last-1] + nbias_wave[1,last])*(late - early)*inside)*length(early)
+let window = (time ge 1n) and (time le 9n)
+let pad_low = vecmin(v(pad) + 10*(1 - window))
+let clock_high = vecmax(v(x2.c0)*window)
+if span < 7.99e-9 | charge <= 0 | pad_low > supply - 0.2 | clock_high < 0.9*supply
   set failed
-  echo "error: an awake measure failed, or the line or slicer clock did not move"
+  echo "error: no awake supply current, or the line or slicer clock did not move"
 end
-let power = -current*supply
+let power = charge/span*supply
+let nbias_mean = nbias_area/span
 set awake_power = "$&power"
 set nbias_awake = "$&nbias_mean"
 
@@ -117,21 +125,25 @@ alterparam phase = 2
 reset
 save i(vsup) v(pad) v(x2.c0)
 tran 0.5p 1.25n 0 1p
-if time[length(time)-1] < 1.249e-9
+let last = length(time) - 1
+if time[last] < 1.249e-9
   set failed
   echo "error: the idle run stopped early"
 end
-let current = 1
-let pad_low = -1
-let clock_high = -1
-meas tran current avg i(vsup) from=0.25n to=1.25n
-meas tran pad_low min v(pad) from=0.25n to=1.25n
-meas tran clock_high max v(x2.c0) from=0.25n to=1.25n
-if current >= 0 | pad_low < $supply - 0.01 | clock_high < 0 | clock_high > 0.1*$supply
+let early = time[0,last-1]
+let late = time[1,last]
+let inside = (early ge 0.25n) and (late le 1.25n)
+let span = mean((late - early)*inside)*length(early)
+let supply_current = -i(vsup)
+let charge = mean(0.5*(supply_current[0,last-1] + supply_current[1,last])*(late - early)*inside)*length(early)
+let window = (time ge 0.25n) and (time le 1.25n)
+let pad_low = vecmin(v(pad) + 10*(1 - window))
+let clock_high = vecmax(v(x2.c0)*window)
+if span < 0.99e-9 | charge <= 0 | pad_low < $supply - 0.01 | clock_high > 0.1*$supply
   set failed
-  echo "error: an idle measure failed, or the line or slicer clock moved"
+  echo "error: no idle supply current, or the line or slicer clock moved"
 end
-let power = -current*$supply
+let power = charge/span*$supply
 set idle_power = "$&power"
 
 * wake: nbias within 1% of its level at the end, which must be the awake level
@@ -139,16 +151,15 @@ alterparam phase = 3
 reset
 save v(x2.nbias) v(pd)
 tran 5p 31n 0 5p
-if time[length(time)-1] < 30.99e-9
+let last = length(time) - 1
+if time[last] < 30.99e-9
   set failed
   echo "error: the wake run stopped early"
 end
-let twake = -1
-let half = $supply/2
-meas tran twake when v(pd)=$&half fall=1
-let final = v(x2.nbias)[length(time)-1]
-let settle = vecmax(time * (abs(v(x2.nbias) - final) gt 0.01*final)) - twake
-if twake < 0 | settle <= 0 | settle > 25n
+let twake = vecmin(time + 1*(v(pd) gt $supply/2))
+let final = v(x2.nbias)[last]
+let settle = vecmax(time*(abs(v(x2.nbias) - final) gt 0.01*final)) - twake
+if twake >= 1 | settle <= 0 | settle > 25n
   set failed
   echo "error: nbias did not settle within 25 ns of the wake"
 end
