@@ -627,6 +627,31 @@ Second front end closed the eye
    recorded attempts) lifted the four-lane model eye at ss over 400 bits to
    46 mV and 0.353 UI with the adder at 0.50; it was not run in transistors.
 
+Idle
+----
+
+Wake run stopped in the idle lane
+   The wake circuit, with the clocks held and the line parked, stopped at
+   50 to 120 ps with a time step too small on iref or on the bias's active
+   node. Without capacitance on iref it failed even at 3 ps steps. With 10 fF
+   on iref it ran at 3 and 5 ps steps, and failed at 10 ps with trapezoidal or
+   gear integration, itl4 = 50 or rshunt = 1e12 alike. Fix: 10 fF of reference
+   routing on iref and a 5 ps step limit, which costs about 6 CPU seconds for
+   each ns of the quiet wake at tt.
+
+Quiet wake held at 3 ps steps
+   With the PRBS source left in the circuit, unconnected, and the bench clocks
+   at zero amplitude, their breakpoints held the step at 3 ps and 61 ns of wake
+   took 15 CPU minutes. Fix: the wake circuit has DC clock sources and no PRBS
+   source.
+
+Wake with the clocks running
+   The awake lane costs about 32 CPU seconds for each ns at 1 ps steps, so a
+   wake of 30 ns with the clocks and data running would take about 16 minutes a
+   corner. The bench therefore takes the awake power from the awake operating
+   point and the bias settling from a quiet wake. nbias at the end of the quiet
+   wake must lie within 1% of its mean in the awake window, or the bench fails.
+
 Model
 -----
 
