@@ -37,7 +37,7 @@ vnbr nbr 0 0.45
 
 * Bias settling is taken with the line parked and the bench clocks held low. Their edges would
 * hold the time step near 1 ps for the whole wake, while nbias sees only gate loads.
-* The step is still limited to 5 ps, because the idle lane fails to converge at larger steps.
+* The step is still limited to 3 ps, because the idle lane fails to converge at 5 ps at ff.
 vpd pd 0 pwl(0 {vdd} {wake} {vdd} {wake + edge} 0)
 ven en 0 pwl(0 0 {wake} 0 {wake + edge} {vdd})
 vtx tx 0 {vdd}
@@ -150,7 +150,7 @@ set idle_power = "$&power"
 alterparam phase = 3
 reset
 save v(x2.nbias) v(pd)
-tran 5p 31n 0 5p
+tran 3p 31n 0 3p
 let last = length(time) - 1
 if time[last] < 30.99e-9
   set failed

@@ -634,10 +634,11 @@ Wake run stopped in the idle lane
    The wake circuit, with the clocks held and the line parked, stopped at
    50 to 120 ps with a time step too small on iref or on the bias's active
    node. Without capacitance on iref it failed even at 3 ps steps. With 10 fF
-   on iref it ran at 3 and 5 ps steps, and failed at 10 ps with trapezoidal or
-   gear integration, itl4 = 50 or rshunt = 1e12 alike. Fix: 10 fF of reference
-   routing on iref and a 5 ps step limit, which costs about 6 CPU seconds for
-   each ns of the quiet wake at tt.
+   on iref it ran at 5 ps steps at tt and ss but failed at ff (0 C) after
+   26 ps, whether with gear integration, trtol = 50, itl4 = 100, gmin = 1e-15,
+   a looser abstol and chgtol, or a reference source limited to 50 mV of
+   compliance. Fix: 10 fF of reference routing on iref and a 3 ps step limit,
+   which costs about 10 CPU seconds for each ns of the quiet wake.
 
 Quiet wake held at 3 ps steps
    With the PRBS source left in the circuit, unconnected, and the bench clocks
