@@ -631,8 +631,8 @@ Idle
 ----
 
 Wake run stopped in the idle lane
-   The wake circuit, with the clocks held and the line parked, stopped at
-   50 to 120 ps with a time step too small on iref or on the bias's active
+   The wake circuit, with the clocks held and the line parked, stopped within
+   its first 130 ps with a time step too small on iref or on the bias's active
    node. Without capacitance on iref it failed even at 3 ps steps. With 10 fF
    on iref it ran at 5 ps steps at tt and ss but failed at ff (0 C) after
    26 ps, whether with gear integration, trtol = 50, itl4 = 100, gmin = 1e-15,
