@@ -640,12 +640,6 @@ Wake run stopped in the idle lane
    compliance. Fix: 10 fF of reference routing on iref and a 3 ps step limit,
    which costs about 10 CPU seconds for each ns of the quiet wake.
 
-Quiet wake held at 3 ps steps
-   With the PRBS source left in the circuit, unconnected, and the bench clocks
-   at zero amplitude, their breakpoints held the step at 3 ps and 61 ns of wake
-   took 15 CPU minutes. Fix: the wake circuit has DC clock sources and no PRBS
-   source.
-
 Wake with the clocks running
    The awake lane costs about 32 CPU seconds for each ns at 1 ps steps, so a
    wake of 30 ns with the clocks and data running would take about 16 minutes a
