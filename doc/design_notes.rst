@@ -643,6 +643,26 @@ Second front end closed the eye
    recorded attempts) lifted the four-lane model eye at ss over 400 bits to
    46 mV and 0.353 UI with the adder at 0.50; it was not run in transistors.
 
+Idle
+----
+
+Wake run stopped in the idle lane
+   The wake circuit, with the clocks held and the line parked, stopped within
+   its first 130 ps with a time step too small on iref or on the bias's active
+   node. Without capacitance on iref it failed even at 3 ps steps. With 10 fF
+   on iref it ran at 5 ps steps at tt and ss but failed at ff (0 C) after
+   26 ps, whether with gear integration, trtol = 50, itl4 = 100, gmin = 1e-15,
+   a looser abstol and chgtol, or a reference source limited to 50 mV of
+   compliance. Fix: 10 fF of reference routing on iref and a 3 ps step limit,
+   which costs about 10 CPU seconds for each ns of the quiet wake.
+
+Wake with the clocks running
+   The awake lane costs about 32 CPU seconds for each ns at 1 ps steps, so a
+   wake of 30 ns with the clocks and data running would take about 16 minutes a
+   corner. The bench therefore takes the awake power from the awake operating
+   point and the bias settling from a quiet wake. nbias at the end of the quiet
+   wake must lie within 1% of its mean in the awake window, or the bench fails.
+
 Model
 -----
 
