@@ -344,6 +344,85 @@ ending in its time-out flag and no unknown output after reset
 The training trace is the model bench at tt (logic/training_trace.csv in its
 run folder), drawn by ``make plots``.
 
+Doubled wire load
+-----------------
+
+No analog block is drawn on ASAP7, so the layout is stood in for by doubling
+the estimated wire load on every local net from 0.15 fF to 0.30 fF. The locked
+rows stay at 0.15 fF. The lane rows prbs_errors_wire_doubled,
+eye_height_wire_doubled and eye_width_wire_doubled hold the slow corner at
+0.30 fF in CI. Each figure below comes from ``signoff sim signoff/lane.toml
+BENCH --corner C``, with ``--at wirecap=0.30e-15`` for the right-hand column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - bench, corner
+     - 0.15 fF
+     - 0.30 fF
+   * - bit errors over 280 bits, transistors
+     - 0
+     - lane, ss
+     - 0
+     - 0
+   * - eye height at the slicer input, transistors
+     - 40 mV or more
+     - lane, ss
+     - 118.1 mV
+     - 103.7 mV
+   * - eye width at the slicer input, transistors
+     - 0.35 UI or more
+     - lane, ss
+     - 0.375 UI
+     - 0.377 UI
+   * - energy per bit, transistors
+     - 1.0 pJ/bit or less
+     - lane, tt
+     - 0.311 pJ/bit
+     - 0.313 pJ/bit
+   * - model eye height against transistors
+     - 0.20 or less
+     - lane, tt and ss
+     - 0.038, 0.049
+     - 0.075, 0.129
+   * - sampling instant against the transistor eye centre
+     - 5 ps or less
+     - lane, ss
+     - 0.00 ps
+     - 0.00 ps
+   * - residual at the adder output, lane 1 and lane 3, transistors
+     - 0.30 or less
+     - xtalk, ss
+     - 0.386, 0.485
+     - 0.383, 0.433
+   * - wake from idle to trained, *model*
+     - 200 ns or less
+     - model, ss
+     - 109 ns
+     - 109 ns
+   * - errors over 1,048,576 bits at 16 Gb/s, *model*
+     - 0
+     - model, ss
+     - 60
+     - 14
+   * - worst residual offset after trim, transistors
+     - 10 mV or less
+     - offset, tt
+     - 204.7 mV
+     - OFFSET2X
+
+The doubled load takes 14 mV off the eye height at ss and leaves its width
+where it was. The model's eye agreement moves from 5% to 13% at ss and stays inside its 20%.
+Its cause was not looked into. The VGA code of lane
+3 moves from 3 to 4 at ss, which lowers its residual. With the slower latch at
+0.30 fF the slicer's charge window outlasted the noise run's fixed steps, which
+was repaired (doc/design_notes.rst, Slicer). The block decks cannot take the
+doubled load in sign-off, because signoff requires a deck to use {wirecap} in
+its own text; this is listed in signoff/pending (wire_load_blocks), and the
+lane rows at 0.30 fF, which hold every block of the data path, stand in.
+
 Channel
 -------
 
@@ -755,6 +834,132 @@ are:
      - 0.10 mW and 0.03 mW
      - 0.2 mW
      - bias, vrefdac (49 uA at code 32)
+
+Idle
+~~~~
+
+In idle, pd is high, the clock buffers are disabled by en, every code is held
+and the partner parks the line at vdd. The idle bench (benches/idle.sp) runs
+lane 2 in transistors awake at 16 Gb/s with PRBS7, in idle, and through a
+quiet wake, and prints the ratio of the supply powers and the time for nbias to
+settle within 1% after pd falls. The codes are held at mid values, because the
+power hardly depends on them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - awake
+     - idle
+     - ratio (stretch, 0.10 or less)
+     - bias settling
+   * - tt, 25 C
+     - 5.05 mW
+     - 19.9 uW
+     - 0.0039
+     - 7.7 ns
+   * - ss, 100 C
+     - 4.40 mW
+     - 20.8 uW
+     - 0.0047
+     - 11.0 ns
+   * - ff, 0 C
+     - 5.77 mW
+     - 25.0 uW
+     - 0.0043
+     - 5.7 ns
+   * - ff, 100 C
+     - 5.88 mW
+     - 36.6 uW
+     - 0.0062
+     - 6.5 ns
+
+The runs are ``signoff sim signoff/lane.toml idle --corner C``, and ``--at
+temp=100`` at ff (row idle_power_ratio_hot). The bench's reference current
+source stays on in idle, where the bias's pd switch returns it to vdd. A chip
+reference that kept its 20 uA flowing would add up to 14 uW.
+
+Budget
+------
+
+``scripts/budget.py`` reads one sign-off run folder and prints the noise,
+jitter and power of lane 2 at each corner, and the Q that each eye leaves. The
+eye is taken as a diamond of height h and width w, with slope s = h / (w UI / 2),
+and Q = (h / 2 - s sigma_t) / sigma_v, where sigma_v is the model's noise at
+the slicer input and sigma_t the root sum of squares of the bench clock's
+assumed jitter and the clock buffer's own. The rate is that of a bit on the
+inner eye at the centre phase. CI prints the table for its own run (``make
+budget RUNS=build/signoff/lane/spec``). The table below comes from the model and clkbuf benches run by ``signoff sim
+signoff/lane.toml BENCH --corner C`` at each corner and the lane bench runs of
+the same design in the last CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - receiver noise at the slicer input, rms
+     - 12.50 mV
+     - 11.82 mV
+     - 12.25 mV
+   * - slicer noise, input-referred, rms
+     - 5.54 mV
+     - 6.45 mV
+     - 5.11 mV
+   * - noise at the slicer, rms
+     - 13.68 mV
+     - 13.46 mV
+     - 13.27 mV
+   * - bench clock jitter assumed by the model, rms
+     - 1.000 ps
+     - 1.000 ps
+     - 1.000 ps
+   * - clock buffer jitter, input stage, rms
+     - 0.141 ps
+     - 0.212 ps
+     - 0.102 ps
+   * - total jitter, rms
+     - 1.010 ps
+     - 1.022 ps
+     - 1.005 ps
+   * - energy per bit, transistors
+     - 0.311 pJ/bit
+     - 0.271 pJ/bit
+     - 0.355 pJ/bit
+   * - power at 16 Gb/s
+     - 4.98 mW
+     - 4.34 mW
+     - 5.68 mW
+   * - errors over 1,048,576 bits, *model*
+     - 0
+     - 60
+     - 2
+   * - Q and rate, model's long eye
+     - 3.19, 7.0e-4
+     - 2.20, 1.4e-2
+     - 2.99, 1.4e-3
+   * - Q and rate, transistor eye
+     - 3.83, 6.4e-5
+     - 3.62, 1.5e-4
+     - 2.91, 1.8e-3
+
+The clock buffer's jitter comes from a .noise of its gated input stage over
+that stage's own slope (benches/clkbuf.sp, clkbuf_jitter_fs), so it is a
+lower bound: the later stages are left out, because the held buffer is
+bistable and has no operating point at its crossing. At ss the model's long
+eye leaves a Q of 2.2 for its worst pattern after noise and jitter, so errors
+are expected there, and the model counts 60 in a million bits at 16 Gb/s. Noise, 13.5 mV rms, is the binding term.
+
+.. image:: bathtub_ss.png
+
+The bathtub is the model bench at ss (``plots.py bathtub`` on its run folder):
+the estimated error rate at 16 Gb/s against the sampling phase from the bench
+instant, with the trained codes, trims and reference, 13.5 mV rms of noise and
+1.0 ps rms of jitter over 1,048,576 PRBS bits. At the bench instant the
+estimate is 5.0e-5, against 60 errors counted (5.7e-5). The lowest rate is
+3.3e-7, 4.9 ps ahead of the bench instant (doc/design_notes.rst, Model).
 
 Continuous integration
 ----------------------
