@@ -411,7 +411,7 @@ BENCH --corner C``, with ``--at wirecap=0.30e-15`` for the right-hand column.
      - 10 mV or less
      - offset, tt
      - 204.7 mV
-     - OFFSET2X
+     - 204.7 mV
 
 The doubled load takes 14 mV off the eye height at ss and leaves its width
 where it was. The model's eye agreement moves from 5% to 13% at ss and stays inside its 20%.

@@ -52,12 +52,17 @@ from transistors. The full table with every corner is in doc/datasheet.rst.
 | logic bench: failed cases of 24 | 0 | 0 | | | Icarus and cocotb around the model |
 | loss of one matched line at 8 GHz | 14.0 to 14.3 dB | 14.10 dB | | | SPICE ladder, channel bench |
 | slicer trim span, each polarity | 80 mV | 181.9 mV | 172.5 mV | 191.2 mV | transistors, slicer bench |
+| slicer offset after trim, worst of 16 seeds and both slicers | 10 mV | 204.7 mV | | | transistors, offset bench |
+| idle over active power | 0.10 (stretch) | 0.0039 | 0.0047 | 0.0043 | transistors, idle bench |
+| eye height and width at ss with 0.30 fF on every net | 40 mV, 0.35 UI | | 103.7 mV, 0.377 UI | | transistors, lane bench at wirecap 0.30 fF |
 
-The lane, model and xtalk bench runs are `signoff sim signoff/lane.toml BENCH
---corner C`. Rows not met yet and parts not built yet (among them the residual
-crosstalk, the million-bit error estimate at 16 Gb/s, the mismatch and idle
-benches, the logic's flow and the layout fault) stand in signoff/pending with
-their reasons and best figures.
+The lane, model, xtalk, offset and idle bench runs are `signoff sim
+signoff/lane.toml BENCH --corner C`, with `--at wirecap=0.30e-15` for the
+doubled wire load. Rows not met yet and parts not built yet (among them the
+residual crosstalk, the slicer offset after trim, the million-bit error
+estimate at 16 Gb/s, the logic's flow and the layout fault) stand in
+signoff/pending with their reasons and best figures. `make budget` prints the
+noise, jitter and power budget of a sign-off run, and CI prints it for its own.
 
 ## Using it
 
@@ -85,9 +90,9 @@ signoff/lane.toml` whole and prints signoff/pending.
 | cells/ | xschem leaf cells and their symbols; cells/asap7/ holds the FinFET, resistor and capacitor symbols |
 | spice/ | hand-written levels above the leaves, up to lane2 |
 | rtl/ | the logic rx_ctrl in SystemVerilog and its Yosys synthesis script (doc/logic.rst) |
-| benches/ | ngspice block benches, the lane bench driver benches/lane.py (lane, model and xtalk), the logic bench benches/logic.py and its cocotb testbench in benches/logic/ |
+| benches/ | ngspice block benches (the slicer's sampling-instant and noise parts in .inc files that the model bench also runs), the idle bench, the lane bench driver benches/lane.py (lane, model and xtalk), the mismatch bench benches/offset.py, the logic bench benches/logic.py and its cocotb testbench in benches/logic/ |
 | model/ | the channel (cross-section solver, exact response, SPICE ladder), the lane model, the decision model that the logic trains on, the million-bit estimate and the measurements |
-| scripts/ | leaf netlister, channel writer, PRBS stimulus writer, pole scan, plots |
+| scripts/ | leaf netlister, channel writer, PRBS stimulus writer, pole scan, plots, noise, jitter and power budget |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests of the channel, the measurements, the models, the logic and the lane netlist; tests/faults/ holds the deliberate test bugs of the [[fault]] entries |
 | doc/ | datasheet, logic reference, review table, design notes and plots |
