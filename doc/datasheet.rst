@@ -965,10 +965,13 @@ Continuous integration
 ----------------------
 
 The whole of ``bash .ci/run`` on a clean clone (build from source, tests,
-``signoff run signoff/lane.toml`` with the lane, model and xtalk benches at tt,
-ss and ff side by side, the logic bench and the three faults) took 3383 s on 8
-cores, against an aim of 30 minutes. The rows took 1595 s and the faults 1639 s,
-most of it the wake fault, which reruns the model bench with its training and
-wake cases at every corner. The first transistor lane without the logic took
-1718 s.
-
+``signoff run signoff/lane.toml`` with the lane, model, xtalk, offset, idle and
+block benches at their corners, the doubled-load lane run at ss, the logic
+bench, the three faults and the budget) took 4610 s on 8 cores, against an aim
+of 30 minutes, while other simulations shared the machine. The rows took 3691
+s and the faults 740 s. The lane runs, about 25 minutes each with their block
+simulations, and the idle bench, about 10 CPU minutes a run at four corner
+settings, set the length of the rows. The faults fell from 1639 s, because the
+model bench that the wake fault reruns now takes about 5 minutes a corner
+instead of 12: the slicer's noise runs alone are taken from the slicer deck,
+and the sampling-instant search runs its points side by side.

@@ -775,6 +775,45 @@ One slicer's trim moves the other's input
    one-code steps in offset_cal until the pair flips, with both slicers at
    their codes, would bring every slicer within one step (3.3 mV).
 
+Attempts at the offset after trim
+   Three changes were tried on the design above and measured with the offset
+   bench at tt (``signoff sim signoff/lane.toml offset --corner tt``).
+
+   ==========================================  ==========  ====================  ===============
+   change                                      residual    offset, worst, rms    end, unbracketed
+   ==========================================  ==========  ====================  ===============
+   none (90k legs, no walk)                    204.7       203.1, 77.8           1, 4
+   trim ladder 76k and 38.45k (18% more span)  157.5       228.5, 80.0           0, 2
+   ladder and a last one-code walk             3.88        228.5, 79.8           0, 0
+   ==========================================  ==========  ====================  ===============
+
+   Residuals and offsets are in mV. A ladder of 71k and 35.95k gave 26% more
+   span but a largest step of 4.08 mV at ff, over trim_step. The 76k ladder
+   kept every slicer row at every corner (span 215.1, 203.9 and 226.0 mV,
+   largest step 3.47, 3.26 and 3.73 mV, noise up 3 to 4%). The walk in
+   offset_cal steps each slicer one code at a time, with the other slicer at
+   its own code, until its code and the code above decide differently, which
+   removes the misses of the shared CTLE load. A third change, a higher CTLE
+   degeneration at the same zero, lowered the path offset (74.8 mV rms at
+   2.4k, 62.9 at 3.0k, 55.8 at 3.6k by operating point over the same seeds)
+   but lowered the gain at 8 GHz almost as much, so against the signal the
+   offset grew by 9% and 22%; it was not made.
+
+   The ladder and the walk together met slicer_offset_trimmed, but the whole
+   sign-off run of that design failed and it is not in the lane. At ff the
+   lane bench's trim_levels read the ladder's gate difference by operating
+   point at every code and found a fall of 8.7 mV between codes 34 and 35 and
+   a step of 14.7 mV elsewhere, where the slicer testbench saw a monotonic
+   trim, so the lane and model benches stopped at ff. At tt the 3.47 mV step
+   also tied vga_cal's residual readings of vga1 codes 4 and 5 (and vga3
+   codes 3 to 6), and the logic kept the first, code 4, against the model's
+   optimum of 5. The tt eye fell from 127.3 to 68.9 mV (0.348 UI) with 0
+   errors, and the model's million bits at tt gave 10 errors, while ss kept
+   code 5 and improved to 10 errors from 60. Before these changes can land,
+   the operating points of trim_levels at ff must be made to converge on the
+   ladder alone, and vga_cal must break a tie toward the middle of the tied
+   codes.
+
 Time step too small in the parked transient
    With a largest step of 3 ps some seeds stopped at 380 ps with a time step
    too small at iref. Fix: the transients run with 1 ps steps and a largest
