@@ -875,7 +875,8 @@ power hardly depends on them.
      - 6.5 ns
 
 The runs are ``signoff sim signoff/lane.toml idle --corner C``, and ``--at
-temp=100`` at ff (row idle_power_ratio_hot). The bench's reference current
+temp=100`` at ff (row idle_power_ratio_hot); the CI run of commit 6720a87 gave
+the same figures. The bench's reference current
 source stays on in idle, where the bias's pd switch returns it to vdd. A chip
 reference that kept its 20 uA flowing would add up to 14 uW.
 
@@ -889,9 +890,8 @@ and Q = (h / 2 - s sigma_t) / sigma_v, where sigma_v is the model's noise at
 the slicer input and sigma_t the root sum of squares of the bench clock's
 assumed jitter and the clock buffer's own. The rate is that of a bit on the
 inner eye at the centre phase. CI prints the table for its own run (``make
-budget RUNS=build/signoff/lane/spec``). The table below comes from the model and clkbuf benches run by ``signoff sim
-signoff/lane.toml BENCH --corner C`` at each corner and the lane bench runs of
-the same design in the last CI run.
+budget RUNS=build/signoff/lane/spec``). The table below is the one that the CI run of commit 6720a87 (``bash
+.ci/run`` on a clean clone) printed for its own sign-off run.
 
 .. list-table::
    :header-rows: 1
