@@ -141,6 +141,11 @@ results below).
      - 0.364 UI
      - 0.375 UI
      - 0.358 UI
+   * - eye height and width over 1,048,576 bits, noise-free, *model*
+     - not a row
+     - 119 mV, 0.243 UI
+     - 83.7 mV, 0.223 UI
+     - 104 mV, 0.269 UI
    * - energy per bit of lane 2, transistors
      - 1.0 pJ/bit or less at tt
      - 0.311 pJ/bit
@@ -185,6 +190,17 @@ results below).
 The runs are ``signoff sim signoff/lane.toml lane --corner C`` at tt, ss and
 ff. The eye width interpolates the height's zero crossings on a 1/64 UI grid
 and follows the open region across the ends of the UI.
+
+The transistor eye is taken over 262 bits of one alignment of the four
+patterns (bits 24 to 285 of lane 2's PRBS7), which hold about half of lane 1's
+PRBS9 period, 13% of lane 3's PRBS11 and under 1% of lane 4's PRBS15. The
+specification's eye rows are judged on this window. The long-window row is the
+model bench's noise-free eye over 1,048,576 bits at 16 Gb/s on the trained
+codes (long_eye_mv_16g, long_width_ui_16g), which meets the crosstalk patterns
+that the short window leaves out, so it is smaller at every corner. At ss it is
+83.7 mV and 0.223 UI, against an ideal receiver's bound of about 0.22 UI by peak
+distortion on this channel (doc/design_review.rst, R24). Its runs are those of
+the model results below.
 
 .. image:: eye_tt.png
 
@@ -538,7 +554,7 @@ its deck states. The review items R1, R3, R5, R7 and R9 are read here.
      - 2.42
      - 2.11
      - 2.45
-     - 2 to 3
+     - 1 to 1.5
      - sdc
    * - sdc
      - bandwidth, 25 fF load
@@ -552,7 +568,7 @@ its deck states. The review items R1, R3, R5, R7 and R9 are read here.
      - 72%
      - 63%
      - 82%
-     - under 10% at ss
+     - under 10%
      - sdc
    * - sdc
      - gain shift, parked to data level (R3)
@@ -573,7 +589,7 @@ its deck states. The review items R1, R3, R5, R7 and R9 are read here.
      - 10.3, 10.4 GHz
      - 8.1, 8.3 GHz
      - 13.3, 13.7 GHz
-     - 10 to 16 GHz at tt
+     - 2.5 GHz at tt
      - xtc_ac
    * - lpf, hpf
      - pole tracking
@@ -608,14 +624,14 @@ its deck states. The review items R1, R3, R5, R7 and R9 are read here.
      - 4, 0.061
      - 5, 0.094
      - 5, 0.087
-     - between codes 3 and 6 (R9)
+     - between codes 4 and 7
      - xtc_residual
    * - xtc
      - best code and residual, lane 3, synthetic derivative aggressor
      - 4, 0.103
      - 4, 0.018
      - 4, 0.039
-     - between codes 3 and 6 (R9)
+     - between codes 4 and 7
      - xtc_residual
    * - xtc
      - supply current
@@ -629,7 +645,7 @@ its deck states. The review items R1, R3, R5, R7 and R9 are read here.
      - 1.48, 4.19
      - 1.62, 4.43
      - 1.38, 3.18
-     - set with the model
+     - 9 to 12 at 8 GHz at ss, about 17 dB of peaking at ss
      - ctle
    * - ctle2
      - gain at 8 GHz over dc with cal high
@@ -706,8 +722,15 @@ its deck states. The review items R1, R3, R5, R7 and R9 are read here.
      - 6.5, 0.0, 19.8 ps
      - 8.8, 0.0, 25.9 ps
      - 4.9, 0.0, 16.1 ps
-     - 15 ps of slack at ss
+     -
      - dff
+   * - dff
+     - setup and hold slack in the demux's first level
+     - 28.0, 28.0 ps
+     - 25.7, 28.0 ps
+     - 29.6, 28.0 ps
+     - 15 ps or more at ss
+     - dff, with the demux's clock placement
    * - demux
      - errors in 136 bits, power
      - 0, 51.6 uW
@@ -715,6 +738,15 @@ its deck states. The review items R1, R3, R5, R7 and R9 are read here.
      - 0, 61.3 uW
      -
      - demux
+
+The targets are those of the front end at the 2.5 GHz pole, which is not
+built yet, so the SDC, the pole, the adder gain and the CTLE of the lane miss
+them (signoff/pending). The demux's first level takes both slicer outputs on
+one 4 GHz edge, placed 97 ps after s0 changes and 34.5 ps after s180 changes,
+and the next change of s0 comes 28 ps after it. Its setup slack is therefore
+34.5 ps less the flip-flop's setup time and its hold slack 28 ps less its hold
+time, with the setup and hold from the dff bench at the corner. The second
+level and the retiming rank have more.
 
 The synthetic aggressor of xtc_residual is an ideal derivative of the
 neighbour's edge. Through the real channel the residual at the adder output is

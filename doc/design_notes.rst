@@ -315,8 +315,11 @@ VGA optima after the adder gain rose (second front end)
 
    The spread from 4.4 to 6.7 follows the adder gain, which now moves by 40%
    from ss to ff, so a design with a wider gain spread would push one corner
-   out of codes 4 to 7. tests/faults/hpf_old_pole.patch was regenerated
-   against the new schematic and still fails pole_tracking (313% at tt).
+   out of codes 4 to 7. The fault patch hpf_old_pole, which left the hpf at
+   the old pole, was regenerated against this schematic and failed the
+   pole_tracking row (313% at tt). The patch and the row belonged to the
+   second front end and were removed with it when the lane went back to the
+   first front end, so the project has neither today.
 
 Adder measured into a stand-in load (second front end)
    xtc_ac and xtc_residual loaded the adder with a 32-fin pair, well under the

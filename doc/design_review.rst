@@ -1,10 +1,11 @@
 Design review
 =============
 
-The lane plan was reviewed twice before design work. Each finding below was
-worked as a concrete failing case. The table gives its severity, the fix taken
-in the design, and the test or run that covers it, or the key in
-signoff/pending under which it is still open.
+The lane plan was reviewed twice before design work, and again on the first
+lane and on the landed lane. Each finding below was worked as a concrete
+failing case. The table gives its severity, the fix taken in the design, and
+the test or run that covers it, or the key in signoff/pending under which it
+is still open.
 
 First review
 ------------
@@ -184,3 +185,98 @@ Review of the first lane
      - high
      - Planned: pole at 2.5 GHz and a CTLE with two different zeros. Not in the lane (see R14). The model prints its width over a million bits beside the transistor width.
      - Lane bench at ss (eye_width_slow). Model bench long_width_ui_16g.
+
+Review of the landed lane
+-------------------------
+
+The landed lane was read as netlists, benches and model with one operating
+point at ss, and the eye and the residual were recomputed on the channel with
+ideal blocks over long windows (R24 to R33). A second reading of the changed
+plan by hand calculation and device operating points gave R34 to R38. Most of
+the fixes belong to the front end at the 2.5 GHz pole, which is not built yet,
+so their rows say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R24
+     - The eye rows are judged on 262 bits of one alignment of the four patterns (about half of the PRBS9 period, 13% of PRBS11, under 1% of PRBS15). At ss the lane bench reads 118.1 mV and 0.375 UI, the model's noise-free eye over a million bits 83.7 mV and 0.223 UI.
+     - high
+     - The documents give both windows side by side and say that the eye rows are judged on the transistor window. A worst-case stimulus by peak distortion runs through the transistor lane at ss, and the model prints q_long.
+     - README and datasheet (Lane results) give the lane bench's eye beside the model bench's long_eye_mv_16g and long_width_ui_16g at every corner. Not built yet: the bench lane_worst and q_long.
+   * - R25
+     - Block benches drive their block from a VCVS at the wrong common mode or load it with a stand-in (xtc_ac into a 32-fin load, ctle into 3 fF, the slicer from 1.5 kohm at 0.475 V), and the model takes parameters from such decks.
+     - high
+     - Every block driven by its real previous stage, or a source at that stage's common mode and output impedance, and loaded by its real next stage.
+     - Not built yet. The ctle bench states its stand-in load in the deck.
+   * - R26
+     - The clock-to-sample delay is found with the slicer input at vdd/2 while the CTLE's output sits 80 mV higher at ss.
+     - medium
+     - The delay measured with ctle2 driving the slicers at the corner's common mode.
+     - Not built yet. Row sampling_instant holds the bench's instant within 5 ps of the transistor eye centre at every corner.
+   * - R27
+     - The SDC's incremental gain at the data levels is about 0.78 of its value at balance at ss, so a code trained parked over-cancels in data, and the xtalk bench holds the victim at mid level.
+     - high
+     - A linear SDC, and the xtalk bench run with the victim held at each data level.
+     - Not built yet (residual_ratio_data). Pending keys sdc_compression and sdc_gain_shift.
+   * - R28
+     - At ss the adder's tails have 59 to 115 mV of drain-source voltage and the SDC's input device is at the edge of triode at one level.
+     - high
+     - Every signal-path device's saturation margin printed by its bench at ss and ff at both data levels, 50 mV required.
+     - Not built yet.
+   * - R29
+     - Each VGA keeps 14 units conducting at every code, so its noise and offset do not fall with the code, and vga1 gives 48.9 mV rms of the path offset.
+     - high
+     - Unused units switched off and their current steered into a dummy outside the summing node.
+     - Not built yet. The path offset by block is in doc/design_notes.rst (Mismatch).
+   * - R30
+     - The path offset before trim is 77.8 mV rms at the slicer, 73 mV of it common to both slicers, so one seed ends beyond the 182 mV trim span and the worst residual is 204.7 mV.
+     - high
+     - An offset DAC into the first CTLE stage's outputs, trained with both slicers before each slicer's own trim.
+     - Not built yet. Offset bench (slicer_offset_trimmed, pending).
+   * - R31
+     - Every gain rests on a fixed 20 uA reference times resistors that spread 15%, so the CTLE's gain at 8 GHz runs from 2.52 fast and hot at low supply to 5.61 slow and cold, where the eye is 30.3 mV and 0.293 UI and training times out on lane 3.
+     - high
+     - A constant-gm bias for the resistor-loaded stages, gain moving under 15% over all five corner settings.
+     - Not built yet. The failing case is the crossed-corner run in the datasheet (pending key crossed_corners).
+   * - R32
+     - The receiver's noise at the slicer is 11.8 mV rms at ss (13.5 mV with the slicer) against a noise-free million-bit margin of 11.4 mV, and the chain from SDC to CTLE draws 1.7 mW of the 14 mW budget.
+     - high
+     - A noise budget by block, a power budget that spends on the SDC, the adder and the CTLE, and model targets set before transistors.
+     - scripts/budget.py (noise, jitter and power of each CI run). Not built yet: the budget by block, the target script and q_long. Pending key model_errors_16g.
+   * - R33
+     - With the VGA gain 10% off its optimum, the residual at ss holds under 0.30 only for poles of 3 GHz and below.
+     - high
+     - Pole 2.5 GHz at tt, chosen finally with the model.
+     - scripts/pole_scan.py (doc/pole_scan.png). Not built yet: pending keys pole_move and xtalk_residual_slow.
+   * - R34
+     - At 0.665 V the SDC's linear output common mode and the adder's main pair leave a window of about 20 mV at ss, which closes above an SDC gain of 1.05.
+     - high
+     - The low-pass also shifts the level through a resistor to a lower common mode, the offset DAC moves to the first CTLE stage, and the stack of margins is one table kept by the benches.
+     - Not built yet.
+   * - R35
+     - The noise budget left out the neighbours' front ends, whose noise reaches lane 2's slicer about four times more strongly than lane 2's own.
+     - high
+     - Neighbour front ends in the noise table, about 1.5 nV/rtHz at each SDC output.
+     - The model bench's .noise deck (receiver_noise_mv) carries both neighbour front ends. Not built yet: q_long.
+   * - R36
+     - Six worst-case sequences of 128 bits each are 768 transistor bits, about 35 CPU minutes, which takes CI past 60 minutes.
+     - high
+     - Only the two sequences at the sampling instant run in CI, side by side. The edge margins come from the model and a recorded make target.
+     - CI wall time, CPU total and the longest benches in the datasheet (Continuous integration). Not built yet: lane_worst.
+   * - R37
+     - With the slicer's 6.45 mV rms of noise a residual of 8 to 12 mV reads about 21 to 23 mV, so the ratio check either times out a healthy lane or cannot enforce 0.30.
+     - high
+     - A noise reading with every lane parked, subtracted in quadrature, a longer count either side of the best code, and the logic bench trained with the model's noise on.
+     - Not built yet. Model bench trained_with_noise (pending key training_with_noise).
+   * - R38
+     - Two zeros at 1.5 and 5 GHz give at most 17.0 dB with output poles at 12 GHz, and the CTLE must also give 9 to 12 at 8 GHz at ss against the project's best of 7.75.
+     - medium
+     - Output poles of 14 to 16 GHz, the first zero at 1.2 to 1.5 GHz, and a row on the gain at 8 GHz.
+     - Not built yet (pending key ctle_peaking).
