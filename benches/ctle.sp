@@ -33,7 +33,7 @@ xflat inp inn flp fln nbias calh pd vddf vss ctle2
 cfp flp vss 3f
 cfn fln vss 3f
 
-* two strongarm input pairs: 3 fF of gate per output until the slicer exists
+* 3 fF from each output to ground, a stand-in for the inputs of the two slicers
 clp outp vss 3f
 cln outn vss 3f
 
