@@ -11,7 +11,7 @@ idle testbench: lane 2 supply power awake and in idle, bias settling on wake
 
 * each analysis is its own circuit: awake (1), idle (2), wake with the line and clocks quiet (3)
 .param phase = 1
-.param wake = 1n
+.param wake = 0.1n
 .param edge = 20p
 
 * supplies
@@ -77,12 +77,33 @@ vtx tx 0 {vdd}
 
 .endif
 
+* lane2 for the quiet wake, as in spice/lane2.sp without its demux
+* The held clocks never reach the demux, and it has no path to nbias, so the wake leaves out half
+* of the lane's devices. tests/test_lane_netlist.py checks that the rest matches lane2.
+.subckt lane2_quiet pad n1p n1n n3p n3n ck8a ck8b ck4 ck2 iref pd en refsel cal
++ r5 r4 r3 r2 r1 r0 a2 a1 a0 b2 b1 b0 ta6 ta5 ta4 ta3 ta2 ta1 ta0 tb6 tb5 tb4 tb3 tb2 tb1 tb0
++ d0 d1 d2 d3 d4 d5 d6 d7 vdd vss
+xbias iref pd nbias pbias vcm vdd vss bias
+xrx pad n1p n1n n3p n3n refsel r5 r4 r3 r2 r1 r0 cal a2 a1 a0 b2 b1 b0
++ sp sn ap an cp cn nbias pbias vcm pd vdd vss receiver
+xclocks ck8a ck8b ck4 ck2 en c0 c180 k4 k4b k2 k2b vdd vss clocks
+xslice0 cp cn c0 ta6 ta5 ta4 ta3 ta2 ta1 ta0 q0 q0b vdd vss slicer
+xslice180 cp cn c180 tb6 tb5 tb4 tb3 tb2 tb1 tb0 q180 q180b vdd vss slicer
+.ends lane2_quiet
+
 * codes held at mid values in every analysis, as power hardly depends on them:
 * VGA 4 and 4, trims 64, vref code 32, refsel 1, cal 0
+.if (phase == 3)
+x2 pad nbr nbr nbr nbr ck8a ck8b ck4 ck2 iref pd en hi lo
++ hi lo lo lo lo lo hi lo lo hi lo lo
++ hi lo lo lo lo lo lo hi lo lo lo lo lo lo
++ d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 lane2_quiet
+.else
 x2 pad nbr nbr nbr nbr ck8a ck8b ck4 ck2 iref pd en hi lo
 + hi lo lo lo lo lo hi lo lo hi lo lo
 + hi lo lo lo lo lo lo hi lo lo lo lo lo lo
 + d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 lane2
+.endif
 
 .control
 set noaskquit
@@ -146,13 +167,13 @@ end
 let power = charge/span*$supply
 set idle_power = "$&power"
 
-* wake: nbias within 1% of its level at the end, which must be the awake level
+* wake: nbias within 1% of its level at the end, 26 ns after the wake, which must be the awake level
 alterparam phase = 3
 reset
 save v(x2.nbias) v(pd)
-tran 3p 31n 0 3p
+tran 3p 26.1n 0 3p
 let last = length(time) - 1
-if time[last] < 30.99e-9
+if time[last] < 26.09e-9
   set failed
   echo "error: the wake run stopped early"
 end

@@ -120,6 +120,15 @@ class LaneNetlistTest(unittest.TestCase):
             others = [name for name in users if name.lower() not in ("xclocks", "xslice0", "xslice180")]
             self.assertEqual(others, [], f"clock net {clock} of {slicer[0]} also reaches {others}")
 
+    def test_quiet_wake_lane_is_lane2_without_its_demux(self):
+        idle = os.path.join(ROOT, "benches", "idle.sp")
+        quiet = subcircuits(idle)["lane2_quiet"]
+        lane = [words for words in self.levels["lane2"] if instance_target(words) != "demux"]
+        self.assertEqual(len(lane), len(self.levels["lane2"]) - 1)
+        self.assertEqual(subcircuit_headers(idle)["lane2_quiet"],
+                         subcircuit_headers(os.path.join(ROOT, "spice", "lane2.sp"))["lane2"])
+        self.assertEqual(sorted(quiet), sorted(lane))
+
     def test_no_other_level_files(self):
         self.assertEqual(self.unlisted, [], "a SPICE file outside the listed levels could stand in for a block")
 
