@@ -113,6 +113,20 @@ let bandhigh = 0
 let clockhigh = 0
 let bandghz = 0
 let bandlowghz = 0
+let pass = 0
+let guessed = 0
+let guess = 0
+let guard = 0
+let slope = 0
+let searching = 0
+let halvings = 0
+let lowrun = 0
+let highrun = 0
+let restart = 0
+let lastmiddle = 0
+let firstmiddle = 0
+let firstcode = 0
+let known = vector(128)
 
 * trim ladders at every code, clk low
 let code = 0
@@ -139,10 +153,14 @@ end
 let half = v(vdd) / 2
 
 * threshold at the pins
-* Each code takes 14 halvings of a dc input, and the two final inputs are run again to confirm that
-* the decision flips between them. The ends and the msb carry are taken at both common modes.
+* Each code takes 14 halvings of a dc input between -0.4 and 0.4 V. After the first code the
+* search starts from the cell of that grid which holds a guess and its guard, so it ends in the
+* same 49 uV cell. An end of the cell that the halvings never left is run once to confirm that
+* the decision flips inside it, and the full span is searched when it does not. The ends and the
+* msb carry are taken at both common modes.
 foreach common 0.45 0.50
   alterparam cm = $common
+  let pass = pass + 1
   let lastcode = -2
   if $common < 0.47
     set codes = ( 0 1 31 32 63 64 65 95 96 126 127 )
@@ -157,18 +175,66 @@ foreach common 0.45 0.50
       alterparam b{$&bit} = $&b
       let bit = bit + 1
     end
+
+    * guess from the codes done at this common mode, or from the first common mode
+    let guessed = 0
+    if pass = 1 and lastcode > -1
+      let slope = 0.003
+      if lastcode > firstcode
+        let slope = (lastmiddle - firstmiddle) / (lastcode - firstcode)
+      end
+      let guess = lastmiddle + slope * (c - lastcode)
+      let guard = 0.0015 + 0.00003 * (c - lastcode)
+      let guessed = 1
+    end
+    if pass = 2
+      let guess = known[c]
+      let guard = 0.005
+      if lastcode > -1
+        let guess = known[c] + lastmiddle - known[lastcode]
+        let guard = 0.0015
+      end
+      let guessed = 1
+    end
+
+    * smallest cell of the grid that holds the guess and its guard, halved as the search would
     let low = -0.4
     let high = 0.4
+    let halvings = 14
+    let searching = guessed
+    while searching > 0
+      let middle = (low + high) / 2
+      let searching = 0
+      if guess - guard > middle and halvings > 1
+        let low = middle
+        let halvings = halvings - 1
+        let searching = 1
+      end
+      if guess + guard < middle and halvings > 1
+        let high = middle
+        let halvings = halvings - 1
+        let searching = 1
+      end
+    end
+    let lowrun = 0
+    let highrun = 0
+    if low < -0.399
+      let lowrun = 1
+    end
+    if high > 0.399
+      let highrun = 1
+    end
+
     let count = 0
-    while count < 16
-      if count < 14
+    while count < halvings or lowrun = 0 or highrun = 0
+      if count < halvings
         let middle = (low + high) / 2
-      end
-      if count = 14
-        let middle = low
-      end
-      if count = 15
-        let middle = high
+      else
+        if lowrun = 0
+          let middle = low
+        else
+          let middle = high
+        end
       end
       alterparam offset = $&middle
       reset
@@ -181,24 +247,42 @@ foreach common 0.45 0.50
       let pins = 1
       let across = v(inp) - v(inn)
       meas tran pins find across at=180p
-      if count < 14
+      if decision < 0
+        let failed = failed + 1
+      end
+      if count < halvings
         if decision > half
           let high = middle
+          let pinhigh = pins
+          let highrun = 1
         else
           let low = middle
+          let pinlow = pins
+          let lowrun = 1
         end
-      end
-      if count = 14
-        if decision < 0 or decision > half
-          let failed = failed + 1
+      else
+        let restart = 0
+        if lowrun = 0
+          let lowrun = 1
+          let pinlow = pins
+          if decision > half
+            let restart = 1
+          end
+        else
+          let highrun = 1
+          let pinhigh = pins
+          if decision < half
+            let restart = 1
+          end
         end
-        let pinlow = pins
-      end
-      if count = 15
-        if decision < half
-          let failed = failed + 1
+        if restart > 0
+          echo "threshold at code $code, cm $common: outside its guessed cell, full search"
+          let low = -0.4
+          let high = 0.4
+          let lowrun = 1
+          let highrun = 1
+          let halvings = count + 15
         end
-        let pinhigh = pins
       end
       let count = count + 1
     end
@@ -207,6 +291,14 @@ foreach common 0.45 0.50
     end
     let threshold = 1000 * (pinlow + pinhigh) / 2
     echo "threshold at code $code, cm $common: $&threshold mV"
+    let lastmiddle = (low + high) / 2
+    if lastcode < -1
+      let firstcode = c
+      let firstmiddle = lastmiddle
+    end
+    if pass = 1
+      let known[c] = lastmiddle
+    end
     if c = 0
       let span = min(span, -threshold / 1000) * 1
       if threshold > 0

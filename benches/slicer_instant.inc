@@ -10,8 +10,12 @@ let decision = 0
 let edge = 0
 let crossing = 0
 let sample = 0
+let earlyrun = 0
+let laterun = 0
 
 * sampling instant: a +-5 mV step moved across the second clock edge
+* Twelve halvings between 130 and 260 ps. An end that they never left is run once to confirm
+* that the decision flips inside the span.
 alterparam cm = 0.475
 alterparam offset = 0
 alterparam stepsize = 0.005
@@ -23,16 +27,18 @@ end
 alterparam b6 = 1
 let early = 130p
 let late = 260p
+let earlyrun = 0
+let laterun = 0
 let count = 0
-while count < 14
-  if count = 0
-    let moment = early
-  end
-  if count = 1
-    let moment = late
-  end
-  if count > 1
+while count < 12 or earlyrun = 0 or laterun = 0
+  if count < 12
     let moment = (early + late) / 2
+  else
+    if earlyrun = 0
+      let moment = early
+    else
+      let moment = late
+    end
   end
   alterparam steptime = $&moment
   reset
@@ -42,21 +48,28 @@ while count < 14
   end
   let decision = -1
   meas tran decision find v(q) at=300p
-  if count = 0
-    if decision < half
-      let failed = failed + 1
-    end
+  if decision < 0
+    let failed = failed + 1
   end
-  if count = 1
-    if decision < 0 or decision > half
-      let failed = failed + 1
-    end
-  end
-  if count > 1
+  if count < 12
     if decision > half
       let early = moment
+      let earlyrun = 1
     else
       let late = moment
+      let laterun = 1
+    end
+  else
+    if earlyrun = 0
+      let earlyrun = 1
+      if decision < half
+        let failed = failed + 1
+      end
+    else
+      let laterun = 1
+      if decision > half
+        let failed = failed + 1
+      end
     end
   end
   let count = count + 1

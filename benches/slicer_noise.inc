@@ -40,6 +40,10 @@ let inputmv = 0
 let pairmv = 0
 let aperture = 0
 let gatenoisemv = 0
+let lowrun = 0
+let highrun = 0
+let earlyrun = 0
+let laterun = 0
 
 * noise with clk low: input density at the pins, kt/c of the integration nodes
 reset
@@ -60,7 +64,9 @@ if density <= 0 or intnoise <= 0 or gatenoise <= 0 or intcap <= 0
 end
 
 * threshold shift from 1 aC taken off intp and put on intn, in 2 ps steps across the clock edge
-* Point 0 runs with no charge and gives the threshold that the others are read against.
+* Point 0 runs with no charge and gives the threshold that the others are read against. Each
+* point takes 11 halvings between -10 and 10 mV, and an end that they never left is run once to
+* confirm that the decision flips inside the span.
 * With a slower latch (doubled wire load) the weight lasts longer, so the steps go on past
 * point 10 until it falls under 5% of its peak, up to point 20.
 alterparam charge = 0
@@ -74,16 +80,18 @@ while more > 0
   end
   let low = -0.01
   let high = 0.01
+  let lowrun = 0
+  let highrun = 0
   let count = 0
-  while count < 13
+  while count < 11 or lowrun = 0 or highrun = 0
     if count < 11
       let middle = (low + high) / 2
-    end
-    if count = 11
-      let middle = -0.01
-    end
-    if count = 12
-      let middle = 0.01
+    else
+      if lowrun = 0
+        let middle = low
+      else
+        let middle = high
+      end
     end
     alterparam offset = $&middle
     reset
@@ -93,21 +101,28 @@ while more > 0
     end
     let decision = -1
     meas tran decision find v(q) at=300p
+    if decision < 0
+      let failed = failed + 1
+    end
     if count < 11
       if decision > half
         let high = middle
+        let highrun = 1
       else
         let low = middle
+        let lowrun = 1
       end
-    end
-    if count = 11
-      if decision < 0 or decision > half
-        let failed = failed + 1
-      end
-    end
-    if count = 12
-      if decision < half
-        let failed = failed + 1
+    else
+      if lowrun = 0
+        let lowrun = 1
+        if decision > half
+          let failed = failed + 1
+        end
+      else
+        let highrun = 1
+        if decision < half
+          let failed = failed + 1
+        end
       end
     end
     let count = count + 1
@@ -138,6 +153,7 @@ if lastweight > 0.05 * chargeweight
 end
 
 * sampling function from the pins: a 10 mV step with 1 ps edges, 10 to 90% of its weight
+* Each quantile takes 12 halvings of the step time, with its ends confirmed as above.
 alterparam ramp = 1p
 alterparam stepsize = 0.01
 let quantile = 0
@@ -147,16 +163,18 @@ while quantile < 5
   alterparam offset = $&dcinput
   let early = 130p
   let late = 260p
+  let earlyrun = 0
+  let laterun = 0
   let count = 0
-  while count < 14
-    if count = 0
-      let moment = early
-    end
-    if count = 1
-      let moment = late
-    end
-    if count > 1
+  while count < 12 or earlyrun = 0 or laterun = 0
+    if count < 12
       let moment = (early + late) / 2
+    else
+      if earlyrun = 0
+        let moment = early
+      else
+        let moment = late
+      end
     end
     alterparam steptime = $&moment
     reset
@@ -166,21 +184,28 @@ while quantile < 5
     end
     let decision = -1
     meas tran decision find v(q) at=300p
-    if count = 0
-      if decision < half
-        let failed = failed + 1
-      end
+    if decision < 0
+      let failed = failed + 1
     end
-    if count = 1
-      if decision < 0 or decision > half
-        let failed = failed + 1
-      end
-    end
-    if count > 1
+    if count < 12
       if decision > half
         let early = moment
+        let earlyrun = 1
       else
         let late = moment
+        let laterun = 1
+      end
+    else
+      if earlyrun = 0
+        let earlyrun = 1
+        if decision < half
+          let failed = failed + 1
+        end
+      else
+        let laterun = 1
+        if decision > half
+          let failed = failed + 1
+        end
       end
     end
     let count = count + 1

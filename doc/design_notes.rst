@@ -565,6 +565,51 @@ Measure lines read as figures
    .meas statements print their own "name = value" lines, which the sign-off
    reads as figures. Fix: vector arithmetic and explicit echo lines.
 
+Idle and slicer benches over their CPU budget
+   At tt the idle bench took about 835 CPU seconds a run and the slicer bench
+   about 450, against about 240 and 300 in the CPU budget. Nearly all of it is
+   BSIM-CMG evaluation, about 10 us per device and iteration. The device loads
+   take 80% of a transient and the linear solver 7%, so KLU would save little.
+   The idle bench's awake run took 274 s (9 ns at 1 ps steps), its idle run
+   55 s and its quiet wake 363 s (31 ns at 3 ps steps on 770 FinFETs, half of
+   them in the demux). The slicer bench spends about 0.75 s on each 305 ps
+   transient: 288 in the threshold searches (210 s), 143 in the charge weights
+   (128 s), 70 in the sampling function (49 s) and 15 in the sampling instant,
+   besides 16 s for the 128 ladder operating points. Fix: the quiet wake
+   leaves out the demux, which its held clocks never reach, and runs from a
+   wake at 0.1 ns to 26 ns after it. Each threshold search after the first
+   code starts from the cell of its grid that holds a guess from the codes
+   already found, halved as the search would halve it, and no search runs the
+   ends of its span unless the halvings never left one. Every figure of both
+   benches and every slicer threshold is unchanged at tt, ss and ff, and the
+   nbias waveform of the new wake lies within 0.02 uV of the old at ss and ff.
+
+   ======  ===============================================  ======  =====
+   bench   command                                          before  after
+   ======  ===============================================  ======  =====
+   idle    ``signoff sim signoff/lane.toml idle --corner    1670    1146
+           tt``, tt and tt at 100 C
+   slicer  ``signoff sim signoff/lane.toml slicer           465     353
+           --corner tt``
+   ======  ===============================================  ======  =====
+
+   Times are user and system CPU seconds from ``/usr/bin/time -v`` on a
+   machine shared with other simulations, where they move by about 10% from
+   run to run. The two slicer runs ran side by side. The slicer bench now runs
+   about 500 analyses at each corner instead of 655, and the model bench's
+   slicer noise run 194 transients instead of 228. The awake run, about 300 s,
+   is now most of the idle bench. The other block benches take under a minute
+   at tt: term 56 s, clkbuf 56 s, vrefdac 26 s, ctle 17 s, channel 8 s and
+   term_longrun 4 s.
+
+Guessed search cell one step off at tt
+   The first guessed cells were placed by multiplying the cell width, which
+   differs from the search's own halving in the last bit. The input is passed
+   to alterparam with six digits, so one grid point was simulated 1 uV away
+   from the old search's, and the code 127 threshold at tt, which lies within
+   1 uV of that point, moved by one 49 uV cell (trim span 181.967 mV instead
+   of 181.920 mV). Fix: the cell is found by halving as the search does.
+
 Logic
 -----
 
@@ -654,7 +699,8 @@ Wake run stopped in the idle lane
    26 ps, whether with gear integration, trtol = 50, itl4 = 100, gmin = 1e-15,
    a looser abstol and chgtol, or a reference source limited to 50 mV of
    compliance. Fix: 10 fF of reference routing on iref and a 3 ps step limit,
-   which costs about 10 CPU seconds for each ns of the quiet wake.
+   which costs about 5 CPU seconds for each ns of the quiet wake without the
+   demux.
 
 Wake with the clocks running
    The awake lane costs about 32 CPU seconds for each ns at 1 ps steps, so a
