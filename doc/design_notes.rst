@@ -567,7 +567,7 @@ Measure lines read as figures
 
 Idle and slicer benches over their CPU budget
    At tt the idle bench took about 835 CPU seconds a run and the slicer bench
-   about 450, against about 240 and 300 in the CPU budget. Nearly all of it is
+   about 425, against about 240 and 300 in the CPU budget. Nearly all of it is
    BSIM-CMG evaluation, about 10 us per device and iteration. The device loads
    take 80% of a transient and the linear solver 7%, so KLU would save little.
    The idle bench's awake run took 274 s (9 ns at 1 ps steps), its idle run
@@ -589,13 +589,13 @@ Idle and slicer benches over their CPU budget
    ======  ===============================================  ======  =====
    idle    ``signoff sim signoff/lane.toml idle --corner    1670    1146
            tt``, tt and tt at 100 C
-   slicer  ``signoff sim signoff/lane.toml slicer           465     353
+   slicer  ``signoff sim signoff/lane.toml slicer           424     342
            --corner tt``
    ======  ===============================================  ======  =====
 
    Times are user and system CPU seconds from ``/usr/bin/time -v`` on a
    machine shared with other simulations, where they move by about 10% from
-   run to run. The two slicer runs ran side by side. The slicer bench now runs
+   run to run. The slicer bench now runs
    about 500 analyses at each corner instead of 655, and the model bench's
    slicer noise run 194 transients instead of 228. The awake run, about 300 s,
    is now most of the idle bench. The other block benches take under a minute
