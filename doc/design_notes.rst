@@ -595,12 +595,11 @@ Idle and slicer benches over their CPU budget
 
    Times are user and system CPU seconds from ``/usr/bin/time -v`` on a
    machine shared with other simulations, where they move by about 10% from
-   run to run. The slicer bench now runs
-   about 500 analyses at each corner instead of 655, and the model bench's
-   slicer noise run 194 transients instead of 228. The awake run, about 300 s,
-   is now most of the idle bench. The other block benches take under a minute
-   at tt: term 56 s, clkbuf 56 s, vrefdac 26 s, ctle 17 s, channel 8 s and
-   term_longrun 4 s.
+   run to run. The slicer bench now runs about 500 analyses at each corner
+   instead of 655, and the model bench's slicer noise run 194 transients
+   instead of 228. The awake run, about 300 s, is now most of the idle bench.
+   The other block benches take under a minute at tt: term 56 s, clkbuf 56 s,
+   vrefdac 26 s, ctle 17 s, channel 8 s and term_longrun 4 s.
 
 Guessed search cell one step off at tt
    The first guessed cells were placed by multiplying the cell width, which
