@@ -10,11 +10,15 @@ figures as "name = value" and exits non-zero when a simulation or a check fails.
 """
 
 import concurrent.futures
+import contextlib
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
+import threading
+import time
 
 import numpy as np
 
@@ -58,14 +62,17 @@ XTALK_SETTLE = 40
 CK4_AFTER_S0 = 97e-12
 CK2_AFTER_S0 = 312.5e-12
 
-# delay search of the clock-to-sampling instant: each round runs its points side by side and
-# narrows the span to one of its gaps, 140 ps / 4^5 after five rounds
-SEARCH_ROUNDS = 5
-SEARCH_POINTS = 3
+# delay search of the clock-to-sampling instant: each round halves the span, 140 ps / 2^10
+# after ten rounds
+SEARCH_ROUNDS = 10
+SEARCH_POINTS = 1
 # the sampling instant is searched from 50 ps before to 90 ps after the bench edge
 SEARCH_BEFORE = 50e-12
 SEARCH_AFTER = 90e-12
 STEP_AMPLITUDE = 0.02
+
+# ngspice processes of one run at a time, unless LANE_WORKERS sets another count
+WORKERS = 3
 
 
 class BenchError(RuntimeError):
@@ -86,6 +93,9 @@ class Run:
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.work = os.environ["SIGNOFF_DIR"]
         self.corner = lanemodel.Corner.from_environment(os.environ)
+        self.slots = threading.BoundedSemaphore(int(os.environ.get("LANE_WORKERS", WORKERS)))
+        self.lock = threading.Lock()
+        self.usage = {}
         with open(os.path.join(self.work, ".spiceinit"), "w") as handle:
             handle.write(f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
             handle.write("set num_threads=1\n")
@@ -95,33 +105,89 @@ class Run:
         lines += [f".include {os.path.join(ROOT, 'spice', level + '.sp')}" for level in LEVELS]
         return "\n".join(lines)
 
+    def ngspice(self, name, deck):
+        """Runs one deck in its own ngspice process, at most WORKERS at a time, keeps its CPU
+        and wall seconds under name, and returns its exit code and log."""
+        log = os.path.join(self.work, name + ".log")
+        with self.slots:
+            code, cpu, wall = run_process(["ngspice", "-b", deck], self.work, log)
+        self.record(name, cpu, wall)
+        return code, log
+
     def simulate(self, name, body):
         return self.simulate_all([(name, body)])[0]
 
     def simulate_all(self, jobs):
-        """Runs the decks side by side, one ngspice process each, and returns their logs."""
-        started = []
+        """Runs the decks side by side and returns their logs."""
+        decks = []
         for name, body in jobs:
             deck = os.path.join(self.work, name + ".sp")
             with open(deck, "w") as handle:
                 handle.write(f"{name}\n{self.includes()}\n{body}\n.end\n")
-            log = os.path.join(self.work, name + ".log")
-            handle = open(log, "w")
-            process = subprocess.Popen(["ngspice", "-b", deck], cwd=self.work, stdout=handle,
-                                       stderr=subprocess.STDOUT)
-            started.append((name, log, handle, process))
+            decks.append((name, deck))
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
+            finished = list(pool.map(lambda job: self.ngspice(*job), decks))
         texts = []
         failed = []
-        for name, log, handle, process in started:
-            process.wait()
-            handle.close()
+        for (name, _), (code, log) in zip(decks, finished):
             text = open(log).read()
-            if process.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE) or "aborted" in text:
+            if code != 0 or re.search(r"^\s*Error", text, re.MULTILINE) or "aborted" in text:
                 failed.append(f"{name} (see {log})")
             texts.append(text)
         if failed:
             raise BenchError("ngspice failed on " + ", ".join(failed))
         return texts
+
+    def record(self, name, cpu, wall):
+        with self.lock:
+            self.usage[name] = {"cpu_s": cpu, "wall_s": wall}
+
+    @contextlib.contextmanager
+    def timed(self, name, children=False):
+        """Keeps the CPU seconds of the calling thread, or with children set those of the
+        child processes that end meanwhile, and the wall seconds of the block under name."""
+        def cpu():
+            if children:
+                usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+                return usage.ru_utime + usage.ru_stime
+            return time.thread_time()
+        started, used = time.monotonic(), cpu()
+        yield
+        self.record(name, cpu() - used, time.monotonic() - started)
+
+    def save_usage(self):
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        self.record("python", own.ru_utime + own.ru_stime, None)
+        with open(os.path.join(self.work, "cpu.json"), "w") as handle:
+            json.dump(self.usage, handle, indent=2)
+
+
+def run_process(command, folder, log):
+    """Runs command in folder with its output in log. Returns the exit code, the CPU seconds
+    (user and system) from the child's own resource usage and the wall seconds."""
+    with open(log, "w") as handle:
+        started = time.monotonic()
+        try:
+            process = subprocess.Popen(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise BenchError(f"{command[0]} did not start: {error}")
+        _, status, usage = os.wait4(process.pid, 0)
+        wall = time.monotonic() - started
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime, wall
+
+
+def cpu_per_bit(usage, name, bits):
+    """CPU seconds a bit of the run kept under name in usage, for bits simulated."""
+    entry = usage.get(name)
+    if entry is None:
+        raise BenchError(f"no resource usage was kept for {name}")
+    cpu = entry.get("cpu_s")
+    if not isinstance(cpu, (int, float)) or not np.isfinite(cpu) or cpu <= 0:
+        raise BenchError(f"{name}: {cpu} CPU seconds")
+    if not isinstance(bits, int) or bits <= 0:
+        raise BenchError(f"{name}: {bits} bits simulated")
+    return cpu / bits
 
 
 def read_table(path, columns):
@@ -154,6 +220,7 @@ def dac_levels(run):
         "xdac r5 r4 r3 r2 r1 r0 vdac 0 vdd2 0 vrefdac",
         "xterm pad tap vref vdac sel vdd2 0 term",
         ".control",
+        "save v(vref)",
         "let levels = vector(64)",
         "let index = 0",
         "while index < 64",
@@ -211,7 +278,8 @@ def trim_levels(run):
         return lines
 
     # every vector is made before the first analysis, because one made later lives only in that analysis
-    lines = common + [".control", "let gates = vector(128)", "let code = 0", "let bitvalue = 0",
+    lines = common + [".control", "save v(xs.xlatch.gatep) v(xs.xlatch.gaten) v(q)",
+                      "let gates = vector(128)", "let code = 0", "let bitvalue = 0",
                       "let low = 0", "let high = 0", "let count = 0", "let middle = 0", "let decision = 0",
                       "let threshold = 0", "while code < 128"]
     lines += set_code("code") + [
@@ -310,6 +378,7 @@ def tracking_poles(run):
         "vdac vdac 0 {vdd}",
         "xterm pad tap vref vdac sel vdd2 0 term",
         ".control",
+        "save v(tap) v(vref)",
         "tran 50p 505n",
         "wrdata tracking.txt v(tap) v(vref)",
         ".endc",
@@ -349,6 +418,7 @@ def bias_settle(run):
         "vpd pd 0 pwl(0 {vdd} 10n {vdd} 10.02n 0)",
         "xbias iref pd nbias pbias vcm vdd2 0 bias",
         ".control",
+        "save v(nbias) v(pbias)",
         "tran 20p 1010n",
         "wrdata bias_settle.txt v(nbias) v(pbias)",
         ".endc",
@@ -411,19 +481,19 @@ def start_slicer_noise(run):
     with open(deck, "w") as handle:
         handle.write(f"slicer_noise\n.include {run.header}\n.include {run.netlist}\n{circuit}\n")
         handle.write("\n".join(control) + "\n.end\n")
-    log = open(os.path.join(run.work, "slicer_noise.log"), "w")
-    return subprocess.Popen(["ngspice", "-b", deck], cwd=run.work, stdout=log, stderr=subprocess.STDOUT), log
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    started = pool.submit(run.ngspice, "slicer_noise", deck)
+    pool.shutdown(wait=False)
+    return started
 
 
 def finish_slicer_noise(started):
-    process, log = started
-    process.wait()
-    log.close()
-    text = open(log.name).read()
+    code, log = started.result()
+    text = open(log).read()
     found = re.search(r"^slicer_noise_mv = (\S+)", text, re.MULTILINE)
     broken = re.search(r"^\s*Error", text, re.MULTILINE) or "aborted" in text
-    if process.returncode != 0 or broken or not found:
-        raise BenchError(f"the slicer's noise run failed, see {log.name}")
+    if code != 0 or broken or not found:
+        raise BenchError(f"the slicer's noise run failed, see {log}")
     value = float(found.group(1)) * 1e-3
     if not np.isfinite(value) or value <= 0:
         raise BenchError(f"the slicer's noise run gave {value}")
@@ -479,6 +549,7 @@ def receiver_ac_deck(run, reference, cal):
         "xs0 cp cn 0 t6 t0 t0 t0 t0 t0 t0 q0 q0b vdd2 0 strongarm",
         "xs180 cp cn 0 t6 t0 t0 t0 t0 t0 t0 q180 q180b vdd2 0 strongarm",
         ".control",
+        "save v(ap) v(an) v(cp) v(cn) v(sp) v(sn) v(n1p) v(n1n) v(n3p) v(n3n)",
         "op",
         "let sdc = v(cp) - v(cn)",
         "let adc = v(ap) - v(an)",
@@ -541,6 +612,7 @@ def dc_transfers(run):
         "xsdc in ref sp sn nbias 0 vdd2 0 sdc",
         "xxtc sp sn z z z z ap an z z z z z z nbias pbias vcm 0 vdd2 0 xtc",
         ".control",
+        "save v(ap) v(an) v(sp) v(sn)",
         "op",
         "let cm = (v(ap) + v(an)) / 2",
         "echo \"adder_cm = $&cm\"",
@@ -563,6 +635,7 @@ def dc_transfers(run):
         "xs0 cp cn z hi z z z z z z q0 q0b vdd2 0 strongarm",
         "xs1 cp cn z hi z z z z z z q1 q1b vdd2 0 strongarm",
         ".control",
+        "save v(cp) v(cn)",
         "dc vx -0.4 0.4 0.005",
         "wrdata ctle_dc.txt v(cp,cn)",
         ".endc",
@@ -590,6 +663,16 @@ def flip_search(decide, early, late, rounds=SEARCH_ROUNDS, count=SEARCH_POINTS):
     return early, late
 
 
+def clock_buffer(instance, supply, ground):
+    """One of the lane's clock buffers as spice/clocks.sp places it, on the given supply."""
+    for line in open(os.path.join(ROOT, "spice", "clocks.sp")):
+        words = line.split()
+        if words and words[0] == instance:
+            ports = {"vdd": supply, "vss": ground}
+            return " ".join(ports.get(word, word) for word in words)
+    raise BenchError(f"spice/clocks.sp places no {instance}")
+
+
 def clock_timing(run):
     """Bench 8 GHz edge to the slicer's sampling instant and to its output, and the
     4 and 2 GHz clock buffers' delays, with the buffers, slicers and demux as in the lane."""
@@ -610,11 +693,19 @@ def clock_timing(run):
         lines = [
             "vdd2 vdd2 0 {vdd}",
             clock("c8a", "ck8a", 8e9, first_edge),
-            clock("c8b", "ck8b", 8e9, first_edge + period / 2) if full else "vc8b ck8b 0 0",
-            clock("c4", "ck4", 4e9, first_edge) if full else "vc4 ck4 0 0",
-            clock("c2", "ck2", 2e9, first_edge) if full else "vc2 ck2 0 0",
             "ven en 0 {vdd}",
-            "xclocks ck8a ck8b ck4 ck2 en c0 c180 k4 k4b k2 k2b vdd2 0 clocks",
+        ]
+        if full:
+            lines += [
+                clock("c8b", "ck8b", 8e9, first_edge + period / 2),
+                clock("c4", "ck4", 4e9, first_edge),
+                clock("c2", "ck2", 2e9, first_edge),
+                "xclocks ck8a ck8b ck4 ck2 en c0 c180 k4 k4b k2 k2b vdd2 0 clocks",
+            ]
+        else:
+            # the search needs slicer 0's buffer alone; the other three would sit idle and unloaded
+            lines.append(clock_buffer("xclk0", "vdd2", "0"))
+        lines += [
             f"vip ipsrc 0 pwl(0 {low} {step_time:.5e} {low} {step_time + 5e-12:.5e} {high})",
             f"vin insrc 0 pwl(0 {high} {step_time:.5e} {high} {step_time + 5e-12:.5e} {low})",
             "rip ipsrc cp 1k",
@@ -623,8 +714,10 @@ def clock_timing(run):
             "vt0 t0 0 0",
             "xs0 cp cn c0 t6 t0 t0 t0 t0 t0 t0 q0 q0b vdd2 0 slicer",
         ]
+        probes = ["v(ck8a)", "v(q0)"]
         measures = [f"meas tran edge when v(ck8a)={vdd / 2} rise=3"]
         if full:
+            probes += ["v(k4)", "v(ck4)", "v(k2)", "v(ck2)"]
             lines += [
                 "xs180 cp cn c180 t6 t0 t0 t0 t0 t0 t0 q180 q180b vdd2 0 slicer",
                 "xdm q0 q180 k4 k4b k2 k2b d0 d1 d2 d3 d4 d5 d6 d7 vdd2 0 demux",
@@ -641,7 +734,7 @@ def clock_timing(run):
                 "echo \"k4delay = $&k4\"",
                 "echo \"k2delay = $&k2\"",
             ]
-        lines += [".control", f"tran 0.25p {target + period:.5e}"] + measures + [
+        lines += [".control", "save " + " ".join(probes), f"tran 0.25p {target + period:.5e}"] + measures + [
             "let last = length(v(q0)) - 1",
             "let final = v(q0)[last]",
             "echo \"final = $&final\"",
@@ -699,7 +792,8 @@ def clock_timing(run):
 
 def build_model(run, reference):
     """The lane model with the equaliser peaking, and the receiver with it flat."""
-    line = board.fit_tan_delta(board.Channel.build())
+    with run.timed("model_channel"):
+        line = board.fit_tan_delta(board.Channel.build())
     receiver, flat = receiver_ac(run, reference)
     low = np.argmin(np.abs(receiver.freqs - 100e6))
     if receiver.slicer[0][low, 1].real <= 0:
@@ -749,18 +843,17 @@ def measure_blocks(run, timing=True, slicer=False):
     slicer_run = start_slicer_noise(run) if slicer else None
     bits = lanemodel.stimulus(TX_BITS)
 
-    # blocks that need nothing from the model run on a second thread beside the chain from the dac
-    def independent():
-        return {"trims": trim_levels(run), "poles": tracking_poles(run), "settle": bias_settle(run)}
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        beside = pool.submit(independent)
+    # blocks that need nothing from the model run beside the chain from the dac
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        beside = {"trims": pool.submit(trim_levels, run), "poles": pool.submit(tracking_poles, run),
+                  "settle": pool.submit(bias_settle, run)}
         timed = pool.submit(clock_timing, run) if timing else None
         levels = dac_levels(run)
         # the AC operating point takes the DAC code nearest the tap's data mean
         start = int(np.argmin(np.abs(levels - tap_mean(run.corner))))
         model, flat = build_model(run, start)
-        codes, ratios = choose_codes(model, bits)
+        with run.timed("model_codes"):
+            codes, ratios = choose_codes(model, bits)
         receiver = receiver_noise(run, start, codes)
         blocks = {
             "bits": bits,
@@ -771,14 +864,15 @@ def measure_blocks(run, timing=True, slicer=False):
             "model_ratios": ratios,
             "receiver_noise": receiver,
         }
-        blocks.update(beside.result())
+        blocks.update({name: future.result() for name, future in beside.items()})
         if timed:
             blocks["timing"] = timed.result()
     blocks["slicer_noise"] = finish_slicer_noise(slicer_run) if slicer_run else 0.0
     blocks["noise"] = float(np.hypot(blocks["receiver_noise"], blocks["slicer_noise"]))
     sample = None
     if timing:
-        _, _, eye = model_eye(model, bits, codes)
+        with run.timed("model_eye"):
+            _, _, eye = model_eye(model, bits, codes)
         sample = run.corner.txedge / 2 + eye.latency * UI + eye.phase
     responses, params = {}, {}
     for rate in RATES:
@@ -796,14 +890,15 @@ def measure_blocks(run, timing=True, slicer=False):
     return blocks
 
 
-def train_on_model(run, tests=("lane_training",), noisy=False, check=True):
+def train_on_model(run, tests=("lane_training",), noisy=False, check=True, folder=None):
     """The logic trained on the lane model in Icarus, with or without the model's noise and
-    jitter; fails the bench when it does not train and check is set."""
+    jitter, in its own folder so that trainings can run side by side; fails the bench when
+    it does not train and check is set."""
     # the simulator imports the factory by module name, which must not be __main__
     import lane
-    os.environ["LANE_LINK_NOISY"] = "1" if noisy else "0"
-    folder = os.path.join(run.work, "logic_noisy" if noisy else "logic")
-    results = harness.run_training(lane.link_from_blocks, folder, list(tests))
+    folder = os.path.join(run.work, folder or ("logic_noisy" if noisy else "logic"))
+    results = harness.run_training(lane.link_from_blocks, folder, list(tests),
+                                   {"LANE_LINK_NOISY": "1" if noisy else "0"})
     trained = results["lane_training"] if "lane_training" in results else None
     if check and trained is not None and not trained["trained"]:
         raise BenchError(f"the logic did not train on the model: step {trained['state']}, "
@@ -811,11 +906,16 @@ def train_on_model(run, tests=("lane_training",), noisy=False, check=True):
     return results
 
 
-def model_figures(blocks, trained, wake):
+def model_figures(blocks, trained):
     codes = (trained["vga1"], trained["vga3"])
     trims = (trained["trim0"], trained["trim180"])
     figures = estimate.figures(blocks["responses"], blocks["params"], codes, trims, trained["vref"])
     figures["train_us"] = trained["train_us"]
+    return figures
+
+
+def wake_figures(wake):
+    figures = {}
     worst = 0.0
     for tag in ("16g", "8g"):
         for length in ("short", "long"):
@@ -829,12 +929,29 @@ def model_figures(blocks, trained, wake):
 
 # the transistor lane
 
-def clock_source(name, node, hertz, at, vdd):
+def bench_source(name, node, points):
+    """A behavioural source that follows points (time, value) linearly and then holds. ngspice
+    sets no breakpoint at its corners, which at every edge of a pulse or pwl source cut the time
+    step to a tenth and cost a fifth of the lane run's time points."""
+    pairs = ", ".join(f"{time:.6e}, {value:.6f}" for time, value in points)
+    return f"b{name} {node} 0 v = pwl(time, {pairs})"
+
+
+def clock_points(hertz, at, vdd, duration):
+    """Corners of a bench clock with 10 ps edges whose rising edges cross vdd / 2 at
+    at + n / hertz, low before its first edge, up to duration."""
     period = 1 / hertz
     edge = 10e-12
-    delay = (at - edge / 2) % period
-    return (f"v{name} {name}_src 0 pulse(0 {vdd} {delay:.5e} {edge} {edge} {period / 2 - edge:.5e} {period:.5e})\n"
-            f"r{name} {name}_src {node} 50")
+    first = (at - edge / 2) % period
+    points = [(0.0, 0.0)]
+    for start in np.arange(first, duration + period, period):
+        points += [(start, 0.0), (start + edge, vdd), (start + period / 2, vdd), (start + period / 2 + edge, 0.0)]
+    return points[1:] if first == 0 else points
+
+
+def clock_source(name, node, hertz, at, vdd, duration):
+    points = clock_points(hertz, at, vdd, duration)
+    return bench_source(name, f"{name}_src", points) + f"\nr{name} {name}_src {node} 50"
 
 
 def line_rig(run, bits):
@@ -851,9 +968,7 @@ def line_rig(run, bits):
         if lane_bits is None:
             lines.append(f"vtx{lane} tx{lane} 0 {{vdd - txswing}}")
         else:
-            points = lanemodel.pwl_points(lane_bits, c)
-            text = " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
-            lines.append(f"vtx{lane} tx{lane} 0 pwl({text})")
+            lines.append(bench_source(f"tx{lane}", f"tx{lane}", lanemodel.pwl_points(lane_bits, c)))
         lines.append(f"rtx{lane} tx{lane} n{lane} {{txres}}")
         lines.append(f"cnear{lane} n{lane} 0 {{padcap}}")
         lines.append(f"cfar{lane} f{lane} 0 {{padcap}}")
@@ -880,9 +995,9 @@ def lane_deck(run, bits, codes, trims, reference, clocks, duration):
     c = run.corner
     lines = line_rig(run, bits)
     for name, period_at in (("c8a", clocks["ck8a"]), ("c8b", clocks["ck8b"])):
-        lines.append(clock_source(name, "ck" + name[1:], 8e9, period_at, c.vdd))
-    lines.append(clock_source("c4", "ck4", 4e9, clocks["ck4"], c.vdd))
-    lines.append(clock_source("c2", "ck2", 2e9, clocks["ck2"], c.vdd))
+        lines.append(clock_source(name, "ck" + name[1:], 8e9, period_at, c.vdd, duration))
+    lines.append(clock_source("c4", "ck4", 4e9, clocks["ck4"], c.vdd, duration))
+    lines.append(clock_source("c2", "ck2", 2e9, clocks["ck2"], c.vdd, duration))
 
     trim = " ".join("hi" if (code >> bit) & 1 else "lo" for code in trims for bit in range(6, -1, -1))
     lines += [
@@ -890,6 +1005,7 @@ def lane_deck(run, bits, codes, trims, reference, clocks, duration):
         "+ " + code_pins(codes),
         "+ " + trim,
         "+ d0 d1 d2 d3 d4 d5 d6 d7 vdd2 0 lane2",
+        ".options klu",
         ".control",
         "save v(x2.cp) v(x2.cn) v(x2.k2) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)",
         "+ v(x2.xrx.xfront.vref) v(x2.xrx.xfront.tap) vdd2#branch",
@@ -916,6 +1032,7 @@ def xtalk_deck(run, neighbour, code, reference, bits, duration, name):
         "+ sp sn ap an cp cn nbias pbias vcm lo vdd2 0 receiver",
         f"xs0 cp cn lo {trim} q0 q0b vdd2 0 strongarm",
         f"xs180 cp cn lo {trim} q180 q180b vdd2 0 strongarm",
+        ".options klu",
         ".control",
         "save v(ap) v(an)",
         f"tran {STEP:.3e} {duration:.5e} 0 {MAX_STEP:.1e}",
@@ -929,12 +1046,17 @@ def xtalk_run(run, codes, reference):
     """Residual at the adder output for each neighbour at its code against that VGA off."""
     bits = lanemodel.stimulus(XTALK_BITS)
     duration = XTALK_BITS * UI
+    jobs = {}
+    for neighbour, code in ((1, codes[0]), (3, codes[1])):
+        for trial in (code, 0):
+            name = f"xtalk_{neighbour}_{trial}"
+            jobs[name] = xtalk_deck(run, neighbour, trial, reference, bits, duration, name)
+    run.simulate_all(list(jobs.items()))
     figures = {}
     for neighbour, code in ((1, codes[0]), (3, codes[1])):
         swings = {}
         for trial in (code, 0):
             name = f"xtalk_{neighbour}_{trial}"
-            run.simulate(name, xtalk_deck(run, neighbour, trial, reference, bits, duration, name))
             data = read_table(os.path.join(run.work, name + ".txt"), 2)
             if data[-1, 0] < duration * 0.999:
                 raise BenchError(f"{name}: ngspice stopped at {data[-1, 0]:.3e} s, short of {duration:.3e} s")
@@ -982,8 +1104,11 @@ def lane_run(run, model, bits, codes, trims, reference, reference_eye, timing):
         "ck2": s0_change + CK2_AFTER_S0 - timing["ck2_delay"],
     }
     run.simulate("lane", lane_deck(run, bits, codes, trims, reference["code"], clocks, duration))
-    figures = measure_lane(run, model, bits, codes, reference["level"], duration)
+    cpu = cpu_per_bit(run.usage, "lane", len(bits[1]))
+    with run.timed("lane_measure"):
+        figures = measure_lane(run, model, bits, codes, reference["level"], duration)
     figures["sample_phase_ps"] = (sample % (2 * UI)) * 1e12
+    figures["lane_cpu_s_per_bit"] = cpu
     # the bench's sampling instant against the centre of the transistor eye, within one UI
     offset = (sample - figures.pop("eye_centre_s") + UI / 2) % UI - UI / 2
     figures["sample_offset_ps"] = abs(offset) * 1e12
@@ -1061,8 +1186,8 @@ def main():
         run = Run()
         # training runs without noise, so only the model bench needs the slicer's own noise
         blocks = measure_blocks(run, timing=mode != "xtalk", slicer=mode == "model")
-        results = train_on_model(run, ("lane_training", "lane_wake") if mode == "model" else ("lane_training",))
-        trained = results["lane_training"]
+        with run.timed("training", children=True):
+            trained = train_on_model(run)["lane_training"]
         codes = (trained["vga1"], trained["vga3"])
         trims = (trained["trim0"], trained["trim180"])
         model = blocks["model"]
@@ -1080,15 +1205,24 @@ def main():
         }
         if mode == "model":
             figures["slicer_noise_mv"] = blocks["slicer_noise"] * 1e3
-            figures.update(model_figures(blocks, trained, results["lane_wake"]))
-            noisy = train_on_model(run, noisy=True, check=False)["lane_training"]
+            # wake and the noisy training run in Icarus beside the estimate
+            with run.timed("wake_and_noisy_training", children=True):
+                with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+                    wake = pool.submit(train_on_model, run, ("lane_wake",), folder="logic_wake")
+                    noisy = pool.submit(train_on_model, run, noisy=True, check=False)
+                    with run.timed("estimate"):
+                        figures.update(model_figures(blocks, trained))
+                    figures.update(wake_figures(wake.result()["lane_wake"]))
+                    noisy = noisy.result()["lane_training"]
             figures["trained_with_noise"] = int(noisy["trained"])
             figures["noisy_training_flags"] = noisy["flags"]
         elif mode == "xtalk":
             figures.update(xtalk_run(run, codes, trained["vref"]))
         else:
             timing = blocks["timing"]
-            _, _, reference_eye = model_eye(model, blocks["bits"], codes)
+            # the model's eye at the trained codes, which may differ from the model's own optimum
+            with run.timed("model_eye_trained"):
+                _, _, reference_eye = model_eye(model, blocks["bits"], codes)
             figures.update({
                 "clk_to_sample_ps": timing["sample_after_edge"] * 1e12,
                 "clk_to_q_ps": timing["q_after_edge"] * 1e12,
@@ -1096,6 +1230,7 @@ def main():
             })
             reference = {"code": trained["vref"], "level": float(blocks["levels"][trained["vref"]])}
             figures.update(lane_run(run, model, blocks["bits"], codes, trims, reference, reference_eye, timing))
+        run.save_usage()
         with open(os.path.join(run.work, "figures.json"), "w") as handle:
             json.dump(figures, handle, indent=2)
         for key, value in figures.items():

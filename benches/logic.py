@@ -17,7 +17,9 @@ def main():
     try:
         run = Run()
         measure_blocks(run, timing=False)
-        figures, lines = run_cases(link_from_blocks, os.path.join(run.work, "logic"))
+        with run.timed("cases", children=True):
+            figures, lines = run_cases(link_from_blocks, os.path.join(run.work, "logic"))
+        run.save_usage()
     except (BenchError, HarnessError) as error:
         print(f"logic bench error: {error}", file=sys.stderr)
         return 1

@@ -33,9 +33,17 @@ class FlipSearchTest(unittest.TestCase):
         early, late = lane.flip_search(inverted, -50e-12, 90e-12)
         self.assertGreater(abs((early + late) / 2 - 37.3e-12), 10e-12)
 
-    def test_short_round_fails(self):
-        with self.assertRaises(lane.BenchError):
-            lane.flip_search(lambda points: [True], -50e-12, 90e-12)
+    def test_same_span_as_three_points_a_round(self):
+        for flip in (-31.7e-12, 2.2e-12, 61.9e-12):
+            halves = lane.flip_search(slicer(flip), -50e-12, 90e-12, rounds=10, count=1)
+            quarters = lane.flip_search(slicer(flip), -50e-12, 90e-12, rounds=5, count=3)
+            self.assertAlmostEqual(halves[0], quarters[0], delta=1e-18)
+            self.assertAlmostEqual(halves[1], quarters[1], delta=1e-18)
+
+    def test_wrong_count_of_decisions_fails(self):
+        for answer in (lambda points: [True] * (len(points) - 1), lambda points: [True] * (len(points) + 1)):
+            with self.assertRaises(lane.BenchError):
+                lane.flip_search(answer, -50e-12, 90e-12)
 
 
 if __name__ == "__main__":

@@ -106,9 +106,9 @@ def run_cases(make_link, out_dir=None, cases=None):
     return figures, lines
 
 
-def run_training(make_link, out_dir, tests):
-    """Runs tests of the training module (lane_training, lane_wake) around make_link and
-    returns what they saved."""
+def run_training(make_link, out_dir, tests, extra=None):
+    """Runs tests of the training module (lane_training, lane_wake) around make_link, with
+    the variables in extra set for the simulator only, and returns what they saved."""
     sys.path.insert(0, HERE)
     os.makedirs(out_dir, exist_ok=True)
     names = {"lane_training": "training.json", "lane_wake": "wake.json"}
@@ -116,6 +116,7 @@ def run_training(make_link, out_dir, tests):
         if os.path.exists(os.path.join(out_dir, names[test])):
             os.remove(os.path.join(out_dir, names[test]))
     environment = simulator_environment(make_link, out_dir)
+    environment.update(extra or {})
     simulate("tb_rx_ctrl", RTL + [TESTBENCH], tests, out_dir, environment, module="training")
     results = {}
     for test in tests:
