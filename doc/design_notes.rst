@@ -565,6 +565,82 @@ Measure lines read as figures
    .meas statements print their own "name = value" lines, which the sign-off
    reads as figures. Fix: vector arithmetic and explicit echo lines.
 
+Lane bench at 2.9 CPU seconds a bit
+   The lane bench at ss took 1,295 CPU seconds, 958 of them in the transistor
+   lane run (2.90 s a bit over 330 bits), and the clock-to-sampling search 171
+   more. ngspice solved the lane with SPARSE 1.3, and every corner of the four
+   pwl transmitters and the four pulse clocks is a breakpoint, after which the
+   time step starts again at a tenth. The run therefore took 26,297 time
+   points where its 1 ps step limit needs 20,625. The search ran 16 decks with
+   all four clock buffers, three of them idle and unloaded. Fix: the lane and
+   xtalk decks use KLU, and the bench transmitters and clocks are behavioural
+   pwl sources, which set no breakpoints (20,634 points). The search decks
+   carry slicer 0's buffer alone, and each round tests one point and halves
+   the span, which ends on the same 0.14 ps span in 11 decks. The xtalk
+   bench's four runs go side by side, and the model bench's wake and noisy
+   training run beside its million-bit estimate. No tolerance or step limit
+   changed. The same runs after the change read the same codes, errors, bits,
+   clock delays, sampling instant and energy, an eye within 0.02 mV and
+   0.00002 UI and model agreement within 0.0002 (lane, also at 0.30 fF), the
+   same model figures, and residual ratios within 0.0002 (xtalk).
+
+   .. list-table:: CPU seconds at ss, before and after
+      :header-rows: 1
+
+      * - part
+        - lane
+        - model
+        - xtalk
+      * - transistor lane run, or the four xtalk runs
+        - 958, 668
+        -
+        - 585, 474
+      * - clock-to-sampling search, 17 and 12 decks
+        - 171, 90
+        - 164, 85
+        -
+      * - slicer noise (slicer deck's noise part)
+        -
+        - 201, 226
+        -
+      * - trim levels
+        - 61, 62
+        - 53, 59
+        - 52, 44
+      * - receiver AC, both decks
+        - 51, 56
+        - 45, 37
+        - 38, 48
+      * - bias settling
+        - 13, 14
+        - 17, 14
+        - 13, 12
+      * - DAC levels, tracking, receiver noise, DC transfers
+        - 7, 7
+        - 6, 6
+        - 5, 6
+      * - rx_ctrl in Icarus: training, wake, noisy training
+        - 14, 16
+        - 44, 52
+        - 12, 12
+      * - bench process: the lane model, estimate and eyes
+        - 21, 23
+        - 30, 30
+        - 15, 17
+      * - total
+        - 1,295, 936
+        - 560, 510
+        - 721, 612
+
+   The runs are ``LANE_WORKERS=1 signoff sim signoff/lane.toml BENCH --corner
+   ss`` under ``/usr/bin/time -v``, with BENCH lane, model and xtalk. Each
+   ngspice run's CPU comes from its own resource usage, and cpu.json in the run
+   folder lists them. LANE_WORKERS caps the ngspice processes of one run (3 by
+   default). The machine was shared, and the CPU of one run moved by about 15%
+   with its load (the same lane run read 1.93 and 2.02 s a bit). The slicer
+   noise part, about 40% of the model bench, comes from the slicer deck's own
+   .inc files and did not change.
+
 Logic
 -----
 
