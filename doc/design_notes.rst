@@ -581,7 +581,7 @@ Lane bench at 2.9 CPU seconds a bit
    training run beside its million-bit estimate. No tolerance or step limit
    changed. The same runs after the change read the same codes, errors, bits,
    clock delays, sampling instant and energy, an eye within 0.02 mV and
-   0.00002 UI and model agreement within 0.0002 (lane, also at 0.30 fF), the
+   0.00003 UI and model agreement within 0.0002 (lane, also at 0.30 fF), the
    same model figures, and residual ratios within 0.0002 (xtalk).
 
    .. list-table:: CPU seconds at ss, before and after
