@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(LEAVES))
 
-.PHONY: all venv netlists channel stimulus lane rtl logic test signoff plots budget clean
+.PHONY: all venv netlists channel stimulus lane lane_8g rtl logic test signoff plots budget clean
 
 all: netlists channel stimulus
 
@@ -33,6 +33,10 @@ build/stimulus/prbs7_%g.pwl: scripts/prbs_pwl.py
 
 lane: all
 	signoff sim signoff/lane.toml lane --corner tt
+
+# the three corners side by side, one ngspice process each
+lane_8g: all rtl
+	LANE_WORKERS=1 signoff sim signoff/lane.toml lane_8g --corner tt,ss,ff -j 3
 
 # slang must report no warning, and no latch may survive synthesis
 rtl: build/rtl/rx_ctrl.log

@@ -2,7 +2,7 @@
 """Lane bench: block simulations at the corner, the lane model, then the
 transistor lane through the coupled channel.
 
-usage: lane.py model|lane|xtalk
+usage: lane.py model|lane|xtalk|lane_8g
 
 Runs inside a signoff command bench: SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR and the corner parameters come from the environment. Prints
@@ -57,10 +57,12 @@ WAKE_FAILED_NS = 40000
 XTALK_BITS = 160
 XTALK_SETTLE = 40
 
-# demux timing, from spice/demux.sp: with t0 the instant at which s0 takes the
-# first bit of a word, ck4 rises at t0 + 97 ps and ck2 at t0 + 312.5 ps
-CK4_AFTER_S0 = 97e-12
-CK2_AFTER_S0 = 312.5e-12
+# demux timing, from spice/demux.sp: with t0 the instant at which s0 takes the first bit of a
+# word, ck4 rises in the middle of the overlap of s0 and s180 (t0 + 1.5 UI), late by half the
+# flip-flop setup, and ck2 in the middle of the overlap of the ck4 and ck4b streams, one
+# clock-to-q after them (t0 + 97 ps and t0 + 312.5 ps at 16 Gb/s)
+HALF_SETUP = 3.25e-12
+DEMUX_CLOCK_TO_Q = 28e-12
 
 # delay search of the clock-to-sampling instant: each round halves the span, 140 ps / 2^10
 # after ten rounds
@@ -673,14 +675,26 @@ def clock_buffer(instance, supply, ground):
     raise BenchError(f"spice/clocks.sp places no {instance}")
 
 
-def clock_timing(run):
-    """Bench 8 GHz edge to the slicer's sampling instant and to its output, and the
-    4 and 2 GHz clock buffers' delays, with the buffers, slicers and demux as in the lane."""
+def ck4_after_s0(ui):
+    return 1.5 * ui + HALF_SETUP
+
+
+def ck2_after_s0(ui):
+    return ck4_after_s0(ui) + 3 * ui + DEMUX_CLOCK_TO_Q
+
+
+def clock_timing(run, rate=RATES[0]):
+    """Bench slicer clock edge to the slicer's sampling instant and to its output, and the
+    demux clock buffers' delays, with the buffers, slicers and demux as in the lane and
+    every clock at its frequency for rate (8, 4 and 2 GHz at 16 Gb/s)."""
     vdd = run.corner.vdd
-    period = 2 * UI
+    period = 2 / rate
     edge = 10e-12
     first_edge = 150e-12
     target = first_edge + 2 * period
+    # the run ends before the next clock edge and off the 0.25 ps step grid, because ngspice failed
+    # to converge on the last step of runs that ended on the grid (ff with the halved clocks)
+    stop = target + period - 15.1e-12
 
     def clock(name, node, hertz, at):
         half = 0.5 / hertz
@@ -692,14 +706,14 @@ def clock_timing(run):
         high = vdd / 2 + STEP_AMPLITUDE / 2
         lines = [
             "vdd2 vdd2 0 {vdd}",
-            clock("c8a", "ck8a", 8e9, first_edge),
+            clock("c8a", "ck8a", rate / 2, first_edge),
             "ven en 0 {vdd}",
         ]
         if full:
             lines += [
-                clock("c8b", "ck8b", 8e9, first_edge + period / 2),
-                clock("c4", "ck4", 4e9, first_edge),
-                clock("c2", "ck2", 2e9, first_edge),
+                clock("c8b", "ck8b", rate / 2, first_edge + period / 2),
+                clock("c4", "ck4", rate / 4, first_edge),
+                clock("c2", "ck2", rate / 8, first_edge),
                 "xclocks ck8a ck8b ck4 ck2 en c0 c180 k4 k4b k2 k2b vdd2 0 clocks",
             ]
         else:
@@ -734,7 +748,7 @@ def clock_timing(run):
                 "echo \"k4delay = $&k4\"",
                 "echo \"k2delay = $&k2\"",
             ]
-        lines += [".control", "save " + " ".join(probes), f"tran 0.25p {target + period:.5e}"] + measures + [
+        lines += [".control", "save " + " ".join(probes), f"tran 0.25p {stop:.5e}"] + measures + [
             "let last = length(v(q0)) - 1",
             "let final = v(q0)[last]",
             "echo \"final = $&final\"",
@@ -754,15 +768,16 @@ def clock_timing(run):
 
     early = target - SEARCH_BEFORE
     late = target + SEARCH_AFTER
+    prefix = "timing" if rate == RATES[0] else f"timing_{rate / 1e9:g}g"
 
     # the full deck at the early end is slow, so it runs beside the rounds and is checked after them
     rounds = []
     late_decision = []
 
     def decide(points):
-        jobs = [(f"timing_{len(rounds)}_{index}", deck(point, False)) for index, point in enumerate(points)]
+        jobs = [(f"{prefix}_{len(rounds)}_{index}", deck(point, False)) for index, point in enumerate(points)]
         if not rounds:
-            jobs.insert(0, ("timing_late", deck(late, False)))
+            jobs.insert(0, (f"{prefix}_late", deck(late, False)))
         texts = run.simulate_all(jobs)
         if not rounds:
             late_decision.append(decided(texts.pop(0)))
@@ -770,7 +785,7 @@ def clock_timing(run):
         return [decided(text) for text in texts]
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        full = pool.submit(run.simulate, "timing_early", deck(early, True))
+        full = pool.submit(run.simulate, f"{prefix}_early", deck(early, True))
         early, late = flip_search(decide, early, late)
         early_text = full.result()
     decided_late = late_decision[0]
@@ -811,13 +826,14 @@ def choose_codes(model, bits):
     return codes, ratios
 
 
-def model_eye(model, bits, codes):
-    duration = len(bits[0]) * UI
-    times, _ = lanemodel.transmitter(bits[1], model.corner, STEP, duration)
-    sources = [lanemodel.transmitter(lane_bits, model.corner, STEP, duration)[1] for lane_bits in bits]
+def model_eye(model, bits, codes, rate=RATES[0]):
+    ui = 1 / rate
+    duration = len(bits[0]) * ui
+    times, _ = lanemodel.transmitter(bits[1], model.corner, STEP, duration, ui)
+    sources = [lanemodel.transmitter(lane_bits, model.corner, STEP, duration, ui)[1] for lane_bits in bits]
     wave = model.replay(sources, STEP, "slicer", codes)
     count = len(bits[1]) - FIRST_COUNTED - MAX_LATENCY - 4
-    found = measure.eye(times, wave, bits[1], UI, model.corner.txedge / 2, FIRST_COUNTED, count, MAX_LATENCY)
+    found = measure.eye(times, wave, bits[1], ui, model.corner.txedge / 2, FIRST_COUNTED, count, MAX_LATENCY)
     return times, wave, found
 
 
@@ -837,9 +853,10 @@ def link_from_blocks(rate):
     return lanelink.Link(lanelink.load_params(link_file(folder, rate)), seed=1, noisy=noisy)
 
 
-def measure_blocks(run, timing=True, slicer=False):
-    """Every block simulation that the model takes at the corner. With slicer set, the
-    slicer's own noise joins the receiver's in the model's noise."""
+def measure_blocks(run, timing=True, slicer=False, clock_rate=RATES[0]):
+    """Every block simulation that the model takes at the corner. With timing set, the clock
+    timing runs with the clocks of clock_rate. With slicer set, the slicer's own noise joins
+    the receiver's in the model's noise."""
     slicer_run = start_slicer_noise(run) if slicer else None
     bits = lanemodel.stimulus(TX_BITS)
 
@@ -847,7 +864,7 @@ def measure_blocks(run, timing=True, slicer=False):
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         beside = {"trims": pool.submit(trim_levels, run), "poles": pool.submit(tracking_poles, run),
                   "settle": pool.submit(bias_settle, run)}
-        timed = pool.submit(clock_timing, run) if timing else None
+        timed = pool.submit(clock_timing, run, clock_rate) if timing else None
         levels = dac_levels(run)
         # the AC operating point takes the DAC code nearest the tap's data mean
         start = int(np.argmin(np.abs(levels - tap_mean(run.corner))))
@@ -899,10 +916,11 @@ def train_on_model(run, tests=("lane_training",), noisy=False, check=True, folde
     folder = os.path.join(run.work, folder or ("logic_noisy" if noisy else "logic"))
     results = harness.run_training(lane.link_from_blocks, folder, list(tests),
                                    {"LANE_LINK_NOISY": "1" if noisy else "0"})
-    trained = results["lane_training"] if "lane_training" in results else None
-    if check and trained is not None and not trained["trained"]:
-        raise BenchError(f"the logic did not train on the model: step {trained['state']}, "
-                         f"flags 0x{trained['flags']:03x}")
+    for test in ("lane_training", "lane_rate_switch"):
+        trained = results.get(test)
+        if check and trained is not None and not trained["trained"]:
+            raise BenchError(f"{test}: the logic did not hold trained codes on the model: step "
+                             f"{trained['state']}, flags 0x{trained['flags']:03x}")
     return results
 
 
@@ -954,7 +972,7 @@ def clock_source(name, node, hertz, at, vdd, duration):
     return bench_source(name, f"{name}_src", points) + f"\nr{name} {name}_src {node} 50"
 
 
-def line_rig(run, bits):
+def line_rig(run, bits, ui=UI):
     """Bench transmitters, pads and the coupled channel, the neighbours' front ends and
     lane 4's bench termination. A lane whose bits are None sits at its mid level."""
     c = run.corner
@@ -968,7 +986,7 @@ def line_rig(run, bits):
         if lane_bits is None:
             lines.append(f"vtx{lane} tx{lane} 0 {{vdd - txswing}}")
         else:
-            lines.append(bench_source(f"tx{lane}", f"tx{lane}", lanemodel.pwl_points(lane_bits, c)))
+            lines.append(bench_source(f"tx{lane}", f"tx{lane}", lanemodel.pwl_points(lane_bits, c, ui)))
         lines.append(f"rtx{lane} tx{lane} n{lane} {{txres}}")
         lines.append(f"cnear{lane} n{lane} 0 {{padcap}}")
         lines.append(f"cfar{lane} f{lane} 0 {{padcap}}")
@@ -991,13 +1009,13 @@ def code_pins(codes):
     return " ".join("hi" if (code >> shift) & 1 else "lo" for code in codes for shift in (2, 1, 0))
 
 
-def lane_deck(run, bits, codes, trims, reference, clocks, duration):
+def lane_deck(run, bits, codes, trims, reference, clocks, duration, rate=RATES[0]):
     c = run.corner
-    lines = line_rig(run, bits)
+    lines = line_rig(run, bits, 1 / rate)
     for name, period_at in (("c8a", clocks["ck8a"]), ("c8b", clocks["ck8b"])):
-        lines.append(clock_source(name, "ck" + name[1:], 8e9, period_at, c.vdd, duration))
-    lines.append(clock_source("c4", "ck4", 4e9, clocks["ck4"], c.vdd, duration))
-    lines.append(clock_source("c2", "ck2", 2e9, clocks["ck2"], c.vdd, duration))
+        lines.append(clock_source(name, "ck" + name[1:], rate / 2, period_at, c.vdd, duration))
+    lines.append(clock_source("c4", "ck4", rate / 4, clocks["ck4"], c.vdd, duration))
+    lines.append(clock_source("c2", "ck2", rate / 8, clocks["ck2"], c.vdd, duration))
 
     trim = " ".join("hi" if (code >> bit) & 1 else "lo" for code in trims for bit in range(6, -1, -1))
     lines += [
@@ -1090,33 +1108,35 @@ def received_bits(data, vdd):
     return np.array(words, dtype=np.int8).ravel(), len(words)
 
 
-def lane_run(run, model, bits, codes, trims, reference, reference_eye, timing):
+def lane_run(run, model, bits, codes, trims, reference, reference_eye, timing, rate=RATES[0]):
     c = run.corner
-    duration = len(bits[1]) * UI
+    ui = 1 / rate
+    duration = len(bits[1]) * ui
     # slicer 0 takes even bits: its clock edge comes early by the clock-to-sampling delay
-    sample = c.txedge / 2 + reference_eye.latency * UI + reference_eye.phase
+    sample = c.txedge / 2 + reference_eye.latency * ui + reference_eye.phase
     ck8a = sample - timing["sample_after_edge"]
     s0_change = ck8a + timing["q_after_edge"]
     clocks = {
         "ck8a": ck8a,
-        "ck8b": ck8a + UI,
-        "ck4": s0_change + CK4_AFTER_S0 - timing["ck4_delay"],
-        "ck2": s0_change + CK2_AFTER_S0 - timing["ck2_delay"],
+        "ck8b": ck8a + ui,
+        "ck4": s0_change + ck4_after_s0(ui) - timing["ck4_delay"],
+        "ck2": s0_change + ck2_after_s0(ui) - timing["ck2_delay"],
     }
-    run.simulate("lane", lane_deck(run, bits, codes, trims, reference["code"], clocks, duration))
+    run.simulate("lane", lane_deck(run, bits, codes, trims, reference["code"], clocks, duration, rate))
     cpu = cpu_per_bit(run.usage, "lane", len(bits[1]))
     with run.timed("lane_measure"):
-        figures = measure_lane(run, model, bits, codes, reference["level"], duration)
-    figures["sample_phase_ps"] = (sample % (2 * UI)) * 1e12
+        figures = measure_lane(run, model, bits, codes, reference["level"], duration, rate)
+    figures["sample_phase_ps"] = (sample % (2 * ui)) * 1e12
     figures["lane_cpu_s_per_bit"] = cpu
     # the bench's sampling instant against the centre of the transistor eye, within one UI
-    offset = (sample - figures.pop("eye_centre_s") + UI / 2) % UI - UI / 2
+    offset = (sample - figures.pop("eye_centre_s") + ui / 2) % ui - ui / 2
     figures["sample_offset_ps"] = abs(offset) * 1e12
     return figures
 
 
-def measure_lane(run, model, bits, codes, dac_level, duration):
+def measure_lane(run, model, bits, codes, dac_level, duration, rate=RATES[0]):
     c = run.corner
+    ui = 1 / rate
     slicer = read_table(os.path.join(run.work, "lane_slicer.txt"), 2)
     demux = read_table(os.path.join(run.work, "lane_demux.txt"), 9)
     supply = read_table(os.path.join(run.work, "lane_supply.txt"), 3)
@@ -1128,11 +1148,11 @@ def measure_lane(run, model, bits, codes, dac_level, duration):
     differential = slicer[:, 1] - slicer[:, 3]
     start = c.txedge / 2
     count = len(bits[1]) - FIRST_COUNTED - MAX_LATENCY - 4
-    eye = measure.eye(times, differential, bits[1], UI, start, FIRST_COUNTED, count, MAX_LATENCY)
+    eye = measure.eye(times, differential, bits[1], ui, start, FIRST_COUNTED, count, MAX_LATENCY)
 
     received, words = received_bits(demux, c.vdd)
     alignment = measure.align(received, bits[1], 8 * 12)
-    first_time = start + (FIRST_COUNTED + eye.latency) * UI
+    first_time = start + (FIRST_COUNTED + eye.latency) * ui
     # bits counted: those that left the transmitter after the first counted one
     counted_from = FIRST_COUNTED
     errors = int(np.count_nonzero(
@@ -1142,7 +1162,7 @@ def measure_lane(run, model, bits, codes, dac_level, duration):
 
     supply_times = supply[:, 0]
     reference = supply[:, 3]
-    window_end = start + (FIRST_COUNTED + eye.latency + count) * UI
+    window_end = start + (FIRST_COUNTED + eye.latency + count) * ui
     # vref comes from the DAC: it must sit at the DAC's own level and stay there
     reference_offset = float(np.interp(first_time, supply_times, reference)) - dac_level
     if abs(reference_offset) > REFERENCE_LIMIT:
@@ -1156,16 +1176,16 @@ def measure_lane(run, model, bits, codes, dac_level, duration):
     power = measure.average_power(supply_times, -supply[:, 1], c.vdd, first_time, window_end)
     power += 20e-6 * c.vdd
 
-    model_wave = model.replay([lanemodel.transmitter(lane_bits, c, STEP, duration)[1] for lane_bits in bits],
+    model_wave = model.replay([lanemodel.transmitter(lane_bits, c, STEP, duration, ui)[1] for lane_bits in bits],
                               STEP, "slicer", codes)
     model_times = np.arange(len(model_wave)) * STEP
-    replayed = measure.eye_at(model_times, model_wave, bits[1], UI, start, eye)
+    replayed = measure.eye_at(model_times, model_wave, bits[1], ui, start, eye)
     return {
         "errors": errors,
         "bits": compared,
         "eye_height_mv": eye.height * 1e3,
         "eye_width_ui": eye.width_ui,
-        "energy_pj": power / lanemodel.RATE * 1e12,
+        "energy_pj": power / rate * 1e12,
         "model_eye_error": measure.agreement(replayed, eye),
         "model_eye_height_mv": replayed.height * 1e3,
         "vref_offset_mv": reference_offset * 1e3,
@@ -1173,21 +1193,26 @@ def measure_lane(run, model, bits, codes, dac_level, duration):
         "latency_bits": alignment.latency,
         "words": words,
         "eye_phase_ps": eye.phase * 1e12,
-        "eye_centre_ps": ((start + eye.phase) % UI) * 1e12,
+        "eye_centre_ps": ((start + eye.phase) % ui) * 1e12,
         "eye_centre_s": start + eye.phase,
     }
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane", "xtalk"):
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane", "xtalk", "lane_8g"):
         sys.exit(__doc__)
     mode = sys.argv[1]
     try:
         run = Run()
         # training runs without noise, so only the model bench needs the slicer's own noise
-        blocks = measure_blocks(run, timing=mode != "xtalk", slicer=mode == "model")
+        # the 8 Gb/s run takes the codes trained at 16 Gb/s and held after the switch to 8 Gb/s
+        rate = RATES[1] if mode == "lane_8g" else RATES[0]
+        blocks = measure_blocks(run, timing=mode != "xtalk", slicer=mode == "model", clock_rate=rate)
         with run.timed("training", children=True):
-            trained = train_on_model(run)["lane_training"]
+            if mode == "lane_8g":
+                trained = train_on_model(run, ("lane_rate_switch",))["lane_rate_switch"]
+            else:
+                trained = train_on_model(run)["lane_training"]
         codes = (trained["vga1"], trained["vga3"])
         trims = (trained["trim0"], trained["trim180"])
         model = blocks["model"]
@@ -1203,6 +1228,10 @@ def main():
             "model_residual_3": float(blocks["model_ratios"][3][codes[1]]),
             "receiver_noise_mv": blocks["receiver_noise"] * 1e3,
         }
+        if mode == "lane_8g":
+            figures["rate_register"] = trained["rate_register"]
+            figures["codes_held"] = int(all(trained[name] == trained["trained_16g"][name]
+                                            for name in ("vga1", "vga3", "trim0", "trim180", "vref")))
         if mode == "model":
             figures["slicer_noise_mv"] = blocks["slicer_noise"] * 1e3
             # wake and the noisy training run in Icarus beside the estimate
@@ -1222,14 +1251,15 @@ def main():
             timing = blocks["timing"]
             # the model's eye at the trained codes, which may differ from the model's own optimum
             with run.timed("model_eye_trained"):
-                _, _, reference_eye = model_eye(model, blocks["bits"], codes)
+                _, _, reference_eye = model_eye(model, blocks["bits"], codes, rate)
             figures.update({
                 "clk_to_sample_ps": timing["sample_after_edge"] * 1e12,
                 "clk_to_q_ps": timing["q_after_edge"] * 1e12,
                 "model_lane_eye_mv": reference_eye.height * 1e3,
             })
             reference = {"code": trained["vref"], "level": float(blocks["levels"][trained["vref"]])}
-            figures.update(lane_run(run, model, blocks["bits"], codes, trims, reference, reference_eye, timing))
+            figures.update(lane_run(run, model, blocks["bits"], codes, trims, reference, reference_eye, timing,
+                                    rate))
         run.save_usage()
         with open(os.path.join(run.work, "figures.json"), "w") as handle:
             json.dump(figures, handle, indent=2)

@@ -58,24 +58,24 @@ class Receiver:
     after_curve: tuple = None
 
 
-def transmitter(bits, corner, step, duration):
+def transmitter(bits, corner, step, duration, ui=UI):
     """Open-circuit voltage of a bench transmitter on a time grid, as pwl_points gives it."""
     times = np.arange(0, duration, step)
-    points = pwl_points(bits, corner)
+    points = pwl_points(bits, corner, ui)
     return times, np.interp(times, [time for time, _ in points], [value for _, value in points])
 
 
-def pwl_points(bits, corner):
+def pwl_points(bits, corner, ui=UI):
     """Corner points of a bench transmitter: mid level at time zero, then bit k from
-    k*UI, each edge txedge long."""
+    k*ui, each edge txedge long."""
     points = [(0.0, corner.vdd - corner.txswing)]
     level = points[0][1]
     for index, bit in enumerate(bits):
         target = corner.vdd if bit else corner.vdd - 2 * corner.txswing
         if target != level:
             if index > 0:
-                points.append((index * UI, level))
-            points.append((index * UI + corner.txedge, target))
+                points.append((index * ui, level))
+            points.append((index * ui + corner.txedge, target))
             level = target
     return points
 

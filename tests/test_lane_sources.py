@@ -8,6 +8,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import lane  # noqa: E402
+from model import lane as lanemodel  # noqa: E402
 
 
 def crossings(points, level, rising):
@@ -53,6 +54,39 @@ class BenchSourceTest(unittest.TestCase):
     def test_line(self):
         line = lane.bench_source("tx2", "tx2", [(0.0, 0.3), (15e-12, 0.7)])
         self.assertEqual(line, "btx2 tx2 0 v = pwl(time, 0.000000e+00, 0.300000, 1.500000e-11, 0.700000)")
+
+
+class TransmitterTest(unittest.TestCase):
+    corner = lanemodel.Corner("tt", 0.7, 1.0, 1.0, 0.4, 15e-12, 50.0, 150e-15)
+
+    def test_bit_edges_at_either_rate(self):
+        bits = [1, 1, 0, 1]
+        for ui in (62.5e-12, 125e-12):
+            points = lanemodel.pwl_points(bits, self.corner, ui)
+            expected = [(0.0, 0.3), (15e-12, 0.7), (2 * ui, 0.7), (2 * ui + 15e-12, -0.1),
+                        (3 * ui, -0.1), (3 * ui + 15e-12, 0.7)]
+            self.assertTrue(np.allclose(points, expected, rtol=0, atol=1e-15))
+
+    def test_sampled_transmitter_follows_the_points(self):
+        times, wave = lanemodel.transmitter([0, 1], self.corner, 0.5e-12, 250e-12, 125e-12)
+        self.assertAlmostEqual(wave[np.searchsorted(times, 100e-12)], -0.1)
+        self.assertAlmostEqual(wave[np.searchsorted(times, 132.5e-12)], 0.3)
+        self.assertAlmostEqual(wave[-1], 0.7)
+
+
+class DemuxTimingTest(unittest.TestCase):
+    def test_sixteen_gigabit_instants(self):
+        self.assertAlmostEqual(lane.ck4_after_s0(62.5e-12), 97e-12, delta=1e-16)
+        self.assertAlmostEqual(lane.ck2_after_s0(62.5e-12), 312.5e-12, delta=1e-16)
+
+    def test_eight_gigabit_instants_keep_their_place_in_the_overlaps(self):
+        ui = 125e-12
+        # s180 changes at t0 + ui and s0 again at t0 + 2 ui
+        self.assertAlmostEqual(lane.ck4_after_s0(ui) - lane.HALF_SETUP, 1.5 * ui, delta=1e-16)
+        # the ck4b stream changes 2 ui after the ck4 stream, and both then hold for 2 ui
+        opens = lane.ck4_after_s0(ui) + 2 * ui + lane.DEMUX_CLOCK_TO_Q
+        self.assertAlmostEqual(lane.ck2_after_s0(ui), opens + ui, delta=1e-16)
+        self.assertAlmostEqual(lane.ck2_after_s0(ui), 593.75e-12, delta=1e-16)
 
 
 class ClockBufferTest(unittest.TestCase):

@@ -111,7 +111,7 @@ def run_training(make_link, out_dir, tests, extra=None):
     the variables in extra set for the simulator only, and returns what they saved."""
     sys.path.insert(0, HERE)
     os.makedirs(out_dir, exist_ok=True)
-    names = {"lane_training": "training.json", "lane_wake": "wake.json"}
+    names = {"lane_training": "training.json", "lane_wake": "wake.json", "lane_rate_switch": "rate_switch.json"}
     for test in tests:
         if os.path.exists(os.path.join(out_dir, names[test])):
             os.remove(os.path.join(out_dir, names[test]))

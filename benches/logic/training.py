@@ -11,6 +11,8 @@ SHORT_IDLE_NS = 1000
 # a long idle: with the reference on the DAC nothing is held, so its length must not matter
 LONG_IDLE_NS = 100000
 RATE_REGISTER = {16e9: 16, 8e9: 32}
+# time that the trained logic runs at 8 Gb/s before its codes are read
+HOLD_NS = 2000
 
 
 def save(name, values):
@@ -49,6 +51,34 @@ async def lane_training(dut):
     save("training.json", result)
     await Timer(10, "ns")
     assert result["trained"], f"training ended in step {result['state']} with flags 0x{result['flags']:03x}"
+
+
+@cocotb.test()
+async def lane_rate_switch(dut):
+    bench, trained = await train(dut, 16e9)
+    await bench.write(A_RATE, RATE_REGISTER[8e9])
+    bench.link = link_factory()(8e9)
+    dut.half_ps.value = round(250 * 16e9 / 8e9)
+    await Timer(HOLD_NS, "ns")
+    flags = await bench.read(A_FLAGS)
+    rate = await bench.read(A_RATE)
+    now = bench.now
+    result = {
+        "trained": bool(trained["trained"] and now.controls.trained and not now.fault),
+        "state": now.state,
+        "flags": flags,
+        "rate_register": rate,
+        "trim0": now.controls.trim0,
+        "trim180": now.controls.trim180,
+        "vga1": now.controls.vga1,
+        "vga3": now.controls.vga3,
+        "vref": now.controls.vref,
+        "trained_16g": trained,
+    }
+    bench.stop()
+    save("rate_switch.json", result)
+    await Timer(10, "ns")
+    assert result["trained"], f"after the switch to 8 Gb/s in step {result['state']} with flags 0x{flags:03x}"
 
 
 @cocotb.test()
