@@ -193,6 +193,75 @@ and follows the open region across the ends of the UI.
 The eyes are the lane bench runs at tt and ss, drawn by ``make plots``
 (``scripts/plots.py eye``).
 
+8 Gb/s
+~~~~~~
+
+The transistor lane also runs at 8 Gb/s on the codes trained at 16 Gb/s. The
+logic trains on the lane model at 16 Gb/s, RATE is then written to 32 and the
+bench's logic clock and lane model move to 8 Gb/s. The codes that the logic
+holds 2 us later drive the transistor run, and at every corner they are the
+codes it trained. Every clock is halved: the slicers take 4 GHz on two phases
+and the demux 2 and 1 GHz, each from a bench source behind 50 ohm with 10 ps
+edges. The 4 GHz phase is the model's best sampling instant at 8 Gb/s less the
+clock-to-sampling delay simulated with the halved clocks, and the demux clocks
+keep their places in the overlaps of the slicer and first-level outputs. The
+transmitters send the same 330 bits as at 16 Gb/s, now 125 ps each. Errors are
+counted over the bits compared from the 24th bit sent, and the eye over 262
+bits from the same bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at 8 Gb/s
+     - tt
+     - ss
+     - ff
+   * - bit errors, transistors
+     - 0
+     - 0
+     - 0
+   * - bits compared, transistors
+     - 288
+     - 288
+     - 288
+   * - eye height at the slicer input, differential, transistors
+     - 152.3 mV
+     - 164.7 mV
+     - 147.3 mV
+   * - eye width at the slicer input, transistors
+     - 0.747 UI
+     - 0.749 UI
+     - 0.729 UI
+   * - energy per bit of lane 2, transistors
+     - 0.606 pJ/bit
+     - 0.528 pJ/bit
+     - 0.690 pJ/bit
+   * - relative difference of model and transistor eye heights
+     - 0.092
+     - 0.171
+     - 0.011
+   * - codes held: VGA lane 1 and lane 3, trims, reference DAC, *model*
+     - 5, 3; 63, 63; 30
+     - 5, 3; 63, 63; 34
+     - 5, 3; 64, 64; 27
+   * - bench edge to the slicer's sampling instant, 4 GHz clock
+     - 22.0 ps
+     - 27.2 ps
+     - 19.0 ps
+   * - sampling instant against the transistor eye centre
+     - 1.95 ps
+     - 0.00 ps
+     - 1.95 ps
+
+The tt and ss runs are ``make lane_8g``, which runs ``LANE_WORKERS=1 signoff
+sim signoff/lane.toml lane_8g --corner tt,ss,ff -j 3``. At ff that run stopped
+in the clock-to-sampling search (doc/design_notes.rst, Lane), and the ff column
+is ``LANE_WORKERS=1 signoff sim signoff/lane.toml lane_8g --corner ff --out
+build/signoff/lane_8g_ff`` after the fix, which leaves the tt and ss delays as
+they were. The tt and ss runs took 26 minutes side by side and the ff run 29
+minutes, with 3.9 to 4.4 CPU seconds for each 8 Gb/s bit of the transistor
+run. No row reads these figures, so CI does not run the bench.
+
 Crosstalk
 ~~~~~~~~~
 

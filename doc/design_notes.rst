@@ -700,6 +700,15 @@ Time step too small at ff
    With a 2 ps largest step the ff lane run stopped at 100 ps on lane 1's pad.
    Fix: 1 ps, as the first runs used.
 
+Clock search stopped at ff with the clocks halved
+   In the first 8 Gb/s run one deck of the clock-to-sampling search at ff
+   stopped on its last time point (900 ps) with a time step too small, about
+   200 ps after the slicer had decided. The same deck failed at 6 of 9 stop
+   times on the 0.25 ps step grid and ran at all 4 stop times off it. Fix: the
+   search decks end 15.1 ps before the next clock edge (509.9 ps at 16 Gb/s
+   instead of 525 ps). The search then gives the same delays as before at tt,
+   ss and ff at 16 Gb/s, and at tt and ss at 8 Gb/s.
+
 Second front end closed the eye
    With the linear SDC (gain 0.85 to 0.91), the canceller at 2.5 GHz with the
    adder at its old gain of 0.33 and the CTLE at 16.75 dB of peaking (DC gain
