@@ -636,10 +636,13 @@ Lane bench at 2.9 CPU seconds a bit
    ss`` under ``/usr/bin/time -v``, with BENCH lane, model and xtalk. Each
    ngspice run's CPU comes from its own resource usage, and cpu.json in the run
    folder lists them. LANE_WORKERS caps the ngspice processes of one run (3 by
-   default). The machine was shared, and the CPU of one run moved by about 15%
-   with its load (the same lane run read 1.93 and 2.02 s a bit). The slicer
-   noise part, about 40% of the model bench, comes from the slicer deck's own
-   .inc files and did not change.
+   default). The machine was shared, and the CPU of a Newton iteration of the
+   same deck ranged from 7.8 to 14.7 ms with its load, so the lane run read
+   1.93 and 2.02 s a bit at ss and 2.74 s a bit at tt (3.06 before) in
+   different runs. Run side by side on the same machine, the first 2 ns of the
+   tt lane run took 140 CPU seconds before the change and 99 after (8,015 and
+   6,743 Newton iterations). The slicer noise part, about 40% of the model
+   bench, comes from the slicer deck's own .inc files and did not change.
 
 Logic
 -----
