@@ -2,7 +2,7 @@
 """Lane bench: block simulations at the corner, the lane model, then the
 transistor lane through the coupled channel.
 
-usage: lane.py model|lane|xtalk
+usage: lane.py model|lane|xtalk|lane_8g
 
 Runs inside a signoff command bench: SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR and the corner parameters come from the environment. Prints
@@ -10,11 +10,15 @@ figures as "name = value" and exits non-zero when a simulation or a check fails.
 """
 
 import concurrent.futures
+import contextlib
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
+import threading
+import time
 
 import numpy as np
 
@@ -53,19 +57,24 @@ WAKE_FAILED_NS = 40000
 XTALK_BITS = 160
 XTALK_SETTLE = 40
 
-# demux timing, from spice/demux.sp: with t0 the instant at which s0 takes the
-# first bit of a word, ck4 rises at t0 + 97 ps and ck2 at t0 + 312.5 ps
-CK4_AFTER_S0 = 97e-12
-CK2_AFTER_S0 = 312.5e-12
+# demux timing, from spice/demux.sp: with t0 the instant at which s0 takes the first bit of a
+# word, ck4 rises in the middle of the overlap of s0 and s180 (t0 + 1.5 UI), late by half the
+# flip-flop setup, and ck2 in the middle of the overlap of the ck4 and ck4b streams, one
+# clock-to-q after them (t0 + 97 ps and t0 + 312.5 ps at 16 Gb/s)
+HALF_SETUP = 3.25e-12
+DEMUX_CLOCK_TO_Q = 28e-12
 
-# delay search of the clock-to-sampling instant: each round runs its points side by side and
-# narrows the span to one of its gaps, 140 ps / 4^5 after five rounds
-SEARCH_ROUNDS = 5
-SEARCH_POINTS = 3
+# delay search of the clock-to-sampling instant: each round halves the span, 140 ps / 2^10
+# after ten rounds
+SEARCH_ROUNDS = 10
+SEARCH_POINTS = 1
 # the sampling instant is searched from 50 ps before to 90 ps after the bench edge
 SEARCH_BEFORE = 50e-12
 SEARCH_AFTER = 90e-12
 STEP_AMPLITUDE = 0.02
+
+# ngspice processes of one run at a time, unless LANE_WORKERS sets another count
+WORKERS = 3
 
 
 class BenchError(RuntimeError):
@@ -86,6 +95,9 @@ class Run:
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.work = os.environ["SIGNOFF_DIR"]
         self.corner = lanemodel.Corner.from_environment(os.environ)
+        self.slots = threading.BoundedSemaphore(int(os.environ.get("LANE_WORKERS", WORKERS)))
+        self.lock = threading.Lock()
+        self.usage = {}
         with open(os.path.join(self.work, ".spiceinit"), "w") as handle:
             handle.write(f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
             handle.write("set num_threads=1\n")
@@ -95,33 +107,89 @@ class Run:
         lines += [f".include {os.path.join(ROOT, 'spice', level + '.sp')}" for level in LEVELS]
         return "\n".join(lines)
 
+    def ngspice(self, name, deck):
+        """Runs one deck in its own ngspice process, at most WORKERS at a time, keeps its CPU
+        and wall seconds under name, and returns its exit code and log."""
+        log = os.path.join(self.work, name + ".log")
+        with self.slots:
+            code, cpu, wall = run_process(["ngspice", "-b", deck], self.work, log)
+        self.record(name, cpu, wall)
+        return code, log
+
     def simulate(self, name, body):
         return self.simulate_all([(name, body)])[0]
 
     def simulate_all(self, jobs):
-        """Runs the decks side by side, one ngspice process each, and returns their logs."""
-        started = []
+        """Runs the decks side by side and returns their logs."""
+        decks = []
         for name, body in jobs:
             deck = os.path.join(self.work, name + ".sp")
             with open(deck, "w") as handle:
                 handle.write(f"{name}\n{self.includes()}\n{body}\n.end\n")
-            log = os.path.join(self.work, name + ".log")
-            handle = open(log, "w")
-            process = subprocess.Popen(["ngspice", "-b", deck], cwd=self.work, stdout=handle,
-                                       stderr=subprocess.STDOUT)
-            started.append((name, log, handle, process))
+            decks.append((name, deck))
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
+            finished = list(pool.map(lambda job: self.ngspice(*job), decks))
         texts = []
         failed = []
-        for name, log, handle, process in started:
-            process.wait()
-            handle.close()
+        for (name, _), (code, log) in zip(decks, finished):
             text = open(log).read()
-            if process.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE) or "aborted" in text:
+            if code != 0 or re.search(r"^\s*Error", text, re.MULTILINE) or "aborted" in text:
                 failed.append(f"{name} (see {log})")
             texts.append(text)
         if failed:
             raise BenchError("ngspice failed on " + ", ".join(failed))
         return texts
+
+    def record(self, name, cpu, wall):
+        with self.lock:
+            self.usage[name] = {"cpu_s": cpu, "wall_s": wall}
+
+    @contextlib.contextmanager
+    def timed(self, name, children=False):
+        """Keeps the CPU seconds of the calling thread, or with children set those of the
+        child processes that end meanwhile, and the wall seconds of the block under name."""
+        def cpu():
+            if children:
+                usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+                return usage.ru_utime + usage.ru_stime
+            return time.thread_time()
+        started, used = time.monotonic(), cpu()
+        yield
+        self.record(name, cpu() - used, time.monotonic() - started)
+
+    def save_usage(self):
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        self.record("python", own.ru_utime + own.ru_stime, None)
+        with open(os.path.join(self.work, "cpu.json"), "w") as handle:
+            json.dump(self.usage, handle, indent=2)
+
+
+def run_process(command, folder, log):
+    """Runs command in folder with its output in log. Returns the exit code, the CPU seconds
+    (user and system) from the child's own resource usage and the wall seconds."""
+    with open(log, "w") as handle:
+        started = time.monotonic()
+        try:
+            process = subprocess.Popen(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise BenchError(f"{command[0]} did not start: {error}")
+        _, status, usage = os.wait4(process.pid, 0)
+        wall = time.monotonic() - started
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime, wall
+
+
+def cpu_per_bit(usage, name, bits):
+    """CPU seconds a bit of the run kept under name in usage, for bits simulated."""
+    entry = usage.get(name)
+    if entry is None:
+        raise BenchError(f"no resource usage was kept for {name}")
+    cpu = entry.get("cpu_s")
+    if not isinstance(cpu, (int, float)) or not np.isfinite(cpu) or cpu <= 0:
+        raise BenchError(f"{name}: {cpu} CPU seconds")
+    if not isinstance(bits, int) or bits <= 0:
+        raise BenchError(f"{name}: {bits} bits simulated")
+    return cpu / bits
 
 
 def read_table(path, columns):
@@ -154,6 +222,7 @@ def dac_levels(run):
         "xdac r5 r4 r3 r2 r1 r0 vdac 0 vdd2 0 vrefdac",
         "xterm pad tap vref vdac sel vdd2 0 term",
         ".control",
+        "save v(vref)",
         "let levels = vector(64)",
         "let index = 0",
         "while index < 64",
@@ -211,7 +280,8 @@ def trim_levels(run):
         return lines
 
     # every vector is made before the first analysis, because one made later lives only in that analysis
-    lines = common + [".control", "let gates = vector(128)", "let code = 0", "let bitvalue = 0",
+    lines = common + [".control", "save v(xs.xlatch.gatep) v(xs.xlatch.gaten) v(q)",
+                      "let gates = vector(128)", "let code = 0", "let bitvalue = 0",
                       "let low = 0", "let high = 0", "let count = 0", "let middle = 0", "let decision = 0",
                       "let threshold = 0", "while code < 128"]
     lines += set_code("code") + [
@@ -310,6 +380,7 @@ def tracking_poles(run):
         "vdac vdac 0 {vdd}",
         "xterm pad tap vref vdac sel vdd2 0 term",
         ".control",
+        "save v(tap) v(vref)",
         "tran 50p 505n",
         "wrdata tracking.txt v(tap) v(vref)",
         ".endc",
@@ -349,6 +420,7 @@ def bias_settle(run):
         "vpd pd 0 pwl(0 {vdd} 10n {vdd} 10.02n 0)",
         "xbias iref pd nbias pbias vcm vdd2 0 bias",
         ".control",
+        "save v(nbias) v(pbias)",
         "tran 20p 1010n",
         "wrdata bias_settle.txt v(nbias) v(pbias)",
         ".endc",
@@ -411,19 +483,19 @@ def start_slicer_noise(run):
     with open(deck, "w") as handle:
         handle.write(f"slicer_noise\n.include {run.header}\n.include {run.netlist}\n{circuit}\n")
         handle.write("\n".join(control) + "\n.end\n")
-    log = open(os.path.join(run.work, "slicer_noise.log"), "w")
-    return subprocess.Popen(["ngspice", "-b", deck], cwd=run.work, stdout=log, stderr=subprocess.STDOUT), log
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    started = pool.submit(run.ngspice, "slicer_noise", deck)
+    pool.shutdown(wait=False)
+    return started
 
 
 def finish_slicer_noise(started):
-    process, log = started
-    process.wait()
-    log.close()
-    text = open(log.name).read()
+    code, log = started.result()
+    text = open(log).read()
     found = re.search(r"^slicer_noise_mv = (\S+)", text, re.MULTILINE)
     broken = re.search(r"^\s*Error", text, re.MULTILINE) or "aborted" in text
-    if process.returncode != 0 or broken or not found:
-        raise BenchError(f"the slicer's noise run failed, see {log.name}")
+    if code != 0 or broken or not found:
+        raise BenchError(f"the slicer's noise run failed, see {log}")
     value = float(found.group(1)) * 1e-3
     if not np.isfinite(value) or value <= 0:
         raise BenchError(f"the slicer's noise run gave {value}")
@@ -479,6 +551,7 @@ def receiver_ac_deck(run, reference, cal):
         "xs0 cp cn 0 t6 t0 t0 t0 t0 t0 t0 q0 q0b vdd2 0 strongarm",
         "xs180 cp cn 0 t6 t0 t0 t0 t0 t0 t0 q180 q180b vdd2 0 strongarm",
         ".control",
+        "save v(ap) v(an) v(cp) v(cn) v(sp) v(sn) v(n1p) v(n1n) v(n3p) v(n3n)",
         "op",
         "let sdc = v(cp) - v(cn)",
         "let adc = v(ap) - v(an)",
@@ -541,6 +614,7 @@ def dc_transfers(run):
         "xsdc in ref sp sn nbias 0 vdd2 0 sdc",
         "xxtc sp sn z z z z ap an z z z z z z nbias pbias vcm 0 vdd2 0 xtc",
         ".control",
+        "save v(ap) v(an) v(sp) v(sn)",
         "op",
         "let cm = (v(ap) + v(an)) / 2",
         "echo \"adder_cm = $&cm\"",
@@ -563,6 +637,7 @@ def dc_transfers(run):
         "xs0 cp cn z hi z z z z z z q0 q0b vdd2 0 strongarm",
         "xs1 cp cn z hi z z z z z z q1 q1b vdd2 0 strongarm",
         ".control",
+        "save v(cp) v(cn)",
         "dc vx -0.4 0.4 0.005",
         "wrdata ctle_dc.txt v(cp,cn)",
         ".endc",
@@ -590,14 +665,36 @@ def flip_search(decide, early, late, rounds=SEARCH_ROUNDS, count=SEARCH_POINTS):
     return early, late
 
 
-def clock_timing(run):
-    """Bench 8 GHz edge to the slicer's sampling instant and to its output, and the
-    4 and 2 GHz clock buffers' delays, with the buffers, slicers and demux as in the lane."""
+def clock_buffer(instance, supply, ground):
+    """One of the lane's clock buffers as spice/clocks.sp places it, on the given supply."""
+    for line in open(os.path.join(ROOT, "spice", "clocks.sp")):
+        words = line.split()
+        if words and words[0] == instance:
+            ports = {"vdd": supply, "vss": ground}
+            return " ".join(ports.get(word, word) for word in words)
+    raise BenchError(f"spice/clocks.sp places no {instance}")
+
+
+def ck4_after_s0(ui):
+    return 1.5 * ui + HALF_SETUP
+
+
+def ck2_after_s0(ui):
+    return ck4_after_s0(ui) + 3 * ui + DEMUX_CLOCK_TO_Q
+
+
+def clock_timing(run, rate=RATES[0]):
+    """Bench slicer clock edge to the slicer's sampling instant and to its output, and the
+    demux clock buffers' delays, with the buffers, slicers and demux as in the lane and
+    every clock at its frequency for rate (8, 4 and 2 GHz at 16 Gb/s)."""
     vdd = run.corner.vdd
-    period = 2 * UI
+    period = 2 / rate
     edge = 10e-12
     first_edge = 150e-12
     target = first_edge + 2 * period
+    # the run ends before the next clock edge and off the 0.25 ps step grid, because ngspice failed
+    # to converge on the last step of runs that ended on the grid (ff with the halved clocks)
+    stop = target + period - 15.1e-12
 
     def clock(name, node, hertz, at):
         half = 0.5 / hertz
@@ -609,12 +706,20 @@ def clock_timing(run):
         high = vdd / 2 + STEP_AMPLITUDE / 2
         lines = [
             "vdd2 vdd2 0 {vdd}",
-            clock("c8a", "ck8a", 8e9, first_edge),
-            clock("c8b", "ck8b", 8e9, first_edge + period / 2) if full else "vc8b ck8b 0 0",
-            clock("c4", "ck4", 4e9, first_edge) if full else "vc4 ck4 0 0",
-            clock("c2", "ck2", 2e9, first_edge) if full else "vc2 ck2 0 0",
+            clock("c8a", "ck8a", rate / 2, first_edge),
             "ven en 0 {vdd}",
-            "xclocks ck8a ck8b ck4 ck2 en c0 c180 k4 k4b k2 k2b vdd2 0 clocks",
+        ]
+        if full:
+            lines += [
+                clock("c8b", "ck8b", rate / 2, first_edge + period / 2),
+                clock("c4", "ck4", rate / 4, first_edge),
+                clock("c2", "ck2", rate / 8, first_edge),
+                "xclocks ck8a ck8b ck4 ck2 en c0 c180 k4 k4b k2 k2b vdd2 0 clocks",
+            ]
+        else:
+            # the search needs slicer 0's buffer alone; the other three would sit idle and unloaded
+            lines.append(clock_buffer("xclk0", "vdd2", "0"))
+        lines += [
             f"vip ipsrc 0 pwl(0 {low} {step_time:.5e} {low} {step_time + 5e-12:.5e} {high})",
             f"vin insrc 0 pwl(0 {high} {step_time:.5e} {high} {step_time + 5e-12:.5e} {low})",
             "rip ipsrc cp 1k",
@@ -623,8 +728,10 @@ def clock_timing(run):
             "vt0 t0 0 0",
             "xs0 cp cn c0 t6 t0 t0 t0 t0 t0 t0 q0 q0b vdd2 0 slicer",
         ]
+        probes = ["v(ck8a)", "v(q0)"]
         measures = [f"meas tran edge when v(ck8a)={vdd / 2} rise=3"]
         if full:
+            probes += ["v(k4)", "v(ck4)", "v(k2)", "v(ck2)"]
             lines += [
                 "xs180 cp cn c180 t6 t0 t0 t0 t0 t0 t0 q180 q180b vdd2 0 slicer",
                 "xdm q0 q180 k4 k4b k2 k2b d0 d1 d2 d3 d4 d5 d6 d7 vdd2 0 demux",
@@ -641,7 +748,7 @@ def clock_timing(run):
                 "echo \"k4delay = $&k4\"",
                 "echo \"k2delay = $&k2\"",
             ]
-        lines += [".control", f"tran 0.25p {target + period:.5e}"] + measures + [
+        lines += [".control", "save " + " ".join(probes), f"tran 0.25p {stop:.5e}"] + measures + [
             "let last = length(v(q0)) - 1",
             "let final = v(q0)[last]",
             "echo \"final = $&final\"",
@@ -661,15 +768,16 @@ def clock_timing(run):
 
     early = target - SEARCH_BEFORE
     late = target + SEARCH_AFTER
+    prefix = "timing" if rate == RATES[0] else f"timing_{rate / 1e9:g}g"
 
     # the full deck at the early end is slow, so it runs beside the rounds and is checked after them
     rounds = []
     late_decision = []
 
     def decide(points):
-        jobs = [(f"timing_{len(rounds)}_{index}", deck(point, False)) for index, point in enumerate(points)]
+        jobs = [(f"{prefix}_{len(rounds)}_{index}", deck(point, False)) for index, point in enumerate(points)]
         if not rounds:
-            jobs.insert(0, ("timing_late", deck(late, False)))
+            jobs.insert(0, (f"{prefix}_late", deck(late, False)))
         texts = run.simulate_all(jobs)
         if not rounds:
             late_decision.append(decided(texts.pop(0)))
@@ -677,7 +785,7 @@ def clock_timing(run):
         return [decided(text) for text in texts]
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        full = pool.submit(run.simulate, "timing_early", deck(early, True))
+        full = pool.submit(run.simulate, f"{prefix}_early", deck(early, True))
         early, late = flip_search(decide, early, late)
         early_text = full.result()
     decided_late = late_decision[0]
@@ -699,7 +807,8 @@ def clock_timing(run):
 
 def build_model(run, reference):
     """The lane model with the equaliser peaking, and the receiver with it flat."""
-    line = board.fit_tan_delta(board.Channel.build())
+    with run.timed("model_channel"):
+        line = board.fit_tan_delta(board.Channel.build())
     receiver, flat = receiver_ac(run, reference)
     low = np.argmin(np.abs(receiver.freqs - 100e6))
     if receiver.slicer[0][low, 1].real <= 0:
@@ -717,13 +826,14 @@ def choose_codes(model, bits):
     return codes, ratios
 
 
-def model_eye(model, bits, codes):
-    duration = len(bits[0]) * UI
-    times, _ = lanemodel.transmitter(bits[1], model.corner, STEP, duration)
-    sources = [lanemodel.transmitter(lane_bits, model.corner, STEP, duration)[1] for lane_bits in bits]
+def model_eye(model, bits, codes, rate=RATES[0]):
+    ui = 1 / rate
+    duration = len(bits[0]) * ui
+    times, _ = lanemodel.transmitter(bits[1], model.corner, STEP, duration, ui)
+    sources = [lanemodel.transmitter(lane_bits, model.corner, STEP, duration, ui)[1] for lane_bits in bits]
     wave = model.replay(sources, STEP, "slicer", codes)
     count = len(bits[1]) - FIRST_COUNTED - MAX_LATENCY - 4
-    found = measure.eye(times, wave, bits[1], UI, model.corner.txedge / 2, FIRST_COUNTED, count, MAX_LATENCY)
+    found = measure.eye(times, wave, bits[1], ui, model.corner.txedge / 2, FIRST_COUNTED, count, MAX_LATENCY)
     return times, wave, found
 
 
@@ -743,24 +853,24 @@ def link_from_blocks(rate):
     return lanelink.Link(lanelink.load_params(link_file(folder, rate)), seed=1, noisy=noisy)
 
 
-def measure_blocks(run, timing=True, slicer=False):
-    """Every block simulation that the model takes at the corner. With slicer set, the
-    slicer's own noise joins the receiver's in the model's noise."""
+def measure_blocks(run, timing=True, slicer=False, clock_rate=RATES[0]):
+    """Every block simulation that the model takes at the corner. With timing set, the clock
+    timing runs with the clocks of clock_rate. With slicer set, the slicer's own noise joins
+    the receiver's in the model's noise."""
     slicer_run = start_slicer_noise(run) if slicer else None
     bits = lanemodel.stimulus(TX_BITS)
 
-    # blocks that need nothing from the model run on a second thread beside the chain from the dac
-    def independent():
-        return {"trims": trim_levels(run), "poles": tracking_poles(run), "settle": bias_settle(run)}
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        beside = pool.submit(independent)
-        timed = pool.submit(clock_timing, run) if timing else None
+    # blocks that need nothing from the model run beside the chain from the dac
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        beside = {"trims": pool.submit(trim_levels, run), "poles": pool.submit(tracking_poles, run),
+                  "settle": pool.submit(bias_settle, run)}
+        timed = pool.submit(clock_timing, run, clock_rate) if timing else None
         levels = dac_levels(run)
         # the AC operating point takes the DAC code nearest the tap's data mean
         start = int(np.argmin(np.abs(levels - tap_mean(run.corner))))
         model, flat = build_model(run, start)
-        codes, ratios = choose_codes(model, bits)
+        with run.timed("model_codes"):
+            codes, ratios = choose_codes(model, bits)
         receiver = receiver_noise(run, start, codes)
         blocks = {
             "bits": bits,
@@ -771,14 +881,15 @@ def measure_blocks(run, timing=True, slicer=False):
             "model_ratios": ratios,
             "receiver_noise": receiver,
         }
-        blocks.update(beside.result())
+        blocks.update({name: future.result() for name, future in beside.items()})
         if timed:
             blocks["timing"] = timed.result()
     blocks["slicer_noise"] = finish_slicer_noise(slicer_run) if slicer_run else 0.0
     blocks["noise"] = float(np.hypot(blocks["receiver_noise"], blocks["slicer_noise"]))
     sample = None
     if timing:
-        _, _, eye = model_eye(model, bits, codes)
+        with run.timed("model_eye"):
+            _, _, eye = model_eye(model, bits, codes)
         sample = run.corner.txedge / 2 + eye.latency * UI + eye.phase
     responses, params = {}, {}
     for rate in RATES:
@@ -796,26 +907,33 @@ def measure_blocks(run, timing=True, slicer=False):
     return blocks
 
 
-def train_on_model(run, tests=("lane_training",), noisy=False, check=True):
+def train_on_model(run, tests=("lane_training",), noisy=False, check=True, folder=None):
     """The logic trained on the lane model in Icarus, with or without the model's noise and
-    jitter; fails the bench when it does not train and check is set."""
+    jitter, in its own folder so that trainings can run side by side; fails the bench when
+    it does not train and check is set."""
     # the simulator imports the factory by module name, which must not be __main__
     import lane
-    os.environ["LANE_LINK_NOISY"] = "1" if noisy else "0"
-    folder = os.path.join(run.work, "logic_noisy" if noisy else "logic")
-    results = harness.run_training(lane.link_from_blocks, folder, list(tests))
-    trained = results["lane_training"] if "lane_training" in results else None
-    if check and trained is not None and not trained["trained"]:
-        raise BenchError(f"the logic did not train on the model: step {trained['state']}, "
-                         f"flags 0x{trained['flags']:03x}")
+    folder = os.path.join(run.work, folder or ("logic_noisy" if noisy else "logic"))
+    results = harness.run_training(lane.link_from_blocks, folder, list(tests),
+                                   {"LANE_LINK_NOISY": "1" if noisy else "0"})
+    for test in ("lane_training", "lane_rate_switch"):
+        trained = results.get(test)
+        if check and trained is not None and not trained["trained"]:
+            raise BenchError(f"{test}: the logic did not hold trained codes on the model: step "
+                             f"{trained['state']}, flags 0x{trained['flags']:03x}")
     return results
 
 
-def model_figures(blocks, trained, wake):
+def model_figures(blocks, trained):
     codes = (trained["vga1"], trained["vga3"])
     trims = (trained["trim0"], trained["trim180"])
     figures = estimate.figures(blocks["responses"], blocks["params"], codes, trims, trained["vref"])
     figures["train_us"] = trained["train_us"]
+    return figures
+
+
+def wake_figures(wake):
+    figures = {}
     worst = 0.0
     for tag in ("16g", "8g"):
         for length in ("short", "long"):
@@ -829,15 +947,32 @@ def model_figures(blocks, trained, wake):
 
 # the transistor lane
 
-def clock_source(name, node, hertz, at, vdd):
+def bench_source(name, node, points):
+    """A behavioural source that follows points (time, value) linearly and then holds. ngspice
+    sets no breakpoint at its corners, which at every edge of a pulse or pwl source cut the time
+    step to a tenth and cost a fifth of the lane run's time points."""
+    pairs = ", ".join(f"{time:.6e}, {value:.6f}" for time, value in points)
+    return f"b{name} {node} 0 v = pwl(time, {pairs})"
+
+
+def clock_points(hertz, at, vdd, duration):
+    """Corners of a bench clock with 10 ps edges whose rising edges cross vdd / 2 at
+    at + n / hertz, low before its first edge, up to duration."""
     period = 1 / hertz
     edge = 10e-12
-    delay = (at - edge / 2) % period
-    return (f"v{name} {name}_src 0 pulse(0 {vdd} {delay:.5e} {edge} {edge} {period / 2 - edge:.5e} {period:.5e})\n"
-            f"r{name} {name}_src {node} 50")
+    first = (at - edge / 2) % period
+    points = [(0.0, 0.0)]
+    for start in np.arange(first, duration + period, period):
+        points += [(start, 0.0), (start + edge, vdd), (start + period / 2, vdd), (start + period / 2 + edge, 0.0)]
+    return points[1:] if first == 0 else points
 
 
-def line_rig(run, bits):
+def clock_source(name, node, hertz, at, vdd, duration):
+    points = clock_points(hertz, at, vdd, duration)
+    return bench_source(name, f"{name}_src", points) + f"\nr{name} {name}_src {node} 50"
+
+
+def line_rig(run, bits, ui=UI):
     """Bench transmitters, pads and the coupled channel, the neighbours' front ends and
     lane 4's bench termination. A lane whose bits are None sits at its mid level."""
     c = run.corner
@@ -851,9 +986,7 @@ def line_rig(run, bits):
         if lane_bits is None:
             lines.append(f"vtx{lane} tx{lane} 0 {{vdd - txswing}}")
         else:
-            points = lanemodel.pwl_points(lane_bits, c)
-            text = " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
-            lines.append(f"vtx{lane} tx{lane} 0 pwl({text})")
+            lines.append(bench_source(f"tx{lane}", f"tx{lane}", lanemodel.pwl_points(lane_bits, c, ui)))
         lines.append(f"rtx{lane} tx{lane} n{lane} {{txres}}")
         lines.append(f"cnear{lane} n{lane} 0 {{padcap}}")
         lines.append(f"cfar{lane} f{lane} 0 {{padcap}}")
@@ -876,13 +1009,13 @@ def code_pins(codes):
     return " ".join("hi" if (code >> shift) & 1 else "lo" for code in codes for shift in (2, 1, 0))
 
 
-def lane_deck(run, bits, codes, trims, reference, clocks, duration):
+def lane_deck(run, bits, codes, trims, reference, clocks, duration, rate=RATES[0]):
     c = run.corner
-    lines = line_rig(run, bits)
+    lines = line_rig(run, bits, 1 / rate)
     for name, period_at in (("c8a", clocks["ck8a"]), ("c8b", clocks["ck8b"])):
-        lines.append(clock_source(name, "ck" + name[1:], 8e9, period_at, c.vdd))
-    lines.append(clock_source("c4", "ck4", 4e9, clocks["ck4"], c.vdd))
-    lines.append(clock_source("c2", "ck2", 2e9, clocks["ck2"], c.vdd))
+        lines.append(clock_source(name, "ck" + name[1:], rate / 2, period_at, c.vdd, duration))
+    lines.append(clock_source("c4", "ck4", rate / 4, clocks["ck4"], c.vdd, duration))
+    lines.append(clock_source("c2", "ck2", rate / 8, clocks["ck2"], c.vdd, duration))
 
     trim = " ".join("hi" if (code >> bit) & 1 else "lo" for code in trims for bit in range(6, -1, -1))
     lines += [
@@ -890,6 +1023,7 @@ def lane_deck(run, bits, codes, trims, reference, clocks, duration):
         "+ " + code_pins(codes),
         "+ " + trim,
         "+ d0 d1 d2 d3 d4 d5 d6 d7 vdd2 0 lane2",
+        ".options klu",
         ".control",
         "save v(x2.cp) v(x2.cn) v(x2.k2) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)",
         "+ v(x2.xrx.xfront.vref) v(x2.xrx.xfront.tap) vdd2#branch",
@@ -916,6 +1050,7 @@ def xtalk_deck(run, neighbour, code, reference, bits, duration, name):
         "+ sp sn ap an cp cn nbias pbias vcm lo vdd2 0 receiver",
         f"xs0 cp cn lo {trim} q0 q0b vdd2 0 strongarm",
         f"xs180 cp cn lo {trim} q180 q180b vdd2 0 strongarm",
+        ".options klu",
         ".control",
         "save v(ap) v(an)",
         f"tran {STEP:.3e} {duration:.5e} 0 {MAX_STEP:.1e}",
@@ -929,12 +1064,17 @@ def xtalk_run(run, codes, reference):
     """Residual at the adder output for each neighbour at its code against that VGA off."""
     bits = lanemodel.stimulus(XTALK_BITS)
     duration = XTALK_BITS * UI
+    jobs = {}
+    for neighbour, code in ((1, codes[0]), (3, codes[1])):
+        for trial in (code, 0):
+            name = f"xtalk_{neighbour}_{trial}"
+            jobs[name] = xtalk_deck(run, neighbour, trial, reference, bits, duration, name)
+    run.simulate_all(list(jobs.items()))
     figures = {}
     for neighbour, code in ((1, codes[0]), (3, codes[1])):
         swings = {}
         for trial in (code, 0):
             name = f"xtalk_{neighbour}_{trial}"
-            run.simulate(name, xtalk_deck(run, neighbour, trial, reference, bits, duration, name))
             data = read_table(os.path.join(run.work, name + ".txt"), 2)
             if data[-1, 0] < duration * 0.999:
                 raise BenchError(f"{name}: ngspice stopped at {data[-1, 0]:.3e} s, short of {duration:.3e} s")
@@ -968,30 +1108,35 @@ def received_bits(data, vdd):
     return np.array(words, dtype=np.int8).ravel(), len(words)
 
 
-def lane_run(run, model, bits, codes, trims, reference, reference_eye, timing):
+def lane_run(run, model, bits, codes, trims, reference, reference_eye, timing, rate=RATES[0]):
     c = run.corner
-    duration = len(bits[1]) * UI
+    ui = 1 / rate
+    duration = len(bits[1]) * ui
     # slicer 0 takes even bits: its clock edge comes early by the clock-to-sampling delay
-    sample = c.txedge / 2 + reference_eye.latency * UI + reference_eye.phase
+    sample = c.txedge / 2 + reference_eye.latency * ui + reference_eye.phase
     ck8a = sample - timing["sample_after_edge"]
     s0_change = ck8a + timing["q_after_edge"]
     clocks = {
         "ck8a": ck8a,
-        "ck8b": ck8a + UI,
-        "ck4": s0_change + CK4_AFTER_S0 - timing["ck4_delay"],
-        "ck2": s0_change + CK2_AFTER_S0 - timing["ck2_delay"],
+        "ck8b": ck8a + ui,
+        "ck4": s0_change + ck4_after_s0(ui) - timing["ck4_delay"],
+        "ck2": s0_change + ck2_after_s0(ui) - timing["ck2_delay"],
     }
-    run.simulate("lane", lane_deck(run, bits, codes, trims, reference["code"], clocks, duration))
-    figures = measure_lane(run, model, bits, codes, reference["level"], duration)
-    figures["sample_phase_ps"] = (sample % (2 * UI)) * 1e12
+    run.simulate("lane", lane_deck(run, bits, codes, trims, reference["code"], clocks, duration, rate))
+    cpu = cpu_per_bit(run.usage, "lane", len(bits[1]))
+    with run.timed("lane_measure"):
+        figures = measure_lane(run, model, bits, codes, reference["level"], duration, rate)
+    figures["sample_phase_ps"] = (sample % (2 * ui)) * 1e12
+    figures["lane_cpu_s_per_bit"] = cpu
     # the bench's sampling instant against the centre of the transistor eye, within one UI
-    offset = (sample - figures.pop("eye_centre_s") + UI / 2) % UI - UI / 2
+    offset = (sample - figures.pop("eye_centre_s") + ui / 2) % ui - ui / 2
     figures["sample_offset_ps"] = abs(offset) * 1e12
     return figures
 
 
-def measure_lane(run, model, bits, codes, dac_level, duration):
+def measure_lane(run, model, bits, codes, dac_level, duration, rate=RATES[0]):
     c = run.corner
+    ui = 1 / rate
     slicer = read_table(os.path.join(run.work, "lane_slicer.txt"), 2)
     demux = read_table(os.path.join(run.work, "lane_demux.txt"), 9)
     supply = read_table(os.path.join(run.work, "lane_supply.txt"), 3)
@@ -1003,11 +1148,11 @@ def measure_lane(run, model, bits, codes, dac_level, duration):
     differential = slicer[:, 1] - slicer[:, 3]
     start = c.txedge / 2
     count = len(bits[1]) - FIRST_COUNTED - MAX_LATENCY - 4
-    eye = measure.eye(times, differential, bits[1], UI, start, FIRST_COUNTED, count, MAX_LATENCY)
+    eye = measure.eye(times, differential, bits[1], ui, start, FIRST_COUNTED, count, MAX_LATENCY)
 
     received, words = received_bits(demux, c.vdd)
     alignment = measure.align(received, bits[1], 8 * 12)
-    first_time = start + (FIRST_COUNTED + eye.latency) * UI
+    first_time = start + (FIRST_COUNTED + eye.latency) * ui
     # bits counted: those that left the transmitter after the first counted one
     counted_from = FIRST_COUNTED
     errors = int(np.count_nonzero(
@@ -1017,7 +1162,7 @@ def measure_lane(run, model, bits, codes, dac_level, duration):
 
     supply_times = supply[:, 0]
     reference = supply[:, 3]
-    window_end = start + (FIRST_COUNTED + eye.latency + count) * UI
+    window_end = start + (FIRST_COUNTED + eye.latency + count) * ui
     # vref comes from the DAC: it must sit at the DAC's own level and stay there
     reference_offset = float(np.interp(first_time, supply_times, reference)) - dac_level
     if abs(reference_offset) > REFERENCE_LIMIT:
@@ -1031,16 +1176,16 @@ def measure_lane(run, model, bits, codes, dac_level, duration):
     power = measure.average_power(supply_times, -supply[:, 1], c.vdd, first_time, window_end)
     power += 20e-6 * c.vdd
 
-    model_wave = model.replay([lanemodel.transmitter(lane_bits, c, STEP, duration)[1] for lane_bits in bits],
+    model_wave = model.replay([lanemodel.transmitter(lane_bits, c, STEP, duration, ui)[1] for lane_bits in bits],
                               STEP, "slicer", codes)
     model_times = np.arange(len(model_wave)) * STEP
-    replayed = measure.eye_at(model_times, model_wave, bits[1], UI, start, eye)
+    replayed = measure.eye_at(model_times, model_wave, bits[1], ui, start, eye)
     return {
         "errors": errors,
         "bits": compared,
         "eye_height_mv": eye.height * 1e3,
         "eye_width_ui": eye.width_ui,
-        "energy_pj": power / lanemodel.RATE * 1e12,
+        "energy_pj": power / rate * 1e12,
         "model_eye_error": measure.agreement(replayed, eye),
         "model_eye_height_mv": replayed.height * 1e3,
         "vref_offset_mv": reference_offset * 1e3,
@@ -1048,21 +1193,26 @@ def measure_lane(run, model, bits, codes, dac_level, duration):
         "latency_bits": alignment.latency,
         "words": words,
         "eye_phase_ps": eye.phase * 1e12,
-        "eye_centre_ps": ((start + eye.phase) % UI) * 1e12,
+        "eye_centre_ps": ((start + eye.phase) % ui) * 1e12,
         "eye_centre_s": start + eye.phase,
     }
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane", "xtalk"):
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane", "xtalk", "lane_8g"):
         sys.exit(__doc__)
     mode = sys.argv[1]
     try:
         run = Run()
         # training runs without noise, so only the model bench needs the slicer's own noise
-        blocks = measure_blocks(run, timing=mode != "xtalk", slicer=mode == "model")
-        results = train_on_model(run, ("lane_training", "lane_wake") if mode == "model" else ("lane_training",))
-        trained = results["lane_training"]
+        # the 8 Gb/s run takes the codes trained at 16 Gb/s and held after the switch to 8 Gb/s
+        rate = RATES[1] if mode == "lane_8g" else RATES[0]
+        blocks = measure_blocks(run, timing=mode != "xtalk", slicer=mode == "model", clock_rate=rate)
+        with run.timed("training", children=True):
+            if mode == "lane_8g":
+                trained = train_on_model(run, ("lane_rate_switch",))["lane_rate_switch"]
+            else:
+                trained = train_on_model(run)["lane_training"]
         codes = (trained["vga1"], trained["vga3"])
         trims = (trained["trim0"], trained["trim180"])
         model = blocks["model"]
@@ -1078,24 +1228,39 @@ def main():
             "model_residual_3": float(blocks["model_ratios"][3][codes[1]]),
             "receiver_noise_mv": blocks["receiver_noise"] * 1e3,
         }
+        if mode == "lane_8g":
+            figures["rate_register"] = trained["rate_register"]
+            figures["codes_held"] = int(all(trained[name] == trained["trained_16g"][name]
+                                            for name in ("vga1", "vga3", "trim0", "trim180", "vref")))
         if mode == "model":
             figures["slicer_noise_mv"] = blocks["slicer_noise"] * 1e3
-            figures.update(model_figures(blocks, trained, results["lane_wake"]))
-            noisy = train_on_model(run, noisy=True, check=False)["lane_training"]
+            # wake and the noisy training run in Icarus beside the estimate
+            with run.timed("wake_and_noisy_training", children=True):
+                with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+                    wake = pool.submit(train_on_model, run, ("lane_wake",), folder="logic_wake")
+                    noisy = pool.submit(train_on_model, run, noisy=True, check=False)
+                    with run.timed("estimate"):
+                        figures.update(model_figures(blocks, trained))
+                    figures.update(wake_figures(wake.result()["lane_wake"]))
+                    noisy = noisy.result()["lane_training"]
             figures["trained_with_noise"] = int(noisy["trained"])
             figures["noisy_training_flags"] = noisy["flags"]
         elif mode == "xtalk":
             figures.update(xtalk_run(run, codes, trained["vref"]))
         else:
             timing = blocks["timing"]
-            _, _, reference_eye = model_eye(model, blocks["bits"], codes)
+            # the model's eye at the trained codes, which may differ from the model's own optimum
+            with run.timed("model_eye_trained"):
+                _, _, reference_eye = model_eye(model, blocks["bits"], codes, rate)
             figures.update({
                 "clk_to_sample_ps": timing["sample_after_edge"] * 1e12,
                 "clk_to_q_ps": timing["q_after_edge"] * 1e12,
                 "model_lane_eye_mv": reference_eye.height * 1e3,
             })
             reference = {"code": trained["vref"], "level": float(blocks["levels"][trained["vref"]])}
-            figures.update(lane_run(run, model, blocks["bits"], codes, trims, reference, reference_eye, timing))
+            figures.update(lane_run(run, model, blocks["bits"], codes, trims, reference, reference_eye, timing,
+                                    rate))
+        run.save_usage()
         with open(os.path.join(run.work, "figures.json"), "w") as handle:
             json.dump(figures, handle, indent=2)
         for key, value in figures.items():
