@@ -689,7 +689,9 @@ Lane bench at 2.9 CPU seconds a bit
    different runs. Run side by side on the same machine, the first 2 ns of the
    tt lane run took 140 CPU seconds before the change and 99 after (8,015 and
    6,743 Newton iterations). The slicer noise part, about 40% of the model
-   bench, comes from the slicer deck's own .inc files and did not change.
+   bench in these runs, comes from the slicer deck's own .inc files. It fell
+   from 228 to 194 transients with the slicer bench's guessed search cells
+   (above), which these runs did not have yet.
 
 Logic
 -----
