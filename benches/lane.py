@@ -474,6 +474,10 @@ def start_slicer_noise(run):
         f".include {os.path.join(ROOT, 'benches', 'slicer_noise.inc')}",
         "if failed = 0",
         "  echo \"slicer_noise_mv = $&noisemv\"",
+        "  echo \"slicer_noise_input_mv = $&inputmv\"",
+        "  echo \"slicer_noise_pair_mv = $&pairmv\"",
+        "  echo \"slicer_noise_gate_ktc_mv = $&gatenoisemv\"",
+        "  echo \"slicer_aperture_ps = $&aperture\"",
         "else",
         "  echo \"slicer noise run failed: $&failed failed checks\"",
         "end",
@@ -489,17 +493,29 @@ def start_slicer_noise(run):
     return started
 
 
+SLICER_NOISE_FIGURES = ("slicer_noise_mv", "slicer_noise_input_mv", "slicer_noise_pair_mv",
+                        "slicer_noise_gate_ktc_mv", "slicer_aperture_ps")
+
+
 def finish_slicer_noise(started):
+    """The slicer's input-referred noise in volts, and every figure of the noise run as printed."""
     code, log = started.result()
     text = open(log).read()
-    found = re.search(r"^slicer_noise_mv = (\S+)", text, re.MULTILINE)
     broken = re.search(r"^\s*Error", text, re.MULTILINE) or "aborted" in text
-    if code != 0 or broken or not found:
+    if code != 0 or broken:
         raise BenchError(f"the slicer's noise run failed, see {log}")
-    value = float(found.group(1)) * 1e-3
-    if not np.isfinite(value) or value <= 0:
-        raise BenchError(f"the slicer's noise run gave {value}")
-    return value
+    figures = {}
+    for name in SLICER_NOISE_FIGURES:
+        found = re.search(rf"^{name} = (\S+)", text, re.MULTILINE)
+        if not found:
+            raise BenchError(f"the slicer's noise run printed no {name}, see {log}")
+        try:
+            figures[name] = float(found.group(1))
+        except ValueError:
+            raise BenchError(f"the slicer's noise run printed {name} = {found.group(1)}") from None
+        if not np.isfinite(figures[name]) or figures[name] <= 0:
+            raise BenchError(f"the slicer's noise run gave {name} = {figures[name]}")
+    return figures["slicer_noise_mv"] * 1e-3, figures
 
 
 def tap_mean(corner):
@@ -853,10 +869,11 @@ def link_from_blocks(rate):
     return lanelink.Link(lanelink.load_params(link_file(folder, rate)), seed=1, noisy=noisy)
 
 
-def measure_blocks(run, timing=True, slicer=False, clock_rate=RATES[0]):
-    """Every block simulation that the model takes at the corner. With timing set, the clock
-    timing runs with the clocks of clock_rate. With slicer set, the slicer's own noise joins
-    the receiver's in the model's noise."""
+def measure_blocks(run, timing=True, slicer=False, clock_rate=RATES[0], clocks=True):
+    """Every block simulation that the model takes at the corner. With timing set, the model's
+    sampling instant goes into the 16 Gb/s link, and with clocks also set the clock timing runs
+    with the clocks of clock_rate. With slicer set, the slicer's own noise joins the receiver's
+    in the model's noise."""
     slicer_run = start_slicer_noise(run) if slicer else None
     bits = lanemodel.stimulus(TX_BITS)
 
@@ -864,7 +881,7 @@ def measure_blocks(run, timing=True, slicer=False, clock_rate=RATES[0]):
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         beside = {"trims": pool.submit(trim_levels, run), "poles": pool.submit(tracking_poles, run),
                   "settle": pool.submit(bias_settle, run)}
-        timed = pool.submit(clock_timing, run, clock_rate) if timing else None
+        timed = pool.submit(clock_timing, run, clock_rate) if timing and clocks else None
         levels = dac_levels(run)
         # the AC operating point takes the DAC code nearest the tap's data mean
         start = int(np.argmin(np.abs(levels - tap_mean(run.corner))))
@@ -884,7 +901,8 @@ def measure_blocks(run, timing=True, slicer=False, clock_rate=RATES[0]):
         blocks.update({name: future.result() for name, future in beside.items()})
         if timed:
             blocks["timing"] = timed.result()
-    blocks["slicer_noise"] = finish_slicer_noise(slicer_run) if slicer_run else 0.0
+    blocks["slicer_noise"], blocks["slicer_figures"] = (finish_slicer_noise(slicer_run) if slicer_run
+                                                        else (0.0, {}))
     blocks["noise"] = float(np.hypot(blocks["receiver_noise"], blocks["slicer_noise"]))
     sample = None
     if timing:
@@ -1207,7 +1225,9 @@ def main():
         # training runs without noise, so only the model bench needs the slicer's own noise
         # the 8 Gb/s run takes the codes trained at 16 Gb/s and held after the switch to 8 Gb/s
         rate = RATES[1] if mode == "lane_8g" else RATES[0]
-        blocks = measure_blocks(run, timing=mode != "xtalk", slicer=mode == "model", clock_rate=rate)
+        # only the transistor lane runs take the clock-to-sampling delay
+        blocks = measure_blocks(run, timing=mode != "xtalk", slicer=mode == "model", clock_rate=rate,
+                                clocks=mode in ("lane", "lane_8g"))
         with run.timed("training", children=True):
             if mode == "lane_8g":
                 trained = train_on_model(run, ("lane_rate_switch",))["lane_rate_switch"]
@@ -1233,7 +1253,7 @@ def main():
             figures["codes_held"] = int(all(trained[name] == trained["trained_16g"][name]
                                             for name in ("vga1", "vga3", "trim0", "trim180", "vref")))
         if mode == "model":
-            figures["slicer_noise_mv"] = blocks["slicer_noise"] * 1e3
+            figures.update(blocks["slicer_figures"])
             # wake and the noisy training run in Icarus beside the estimate
             with run.timed("wake_and_noisy_training", children=True):
                 with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:

@@ -1,8 +1,8 @@
-slicer testbench: trim characteristic, sampling instant, input bandwidth, noise, clock to q and power
+slicer testbench: trim characteristic, sampling instant, input bandwidth, clock to q and power
 
 .include $ROOT/spice/slicer.sp
 
-* klu gives wrong .noise results
+* the model bench runs its slicer .noise on this circuit, and klu gives wrong .noise results
 .options sparse
 
 * supplies, the slicer on its own source for the power figure
@@ -350,7 +350,6 @@ if bandlow < 1e9 or bandhigh < 1e9 or gategain < 0.3
   let failed = failed + 1
 end
 
-.include slicer_noise.inc
 let bandghz = min(bandlow, bandhigh) / 1e9
 let bandlowghz = bandlow / 1e9
 
@@ -412,11 +411,6 @@ if failed = 0 and reversals = 0 and rises = 127 and falls = 0
   echo "slicer_input_bw_ghz = $&bandghz"
   echo "slicer_input_bw_precharge_ghz = $&bandlowghz"
   echo "slicer_gate_gain = $&gategain"
-  echo "slicer_noise_mv = $&noisemv"
-  echo "slicer_noise_input_mv = $&inputmv"
-  echo "slicer_noise_pair_mv = $&pairmv"
-  echo "slicer_noise_gate_ktc_mv = $&gatenoisemv"
-  echo "slicer_aperture_ps = $&aperture"
 else
   echo "slicer bench failed: $&failed failed checks, $&reversals reversed steps, dac steps $&rises up and $&falls down"
 end

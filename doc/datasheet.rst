@@ -359,9 +359,12 @@ The model bench builds the lane model from the block simulations at the
 corner, trains rx_ctrl on it, measures wake after 1 us and after 100 us of
 idle at 16 and 8 Gb/s, and runs a million bits at both rates on the 16 Gb/s
 codes. The noise is the receiver's .noise at the slicer input with both
-latches as load, and the slicer's own input-referred noise from the noise
-part of the slicer deck run at the corner, in quadrature; the jitter is an assumed 1 ps rms,
-because the bench clocks are ideal and ngspice's devices are silent in
+latches as load, and the slicer's own input-referred noise, in quadrature.
+The model bench runs the slicer's noise (benches/slicer_noise.inc) on the
+slicer deck's circuit at the corner and prints it with its parts
+(slicer_noise_input_mv, slicer_noise_pair_mv, slicer_noise_gate_ktc_mv) and
+the sampling aperture (slicer_aperture_ps). The jitter is an assumed 1 ps
+rms, because the bench clocks are ideal and ngspice's devices are silent in
 transient. Every rate is an estimate under that noise and jitter.
 
 .. list-table::
@@ -745,10 +748,17 @@ its deck states. The review items R1, R3, R5, R7 and R9 are read here.
      - under 4 mV
      - slicer
    * - slicer
-     - input-referred noise, rms differential, and input bandwidth (R18)
-     - 5.54 mV, 21.5 GHz
-     - 6.45 mV, 21.2 GHz
-     - 5.11 mV, 21.8 GHz
+     - input-referred noise, rms differential (R18)
+     - 5.54 mV
+     - 6.45 mV
+     - 5.11 mV
+     -
+     - model
+   * - slicer
+     - input bandwidth (R18)
+     - 21.5 GHz
+     - 21.2 GHz
+     - 21.8 GHz
      -
      - slicer
    * - slicer

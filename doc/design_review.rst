@@ -159,7 +159,7 @@ Review of the first lane
      - The slicer's trim and input gates add noise and an input pole that no transient shows.
      - medium
      - The slicer bench reports input-referred noise and input bandwidth; the model carries the receiver's .noise at the slicer input.
-     - benches/slicer.sp (slicer_noise_mv, slicer_input_bw_ghz) at every corner. Model bench: noise_mv is the receiver's .noise at the slicer input (receiver_noise_mv) and the slicer's own (slicer_noise_mv, from the noise part of the slicer deck, benches/slicer_noise.inc, run at the corner) in quadrature.
+     - benches/slicer.sp (slicer_input_bw_ghz) at every corner. Model bench at every corner: noise_mv is the receiver's .noise at the slicer input (receiver_noise_mv) and the slicer's own (slicer_noise_mv, from benches/slicer_noise.inc run on the slicer deck's circuit) in quadrature.
    * - R19
      - After a 2.5 GHz low-pass the CTLE needs about 18 dB of peaking at 8 GHz at ss.
      - high
