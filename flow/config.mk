@@ -1,0 +1,29 @@
+export PLATFORM = asap7
+export DESIGN_NAME = rx_ctrl
+export DESIGN_NICKNAME = rx_ctrl
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(sort $(wildcard $(DESIGN_DIR)/../rtl/*.sv))
+export SDC_FILE = $(DESIGN_DIR)/rx_ctrl.sdc
+
+# Adders are left to the Kogge-Stone carry of Yosys and to ABC. Mapped to the
+# kit's full adder cells they ripple, and the VGA reading misses 1 GHz at slow.
+export ADDER_MAP_FILE =
+
+export CORNER = WC
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# Low-threshold cells are allowed beside the regular ones. With regular cells
+# alone the ones counter of offset_cal misses setup at slow by about 30 ps.
+export ASAP7_USE_VT = RVT LVT
+
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.55
+
+export HOLD_SLACK_MARGIN = 10
+
+export POST_FINAL_REPORT_TCL = $(DESIGN_DIR)/corners.tcl

@@ -1,0 +1,162 @@
+#!/usr/bin/env python3
+"""Places and routes rx_ctrl through the stock ASAP7 OpenROAD flow and prints its figures."""
+
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONFIG = os.path.join(ROOT, "flow", "config.mk")
+DERATE_SCRIPT = os.path.join(ROOT, "flow", "derate.tcl")
+STAGE = os.path.join("asap7", "rx_ctrl", "base")
+CORNERS = ("slow", "fast")
+CHECKS = ("setup", "hold")
+
+
+class FlowError(Exception):
+    pass
+
+
+def read_route_violations(log):
+    counts = re.findall(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s*$", log, re.MULTILINE)
+    if not counts:
+        raise FlowError("the detailed router's log has no violation count")
+    if "[INFO DRT-0198] Complete detail routing." not in log:
+        raise FlowError("the detailed router did not complete")
+    return int(counts[-1])
+
+
+def read_corner_slacks(report):
+    slacks = {}
+    for line in report.splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\w+)\s+(setup|hold)\s+(-?\d+(?:\.\d+)?)\s*ps\s*", line)
+        if not match:
+            raise FlowError(f"unreadable line in the corner report: {line!r}")
+        corner, check, value = match.group(1), match.group(2), float(match.group(3))
+        if corner not in CORNERS:
+            raise FlowError(f"unknown corner {corner!r} in the corner report")
+        if (corner, check) in slacks:
+            raise FlowError(f"{corner} {check} appears twice in the corner report")
+        # an unconstrained corner reads as about 1e30
+        if abs(value) > 1e6:
+            raise FlowError(f"{corner} {check} has no constrained path")
+        slacks[(corner, check)] = value
+    for corner in CORNERS:
+        for check in CHECKS:
+            if (corner, check) not in slacks:
+                raise FlowError(f"the corner report has no {corner} {check} slack")
+    return slacks
+
+
+def read_derate(log):
+    found = {}
+    for side in ("late", "early"):
+        values = re.findall(rf"^derate {side} (-?\d+(?:\.\d+)?) %\s*$", log, re.MULTILINE)
+        if len(values) != 1:
+            raise FlowError(f"the derate log has {len(values)} {side} derates instead of one")
+        found[side] = float(values[0])
+    return min(found.values()), found
+
+
+def read_metrics(text):
+    try:
+        metrics = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise FlowError(f"the final metrics are not JSON: {error}") from None
+    names = {
+        "cells": "finish__design__instance__count__stdcell",
+        "core_area_um2": "finish__design__core__area",
+        "utilisation": "finish__design__instance__utilization",
+    }
+    figures = {}
+    for name, key in names.items():
+        value = metrics.get(key)
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise FlowError(f"the final metrics have no {key}")
+        figures[name] = value
+    if not 0 < figures["utilisation"] <= 1:
+        raise FlowError(f"utilisation {figures['utilisation']} is not a fraction")
+    return {
+        "cells": int(figures["cells"]),
+        "core_area_um2": figures["core_area_um2"],
+        "utilisation_pct": 100 * figures["utilisation"],
+    }
+
+
+def read_file(path):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise FlowError(f"cannot read {path}: {error.strerror}") from None
+
+
+def cores():
+    count = int(os.environ.get("NUM_CORES") or os.cpu_count() or 1)
+    return max(1, min(count, 4))
+
+
+def make(work, log_path, *targets):
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or not os.path.isfile(os.path.join(flow_home, "Makefile")):
+        raise FlowError("FLOW_HOME does not hold OpenROAD-flow-scripts")
+    command = [
+        "make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
+        f"NUM_CORES={cores()}", *targets,
+    ]
+    with open(log_path, "w") as log:
+        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        tail = read_file(log_path).splitlines()[-20:]
+        raise FlowError(f"{' '.join(targets) or 'the flow'} failed, see {log_path}:\n" + "\n".join(tail))
+
+
+def main():
+    work = os.environ.get("SIGNOFF_DIR")
+    if not work:
+        print("flow error: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    work = os.path.abspath(work)
+    logs = os.path.join(work, "logs", STAGE)
+    reports = os.path.join(work, "reports", STAGE)
+
+    try:
+        start = time.monotonic()
+        make(work, os.path.join(work, "flow.log"))
+        wall = time.monotonic() - start
+        usage = os.times()
+        cpu = usage.children_user + usage.children_system
+
+        derate_log = os.path.join(work, "derate.log")
+        make(work, derate_log, "run", f"RUN_SCRIPT={DERATE_SCRIPT}", "RUN_LOG_NAME_STEM=derate")
+
+        violations = read_route_violations(read_file(os.path.join(logs, "5_2_route.log")))
+        slacks = read_corner_slacks(read_file(os.path.join(reports, "6_corners.rpt")))
+        derate, sides = read_derate(read_file(derate_log))
+        metrics = read_metrics(read_file(os.path.join(logs, "6_report.json")))
+    except FlowError as error:
+        print(f"flow error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"route_violations = {violations}")
+    for corner in CORNERS:
+        for check in CHECKS:
+            print(f"{check}_slack_{corner}_ps = {slacks[(corner, check)]:.2f}")
+    print(f"derate_pct = {derate:.3f}")
+    print(f"derate_late_pct = {sides['late']:.3f}")
+    print(f"derate_early_pct = {sides['early']:.3f}")
+    print(f"cells = {metrics['cells']}")
+    print(f"core_area_um2 = {metrics['core_area_um2']:.1f}")
+    print(f"utilisation_pct = {metrics['utilisation_pct']:.1f}")
+    print(f"flow_wall_s = {wall:.0f}")
+    print(f"flow_cpu_s = {cpu:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
