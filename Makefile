@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(LEAVES))
 
-.PHONY: all venv netlists channel stimulus lane rtl logic test signoff plots budget clean
+.PHONY: all venv netlists channel stimulus lane rtl logic flow test signoff plots budget clean
 
 all: netlists channel stimulus
 
@@ -45,6 +45,9 @@ build/rtl/rx_ctrl.log: rtl/rx_ctrl.ys $(wildcard rtl/*.sv)
 
 logic: all rtl
 	signoff sim signoff/lane.toml logic --corner tt
+
+flow: rtl
+	signoff sim signoff/lane.toml flow --corner tt
 
 test: all rtl
 	$(PYTHON) -m unittest discover -s tests -v
