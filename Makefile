@@ -65,6 +65,7 @@ plots: all
 	$(PYTHON) scripts/plots.py eye $(RUNS)/lane/ss doc/eye_ss.png
 	$(PYTHON) scripts/plots.py training $(RUNS)/model/tt/logic/training_trace.csv doc/training_tt.png
 	$(PYTHON) scripts/plots.py bathtub $(RUNS)/model/ss doc/bathtub_ss.png
+	$(PYTHON_EXE) scripts/layout_plot.py $(RUNS)/flow/tt doc/flow_layout.png
 
 budget: build/venv/.done
 	$(PYTHON) scripts/budget.py $(RUNS)
