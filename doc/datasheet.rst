@@ -961,6 +961,102 @@ instant, with the trained codes, trims and reference, 13.5 mV rms of noise and
 estimate is 5.0e-5, against 60 errors counted (5.7e-5). The lowest rate is
 3.3e-7, 4.9 ps ahead of the bench instant (doc/design_notes.rst, Model).
 
+Flow
+----
+
+rx_ctrl is placed and routed with the ASAP7 standard cells by the stock
+OpenROAD-flow-scripts in ``$FLOW_HOME`` (platform asap7). The flow bench,
+``scripts/flow.py``, runs the flow in its own run folder on the RTL of rtl/,
+with the settings of flow/config.mk and the constraints of flow/rx_ctrl.sdc.
+Yosys reads the SystemVerilog with read_slang and maps it to the slow
+libraries. Floorplan, placement, clock tree, routing and the final timing see a
+slow corner (SS, 0.63 V, 100 C) and a fast one (FF, 0.77 V, 25 C), and hold is
+repaired with a margin of 10 ps at both. Regular and low-threshold cells are
+used.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - constraint
+     - value
+   * - clk_1g
+     - 1000 ps, rising edge at 0
+   * - clk_2g
+     - 500 ps, rising edge at 0, synchronous to clk_1g
+   * - clock uncertainty
+     - 10 ps
+   * - din
+     - input delay 100 ps from clk_2g
+   * - other inputs
+     - input delay 200 ps from clk_1g, driven by BUFx2
+   * - outputs
+     - output delay 200 ps to clk_1g, 4 fF load
+   * - derate, both corners
+     - 0.95 early, 1.05 late
+
+The crossing of deser from clk_2g to clk_1g carries no exception. Its word
+and toggle change on the same clk_2g edge, and clk_1g samples them either
+500 ps later or on the shared edge, which are the default setup and hold
+checks between the two clocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - figure
+     - limit
+     - value
+   * - violations after detailed routing
+     - 0
+     - 0
+   * - setup slack, slow corner
+     - 0 ps or more
+     - 98.60 ps
+   * - hold slack, slow corner
+     - 0 ps or more
+     - 46.95 ps
+   * - setup slack, fast corner
+     - 0 ps or more
+     - 238.83 ps
+   * - hold slack, fast corner
+     - 0 ps or more
+     - 22.29 ps
+   * - derate applied, smaller of late and early
+     - 5% or more
+     - 5.000%
+   * - cells, taps and ties included, fillers excluded
+     -
+     - 5,466
+   * - core area
+     -
+     - 1,515.8 square um
+   * - utilisation of the core
+     -
+     - 43.5%
+   * - flow wall time, NUM_CORES=3
+     -
+     - 1320 s
+
+The slacks are the worst of each corner in the flow's final report step, with
+the parasitics extracted by OpenRCX (reports/6_corners.rpt, written by
+flow/corners.tcl). The violation count is the detailed router's last. The
+derate is measured in OpenROAD on the final database with flow/rx_ctrl.sdc
+(flow/derate.tcl): the arrival of the worst clk_1g register path with and
+without the derate, late at the slow corner and early at the fast one. The
+figures are from ``make flow`` (``signoff sim signoff/lane.toml flow --corner
+tt``) with NUM_CORES=3, which took 1341 s of wall time (729 s of it in the
+detailed router) and 2843 s of CPU time. Without NUM_CORES the script takes
+the machine's core count, at most 4. The flow's ``make lvs`` fails as
+installed, so the script does not call it.
+
+.. image:: flow_layout.png
+
+The routed layout of the same run, M1 to M6 over the cells' active area, is
+drawn from its 6_final.gds by ``$PYTHON_EXE scripts/layout_plot.py RUNDIR
+doc/flow_layout.png``, with RUNDIR the bench's run folder
+(build/signoff/lane.sim.flow/spec/flow/tt).
+
 Continuous integration
 ----------------------
 

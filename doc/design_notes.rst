@@ -587,6 +587,22 @@ Stand-in residual peaking apart from the crosstalk
    transition two bits earlier, so it peaks on the same patterns and the
    stand-in's adder_residual holds at the slicer.
 
+Kit full adders missed 1 GHz
+   The first flow run mapped the adders to the kit's full adder cells, which
+   ripple. The VGA reading of vga_cal (two threshold spans, their sum and the
+   comparison with the best reading) then arrived 1.44 ns after the clock edge
+   at the slow corner, and the routed block had a setup slack of -416 ps.
+   Fix: flow/config.mk leaves the adder map empty, so Yosys builds
+   Kogge-Stone carries that ABC maps.
+
+Ones counter short of setup with regular cells
+   With regular-threshold cells alone the ones counter of offset_cal (the
+   eight even or odd bits of rx_word summed and added to the 20-bit count)
+   missed setup at the slow corner by 27.8 ps after routing. With a setup
+   margin of 50 ps in repair the slack after the clock tree was still -40 ps.
+   Fix: low-threshold cells are allowed too (ASAP7_USE_VT), and the slow
+   corner's setup slack is 98.6 ps.
+
 Lane
 ----
 

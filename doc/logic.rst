@@ -362,6 +362,10 @@ rx_ctrl to generic cells, and fails on any slang warning or error and on any
 latch. ``make test`` runs it first. The result has about 4,000 generic
 cells.
 
+``make flow`` places and routes rx_ctrl with ASAP7 cells through the stock
+OpenROAD flow (flow/, scripts/flow.py). The datasheet's Flow section gives its
+constraints, slacks, area and layout.
+
 Bench
 -----
 

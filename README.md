@@ -50,28 +50,35 @@ from transistors. The full table with every corner is in doc/datasheet.rst.
 | full training from reset | 20 us (stretch) | 15.0 us | 15.1 us | 15.0 us | model with rx_ctrl, model bench |
 | errors over a million bits at 8 Gb/s, estimate | 0 | 0 | 0 | 0 | model bench |
 | logic bench: failed cases of 24 | 0 | 0 | | | Icarus and cocotb around the model |
+| rx_ctrl routed on ASAP7 cells: route violations; setup and hold slack at the flow's slow and fast corners with a 5% derate | 0; 0 ps | 0; 98.60, 46.95, 238.83, 22.29 ps | | | OpenROAD flow, flow bench |
 | loss of one matched line at 8 GHz | 14.0 to 14.3 dB | 14.10 dB | | | SPICE ladder, channel bench |
 | slicer trim span, each polarity | 80 mV | 181.9 mV | 172.5 mV | 191.2 mV | transistors, slicer bench |
 | slicer offset after trim, worst of 16 seeds and both slicers | 10 mV | 204.7 mV | | | transistors, offset bench |
 | idle over active power | 0.10 (stretch) | 0.0039 | 0.0047 | 0.0043 | transistors, idle bench |
 | eye height and width at ss with 0.30 fF on every net | 40 mV, 0.35 UI | | 103.7 mV, 0.377 UI | | transistors, lane bench at wirecap 0.30 fF |
 
-The lane, model, xtalk, offset and idle bench runs are `signoff sim
+The lane, model, xtalk, offset, idle and flow bench runs are `signoff sim
 signoff/lane.toml BENCH --corner C`, with `--at wirecap=0.30e-15` for the
 doubled wire load. Rows not met yet and parts not built yet (among them the
-residual crosstalk, the slicer offset after trim, the million-bit error
-estimate at 16 Gb/s, the logic's flow and the layout fault) stand in
-signoff/pending with their reasons and best figures. `make budget` prints the
+residual crosstalk, the slicer offset after trim and the million-bit error
+estimate at 16 Gb/s) stand in signoff/pending with their reasons and best
+figures. `make budget` prints the
 noise, jitter and power budget of a sign-off run, and CI prints it for its own.
 
 ## Using it
 
 The project needs these tools on the PATH: ngspice (45), xschem, Icarus
-Verilog (iverilog and vvp), Yosys (with read_slang), python3 (3.11, with venv;
+Verilog (iverilog and vvp), Yosys (with read_slang), OpenROAD, python3 (3.11, with venv;
 cocotb comes with `make venv`), make, and `signoff`, the project's sign-off tool. Only a last
 line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means
 that everything that failed stands in signoff/pending. The ASAP7 kit is read
-from `$PDK_ROOT/asap7`.
+from `$PDK_ROOT/asap7`. The logic's layout needs OpenROAD-flow-scripts in
+`$FLOW_HOME` (its asap7 platform), and the layout picture the Python of
+`$PYTHON_EXE`, which has the klayout module.
+
+`make flow` places and routes rx_ctrl through the stock flow in the flow bench's
+run folder (about 22 minutes with NUM_CORES=3). The flow's `make lvs` fails as
+installed, so scripts/flow.py does not call it.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -90,9 +97,10 @@ signoff/lane.toml` whole and prints signoff/pending.
 | cells/ | xschem leaf cells and their symbols; cells/asap7/ holds the FinFET, resistor and capacitor symbols |
 | spice/ | hand-written levels above the leaves, up to lane2 |
 | rtl/ | the logic rx_ctrl in SystemVerilog and its Yosys synthesis script (doc/logic.rst) |
+| flow/ | the OpenROAD flow's settings for rx_ctrl (config.mk), its constraints (rx_ctrl.sdc) and the Tcl that reports each corner's slack and measures the derate |
 | benches/ | ngspice block benches (the slicer's sampling-instant and noise parts in .inc files that the model bench also runs), the idle bench, the lane bench driver benches/lane.py (lane, model and xtalk), the mismatch bench benches/offset.py, the logic bench benches/logic.py and its cocotb testbench in benches/logic/ |
 | model/ | the channel (cross-section solver, exact response, SPICE ladder), the lane model, the decision model that the logic trains on, the million-bit estimate and the measurements |
-| scripts/ | leaf netlister, channel writer, PRBS stimulus writer, pole scan, plots, noise, jitter and power budget |
+| scripts/ | leaf netlister, channel writer, PRBS stimulus writer, pole scan, plots, noise, jitter and power budget, the flow bench flow.py and the layout picture layout_plot.py |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests of the channel, the measurements, the models, the logic and the lane netlist; tests/faults/ holds the deliberate test bugs of the [[fault]] entries |
 | doc/ | datasheet, logic reference, review table, design notes and plots |
