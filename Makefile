@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(LEAVES))
 
-.PHONY: all venv netlists channel stimulus lane lane_8g rtl logic test signoff plots budget clean
+.PHONY: all venv netlists channel stimulus lane lane_8g rtl logic flow test signoff plots budget clean
 
 all: netlists channel stimulus
 
@@ -50,6 +50,9 @@ build/rtl/rx_ctrl.log: rtl/rx_ctrl.ys $(wildcard rtl/*.sv)
 logic: all rtl
 	signoff sim signoff/lane.toml logic --corner tt
 
+flow: rtl
+	signoff sim signoff/lane.toml flow --corner tt
+
 test: all rtl
 	$(PYTHON) -m unittest discover -s tests -v
 
@@ -66,6 +69,7 @@ plots: all
 	$(PYTHON) scripts/plots.py eye $(RUNS)/lane/ss doc/eye_ss.png
 	$(PYTHON) scripts/plots.py training $(RUNS)/model/tt/logic/training_trace.csv doc/training_tt.png
 	$(PYTHON) scripts/plots.py bathtub $(RUNS)/model/ss doc/bathtub_ss.png
+	$(PYTHON_EXE) scripts/layout_plot.py $(RUNS)/flow/tt doc/flow_layout.png
 
 budget: build/venv/.done
 	$(PYTHON) scripts/budget.py $(RUNS)
