@@ -58,6 +58,7 @@ transistor eye. It is smaller at every corner.
 | wake from idle to trained, 16 and 8 Gb/s | 200 ns | 109 ns | 109 ns | 109 ns | model with rx_ctrl, model bench |
 | full training from reset | 20 us (stretch) | 15.0 us | 15.1 us | 15.0 us | model with rx_ctrl, model bench |
 | errors over a million bits at 8 Gb/s, estimate | 0 | 0 | 0 | 0 | model bench |
+| bit errors over 288 bits at 8 Gb/s on the 16 Gb/s codes, and the eye over 262 bits | not a row | 0; 152.3 mV, 0.747 UI | 0; 164.7 mV, 0.749 UI | 0; 147.3 mV, 0.729 UI | transistors, `make lane_8g` (outside CI) |
 | logic bench: failed cases of 24 | 0 | 0 | | | Icarus and cocotb around the model |
 | rx_ctrl routed on ASAP7 cells: route violations; setup and hold slack at the flow's slow and fast corners with a 5% derate | 0; 0 ps | 0; 98.60, 46.95, 238.83, 22.29 ps | | | OpenROAD flow, flow bench |
 | loss of one matched line at 8 GHz | 14.0 to 14.3 dB | 14.10 dB | | | SPICE ladder, channel bench |
