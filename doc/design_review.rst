@@ -280,3 +280,21 @@ so their rows say so.
      - medium
      - Output poles of 14 to 16 GHz, the first zero at 1.2 to 1.5 GHz, and a row on the gain at 8 GHz.
      - Not built yet (pending key ctle_peaking).
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R40
+     - Codes trained at ff, 0 C and 0.735 V, then held at ff, 100 C and 0.665 V, decide a bit wrong.
+     - medium
+     - Documented: retrain after such a move.
+     - doc/logic.rst (Idle and wake). Pending key constant_gm_bias.

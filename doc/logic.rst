@@ -238,6 +238,14 @@ outlast the partner's delay. A wake from an idle that interrupted training
 always retrains in full, from the settle and park steps with refsel low, so
 the reference tracks for four TAU after the lanes park.
 
+The kept codes serve only near the temperature and supply at which they were
+trained. The gains of the paths follow the bias, which mirrors a fixed
+reference current, and nothing retracks the codes while trained is high. A
+lane trained at ff, 0 C and 0.735 V and then held at ff, 100 C and 0.665 V
+decides bits wrong at the slicers, although the same lane trained at the hot,
+low-supply point runs without error. After such a move of temperature or
+supply, CTRL.retrain must be written.
+
 Timers count nanoseconds. Each clk_1g cycle adds RATE sixteenths of a
 nanosecond, so at 8 Gb/s, with RATE at 32, every wait keeps its length in ns.
 Word counts (CAL_WORDS, CHECK_WORDS) stay counts of bits.
