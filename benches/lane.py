@@ -41,6 +41,10 @@ UI = lanemodel.UI
 
 # lane run
 TX_BITS = 330
+# the eye rows are judged at ss on a longer run, whose 832 counted bits hold a whole
+# PRBS9 period and 41% of the PRBS11 period
+EYE_BITS = 900
+EYE_CORNERS = ("ss",)
 FIRST_COUNTED = 24
 MAX_LATENCY = 40
 STEP = 0.5e-12
@@ -1181,6 +1185,12 @@ def wake_figures(wake):
 
 # the transistor lane
 
+def run_bits(corner, mode):
+    """Bits of the four transmitters in a transistor lane run."""
+    long_window = mode == "lane" and corner.name in EYE_CORNERS
+    return lanemodel.stimulus(EYE_BITS if long_window else TX_BITS)
+
+
 def bench_source(name, node, points):
     """A behavioural source that follows points (time, value) linearly and then holds. ngspice
     sets no breakpoint at its corners, which at every edge of a pulse or pwl source cut the time
@@ -1444,6 +1454,7 @@ def measure_lane(run, model, bits, codes, dac_level, duration, rate=RATES[0]):
         "bits": compared,
         "eye_height_mv": eye.height * 1e3,
         "eye_width_ui": eye.width_ui,
+        "eye_bits": eye.count,
         "energy_pj": power / rate * 1e12,
         "model_eye_error": measure.agreement(replayed, eye),
         "model_eye_height_mv": replayed.height * 1e3,
@@ -1733,17 +1744,17 @@ def main():
             figures.update(worst_run(run, blocks, trained, blocks["timing"], WORST_PHASES[mode]))
         else:
             timing = blocks["timing"]
+            bits = run_bits(run.corner, mode)
             # the model's eye at the trained codes, which may differ from the model's own optimum
             with run.timed("model_eye_trained"):
-                _, _, reference_eye = model_eye(model, blocks["bits"], codes, rate)
+                _, _, reference_eye = model_eye(model, bits, codes, rate)
             figures.update({
                 "clk_to_sample_ps": timing["sample_after_edge"] * 1e12,
                 "clk_to_q_ps": timing["q_after_edge"] * 1e12,
                 "model_lane_eye_mv": reference_eye.height * 1e3,
             })
             reference = {"code": trained["vref"], "level": float(blocks["levels"][trained["vref"]])}
-            figures.update(lane_run(run, model, blocks["bits"], codes, trims, reference, reference_eye, timing,
-                                    rate))
+            figures.update(lane_run(run, model, bits, codes, trims, reference, reference_eye, timing, rate))
         run.save_usage()
         with open(os.path.join(run.work, "figures.json"), "w") as handle:
             json.dump(figures, handle, indent=2)

@@ -72,8 +72,8 @@ def eye_plot(run, out):
     axis.axvline(ui * 1e12, color="grey", lw=0.5)
     axis.set_xlabel("time from one UI before the sampling instant (ps)")
     axis.set_ylabel("slicer input, differential (mV)")
-    axis.set_title(f"eye at the slicer input: {figures['eye_height_mv']:.1f} mV, "
-                   f"{figures['eye_width_ui']:.2f} UI", fontsize=9)
+    axis.set_title(f"eye at the slicer input over {figures['eye_bits']} bits: {figures['eye_height_mv']:.1f} mV, "
+                   f"{figures['eye_width_ui']:.3f} UI", fontsize=9)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out, dpi=60)
