@@ -108,9 +108,10 @@ model until it is trained. The transistor run then uses the logic's codes: the
 VGA codes, both slicer trims and the reference DAC code, with refsel high and
 cal low. The 8 GHz clock phase is the model's best sampling instant less the
 simulated clock-to-sampling delay of the clock buffer and slicer (R7). The
-bench compares the demux words with the bits sent after the first 24 bits. A
-run of 280 bits proves no error rate; it shows the eye and the decisions over
-the bits simulated. The logic trains on the model without noise (see the model
+bench compares the demux words with the bits sent after the first 24 bits. At
+tt and ff the transmitters send 330 bits, and at ss, where the eye rows are
+judged, 900. A short run proves no error rate; it shows the eye and the
+decisions over the bits simulated. The logic trains on the model without noise (see the model
 results below).
 
 .. list-table::
@@ -129,17 +130,22 @@ results below).
    * - bits compared, transistors
      - 254 or more
      - 280
+     - 848
      - 280
-     - 280
+   * - bits of the eye, transistors
+     - 832 or more at ss
+     - 262
+     - 832
+     - 262
    * - eye height at the slicer input, differential, transistors
      - 40 mV or more at ss
      - 127.5 mV
-     - 118.8 mV
+     - 91.9 mV
      - 95.0 mV
    * - eye width at the slicer input, transistors
      - 0.35 UI or more at ss
      - 0.364 UI
-     - 0.375 UI
+     - 0.312 UI, missed
      - 0.358 UI
    * - eye height and width over 1,048,576 bits, noise-free, *model*
      - not a row
@@ -149,17 +155,17 @@ results below).
    * - energy per bit of lane 2, transistors
      - 1.0 pJ/bit or less at tt
      - 0.311 pJ/bit
-     - 0.271 pJ/bit
+     - 0.270 pJ/bit
      - 0.355 pJ/bit
    * - model eye height on the same stimulus, window and phase, *model*
      -
      - 137.3 mV
-     - 123.8 mV
+     - 104.3 mV
      - 103.0 mV
    * - relative difference of model and transistor eye heights
      - 0.20 or less
      - 0.076
-     - 0.043
+     - 0.134
      - 0.085
    * - codes from the logic: VGA lane 1 and lane 3, trims, reference DAC, *model*
      -
@@ -179,16 +185,16 @@ results below).
    * - sampling instant against the transistor eye centre
      - within 5 ps
      - 0.98 ps
-     - 0.00 ps
+     - 0.98 ps
      - 0.00 ps
    * - vref against the DAC level at the first counted bit, and its movement over the counted bits
      - within 2 mV each
      - 0.11, 1.32 mV
-     - 0.04, 0.91 mV
+     - 0.04, 0.94 mV
      - 0.17, 1.67 mV
 
-The runs are ``signoff sim signoff/lane.toml lane --corner C`` at tt, ss and
-ff on commit c5f7975, with the clock-to-sample delay taken with ctle2 driving
+The runs are ``signoff sim signoff/lane.toml lane --corner C`` at tt and ff on
+commit c5f7975 and at ss on commit d45df16, with the clock-to-sample delay taken with ctle2 driving
 both slicers and the trim levels taken with the slicer at 0.475 V. In the CI
 run of commit dd4027b the trim levels were taken with ctle2 driving, and the
 logic trained lane 3's VGA to code 4 at ss (108.1 mV, model agreement 0.119)
@@ -197,29 +203,32 @@ which missed its row), so the trim levels went back (doc/design_notes.rst,
 Trim levels at the CTLE's common mode moved lane 1's code at ff). The eye width interpolates the height's zero crossings on a 1/64 UI grid
 and follows the open region across the ends of the UI.
 
-The transistor eye is taken over 262 bits of one alignment of the four
-patterns (bits 24 to 285 of lane 2's PRBS7), which hold about half of lane 1's
-PRBS9 period, 13% of lane 3's PRBS11 and under 1% of lane 4's PRBS15. The
-specification's eye rows are judged on this window. The long-window row is the
-model bench's noise-free eye over 1,048,576 bits at 16 Gb/s on the trained
-codes (long_eye_mv_16g, long_width_ui_16g), which meets the crosstalk patterns
-that the short window leaves out, so it is smaller at every corner. At ss it is
-83.7 mV and 0.223 UI, against an ideal receiver's bound of about 0.22 UI by peak
-distortion on this channel (doc/design_review.rst, R24). Its runs are those of
-the model results below.
+At ss the transistor eye is taken over 832 bits (bits 24 to 855 of lane 2's
+PRBS7), which hold a whole period of lane 1's PRBS9, 41% of lane 3's PRBS11
+and 2.5% of lane 4's PRBS15. At tt and ff it is taken over 262 bits (bits 24 to
+285). The eye width at ss misses its row on the long window. The first 262
+bits of the same ss run read 118.8 mV and 0.374 UI, and the eye closes as the window meets
+more alignments of the aggressors' patterns, so the width is set by residual
+crosstalk and ISI and not by the transistors' own noise, which a transient run
+does not show. The long-window row is the model bench's noise-free eye over
+1,048,576 bits at 16 Gb/s on the trained codes (eye_height_long_mv,
+eye_width_long_ui). At ss it is 83.7 mV and 0.223 UI. Its runs are those of the
+model results below. The attempts to open the width at ss are in
+doc/design_notes.rst (Eye width at ss over 832 bits).
 
 .. image:: eye_tt.png
 
 .. image:: eye_ss.png
 
-The eyes are the lane bench runs at tt and ss, drawn by ``make plots``
-(``scripts/plots.py eye``).
+The eyes are the lane bench runs at tt (262 bits, commit c5f7975) and ss (832
+bits, commit d45df16), drawn by ``scripts/plots.py eye``. The model's
+long-window eye at the same corners is in the table above.
 
 Long window and worst-case stimulus
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The eye rows are judged on the transistor run's short window. Three more
-figures judge the lane beyond it. The long window is the model bench's
+The eye rows are judged on the transistor run's window at ss, 832 bits. Three
+more figures judge the lane beyond it. The long window is the model bench's
 noise-free eye over 1,048,576 bits of the four PRBS at 16 Gb/s on the trained
 codes, and q_long is half its height over the total rms noise at the slicer
 input (the receiver's .noise and the slicer's own, in quadrature).
@@ -257,11 +266,11 @@ of the edges in the same way at ss, with every bench clock moved by the same
      - ss
      - ff
    * - eye height and width, transistors (eye_height_mv, eye_width_ui)
-     - 262 bits of one alignment of the four PRBS
+     - 262 bits at tt and ff, 832 at ss
      - 40 mV, 0.35 UI at ss
-     - 127.3 mV, 0.364 UI
-     - 118.1 mV, 0.375 UI
-     - 94.0 mV, 0.358 UI
+     - 127.5 mV, 0.364 UI
+     - 91.9 mV, 0.312 UI
+     - 95.0 mV, 0.358 UI
    * - eye height and width, noise-free, *model* (eye_height_long_mv, eye_width_long_ui)
      - 1,048,576 bits of the four PRBS
      - not a row
@@ -339,8 +348,8 @@ levels trained lane 3 to code 4 at ss, read 71.2 mV. The edges in transistors ar
 lane_margins MARGIN_WORKERS=2``, which took 34.7 CPU minutes and 18.9 minutes
 of wall time.
 
-At ss the long window and the worst case are both below the short window,
-because the short window meets few of the crosstalk patterns of lanes 3 and 4.
+At ss the long window and the worst case are both below the transistor eye
+over 832 bits, which meets only part of the crosstalk patterns of lanes 3 and 4.
 On the same two sequences the model's peak distortion reads 40.5 mV, the
 model's replay of the two runs 56.9 mV and the transistors 59.7 mV. The replay
 leaves out the reference DAC's offset from the tap's mean, as the lane bench's
@@ -592,21 +601,21 @@ BENCH --corner C``, with ``--at wirecap=0.30e-15`` for the right-hand column.
      - bench, corner
      - 0.15 fF
      - 0.30 fF
-   * - bit errors over 280 bits, transistors
+   * - bit errors over 848 bits, transistors
      - 0
      - lane, ss
      - 0
      - 0
-   * - eye height at the slicer input, transistors
+   * - eye height at the slicer input over 832 bits, transistors
      - 40 mV or more
      - lane, ss
-     - 108.1 mV
-     - 104.0 mV
-   * - eye width at the slicer input, transistors
+     - 91.9 mV
+     - 100.1 mV
+   * - eye width at the slicer input over 832 bits, transistors
      - 0.35 UI or more
      - lane, ss
-     - 0.375 UI
-     - 0.377 UI
+     - 0.312 UI, missed
+     - 0.307 UI, missed
    * - energy per bit, transistors
      - 1.0 pJ/bit or less
      - lane, tt
@@ -615,13 +624,13 @@ BENCH --corner C``, with ``--at wirecap=0.30e-15`` for the right-hand column.
    * - model eye height against transistors
      - 0.20 or less
      - lane, tt and ss
-     - 0.038, 0.119
-     - 0.075, 0.127
+     - 0.038, 0.134
+     - 0.075, 0.076
    * - sampling instant against the transistor eye centre
      - 5 ps or less
      - lane, ss
-     - 0.00 ps
-     - 0.00 ps
+     - 0.98 ps
+     - 0.98 ps
    * - residual at the adder output, lane 1 and lane 3, transistors
      - 0.30 or less
      - xtalk, ss
@@ -643,10 +652,12 @@ BENCH --corner C``, with ``--at wirecap=0.30e-15`` for the right-hand column.
      - 204.7 mV
      - 204.7 mV
 
-The doubled load takes 4 mV off the eye height at ss and leaves its width
-where it was. The model's eye agreement moves from 12% to 13% at ss and stays
-inside its 20%. Lane 3's VGA trains to code 4 at ss at both loads, where the
-transistor eye is smaller than the model's (see Lane results). With the slower latch at
+The lane rows at ss in both columns are one ``signoff sim signoff/lane.toml
+lane --corner ss`` on commit d45df16, which runs both wire loads. There the
+logic trains lane 3's VGA to code 3 at 0.15 fF and to code 4 at 0.30 fF, and
+the eye over 832 bits is 8 mV higher and 0.005 UI narrower at the doubled
+load. Both widths miss 0.35 UI (signoff/pending). The other rows come from
+the runs named in their sections. With the slower latch at
 0.30 fF the slicer's charge window outlasted the noise run's fixed steps, which
 was repaired (doc/design_notes.rst, Slicer). The block decks cannot take the
 doubled load in sign-off, because signoff requires a deck to use {wirecap} in

@@ -37,26 +37,27 @@ CTLE, two half-rate StrongARM slicers with 7-bit offset trim and a two-level
 Every figure names the run that made it and whether it comes from the model or
 from transistors. The full table with every corner is in doc/datasheet.rst.
 
-The specification's eye rows are judged on the transistor lane run, whose eye
-is taken over 262 bits of one alignment of the four transmitters' patterns.
-That window holds about half of the PRBS9 period of lane 1, 13% of the PRBS11
-of lane 3 and under 1% of the PRBS15 of lane 4, so it misses most of the
-crosstalk patterns that a long run meets. The model bench's noise-free eye
-over a million bits is the long-window figure, and it is printed beside the
-transistor eye. It is smaller at every corner. The lane_worst bench runs the
-two worst-case sequences of all four transmitters, found by peak distortion
-from the model, through the transistor lane at ss.
+The specification's eye rows are judged at ss, where the transistor lane run
+sends 900 bits and takes its eye over 832 of them. That window holds a whole
+PRBS9 period of lane 1, 41% of the PRBS11 period of lane 3 and 2.5% of the
+PRBS15 period of lane 4. At tt and ff the run sends 330 bits and takes its eye
+over 262. The eye width at ss misses 0.35 UI on the long window and stands in
+signoff/pending with its best figure. The model bench's noise-free eye over a
+million bits is printed beside the transistor eye, and it is smaller still.
+The lane_worst bench runs the two worst-case sequences of all four
+transmitters, found by peak distortion from the model, through the transistor
+lane at ss.
 
 | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| bit errors over 280 bits, PRBS7 through the coupled channel | 0 | 0 | 0 | 0 | transistors, lane bench |
-| eye height at the slicer input, differential, 262 bits of one alignment | 40 mV at ss | 127.5 mV | 118.8 mV | 95.0 mV | transistors, lane bench |
-| eye width at the slicer input, 262 bits of one alignment | 0.35 UI at ss | 0.364 UI | 0.375 UI | 0.358 UI | transistors, lane bench |
+| bit errors, PRBS7 through the coupled channel, over 280 bits (848 at ss) | 0 | 0 | 0 | 0 | transistors, lane bench |
+| eye height at the slicer input, differential, over 262 bits (832 at ss) | 40 mV at ss | 127.5 mV | 91.9 mV | 95.0 mV | transistors, lane bench |
+| eye width at the slicer input, over 262 bits (832 at ss) | 0.35 UI at ss | 0.364 UI | 0.312 UI, missed | 0.358 UI | transistors, lane bench |
 | eye height and width at the slicer input over 1,048,576 bits, noise-free | not a row | 119 mV, 0.243 UI | 83.7 mV, 0.223 UI | 104 mV, 0.269 UI | model bench, long window |
 | half the long-window height over the total rms noise at the slicer (q_long) | 7 | 4.36 | 3.15 | 3.91 | model bench, long window |
 | eye height at the slicer input on the worst one and worst zero by peak distortion | 40 mV at ss | | 59.7 mV | | transistors, lane_worst bench |
-| energy of lane 2 with termination and clock buffers | 1.0 pJ/bit at tt | 0.311 pJ/bit | 0.271 pJ/bit | 0.355 pJ/bit | transistors, lane bench |
-| model eye height against transistors | within 20% | 7.6% | 4.3% | 8.5% | model replay of the lane run |
+| energy of lane 2 with termination and clock buffers | 1.0 pJ/bit at tt | 0.311 pJ/bit | 0.270 pJ/bit | 0.355 pJ/bit | transistors, lane bench |
+| model eye height against transistors | within 20% | 7.6% | 13.4% | 8.5% | model replay of the lane run |
 | VGA codes, lane 1 and lane 3, found by the logic on the model | | 5, 3 | 5, 3 | 5, 3 | model with rx_ctrl, lane bench |
 | residual crosstalk at the adder output, worse neighbour | 0.30 at ss | | 0.485 | | transistors, xtalk bench |
 | the same with the victim held at each data level, worse level | 0.30 at ss | | 0.662 | | transistors, xtalk bench |
@@ -71,16 +72,17 @@ from the model, through the transistor lane at ss.
 | slicer trim span, each polarity | 80 mV | 182.4 mV | 173.2 mV | 191.8 mV | transistors, slicer bench |
 | slicer offset after trim, worst of 16 seeds and both slicers | 10 mV | 204.7 mV | | | transistors, offset bench |
 | idle over active power | 0.10 (stretch) | 0.0039 | 0.0047 | 0.0043 | transistors, idle bench |
-| eye height and width at ss with 0.30 fF on every net | 40 mV, 0.35 UI | | 103.7 mV, 0.377 UI | | transistors, lane bench at wirecap 0.30 fF |
+| eye height and width at ss with 0.30 fF on every net, over 832 bits | 40 mV, 0.35 UI | | 100.1 mV, 0.307 UI, width missed | | transistors, lane bench at wirecap 0.30 fF |
 
 The lane, lane_worst, model, xtalk, offset, idle and flow bench runs are
 `signoff sim signoff/lane.toml BENCH --corner C`, with `--at
-wirecap=0.30e-15` for the doubled wire load. The lane rows and the model's ff
-figures are from runs on commit c5f7975, lane_worst from commit 5fc673e, and
+wirecap=0.30e-15` for the doubled wire load. The lane rows at tt and ff and the
+model's ff figures are from runs on commit c5f7975, the lane rows at ss (both
+wire loads) from commit d45df16, lane_worst from commit 5fc673e, and
 the rest from the CI run of commit dd4027b or, where its trim levels moved
 the trained codes at ss, from runs with the trim levels of c5f7975
 (doc/datasheet.rst names each). Rows not met yet and parts not built yet (among them the
-residual crosstalk, the slicer offset after trim and the million-bit error
+eye width at ss, the residual crosstalk, the slicer offset after trim and the million-bit error
 estimate at 16 Gb/s) stand in signoff/pending with their reasons and best
 figures. `make budget` prints the
 noise, jitter and power budget of a sign-off run, and CI prints it for its own.
