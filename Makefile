@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(LEAVES))
 
-.PHONY: all venv netlists channel stimulus lane lane_8g lane_margins rtl logic flow flow_gds test signoff plots budget targets clean
+.PHONY: all venv netlists channel stimulus lane lane_8g lane_margins width_scan width_bound rtl logic flow flow_gds test signoff plots budget targets clean
 
 all: netlists channel stimulus
 
@@ -49,6 +49,20 @@ lane_margins: all rtl
 		[print(f"{key} = {value}") for key, value in json.load(open(sys.argv[1])).items()]' \
 		$(MARGINS_RUN)/spec/lane_margins/ss/figures.json > doc/lane_margins_ss.tmp
 	mv doc/lane_margins_ss.tmp doc/lane_margins_ss.txt
+
+# the lane model's eye width at ss over the long window, by VGA code pair and with an equaliser stage added
+WIDTH_RUN ?= build/signoff/width_scan
+
+width_scan: all rtl
+	signoff sim signoff/lane.toml width_scan --corner ss --out $(WIDTH_RUN)
+	( echo "# written by make width_scan from $(WIDTH_RUN)/spec/width_scan/ss"; \
+		cat $(WIDTH_RUN)/spec/width_scan/ss/width_scan.txt ) > doc/width_scan_ss.tmp
+	mv doc/width_scan_ss.tmp doc/width_scan_ss.txt
+
+# the widest eye on the same window with behavioural blocks at the planned pole, and an ideal receiver's
+width_bound: build/venv/.done
+	( echo "# written by make width_bound"; $(PYTHON) scripts/width_bound.py ) > doc/width_bound_ss.tmp
+	mv doc/width_bound_ss.tmp doc/width_bound_ss.txt
 
 # slang must report no warning, and no latch may survive synthesis
 rtl: build/rtl/rx_ctrl.log

@@ -2,7 +2,7 @@
 """Lane bench: block simulations at the corner, the lane model, then the
 transistor lane through the coupled channel.
 
-usage: lane.py model|lane|xtalk|lane_8g|lane_worst|lane_margins
+usage: lane.py model|lane|xtalk|lane_8g|lane_worst|lane_margins|width_scan
 
 Runs inside a signoff command bench: SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR and the corner parameters come from the environment. Prints
@@ -84,6 +84,18 @@ WORST_ALIGN_LEAD = 4
 WORST_ALIGN_BITS = 32
 # phases of the worst-case runs: lane_worst at the sampling instant, lane_margins 0.175 UI either side
 WORST_PHASES = {"lane_worst": ("centre",), "lane_margins": ("early", "late")}
+
+# width scan: bits of the lane run's long window, so that the counted bits run from
+# FIRST_COUNTED to 855, and the stage added in the model's equaliser, each zero (Hz) with
+# each high-frequency gain over dc (its pole at the zero times that gain, so a gain
+# under one takes peaking away)
+WIDTH_BITS = 900
+WIDTH_ZEROS = (1e9, 1.5e9, 2e9, 3e9, 4e9, 6e9, 8e9)
+WIDTH_GAINS = (0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 1.25, 1.5, 2.0)
+# shares of the equaliser's own peaking in dB
+WIDTH_SHARES = (0.5, 0.6, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1.0, 1.1, 1.2)
+WIDTH_LIMIT = 0.35
+RESIDUAL_LIMIT = 0.30
 
 # ngspice processes of one run at a time, unless LANE_WORKERS sets another count
 WORKERS = 3
@@ -1457,6 +1469,172 @@ def measure_lane(run, model, bits, codes, dac_level, duration, rate=RATES[0]):
     }
 
 
+# eye width on the long window
+
+def equaliser_stage(freqs, zero, peaking):
+    """A zero at zero and a pole at zero * peaking, unity gain at dc."""
+    freqs = np.asarray(freqs, dtype=float)
+    if not zero > 0 or not peaking > 0:
+        raise BenchError(f"equaliser stage: zero {zero} Hz, peaking {peaking}")
+    return (1 + 1j * freqs / zero) / (1 + 1j * freqs / (zero * peaking))
+
+
+def own_peaking(model, flat):
+    """The equaliser's own peaking: lane 2's path to the slicer with cal low over that with
+    cal high, on the model's frequencies."""
+    if not np.array_equal(model.receiver.freqs, flat.freqs):
+        raise BenchError("the receiver with the equaliser flat is on other frequencies")
+    return model.receiver.slicer[0][:, 1] / flat.slicer[0][:, 1]
+
+
+def peaking_stage(peaking, share):
+    """A stage that leaves the equaliser's own peaking at share of it in dB, phase scaled alike."""
+    if not share > 0:
+        raise BenchError(f"peaking share {share}")
+    if not np.all(np.isfinite(peaking)) or np.any(peaking == 0):
+        raise BenchError("the equaliser's own peaking holds a zero or a value that is not a number")
+    return np.abs(peaking) ** (share - 1) * np.exp(1j * (share - 1) * np.unwrap(np.angle(peaking)))
+
+
+def equalised(model, stage):
+    """The lane model with stage (on the receiver's frequencies) in every path to the slicer,
+    ahead of the equaliser's large-signal curve."""
+    receiver = copy.copy(model.receiver)
+    stage = np.asarray(stage)[:, None]
+    receiver.slicer = {code: table * stage for code, table in model.receiver.slicer.items()}
+    return lanemodel.LaneModel(model.line, model.corner, receiver, model.cache)
+
+
+def widest(eyes):
+    """Key of the widest eye in eyes (key: measure.Eye), the higher eye on a tie."""
+    if not eyes:
+        raise BenchError("width scan: no eye to choose from")
+    for key, eye in eyes.items():
+        if not (np.isfinite(eye.width_ui) and np.isfinite(eye.height)):
+            raise BenchError(f"width scan: the eye at {key} is not a number")
+    return max(eyes, key=lambda key: (eyes[key].width_ui, eyes[key].height))
+
+
+def code_scan(model, bits):
+    """The model's eye on the long window at every pair of VGA codes (lane 1, lane 3)."""
+    return {(first, third): model_eye(model, bits, (first, third))[2] for first in range(8) for third in range(8)}
+
+
+def residual_pair(ratios, codes):
+    """The model's residual ratios of lanes 1 and 3 at codes, and the worse of the two."""
+    first, third = float(ratios[1][codes[0]]), float(ratios[3][codes[1]])
+    return first, third, max(first, third)
+
+
+def at_8g(response, freqs):
+    return float(20 * np.log10(np.abs(np.interp(8e9, freqs, np.abs(response)))))
+
+
+def code_grid(eyes, field, scale, form):
+    lines = ["   lane 1 \\ lane 3  " + "  ".join(f"{third:>6}" for third in range(8))]
+    for first in range(8):
+        row = [form.format(getattr(eyes[(first, third)], field) * scale) for third in range(8)]
+        lines.append(f"   {first:>15}  " + "  ".join(f"{value:>6}" for value in row))
+    return lines
+
+
+def eye_line(name, codes, eye, ratios):
+    first, third, _ = residual_pair(ratios, codes)
+    return (f"{name}: codes {codes[0]}, {codes[1]}, {eye.width_ui:.3f} UI, {eye.height * 1e3:.1f} mV, "
+            f"residual {first:.3f} / {third:.3f}")
+
+
+def width_report(scan, trained, ratios, stages, shares, own_db, rescans):
+    """Text of the width scan: the code grids and residuals, the two equaliser scans at the
+    widest codes, and the codes again with the widest setting of each."""
+    count = scan[trained].count
+    best = widest(scan)
+    window = f"bits {FIRST_COUNTED} to {FIRST_COUNTED + count - 1} of {WIDTH_BITS} ({count} counted)"
+    lines = [f"lane model at the corner, eye at the slicer input on {window}", "",
+             "eye width (UI) by VGA code"]
+    lines += code_grid(scan, "width_ui", 1, "{:.3f}")
+    lines += ["", "eye height (mV) by VGA code"]
+    lines += code_grid(scan, "height", 1e3, "{:.1f}")
+    lines += ["", f"model residual at the adder by code, mid level, against {RESIDUAL_LIMIT:.2f}",
+              "   code     " + "  ".join(f"{code:>6}" for code in range(8)),
+              "   lane 1   " + "  ".join(f"{float(value):>6.3f}" for value in ratios[1]),
+              "   lane 3   " + "  ".join(f"{float(value):>6.3f}" for value in ratios[3]), "",
+              eye_line("trained", trained, scan[trained], ratios), eye_line("widest", best, scan[best], ratios)]
+
+    gains = sorted({key[1] for key in stages})
+    lines += ["", f"eye width (UI) with a zero and pole stage added, codes {best[0]}, {best[1]}",
+              "   zero (GHz) \\ gain over dc  " + "  ".join(f"{gain:>6.2f}" for gain in gains)]
+    for zero in sorted({key[0] for key in stages}):
+        lines.append(f"   {zero / 1e9:>27.2f}  " + "  ".join(f"{stages[(zero, gain)].width_ui:>6.3f}"
+                                                            for gain in gains))
+    lines += ["", f"eye with the equaliser's own peaking scaled in dB, codes {best[0]}, {best[1]} "
+              f"(its peaking at 8 GHz, cal low over cal high, is {own_db:.1f} dB)",
+              "   share  peaking at 8 GHz (dB)  width (UI)  height (mV)"]
+    for share, eye in sorted(shares.items()):
+        lines.append(f"   {share:>5.2f}  {share * own_db:>21.1f}  {eye.width_ui:>10.3f}  {eye.height * 1e3:>11.1f}")
+
+    for name, (setting, eyes) in rescans.items():
+        again = widest(eyes)
+        lines += ["", f"eye width (UI) by VGA code with {name} ({setting})"]
+        lines += code_grid(eyes, "width_ui", 1, "{:.3f}")
+        lines += ["", eye_line("trained", trained, eyes[trained], ratios),
+                  eye_line("widest", again, eyes[again], ratios)]
+    return "\n".join(lines) + "\n"
+
+
+def width_scan(run, blocks, trained):
+    """Eye width of the lane model on the long window at every VGA code pair, then with a zero
+    and pole stage added and with the equaliser's own peaking scaled, each at the widest pair,
+    then every pair again with the widest setting of each."""
+    model = blocks["model"]
+    ratios = blocks["model_ratios"]
+    bits = lanemodel.stimulus(WIDTH_BITS)
+    freqs = model.receiver.freqs
+    with run.timed("width_codes"):
+        scan = code_scan(model, bits)
+    best = widest(scan)
+
+    with run.timed("width_equaliser"):
+        stages = {(zero, gain): model_eye(equalised(model, equaliser_stage(freqs, zero, gain)), bits, best)[2]
+                  for zero in WIDTH_ZEROS for gain in WIDTH_GAINS}
+        peaking = own_peaking(model, blocks["cal_receiver"])
+        shares = {share: model_eye(equalised(model, peaking_stage(peaking, share)), bits, best)[2]
+                  for share in WIDTH_SHARES}
+    stage = widest(stages)
+    share = widest(shares)
+    own_db = at_8g(peaking, freqs)
+    with run.timed("width_codes_equalised"):
+        rescans = {
+            "the zero and pole stage": (f"zero {stage[0] / 1e9:.2f} GHz, gain over dc {stage[1]:.2f}",
+                                        code_scan(equalised(model, equaliser_stage(freqs, *stage)), bits)),
+            "the equaliser's peaking scaled": (f"share {share:.2f}, {share * own_db:.1f} dB at 8 GHz",
+                                               code_scan(equalised(model, peaking_stage(peaking, share)), bits)),
+        }
+    with open(os.path.join(run.work, "width_scan.txt"), "w") as handle:
+        handle.write(width_report(scan, trained, ratios, stages, shares, own_db, rescans))
+
+    figures = {}
+    tables = [("trained", trained, scan), ("widest", best, scan)]
+    for name, (_, eyes) in zip(("stage", "scaled"), rescans.values()):
+        tables += [(f"{name}_trained", trained, eyes), (f"{name}_widest", widest(eyes), eyes)]
+    for name, codes, eyes in tables:
+        figures.update({
+            f"width_{name}_vga1_code": int(codes[0]),
+            f"width_{name}_vga3_code": int(codes[1]),
+            f"width_{name}_ui": float(eyes[codes].width_ui),
+            f"width_{name}_height_mv": float(eyes[codes].height) * 1e3,
+            f"width_{name}_residual": residual_pair(ratios, codes)[2],
+        })
+    figures.update({
+        "width_stage_zero_ghz": stage[0] / 1e9,
+        "width_stage_gain_db": float(20 * np.log10(stage[1])),
+        "width_own_peaking_db": own_db,
+        "width_peaking_share": share,
+        "width_pairs_open": int(sum(eye.width_ui >= WIDTH_LIMIT for eye in scan.values())),
+    })
+    return figures
+
+
 # worst-case stimulus
 
 def bench_instant(corner, eye, ui=UI):
@@ -1674,7 +1852,8 @@ def worst_measure(folder, job, vdd):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane", "xtalk", "lane_8g") + tuple(WORST_PHASES):
+    modes = ("model", "lane", "xtalk", "lane_8g", "width_scan") + tuple(WORST_PHASES)
+    if len(sys.argv) != 2 or sys.argv[1] not in modes:
         sys.exit(__doc__)
     mode = sys.argv[1]
     try:
@@ -1683,7 +1862,8 @@ def main():
         # the 8 Gb/s run takes the codes trained at 16 Gb/s and held after the switch to 8 Gb/s
         rate = RATES[1] if mode == "lane_8g" else RATES[0]
         # only the transistor lane runs take the clock-to-sampling delay
-        blocks = measure_blocks(run, timing=mode != "xtalk", slicer=mode == "model", clock_rate=rate,
+        blocks = measure_blocks(run, timing=mode not in ("xtalk", "width_scan"), slicer=mode == "model",
+                                clock_rate=rate,
                                 clocks=mode in ("lane", "lane_8g") + tuple(WORST_PHASES))
         with run.timed("training", children=True):
             if mode == "lane_8g":
@@ -1728,6 +1908,8 @@ def main():
             figures["noisy_training_flags"] = noisy["flags"]
         elif mode == "xtalk":
             figures.update(xtalk_run(run, codes, trained["vref"]))
+        elif mode == "width_scan":
+            figures.update(width_scan(run, blocks, codes))
         elif mode in WORST_PHASES:
             figures["clk_to_sample_ps"] = blocks["timing"]["sample_after_edge"] * 1e12
             figures.update(worst_run(run, blocks, trained, blocks["timing"], WORST_PHASES[mode]))

@@ -68,12 +68,12 @@ def corner(name):
 class Lane:
     """The channel's pulses at ss and the stimulus and patterns of every window."""
 
-    def __init__(self):
+    def __init__(self, bits=TX_BITS):
         self.corner, self.kelvin = corner("ss")
         line = board.fit_tan_delta(board.Channel.build())
         self.model = lanemodel.LaneModel(line, self.corner, receiver=None)
         self.pulses = behaviour.tap_pulses(self.model)
-        self.bits = lanemodel.stimulus(TX_BITS)
+        self.bits = lanemodel.stimulus(bits)
         self.patterns = {}
 
     def receiver(self, blocks):
@@ -89,7 +89,7 @@ class Lane:
         wave = sum(link._convolve(2.0 * np.asarray(bits, dtype=float) - 1.0, response[lane], link.OVERSAMPLE)
                    for lane, bits in enumerate(self.bits))
         times = np.arange(len(wave)) * self.pulses.step
-        count = TX_BITS - FIRST_COUNTED - MAX_LATENCY - 4
+        count = len(self.bits[1]) - FIRST_COUNTED - MAX_LATENCY - 4
         return measure.eye(times, wave, self.bits[1], self.pulses.ui, self.corner.txedge / 2, FIRST_COUNTED,
                            count, MAX_LATENCY)
 
