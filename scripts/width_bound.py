@@ -8,8 +8,8 @@ The window is that of benches/lane.py's width scan. The behavioural receiver tak
 canceller pole at 2.5 GHz at tt, VGA units that put each neighbour's best gain at code
 5.5, limits at 10% compression and a CTLE of two zeros and two 15 GHz poles; its codes
 and both zeros are scanned. The ideal receiver takes each pole, the first zero on the
-pole and the second from a grid, and VGA gains on a grid about those of the smallest
-residual, as the bound of scripts/targets.py does.
+pole (as the bound of scripts/targets.py does) or at 1.35 GHz and the second from a grid,
+and VGA gains on a grid about those of the smallest residual.
 """
 
 import os
@@ -33,7 +33,10 @@ from lane import FIRST_COUNTED, MAX_LATENCY, WIDTH_BITS, WIDTH_LIMIT, widest  # 
 PLANNED_POLE = 2.5e9
 FIRST_ZEROS = np.array([1.0, 1.35, 1.7, 2.0, 2.5]) * 1e9
 SECOND_ZEROS = np.array([3.0, 4.0, 5.0, 6.0, 8.0, 12.0]) * 1e9
-GAIN_STEPS = np.arange(0.6, 1.41, 0.1)
+# the ideal receiver's first zero, on the pole or here; its VGA gains over those of the
+# smallest residual, lane 1's and lane 3's, then a finer grid about the widest
+IDEAL_FIRST_ZERO = 1.35e9
+GAIN_STEPS = {1: np.round(np.arange(0.8, 2.01, 0.1), 2), 3: np.round(np.arange(0.7, 1.51, 0.1), 2)}
 FINE_STEPS = np.arange(-0.04, 0.041, 0.02)
 
 
@@ -86,26 +89,30 @@ def planned(lane):
 
 def ideal(lane, pole):
     """The ideal receiver at one pole: the eye at the gains of the smallest residual with the
-    second zero of the widest eye there, and the widest eye over the gain grid and zeros,
-    refined about the widest gains."""
+    zeros of the widest eye there, and the widest eye over the gain grid and zeros, refined
+    about the widest gains. Fails when the widest gains lie on the grid's edge."""
     blocks = behaviour.Blocks(pole=pole, ideal=True)
     receiver = lane.receiver(blocks)
     best = targets.neighbour_gains(lane, receiver)
     optimum = (best[1][0], best[3][0])
     found = behaviour.limits(lane.pulses, receiver)
-    first = blocks.scaled_pole(lane.corner)
-    windows = {second: Window(lane, replace(blocks, ctle_zeros=(first, second)), found) for second in SECOND_ZEROS}
-    at_optimum = {second: window.eye(optimum) for second, window in windows.items()}
+    firsts = (blocks.scaled_pole(lane.corner), IDEAL_FIRST_ZERO)
+    windows = {(first, second): Window(lane, replace(blocks, ctle_zeros=(first, second)), found)
+               for first in firsts for second in SECOND_ZEROS}
+    at_optimum = {zeros: window.eye(optimum) for zeros, window in windows.items()}
     eyes = {}
-    for second, window in windows.items():
-        for step1 in GAIN_STEPS:
-            for step3 in GAIN_STEPS:
-                eyes[(second, step1, step3)] = window.eye((step1 * optimum[0], step3 * optimum[1]))
-    second, step1, step3 = widest(eyes)
+    for zeros, window in windows.items():
+        for step1 in GAIN_STEPS[1]:
+            for step3 in GAIN_STEPS[3]:
+                eyes[(zeros, step1, step3)] = window.eye((step1 * optimum[0], step3 * optimum[1]))
+    zeros, step1, step3 = widest(eyes)
+    for step, grid in ((step1, GAIN_STEPS[1]), (step3, GAIN_STEPS[3])):
+        if step in (grid[0], grid[-1]):
+            raise measure.MeasureError(f"at the pole {pole / 1e9:g} GHz the widest gains lie on the grid's edge")
     for fine1 in FINE_STEPS:
         for fine3 in FINE_STEPS:
-            key = (second, step1 + fine1, step3 + fine3)
-            eyes[key] = windows[second].eye((key[1] * optimum[0], key[2] * optimum[1]))
+            key = (zeros, step1 + fine1, step3 + fine3)
+            eyes[key] = windows[zeros].eye((key[1] * optimum[0], key[2] * optimum[1]))
     chosen = widest(eyes)
     gains = (chosen[1] * optimum[0], chosen[2] * optimum[1])
     residuals = (behaviour.residual(best[1][2], best[1][3], gains[0]),
@@ -160,18 +167,19 @@ def planned_report(lane, result):
 
 def bound_report(lane, rows):
     rc = lane.corner.rscale * lane.corner.cscale
-    lines = ["Ideal receiver at ss on the same window: first-order filters, first CTLE zero on the pole, "
-             "output poles of 15 GHz, continuous VGA gains", "",
+    lines = ["Ideal receiver at ss on the same window: first-order filters, the first CTLE zero on the pole or at "
+             f"{ghz(IDEAL_FIRST_ZERO)} GHz, output poles of 15 GHz, continuous VGA gains", "",
              "| pole at tt (GHz) | at ss | gains at the smallest residual | residual | width there (UI) | "
-             "widest (UI, mV) | second zero (GHz) | gains over those of the smallest residual | residual there |",
+             "widest (UI, mV) | zeros (GHz) | gains over those of the smallest residual | residual there |",
              "|---|---|---|---|---|---|---|---|---|"]
     for pole, row in rows:
-        there = widest({second: eye for second, eye in row["at_optimum"].items()})
+        there = widest(row["at_optimum"])
+        zeros = row["chosen"][0]
         lines.append(
             f"| {ghz(pole)} | {ghz(pole / rc)} | {row['optimum'][0]:.3f}, {row['optimum'][1]:.3f} | "
             f"{row['optimum_residuals'][0]:.3f} / {row['optimum_residuals'][1]:.3f} | "
             f"{row['at_optimum'][there].width_ui:.3f} | {row['eye'].width_ui:.3f}, {row['eye'].height * 1e3:.0f} | "
-            f"{ghz(row['chosen'][0])} | {row['chosen'][1]:.2f}, {row['chosen'][2]:.2f} | "
+            f"{ghz(zeros[0])}, {ghz(zeros[1])} | {row['chosen'][1]:.2f}, {row['chosen'][2]:.2f} | "
             f"{row['residuals'][0]:.3f} / {row['residuals'][1]:.3f} |")
     return lines
 
