@@ -923,7 +923,7 @@ Canceller bench at 2.2 CPU seconds an operating point
    from 305 to 191 CPU seconds with every figure unchanged. The benches still
    cost more than before they took their surroundings:
 
-   ======  ====  ===========  ====
+   ======  ====  ===========  ===========
    bench   tt    ss           ff
    ======  ====  ===========  ===========
    sdc     5.6   4.2          6.5
@@ -936,7 +936,6 @@ Canceller bench at 2.2 CPU seconds an operating point
    other simulations, with the figure before the change in parentheses where
    the old bench was run. The ctle bench's 2.5 ns tone at 0.25 ps steps now
    runs with the whole chain in the deck.
-=======
 Idle bench's operating point under KLU
    The awake run's operating point is found only by gmin stepping, at every
    setting and with either solver, because Newton from the zero start fails.
@@ -1337,7 +1336,7 @@ Eye bound of an ideal receiver
    about 0.22 UI by peak distortion and 0.25 to 0.27 UI over the long windows
    at any pole, and lane 4 costs about 0.04 UI.
 
-   ============  =====  ===============  ==============  =======
+   ============  =====  ===============  ==============  ==============
    pole at tt    at ss  peak distortion  65,536 bits     1,048,576 bits
    ============  =====  ===============  ==============  ==============
    2.0 GHz       1.51   0.212 / 0.256    0.263 / 0.297   0.249 / 0.293
@@ -1347,7 +1346,6 @@ Eye bound of an ideal receiver
    6.0 GHz       4.54   0.212 / 0.256    0.262 / 0.296   0.247 / 0.293
    10 GHz        7.56   0.206 / 0.253    0.258 / 0.294   0.243 / 0.290
    ============  =====  ===============  ==============  ==============
-=======
 Long window under the noise
    The model bench (``signoff sim signoff/lane.toml model``) gives q_long 3.11
    at ss against 7, and 4.35 at tt and 3.93 at ff. At ss its long-window eye
