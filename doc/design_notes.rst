@@ -1217,37 +1217,40 @@ Eye width at ss
 ---------------
 
 Width under 0.35 UI over 832 bits
-   Over bits 24 to 855 of a 900-bit run the transistor lane at ss reads
-   0.313 UI and 87 mV on the trained codes 5 (lane 1) and 3 (lane 3), against
-   0.373 UI over the 262 counted bits of the 330-bit run. The longer window
+   Over bits 24 to 855 of a 900-bit run the transistor lane at ss reads 0.312
+   UI and 91.9 mV on the trained codes 5 (lane 1) and 3 (lane 3) (lane bench
+   at ss, run on 340fc81 with the 900-bit window), against 0.375 UI over the
+   262 counted bits of the 330-bit run (doc/datasheet.rst). The longer window
    holds the whole PRBS9 period and most of PRBS11, so it meets more of the
    four patterns' alignments. The residual crosstalk that the canceller leaves
    at its pole near 10 GHz, lane 4's crosstalk, which nothing cancels, and
    lane 2's own ISI then close the eye from its edges. The lane model built
    from the block simulations at ss (``make width_scan``, the width_scan bench
-   at ss on commit 2c4f83c, doc/width_scan_ss.txt) gives 0.322 UI and
-   105.0 mV on the same window and codes, 0.009 UI wider than the transistors.
-   Three attempts were closed in the model before any transistor change:
+   at ss on commit 2c4f83c, doc/width_scan_ss.txt) gives 0.322 UI and 105.0 mV
+   on the same window and codes, 0.010 UI wider than the transistors, and the
+   model's replay of that transistor run reads the height 13% high at the
+   transistor eye's phase. Three attempts were closed in the model before any
+   transistor change:
 
-   ==========================================  ======  ==========  =======  ===============
-   model at ss, bits 24 to 855 of 900          codes   width (UI)  height   residual 1 / 3
-   ==========================================  ======  ==========  =======  ===============
-   lane as built                               5, 3    0.322       105 mV   0.361 / 0.480
-   widest code pair                            6, 3    0.346       132 mV   0.389 / 0.480
-   pole at 3.2 GHz ahead of a zero at 4 GHz    6, 3    0.362       117 mV   0.389 / 0.480
-   the same, trained codes                     5, 3    0.333       86 mV    0.361 / 0.480
-   CTLE peaking at 0.85 of its decibels        7, 4    0.360       136 mV   0.426 / 0.422
-   the same, trained codes                     5, 3    0.330       83 mV    0.361 / 0.480
-   ==========================================  ======  ==========  =======  ===============
+   =============================  ======  ==========  ======  ==============
+   model at ss, 832 bits          codes   width (UI)  height  residual 1 / 3
+   =============================  ======  ==========  ======  ==============
+   as built                       5, 3    0.322       105 mV  0.361 / 0.480
+   widest codes                   6, 3    0.346       132 mV  0.389 / 0.480
+   pole 3.2 GHz before zero 4     6, 3    0.362       117 mV  0.389 / 0.480
+   the same, trained codes        5, 3    0.333       86 mV   0.361 / 0.480
+   CTLE peaking at 0.85 in dB     7, 4    0.360       136 mV  0.426 / 0.422
+   the same, trained codes        5, 3    0.330       83 mV   0.361 / 0.480
+   =============================  ======  ==========  ======  ==============
 
    The residuals are the model's at the adder with the victim at its mid
    level. Not fixed: at the pole near 10 GHz the model reaches 0.35 UI only
    with less CTLE peaking and with codes away from those that the logic
-   trains, by 0.010 to 0.012 UI, which is about the model's own error in
-   width. Behavioural blocks at the 2.5 GHz pole reach 0.356 UI at lane 1's
-   top code, and an ideal receiver with the bound's CTLE reaches 0.340 UI on
-   this window at 10 GHz and at most 0.366 UI at 3 GHz. Nothing was changed
-   in transistors.
+   trains, by 0.010 to 0.012 UI, which is the model's own error in width.
+   Behavioural blocks at the 2.5 GHz pole reach 0.356 UI at lane 1's top code,
+   and an ideal receiver with the bound's CTLE reaches 0.340 UI on this window
+   at 10 GHz and at most 0.366 UI at 3 GHz. Nothing was changed in
+   transistors.
 
 VGA codes on the long window
    The width scan runs the model at all 64 code pairs on the 832-bit window.
@@ -1261,22 +1264,23 @@ CTLE peaking on the long window
    The width scan adds a zero and pole stage to every path to the slicer,
    ahead of the CTLE's large-signal curve, at codes 6 and 3. Every stage that
    adds peaking narrows the eye (0.308 to 0.337 UI with a gain over dc of 1.25
-   above its pole, 0.131 to 0.296 UI with 2). Taking peaking away widens it: a pole at 3.2 GHz ahead of a zero at
-   4 GHz (1.9 dB less above both) gives 0.362 UI and 117.4 mV, and the CTLE's
-   own peaking, cal low over cal high, scaled to 0.85 of its decibels (9.5 dB
-   at 8 GHz against 11.2 dB) gives 0.360 UI. With each of these the codes
-   were scanned again, and the widest pairs are 6 and 3 (0.362 UI) and 7 and 4
+   above its pole, 0.131 to 0.296 UI with 2). Taking peaking away widens it: a
+   pole at 3.2 GHz ahead of a zero at 4 GHz (1.9 dB less above both) gives
+   0.362 UI and 117.4 mV, and the CTLE's own peaking, cal low over cal high,
+   scaled to 0.85 of its decibels (9.5 dB at 8 GHz against 11.2 dB) gives
+   0.360 UI. With each of these the codes were scanned again. The widest pair
+   is 6 and 3 with the stage (0.362 UI) and 7 and 4 with the scaled peaking
    (0.360 UI, 135.7 mV), while the trained pair reaches 0.333 and 0.330 UI.
    The same bench at tt and ff (signoff sim width_scan on commit 2c4f83c)
    widens the model eye with less peaking too, to 0.366 UI at tt with 0.70 of
-   the peaking and 0.353 UI at ff with 0.80, both at codes 6 and 4. The
-   change this implies is about 1.7 dB less peaking at 8 GHz in ctle2 at ss
-   (about 7.5 dB on the ctle bench against 9.2 dB) with lane 1's VGA trained
-   one code above its smallest residual, for example codes 6 and 3 or 7
-   and 4. vga_cal chooses the smallest residual, so it would have to read
-   the slicer's eye instead. Not built: the margin over 0.35 UI is no larger
-   than the model's error in width, and the ctle_peaking item of the plan
-   asks for more peaking at the 2.5 GHz pole, not less at 10 GHz.
+   the peaking and 0.353 UI at ff with 0.80, both at codes 6 and 4. The change
+   this implies is about 1.7 dB less peaking at 8 GHz in ctle2 at ss (about
+   7.5 dB on the ctle bench against 9.2 dB) with lane 1's VGA trained one or
+   two codes above its smallest residual (codes 6 and 3, or 7 and 4). vga_cal
+   chooses the smallest residual, so it would have to read the slicer's eye
+   instead. Not built: the margin over 0.35 UI is no larger than the model's
+   error in width, and the ctle_peaking item of the plan asks for more peaking
+   at the 2.5 GHz pole, not less at 10 GHz.
 
 Behavioural receiver at the planned pole
    ``make width_bound`` (scripts/width_bound.py on commit 049d229,
@@ -1300,17 +1304,17 @@ Bound of an ideal receiver on 832 bits
    output poles at 15 GHz, and continuous VGA gains on a grid about those of
    the smallest residual, refined in steps of 0.02 of them:
 
-   ============  =======  ============  ==========  ===========  ==========  ===============
-   pole at tt    at ss    width at the  widest      zeros        gains over  residual 1 / 3
-                          optimum (UI)  (UI)        (GHz)        optimum     at the widest
-   ============  =======  ============  ==========  ===========  ==========  ===============
-   2.0 GHz       1.51     0.325         0.345       1.35, 5      1.36, 1.06  0.346 / 0.253
-   2.5 GHz       1.89     0.334         0.360       1.35, 6      1.26, 0.88  0.270 / 0.286
-   3.0 GHz       2.27     0.345         0.366       1.35, 8      1.12, 0.84  0.254 / 0.313
-   4.0 GHz       3.02     0.327         0.347       1.35, 12     1.20, 0.84  0.301 / 0.336
-   6.0 GHz       4.54     0.323         0.341       4.54, 4      1.58, 1.20  0.528 / 0.424
-   10 GHz        7.56     0.316         0.340       7.56, 4      1.64, 1.18  0.500 / 0.461
-   ============  =======  ============  ==========  ===========  ==========  ===============
+   ==========  =====  =========  =======  ========  ==========  ==============
+   pole at tt  at ss  width at   widest   zeros     gains over  residual 1 / 3
+                      optimum    (UI)     (GHz)     optimum     at the widest
+   ==========  =====  =========  =======  ========  ==========  ==============
+   2.0 GHz     1.51   0.325      0.345    1.35, 5   1.36, 1.06  0.346 / 0.253
+   2.5 GHz     1.89   0.334      0.360    1.35, 6   1.26, 0.88  0.270 / 0.286
+   3.0 GHz     2.27   0.345      0.366    1.35, 8   1.12, 0.84  0.254 / 0.313
+   4.0 GHz     3.02   0.327      0.347    1.35, 12  1.20, 0.84  0.301 / 0.336
+   6.0 GHz     4.54   0.323      0.341    4.54, 4   1.58, 1.20  0.528 / 0.424
+   10 GHz      7.56   0.316      0.340    7.56, 4   1.64, 1.18  0.500 / 0.461
+   ==========  =====  =========  =======  ========  ==========  ==============
 
    The widest eye lies above the gains of the smallest residual for lane 1
    at every pole, and at 10 GHz it needs 1.64 times lane 1's optimum gain,
