@@ -89,11 +89,10 @@ WORST_ALIGN_BITS = 32
 # phases of the worst-case runs: lane_worst at the sampling instant, lane_margins 0.175 UI either side
 WORST_PHASES = {"lane_worst": ("centre",), "lane_margins": ("early", "late")}
 
-# width scan: bits of the lane run's long window, so that the counted bits run from
-# FIRST_COUNTED to 855, and the stage added in the model's equaliser, each zero (Hz) with
-# each high-frequency gain over dc (its pole at the zero times that gain, so a gain
-# under one takes peaking away)
-WIDTH_BITS = 900
+# width scan: the lane run's long window at ss, and the stage added in the model's
+# equaliser, each zero (Hz) with each high-frequency gain over dc (its pole at the zero
+# times that gain, so a gain under one takes peaking away)
+WIDTH_BITS = EYE_BITS
 WIDTH_ZEROS = (1e9, 1.5e9, 2e9, 3e9, 4e9, 6e9, 8e9)
 WIDTH_GAINS = (0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 1.25, 1.5, 2.0)
 # shares of the equaliser's own peaking in dB

@@ -214,7 +214,7 @@ does not show. The long-window row is the model bench's noise-free eye over
 1,048,576 bits at 16 Gb/s on the trained codes (eye_height_long_mv,
 eye_width_long_ui). At ss it is 83.7 mV and 0.223 UI. Its runs are those of the
 model results below. The attempts to open the width at ss are in
-doc/design_notes.rst (Eye width at ss over 832 bits).
+doc/design_notes.rst (Eye width at ss).
 
 .. image:: eye_tt.png
 

@@ -1219,10 +1219,9 @@ Eye width at ss
 Width under 0.35 UI over 832 bits
    Over bits 24 to 855 of a 900-bit run the transistor lane at ss reads 0.312
    UI and 91.9 mV on the trained codes 5 (lane 1) and 3 (lane 3) (lane bench
-   at ss, run on 340fc81 with the 900-bit window), against 0.375 UI over the
-   262 counted bits of the 330-bit run (doc/datasheet.rst). The longer window
-   holds the whole PRBS9 period and most of PRBS11, so it meets more of the
-   four patterns' alignments. The residual crosstalk that the canceller leaves
+   at ss on commit d45df16), against 0.374 UI over the first 262 bits of the
+   same run. The longer window holds the whole PRBS9 period and 41% of
+   PRBS11, so it meets more of the four patterns' alignments. The residual crosstalk that the canceller leaves
    at its pole near 10 GHz, lane 4's crosstalk, which nothing cancels, and
    lane 2's own ISI then close the eye from its edges. The lane model built
    from the block simulations at ss (``make width_scan``, the width_scan bench

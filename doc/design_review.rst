@@ -293,6 +293,11 @@ Later findings
      - severity
      - fix
      - covered by
+   * - R39
+     - The eye rows were judged on 262 bits of one alignment. Over 832 bits at ss the width is 0.312 UI.
+     - high
+     - Eye at ss over 832 bits, row eye_window_slow.
+     - Lane bench at ss. Pending key eye_width_slow.
    * - R40
      - Codes trained at ff, 0 C and 0.735 V, then held at ff, 100 C and 0.665 V, decide a bit wrong.
      - medium

@@ -111,12 +111,16 @@ make lane     # builds the netlists and the channel, then runs the lane bench at
 make test     # builds everything and runs the tests (.ci/run calls this)
 ```
 
-Three make targets run outside CI and their results are recorded in
-doc/datasheet.rst: `make lane_8g` (the transistor lane at 8 Gb/s), `make
-lane_margins` (the four worst-case sequences 0.175 UI either side of the
-sampling instant in transistors at ss, written to doc/lane_margins_ss.txt) and
-`make targets` (the block targets of the front end at the 2.5 GHz pole, with
-behavioural blocks in the model, about 3 CPU minutes).
+Five make targets run outside CI and their results are recorded in
+doc/datasheet.rst and doc/design_notes.rst: `make lane_8g` (the transistor
+lane at 8 Gb/s), `make lane_margins` (the four worst-case sequences 0.175 UI
+either side of the sampling instant in transistors at ss, written to
+doc/lane_margins_ss.txt), `make targets` (the block targets of the front end
+at the 2.5 GHz pole, with behavioural blocks in the model, about 3 CPU
+minutes), and `make width_scan` and `make width_bound` (the model's eye width
+at ss over the lane run's 832 bits by VGA code pair and equaliser peaking, and
+with behavioural and ideal blocks, written to doc/width_scan_ss.txt and
+doc/width_bound_ss.txt).
 
 `bash .ci/run` builds from source, runs the tests, runs `signoff run
 signoff/lane.toml` whole and prints signoff/pending.
@@ -129,9 +133,9 @@ signoff/lane.toml` whole and prints signoff/pending.
 | spice/ | hand-written levels above the leaves, up to lane2 |
 | rtl/ | the logic rx_ctrl in SystemVerilog and its Yosys synthesis script (doc/logic.rst) |
 | flow/ | the OpenROAD flow's settings for rx_ctrl (config.mk), its constraints (rx_ctrl.sdc), its global routing layers and capacity (fastroute.tcl) and the Tcl that reports each corner's slack and measures the derate |
-| benches/ | ngspice block benches (the slicer's sampling-instant and noise parts in .inc files that the model bench also runs), the idle bench, the lane bench driver benches/lane.py (lane, lane_worst, model and xtalk), the mismatch bench benches/offset.py, the logic bench benches/logic.py and its cocotb testbench in benches/logic/ |
+| benches/ | ngspice block benches (the slicer's sampling-instant and noise parts in .inc files that the model bench also runs), the idle bench, the lane bench driver benches/lane.py (lane, lane_worst, model, xtalk and the outside-CI modes), the mismatch bench benches/offset.py, the logic bench benches/logic.py and its cocotb testbench in benches/logic/ |
 | model/ | the channel (cross-section solver, exact response, SPICE ladder), the lane model, the decision model that the logic trains on, the million-bit estimate, the worst-case sequences by peak distortion, the behavioural blocks of the target script and the measurements |
-| scripts/ | leaf netlister, channel writer, PRBS stimulus writer, pole scan, block target script targets.py, plots, noise, jitter and power budget, the flow bench flow.py and the layout picture layout_plot.py |
+| scripts/ | leaf netlister, channel writer, PRBS stimulus writer, pole scan, block target script targets.py, eye width bound width_bound.py, plots, noise, jitter and power budget, the flow bench flow.py and the layout picture layout_plot.py |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests of the channel, the measurements, the models, the logic and the lane netlist; tests/faults/ holds the deliberate test bugs of the [[fault]] entries |
 | doc/ | datasheet, logic reference, review table, design notes and plots |
