@@ -213,8 +213,11 @@ crosstalk and ISI and not by the transistors' own noise, which a transient run
 does not show. The long-window row is the model bench's noise-free eye over
 1,048,576 bits at 16 Gb/s on the trained codes (eye_height_long_mv,
 eye_width_long_ui). At ss it is 83.7 mV and 0.223 UI. Its runs are those of the
-model results below. The attempts to open the width at ss are in
-doc/design_notes.rst (Eye width at ss).
+model results below. In recorded transistor runs at ss with the second CTLE
+stage's capacitor at 12 fF, the width reaches 0.355 and 0.358 UI with the VGA
+codes set to 6 and 3 or 7 and 4, but 0.332 UI on the codes that the logic
+trains, those of the smallest residual (doc/design_notes.rst, Eye width at
+ss).
 
 .. image:: eye_tt.png
 

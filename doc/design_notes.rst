@@ -1245,11 +1245,15 @@ Width under 0.35 UI over 832 bits
    The residuals are the model's at the adder with the victim at its mid
    level. Not fixed: at the pole near 10 GHz the model reaches 0.35 UI only
    with less CTLE peaking and with codes away from those that the logic
-   trains, by 0.010 to 0.012 UI, which is the model's own error in width.
-   Behavioural blocks at the 2.5 GHz pole reach 0.356 UI at lane 1's top code,
-   and an ideal receiver with the bound's CTLE reaches 0.340 UI on this window
-   at 10 GHz and at most 0.366 UI at 3 GHz. Nothing was changed in
-   transistors.
+   trains. The transistor lane confirms it (Transistor runs off the residual
+   optimum): with the second CTLE stage's capacitor at 12 fF and lane 1's VGA
+   one or two codes above the trained one, it reads 0.355 and 0.358 UI. The
+   logic's VGA calibration keeps the code of the smallest residual, which is
+   the quantity that the residual row judges, and no residual reading points
+   at the wider codes, so the trained lane stays at 0.312 UI. Behavioural
+   blocks at the 2.5 GHz pole reach 0.356 UI at lane 1's top code, and an
+   ideal receiver with the bound's CTLE reaches 0.340 UI on this window at
+   10 GHz and at most 0.366 UI at 3 GHz.
 
 VGA codes on the long window
    The width scan runs the model at all 64 code pairs on the 832-bit window.
@@ -1280,6 +1284,37 @@ CTLE peaking on the long window
    instead. Not built: the margin over 0.35 UI is no larger than the model's
    error in width, and the ctle_peaking item of the plan asks for more peaking
    at the 2.5 GHz pole, not less at 10 GHz.
+
+Transistor runs off the residual optimum
+   The lane bench at ss on commit d45df16 was run on copies of the design,
+   with the VGA codes set after training in the second to fourth rows and
+   the second CTLE stage's degeneration capacitor at 12 fF against 17 fF
+   (its zero from about 3.9 to 5.5 GHz) in the last three. Each run is 900 bits with the eye over
+   832, as in CI. With 12 fF the ctle bench at ss reads 7.9 dB of peaking
+   for the pair against 9.2 dB, and the cal flatness stays at -1.8 dB:
+
+   ==========================  ======  ==========  ========  ==========
+   lane at ss, 832 bits        codes   width (UI)  height    errors
+   ==========================  ======  ==========  ========  ==========
+   as built, trained codes     5, 3    0.312       91.9 mV   0 of 848
+   as built                    6, 3    0.348       122.0 mV  0 of 848
+   ctle2 at 12 fF              6, 3    0.355       111.2 mV  0 of 848
+   ctle2 at 12 fF              7, 4    0.358       122.6 mV  0 of 848
+   ctle2 at 12 fF, trained     5, 3    0.332       80.9 mV   0 of 848
+   ==========================  ======  ==========  ========  ==========
+
+   The model agreement of these runs is 0.079 to 0.143. At the trained codes
+   the smaller capacitor widens the eye by 0.020 UI and lowers it by 11 mV,
+   short of the row, so it is not in the lane. It also lowers the
+   receiver's noise at the slicer from 11.8 to 10.8 mV rms. The codes come from the residual that vga_cal reads with the
+   CTLE flat, so the capacitor does not move them. Read with the CTLE
+   peaking instead (the model at ss, one neighbour's PRBS, peak-to-peak at
+   the slicer against the VGA off), lane 1's residual is flat from code 5 to
+   7 (0.601 to 0.607) and lane 3's is smallest at code 2, where the eye is
+   narrower, so calibrating with the CTLE on does not reach the wide codes
+   either. Not fixed: a VGA code that serves the width rather than the
+   residual needs a calibration that reads the eye, which the logic does not
+   have.
 
 Behavioural receiver at the planned pole
    ``make width_bound`` (scripts/width_bound.py on commit 049d229,

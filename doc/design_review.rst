@@ -208,8 +208,8 @@ so their rows say so.
    * - R24
      - The eye rows are judged on 262 bits of one alignment of the four patterns (about half of the PRBS9 period, 13% of PRBS11, under 1% of PRBS15). At ss the lane bench reads 118.1 mV and 0.375 UI, the model's noise-free eye over a million bits 83.7 mV and 0.223 UI.
      - high
-     - The documents give both windows side by side and say that the eye rows are judged on the transistor window. A worst-case stimulus by peak distortion runs through the transistor lane at ss, and the model prints q_long.
-     - README and datasheet (Lane results) give the lane bench's eye beside the model bench's long_eye_mv_16g and long_width_ui_16g at every corner. The datasheet (Long window and worst-case stimulus) gives the lane_worst bench at ss (eye_height_worst_mv) and the model bench's eye_height_long_mv, eye_width_long_ui and q_long beside the short window.
+     - The documents give both windows side by side. The eye rows are judged at ss on the transistor run's 832 bits (R39). A worst-case stimulus by peak distortion runs through the transistor lane at ss, and the model prints q_long.
+     - README and datasheet (Lane results) give the lane bench's eye beside the model bench's long_eye_mv_16g and long_width_ui_16g at every corner. The datasheet (Long window and worst-case stimulus) gives the lane_worst bench at ss (eye_height_worst_mv) and the model bench's eye_height_long_mv, eye_width_long_ui and q_long beside the transistor window.
    * - R25
      - Block benches drive their block from a VCVS at the wrong common mode or load it with a stand-in (xtc_ac into a 32-fin load, ctle into 3 fF, the slicer from 1.5 kohm at 0.475 V), and the model takes parameters from such decks.
      - high
