@@ -1595,16 +1595,15 @@ does both for the run folder of a sign-off run.
 Continuous integration
 ----------------------
 
-The whole of ``bash .ci/run`` on a clean clone of commit dd4027b with an empty
+The whole of ``bash .ci/run`` on a clean clone of commit b3299cf with an empty
 HOME (build from source, tests, ``signoff run signoff/lane.toml`` with every
 bench that a row reads at its corners, the four faults and the budget) took
-4826 s on 8 cores and 400.8 CPU minutes (user and system of the whole command,
-``/usr/bin/time -v``). The rows took 3032 s and the faults 1574 s, the faults
-beside three lane runs outside CI that shared the machine. The run misses both
-the 60 minutes of wall time and the 200 CPU minutes, which stand in
-signoff/pending (ci_cpu). It ended in SIGNOFF FAIL on model_eye_agreement at
-ff, which the trim levels of the next commits repair (Lane results). Four of
-four faults were caught.
+2355 s on 8 cores and 201.6 CPU minutes (user and system of the whole command,
+``/usr/bin/time -v``), with nothing else running on the machine. The rows took
+1860 s and the faults 388 s. The run meets the 60 minutes of wall time and
+misses the 200 CPU minutes by 1.6 minutes, which stands in signoff/pending
+(ci_cpu). It ended in SIGNOFF OPEN, with every failed row in signoff/pending,
+and four of four faults were caught.
 
 .. list-table:: Longest benches of that run
    :header-rows: 1
@@ -1612,37 +1611,33 @@ four faults were caught.
    * - bench
      - wall time
      - CPU time
-   * - lane at ff
-     - 2000 s
-     - 1494 s
-   * - lane at tt
-     - 1907 s
-     - 1416 s
-   * - lane at ss
-     - 1815 s
-     - 1350 s
-   * - lane at ss with 0.30 fF
-     - 1515 s
-     - 1302 s
+   * - lane at ss, 900 bits
+     - 1612 s
+     - 1387 s
+   * - lane at ss with 0.30 fF, 900 bits
+     - 1313 s
+     - 1290 s
+   * - lane at ff, 330 bits
+     - 907 s
+     - 702 s
+   * - lane at tt, 330 bits
+     - 883 s
+     - 683 s
    * - flow
-     - 1376 s
+     - 545 s
+     -
+   * - idle at ss
+     - 464 s
      -
    * - xtalk at ss
-     - 1206 s
-     - 2046 s
+     - 437 s
+     - 938 s
    * - lane_worst at ss
-     - 1019 s
-     - 1338 s
-   * - idle at ss
-     - 981 s
-     -
+     - 431 s
+     - 659 s
 
-Wall times are from the run folders and CPU times the sum of the bench's
-simulator and training processes (cpu.json). Against the run of commit
-7120b1f (3524 s, 313.2 CPU minutes) the CPU grew by the lane_worst bench
-(22 minutes), the xtalk bench's runs at both data levels (34 minutes against
-13), the ctle and xtc_ac benches in their real surroundings (about 3 CPU
-minutes a corner each, against under one), and the slicer decks with ctle2
-driving, whose trim levels took about 2 CPU minutes more in each of the 13
-runs that measure them. The last of these went back after that run. The idle
-bench under KLU took 8 CPU minutes less in its four runs.
+Wall times are the spans of the run folders and CPU times the sum of the
+bench's simulator and training processes (cpu.json). The two lane runs at ss
+are the critical path. Their transients took 1.2 to 1.3 CPU seconds a bit,
+against 2.4 to 2.8 in the CI run of commit dd4027b (4826 s, 400.8 CPU
+minutes), which shared its machine with three lane runs outside CI.
