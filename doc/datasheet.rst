@@ -1561,12 +1561,12 @@ checks between the two clocks.
    * - utilisation of the core
      -
      - 43.8%
-   * - flow wall time, NUM_CORES=4
+   * - flow wall time, NUM_CORES=2
      -
-     - 788 s
-   * - flow CPU time, NUM_CORES=4
+     - 513 s
+   * - flow CPU time, NUM_CORES=2
      -
-     - 2071 s
+     - 871 s
 
 The slacks are the worst of each corner in the flow's final report step, with
 the parasitics extracted by OpenRCX (reports/6_corners.rpt, written by
@@ -1574,12 +1574,15 @@ flow/corners.tcl). The violation count is the detailed router's last. The
 derate is measured in OpenROAD on the final database with flow/rx_ctrl.sdc
 (flow/derate.tcl): the arrival of the worst clk_1g register path with and
 without the derate, late at the slow corner and early at the fast one. The
-figures are from ``NUM_CORES=4 signoff sim signoff/lane.toml flow --corner
-tt``, the command of ``make flow``. The whole command took 800 s of wall time
-and 2088 s of CPU time (user and system, ``/usr/bin/time -v``), of which the
-detailed router took 430 s and 1468 s. The flow's own figures above cover the Liberty
-copies and the flow up to the final report, without the derate run. Without
-NUM_CORES the script takes the machine's core count, at most 4. The bench
+figures are from ``NUM_CORES=2 signoff sim signoff/lane.toml flow --corner
+tt`` on commit 60e0970, the command of ``make flow``. The whole command took
+518 s of wall time and 878 s of CPU time (user and system, ``/usr/bin/time
+-v``), of which the detailed router took 312 s and 591 s. The flow's own
+figures above cover the Liberty copies and the flow up to the final report,
+without the derate run. The same command gave the same slacks, cells and
+area with NUM_CORES=1 (826 s of wall time, 827 s of CPU time) and in the CI
+run of commit b3299cf with four threads (540 s, 998 s). Without NUM_CORES
+the script takes the machine's core count, at most 2. The bench
 stops at the final report, so it writes no GDS, and the flow's ``make lvs``
 fails as installed, so the script does not call it.
 

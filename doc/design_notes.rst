@@ -1117,6 +1117,12 @@ Flow run of 47 CPU minutes
    for the RESETN pins (25 to 54 loads each) with 91 markers, 7 clock
    leaves with 52, and 40 other nets with 215.
 
+   Later, the flow bench took 998 CPU seconds on four threads in the CI run
+   of commit b3299cf, 871 on two and 827 on one (NUM_CORES=2 and 1 on
+   commit 60e0970), with the same slacks, cells and area. CI pays for the
+   flow twice, with its fault, and waits on the lane runs at ss, so the
+   script now takes at most two threads.
+
 VGA step with a parked noise reading did not hold under the model's noise
    With the model's noise on (13.7 mV rms at the slicer input at tt, 13.5 mV
    at ss), every reading of vga_cal grows by several noise sigma and lane 1

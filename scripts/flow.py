@@ -145,9 +145,11 @@ def read_file(path):
         raise FlowError(f"cannot read {path}: {error.strerror}") from None
 
 
+# at most two threads: more add CPU time in the detailed router and no wall time
+# that CI waits for, as the lane runs take longer
 def cores():
     count = int(os.environ.get("NUM_CORES") or os.cpu_count() or 1)
-    return max(1, min(count, 4))
+    return max(1, min(count, 2))
 
 
 def make_command(work, *arguments):

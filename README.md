@@ -99,7 +99,7 @@ from `$PDK_ROOT/asap7`. The logic's layout needs OpenROAD-flow-scripts in
 `$PYTHON_EXE`, which has the klayout module.
 
 `make flow` places and routes rx_ctrl through the stock flow in the flow bench's
-run folder (about 13 minutes and 35 CPU minutes with NUM_CORES=4). The bench
+run folder (about 9 minutes and 15 CPU minutes on two threads). The bench
 stops at the final report, and `make flow_gds FLOW_RUN=RUNDIR` streams the GDS
 that the layout picture reads. The flow's `make lvs` fails as installed, so
 scripts/flow.py does not call it.
