@@ -1072,13 +1072,19 @@ def choose_codes(model, bits):
     return codes, ratios
 
 
+def eye_count(sent):
+    """Bits of the eye in a run of sent bits: those after the settling bits, less the
+    latency search's span and four more at the end."""
+    return sent - FIRST_COUNTED - MAX_LATENCY - 4
+
+
 def model_eye(model, bits, codes, rate=RATES[0]):
     ui = 1 / rate
     duration = len(bits[0]) * ui
     times, _ = lanemodel.transmitter(bits[1], model.corner, STEP, duration, ui)
     sources = [lanemodel.transmitter(lane_bits, model.corner, STEP, duration, ui)[1] for lane_bits in bits]
     wave = model.replay(sources, STEP, "slicer", codes)
-    count = len(bits[1]) - FIRST_COUNTED - MAX_LATENCY - 4
+    count = eye_count(len(bits[1]))
     found = measure.eye(times, wave, bits[1], ui, model.corner.txedge / 2, FIRST_COUNTED, count, MAX_LATENCY)
     return times, wave, found
 
@@ -1427,7 +1433,7 @@ def measure_lane(run, model, bits, codes, dac_level, duration, rate=RATES[0]):
     times = slicer[:, 0]
     differential = slicer[:, 1] - slicer[:, 3]
     start = c.txedge / 2
-    count = len(bits[1]) - FIRST_COUNTED - MAX_LATENCY - 4
+    count = eye_count(len(bits[1]))
     eye = measure.eye(times, differential, bits[1], ui, start, FIRST_COUNTED, count, MAX_LATENCY)
 
     received, words = received_bits(demux, c.vdd)

@@ -32,7 +32,7 @@ from model import estimate  # noqa: E402
 from model import lane as lanemodel  # noqa: E402
 from model import link  # noqa: E402
 from model import measure  # noqa: E402
-from lane import FIRST_COUNTED, MAX_LATENCY, TX_BITS  # noqa: E402
+from lane import FIRST_COUNTED, MAX_LATENCY, TX_BITS, eye_count  # noqa: E402
 
 POLES = np.array([2.0, 2.25, 2.5, 2.75, 3.0]) * 1e9
 BOUND_POLES = np.array([2.0, 2.5, 3.0, 4.0, 6.0, 10.0]) * 1e9
@@ -89,7 +89,7 @@ class Lane:
         wave = sum(link._convolve(2.0 * np.asarray(bits, dtype=float) - 1.0, response[lane], link.OVERSAMPLE)
                    for lane, bits in enumerate(self.bits))
         times = np.arange(len(wave)) * self.pulses.step
-        count = len(self.bits[1]) - FIRST_COUNTED - MAX_LATENCY - 4
+        count = eye_count(len(self.bits[1]))
         return measure.eye(times, wave, self.bits[1], self.pulses.ui, self.corner.txedge / 2, FIRST_COUNTED,
                            count, MAX_LATENCY)
 
@@ -313,7 +313,7 @@ def target_table(lane, result):
                  f"tap-to-slicer gain {receiver.lf_gain():.2f} at low frequency")
     lines.append(f"residual at the adder, worse of codes 5 and 6: lane 1 {result['residuals'][1]:.3f}, "
                  f"lane 3 {result['residuals'][3]:.3f}")
-    lines.append(f"short-window eye ({TX_BITS} bits of the lane run, {TX_BITS - FIRST_COUNTED - MAX_LATENCY - 4} "
+    lines.append(f"short-window eye ({TX_BITS} bits of the lane run, {eye_count(TX_BITS)} "
                  f"counted): {result['short'].width_ui:.3f} UI, {result['short'].height * 1e3:.1f} mV")
     lines.append(f"long-window eye ({LONG_BITS} bits): {result['long'].width_ui:.3f} UI, "
                  f"{result['long'].height * 1e3:.1f} mV")

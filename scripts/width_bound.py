@@ -28,7 +28,7 @@ import targets  # noqa: E402
 from model import behaviour  # noqa: E402
 from model import link  # noqa: E402
 from model import measure  # noqa: E402
-from lane import FIRST_COUNTED, MAX_LATENCY, WIDTH_BITS, WIDTH_LIMIT, widest  # noqa: E402
+from lane import FIRST_COUNTED, MAX_LATENCY, WIDTH_BITS, WIDTH_LIMIT, eye_count, widest  # noqa: E402
 
 PLANNED_POLE = 2.5e9
 FIRST_ZEROS = np.array([1.0, 1.35, 1.7, 2.0, 2.5]) * 1e9
@@ -59,7 +59,7 @@ class Window:
 
     def eye(self, gains):
         wave = self.parts[0] + gains[0] * self.parts[1] + gains[1] * self.parts[2]
-        count = len(self.lane.bits[1]) - FIRST_COUNTED - MAX_LATENCY - 4
+        count = eye_count(len(self.lane.bits[1]))
         return measure.eye(self.times, wave, self.lane.bits[1], self.lane.pulses.ui, self.lane.corner.txedge / 2,
                            FIRST_COUNTED, count, MAX_LATENCY)
 
