@@ -33,11 +33,16 @@ module vga_cal (
     logic [6:0] upper0, upper180;
     logic [8:0] reading;
     logic [7:0] span0, span180;
+    logic [2:0] tie_last;
+    logic [3:0] tie_sum;
 
     // threshold span of each slicer, summed over both, so offsets cancel
     assign span0   = found0 > upper0 ? 8'd0 : {1'b0, upper0} - {1'b0, found0};
     assign span180 = found180 > upper180 ? 8'd0 : {1'b0, upper180} - {1'b0, found180};
     assign reading = {1'b0, span0} + {1'b0, span180};
+
+    // equal readings on neighbouring codes: keep the middle of the run
+    assign tie_sum = {1'b0, best_code} + {1'b0, tie_last};
 
     assign busy         = phase != IDLE;
     assign search_start = phase == UPPER_START || phase == LOWER_START;
@@ -50,6 +55,7 @@ module vga_cal (
             best_code    <= '0;
             off_reading  <= '0;
             best_reading <= '0;
+            tie_last     <= '0;
             upper0       <= '0;
             upper180     <= '0;
             absent       <= 1'b0;
@@ -90,9 +96,14 @@ module vga_cal (
                             off_reading  <= reading;
                             best_reading <= reading;
                             best_code    <= '0;
+                            tie_last     <= '0;
                         end else if (reading < best_reading) begin
                             best_reading <= reading;
                             best_code    <= code;
+                            tie_last     <= code;
+                        end else if (reading == best_reading && best_code != 3'd0
+                                && code == tie_last + 3'd1) begin
+                            tie_last <= code;
                         end
                         if (code == 3'd0 && reading < floor) begin
                             absent <= 1'b1;
@@ -109,6 +120,7 @@ module vga_cal (
                         if (!absent && (best_reading > target
                                 || 14'({best_reading, 4'b0}) > 14'(off_reading) * 14'(fraction)))
                             timed_out <= 1'b1;
+                        best_code <= tie_sum[3:1];
                         code  <= '0;
                         phase <= IDLE;
                         done  <= 1'b1;

@@ -1,3 +1,4 @@
+import dataclasses
 import importlib
 import json
 import os
@@ -566,6 +567,26 @@ async def case_model_optimum(dut, out_dir):
     return ok, "; ".join(parts), {}
 
 
+async def case_tied_codes(dut, out_dir):
+    link = link_factory()(16e9)
+    optimum, _ = optimum_code(link, 1)
+    centre = min(max(optimum, 2), 6)
+    params = link.params
+    tables = {name: getattr(params, name).copy() for name in ("pulses", "slopes", "tails")}
+    for table in tables.values():
+        for code in (centre - 1, centre + 1):
+            table[:, :2, code] = table[:, :2, centre]
+    link.params = dataclasses.replace(params, **tables)
+    bench = Bench(dut, link)
+    await bench.start()
+    done = await bench.train()
+    bench.stop()
+    code = bench.now.controls.vga1
+    ok = done and bench.now.controls.trained and code == centre
+    detail = f"lane 1 codes {centre - 1} to {centre + 1} read alike, logic {code}"
+    return ok, detail, {}
+
+
 async def case_watchdog(dut, out_dir):
     bench = Bench(dut, link_factory()(16e9))
     await bench.start(idle=1)
@@ -616,6 +637,7 @@ CASES = {
     "payload": case_payload,
     "wake_8g": case_wake_8g,
     "model_optimum": case_model_optimum,
+    "tied_codes": case_tied_codes,
     "watchdog": case_watchdog,
     "registers": case_registers,
 }
