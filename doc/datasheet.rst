@@ -140,37 +140,37 @@ results below).
    * - eye height at the slicer input, differential, transistors
      - 40 mV or more at ss
      - 127.5 mV
-     - 91.9 mV
+     - 105.5 mV
      - 95.0 mV
    * - eye width at the slicer input, transistors
      - 0.35 UI or more at ss
      - 0.364 UI
-     - 0.312 UI, missed
+     - 0.309 UI, missed
      - 0.358 UI
    * - eye height and width over 1,048,576 bits, noise-free, *model*
      - not a row
      - 119 mV, 0.243 UI
-     - 83.7 mV, 0.223 UI
+     - 101 mV, 0.226 UI
      - 104 mV, 0.269 UI
    * - energy per bit of lane 2, transistors
      - 1.0 pJ/bit or less at tt
      - 0.311 pJ/bit
-     - 0.270 pJ/bit
+     - 0.271 pJ/bit
      - 0.355 pJ/bit
    * - model eye height on the same stimulus, window and phase, *model*
      -
      - 137.3 mV
-     - 104.3 mV
+     - 113.7 mV
      - 103.0 mV
    * - relative difference of model and transistor eye heights
      - 0.20 or less
      - 0.076
-     - 0.134
+     - 0.078
      - 0.085
    * - codes from the logic: VGA lane 1 and lane 3, trims, reference DAC, *model*
      -
      - 5, 3; 63, 63; 30
-     - 5, 3; 63, 63; 34
+     - 5, 4; 63, 63; 35
      - 5, 3; 64, 64; 27
    * - model's adder-output optimum, lane 1 and lane 3, *model*
      -
@@ -185,7 +185,7 @@ results below).
    * - sampling instant against the transistor eye centre
      - within 5 ps
      - 0.98 ps
-     - 0.98 ps
+     - 0.00 ps
      - 0.00 ps
    * - vref against the DAC level at the first counted bit, and its movement over the counted bits
      - within 2 mV each
@@ -194,7 +194,7 @@ results below).
      - 0.17, 1.67 mV
 
 The runs are ``signoff sim signoff/lane.toml lane --corner C`` at tt and ff on
-commit c5f7975 and at ss on commit d45df16, with the clock-to-sample delay taken with ctle2 driving
+commit c5f7975 and at ss on commit 67f077e, with the clock-to-sample delay taken with ctle2 driving
 both slicers and the trim levels taken with the slicer at 0.475 V. In the CI
 run of commit dd4027b the trim levels were taken with ctle2 driving, and the
 logic trained lane 3's VGA to code 4 at ss (108.1 mV, model agreement 0.119)
@@ -206,25 +206,26 @@ and follows the open region across the ends of the UI.
 At ss the transistor eye is taken over 832 bits (bits 24 to 855 of lane 2's
 PRBS7), which hold a whole period of lane 1's PRBS9, 41% of lane 3's PRBS11
 and 2.5% of lane 4's PRBS15. At tt and ff it is taken over 262 bits (bits 24 to
-285). The eye width at ss misses its row on the long window. The first 262
-bits of the same ss run read 118.8 mV and 0.374 UI, and the eye closes as the window meets
+285). The eye width at ss misses its row on the long window. On commit d45df16,
+where vga_cal kept lane 3's code 3, the first of three equal readings, the ss
+run read 91.9 mV and 0.312 UI, and its first 262 bits 118.8 mV and 0.374 UI.
+The eye closes as the window meets
 more alignments of the aggressors' patterns, so the width is set by residual
 crosstalk and ISI and not by the transistors' own noise, which a transient run
 does not show. The long-window row is the model bench's noise-free eye over
 1,048,576 bits at 16 Gb/s on the trained codes (eye_height_long_mv,
-eye_width_long_ui). At ss it is 83.7 mV and 0.223 UI. Its runs are those of the
-model results below. In recorded transistor runs at ss with the second CTLE
+eye_width_long_ui). At ss it is 101 mV and 0.226 UI (model bench on commit
+67f077e). In recorded transistor runs at ss with the second CTLE
 stage's capacitor at 12 fF, the width reaches 0.355 and 0.358 UI with the VGA
-codes set to 6 and 3 or 7 and 4, but 0.332 UI on the codes that the logic
-trains, those of the smallest residual (doc/design_notes.rst, Eye width at
-ss).
+codes set to 6 and 3 or 7 and 4, but 0.332 UI on codes 5 and 3, which the
+logic trained then (doc/design_notes.rst, Eye width at ss).
 
 .. image:: eye_tt.png
 
 .. image:: eye_ss.png
 
 The eyes are the lane bench runs at tt (262 bits, commit c5f7975) and ss (832
-bits, commit d45df16), drawn by ``scripts/plots.py eye``. The model's
+bits, commit 67f077e), drawn by ``scripts/plots.py eye``. The model's
 long-window eye at the same corners is in the table above.
 
 Long window and worst-case stimulus
@@ -272,61 +273,61 @@ of the edges in the same way at ss, with every bench clock moved by the same
      - 262 bits at tt and ff, 832 at ss
      - 40 mV, 0.35 UI at ss
      - 127.5 mV, 0.364 UI
-     - 91.9 mV, 0.312 UI
+     - 105.5 mV, 0.309 UI
      - 95.0 mV, 0.358 UI
    * - eye height and width, noise-free, *model* (eye_height_long_mv, eye_width_long_ui)
      - 1,048,576 bits of the four PRBS
      - not a row
      - 119 mV, 0.243 UI
-     - 83.7 mV, 0.223 UI
+     - 101 mV, 0.226 UI
      - 104 mV, 0.269 UI
    * - total noise at the slicer input, rms differential, *model* (noise_total_mv)
      -
      -
      - 13.7 mV
-     - 13.5 mV
+     - 13.3 mV
      - 13.3 mV
    * - half the long-window height over the total noise, *model* (q_long)
      - 1,048,576 bits
      - 7 or more
      - 4.35
-     - 3.11
+     - 3.81
      - 3.93
    * - eye height by peak distortion at the bench instant, *model* (eye_height_pd_mv)
      - 128 taps of each lane
      -
      - 79.2 mV
-     - 40.5 mV
+     - 35.1 mV
      - 63.6 mV
    * - open width by peak distortion and its centre against the bench instant, *model* (eye_width_pd_ui, eye_centre_pd_ps)
      - 128 taps of each lane
      -
      - 0.219 UI, -2.0 ps
-     - 0.180 UI, -2.9 ps
+     - 0.186 UI, -4.9 ps
      - 0.244 UI, -2.9 ps
    * - eye height by peak distortion 0.175 UI before and after the bench instant, *model* (eye_margin_early_mv, eye_margin_late_mv)
      - 128 taps of each lane
      - above 0 mV
      - -45.3, -119.2 mV
-     - -47.6, -145.5 mV
+     - -28.6, -174.7 mV
      - -9.7, -99.0 mV
    * - worst-case eye height at the bench instant, transistors (eye_height_worst_mv)
      - the two worst-case sequences
      - 40 mV at ss
      -
-     - 59.7 mV
+     - 71.2 mV
      -
    * - worst-case eye height, *model* by peak distortion and the model's replay of the two runs (model_eye_height_worst_mv, model_replay_eye_height_worst_mv)
      - the two worst-case sequences
      -
      -
-     - 40.5 mV, 56.9 mV
+     - 35.1 mV, 61.0 mV
      -
    * - worst one and worst zero at the slicer input, transistors and *model* by peak distortion (worst_one_mv, worst_zero_mv)
      - the two worst-case sequences
      -
      -
-     - 16.7 and -43.1 mV, model 8.8 and -31.7 mV
+     - 26.5 and -44.7 mV
      -
    * - decided bits right at the demux (worst_decided_right)
      - the two worst-case sequences
@@ -338,26 +339,29 @@ of the edges in the same way at ss, with every bench clock moved by the same
      - the four sequences of the edges
      -
      -
-     - -70.9, -117.1 mV; model -47.6, -145.5 mV by peak distortion and -67.4, -145.8 mV by replay; all four bits wrong
+     - -70.9, -117.1 mV on codes 5 and 3 (model -47.6, -145.5 mV by peak distortion and -67.4, -145.8 mV by replay); all four bits wrong
      -
 
 The model rows are ``LANE_WORKERS=1 signoff sim signoff/lane.toml model
 --corner tt,ss,ff -j 2``, which took 17.1 CPU minutes and 10.8 minutes of wall
-time for the three corners. The worst-case rows at ss are ``LANE_WORKERS=2
-signoff sim signoff/lane.toml lane_worst --corner ss`` on commit 5fc673e, which
-took 21.2 CPU minutes and 11.7 minutes of wall time, 2.55 to 2.60 CPU seconds a
-bit for each sequence's ngspice run. The CI run of commit dd4027b, whose trim
-levels trained lane 3 to code 4 at ss, read 71.2 mV. The edges in transistors are ``make
+time for the three corners. The worst-case rows and the model's rows at ss are
+``LANE_WORKERS=2 signoff sim signoff/lane.toml lane_worst --corner ss`` and
+``model --corner ss`` on commit 67f077e, where the logic trains codes 5 and 4.
+On commit 5fc673e, with codes 5 and 3, lane_worst read 59.7 mV (model 40.5 mV
+by peak distortion, 56.9 mV by replay) and took 21.2 CPU minutes and 11.7
+minutes of wall time, 2.55 to 2.60 CPU seconds a bit for each sequence's
+ngspice run, and the model at ss read 83.7 mV and 0.223 UI over the long
+window, q_long 3.11 and edge margins of -47.6 and -145.5 mV. The edges in transistors are ``make
 lane_margins MARGIN_WORKERS=2``, which took 34.7 CPU minutes and 18.9 minutes
 of wall time.
 
 At ss the long window and the worst case are both below the transistor eye
 over 832 bits, which meets only part of the crosstalk patterns of lanes 3 and 4.
-On the same two sequences the model's peak distortion reads 40.5 mV, the
-model's replay of the two runs 56.9 mV and the transistors 59.7 mV. The replay
+On the same two sequences the model's peak distortion reads 35.1 mV, the
+model's replay of the two runs 61.0 mV and the transistors 71.2 mV. The replay
 leaves out the reference DAC's offset from the tap's mean, as the lane bench's
-model eye does, so only its height compares. The eye by peak distortion is open over 0.180 UI at
-ss and its centre lies 2.9 ps before the bench instant, so both edges 0.175 UI
+model eye does, so only its height compares. The eye by peak distortion is open over 0.186 UI at
+ss and its centre lies 4.9 ps before the bench instant, so both edges 0.175 UI
 away are closed at every corner (doc/design_notes.rst, Model).
 
 8 Gb/s
@@ -445,12 +449,13 @@ that VGA off.
      - ss
    * - residual at the adder output, lane 1 at code 5, transistors
      - 0.30 or less
-     - 0.386 (27.4 mV against 71.0 mV)
-   * - residual at the adder output, lane 3 at code 3, transistors
+     - 0.387 (27.5 mV against 71.1 mV)
+   * - residual at the adder output, lane 3 at code 4, transistors
      - 0.30 or less
-     - 0.485 (16.2 mV against 33.3 mV)
+     - 0.438 (14.6 mV against 33.4 mV)
 
-The run is ``signoff sim signoff/lane.toml xtalk --corner ss``. With the pole
+The run is ``signoff sim signoff/lane.toml xtalk --corner ss`` on commit
+67f077e. On codes 5 and 3 (commit d45df16) lane 3 read 0.485. With the pole
 near 10 GHz the ideal residual floor at ss is 0.36 and 0.38 (below); the row is
 open in signoff/pending.
 
@@ -612,12 +617,12 @@ BENCH --corner C``, with ``--at wirecap=0.30e-15`` for the right-hand column.
    * - eye height at the slicer input over 832 bits, transistors
      - 40 mV or more
      - lane, ss
-     - 91.9 mV
+     - 105.5 mV
      - 100.1 mV
    * - eye width at the slicer input over 832 bits, transistors
      - 0.35 UI or more
      - lane, ss
-     - 0.312 UI, missed
+     - 0.309 UI, missed
      - 0.307 UI, missed
    * - energy per bit, transistors
      - 1.0 pJ/bit or less
@@ -627,17 +632,17 @@ BENCH --corner C``, with ``--at wirecap=0.30e-15`` for the right-hand column.
    * - model eye height against transistors
      - 0.20 or less
      - lane, tt and ss
-     - 0.038, 0.134
+     - 0.038, 0.078
      - 0.075, 0.076
    * - sampling instant against the transistor eye centre
      - 5 ps or less
      - lane, ss
-     - 0.98 ps
+     - 0.00 ps
      - 0.98 ps
    * - residual at the adder output, lane 1 and lane 3, transistors
      - 0.30 or less
      - xtalk, ss
-     - 0.386, 0.485
+     - 0.387, 0.438
      - 0.383, 0.433
    * - wake from idle to trained, *model*
      - 200 ns or less
@@ -656,10 +661,11 @@ BENCH --corner C``, with ``--at wirecap=0.30e-15`` for the right-hand column.
      - 204.7 mV
 
 The lane rows at ss in both columns are one ``signoff sim signoff/lane.toml
-lane --corner ss`` on commit d45df16, which runs both wire loads. There the
-logic trains lane 3's VGA to code 3 at 0.15 fF and to code 4 at 0.30 fF, and
-the eye over 832 bits is 8 mV higher and 0.005 UI narrower at the doubled
-load. Both widths miss 0.35 UI (signoff/pending). The other rows come from
+lane --corner ss`` on commit 67f077e, which runs both wire loads. The logic
+trains codes 5 and 4 at both loads, and the eye over 832 bits is 5.4 mV lower
+and 0.002 UI narrower at the doubled load. On commit d45df16, whose vga_cal
+kept lane 3's code 3 at 0.15 fF, the 0.15 fF column read 91.9 mV and
+0.312 UI. Both widths miss 0.35 UI (signoff/pending). The other rows come from
 the runs named in their sections. With the slower latch at
 0.30 fF the slicer's charge window outlasted the noise run's fixed steps, which
 was repaired (doc/design_notes.rst, Slicer). The block decks cannot take the
@@ -1072,68 +1078,172 @@ crosstalk is no longer a pure derivative of the received neighbour signal.
 Crossed corners
 ---------------
 
-The short block benches were run once outside CI at two crossings that the
-specification's ranges allow: slow transistors cold (ss at 0 C, 0.665 V) and
-fast transistors hot at low supply (ff at 100 C, 0.665 V). Every row that these
-benches carry was met at both.
+Every block's shortest bench and the lane bench were run once outside CI at
+the crossings that the specification's ranges allow: slow devices cold (ss at
+0 C and 0.665 V), fast devices hot at low supply (ff at 100 C and 0.665 V), and
+passives against transistors (ff devices at 0 C and 0.735 V with every resistor
+and capacitor 15% high, ss devices at 100 C and 0.665 V with them 15% low). The
+first two are ``signoff sim signoff/lane.toml BENCH --corner ss --at temp=0``
+and ``--corner ff --at temp=100 --at vdd=0.665``. signoff refuses an --at of
+rscale or cscale for a deck whose own text does not use them, so the passives
+crossing ran outside signoff, from copies of the ff and ss run folders with the
+rscale and cscale lines of the deck changed and ngspice run by hand, and for
+the lane bench with a header of those values in SIGNOFF_HEADER. The block
+benches ran on commit beec3df, whose blocks are those of the lane here.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - ss, 0 C, 0.665 V
+     - ss, 0 C
      - ff, 100 C, 0.665 V
+     - ff, passives 1.15
+     - ss, passives 0.85
      - bench
    * - vref ripple at 16 and 8 Gb/s, refsel low
      - 0.87, 1.11 mV
      - 1.20, 1.84 mV
+     - 1.19, 1.49 mV
+     - 0.95, 1.51 mV
      - term
    * - vref shift over 800 equal bits, refsel on the DAC
      - 0.0001 mV
      - 0.0007 mV
+     - 0 mV
+     - 0.0006 mV
      - term_longrun
    * - DAC span, largest step, settling
      - 181.4 mV, 3.00 mV, 15.5 ns
      - 181.2 mV, 3.00 mV, 8.4 ns
+     - 201.1 mV, 3.28 mV, 12.5 ns
+     - 180.4 mV, 3.07 mV, 10.8 ns
      - vrefdac
-   * - CTLE gain at dc and at 8 GHz, flatness with cal high, output common mode
-     - 1.95, 5.61, -2.58 dB, 0.438 V
-     - 1.21, 2.52, -1.66 dB, 0.483 V
+   * - SDC gain, gain shift parked to data, saturation margin
+     - 2.64, 3.0%, -47.3 mV
+     - 2.18, 6.1%, 4.0 mV
+     - 3.36, 9.0%, -36.9 mV
+     - 1.74, 1.3%, -66.4 mV
+     - sdc
+   * - adder gain, VGA1 and VGA3 gain at code 7, saturation margin
+     - 0.434, 1.12, 0.65, -128.8 mV
+     - 0.311, 0.86, 0.52, -78.3 mV
+     - 0.348, 1.67, 0.98, -59.9 mV
+     - 0.364, 0.77, 0.45, -132.5 mV
+     - xtc_ac
+   * - pole tracking of the lpf and hpf
+     - 2.0%
+     - 2.6%, missed
+     - 1.3%
+     - 1.0%
+     - xtc_ac
+   * - best code and residual, synthetic aggressor, lane 1 and lane 3
+     - 4, 0.040; 4, 0.107
+     - 7, 0.058; 6, 0.070
+     - 2, 0.043; 2, 0.121, below code 4
+     - 7, 0.242; 7, 0.125, at the end code
+     - xtc_residual
+   * - CTLE gain at 10 MHz and at 8 GHz, flatness with cal high, saturation margin
+     - 2.06, 6.43, -1.91 dB, -64.6 mV
+     - 1.33, 2.88, -1.15 dB, 27.4 mV
+     - 1.65, 6.99, -2.02 dB, 31.4 mV
+     - 1.42, 2.76, -0.97 dB, -55.7 mV
      - ctle
-   * - slicer trim span, largest step, noise
-     - 172.8 mV, 2.78 mV, 5.41 mV
-     - 172.7 mV, 2.73 mV, 6.23 mV
+   * - slicer trim span, largest step
+     - 173.0 mV, 2.80 mV
+     - no figures, see below
+     - 192.2 mV, 3.49 mV
+     - 172.9 mV, 2.87 mV
      - slicer
    * - clock buffer delay and duty cycle
      - 26.2 ps, 49.8%
      - 22.6 ps, 49.5%
+     - 19.6 ps, 49.4%
+     - 28.6 ps, 50.2%
      - clkbuf
    * - flip-flop setup and hold
      - 8.2, 0.05 ps
      - 6.2, 0.07 ps
+     - 4.9, 0.01 ps
+     - 8.8, -0.04 ps
      - dff
-   * - bias settling after pd falls
-     - 15.4 ns
-     - 11.2 ns
+   * - demux errors over 136 bits
+     - 0
+     - 0
+     - 0
+     - 0
+     - demux
+   * - bias settling after pd falls, vcm
+     - 15.4 ns, 0.475 V
+     - 11.2 ns, 0.476 V
+     - 14.4 ns, 0.523 V
+     - 13.1 ns, 0.479 V
      - bias
 
-The runs are ``signoff sim signoff/lane.toml BENCH --corner ss --at temp=0``
-and ``--corner ff --at temp=100 --at vdd=0.665``. The CTLE's gain at 8 GHz falls
-to 2.52 (6.3 dB of peaking) when fast and hot at low supply, below its 3.18 at
-ff. Its output common mode slow and cold (0.438 V) is close to the 0.435 V at
-ss.
+Every row that these benches carry in CI holds at the crossings, except the
+saturation margins, which are open at ss as well. Three block targets are
+missed. The pole tracking is 2.6% fast and hot against 2%. With passives 15%
+high on fast devices the canceller's best codes fall to 2, below the 4 to 7
+that the VGA sizing aims at, and with passives 15% low on slow devices they
+reach the end code 7. The slicer bench printed no figures fast and hot, because
+its dc sweep of the trim ladder over codes 0 to 127 landed on another
+solution at code 25 (-96.18 mV after -96.09 mV), so the ladder read as not
+monotonic. An operating point at code 25 alone and a sweep from code 20 both
+give -93.69 mV, on a ladder whose steps are 2.41 mV to within 0.01 mV, so the
+ladder itself is monotonic there, but the bench's check fails.
 
-The lane bench was then run once at each crossing (``signoff sim
-signoff/lane.toml lane`` with the same options). Fast and hot at low supply the
-logic trained (codes 6 and 3, vref 30) and the transistor lane read 0 errors
-over 280 bits, but its eye was only 30.3 mV and 0.293 UI, against 94.0 mV and
-0.358 UI at ff, because the CTLE's gain at 8 GHz falls there. Slow and cold the
-logic ended training with the lane 3 time-out flag on the model, so no
-transistor run followed. The crossing of passives against
-transistors (rscale and cscale at 1.15 with ff devices, at 0.85 with ss) ran
-only on the bias bench (vcm 0.523 and 0.479 V, settling 14.4 and 13.1 ns),
-because signoff refuses a --at of rscale for a deck that does not itself use
-the parameter; the other benches take it only inside their leaves.
+.. list-table::
+   :header-rows: 1
+
+   * - lane bench
+     - ss, 0 C
+     - ff, 100 C, 0.665 V
+     - ff, passives 1.15
+     - ss, passives 0.85
+   * - codes from the logic, VGA lane 1 and lane 3, trims, reference DAC
+     - lane 3 time-out, not trained
+     - 6, 5; 63, 63; 30
+     - 3, 2; 64, 64; 33
+     - 7, 6; 63, 63; 30
+   * - bit errors over the bits compared
+     -
+     - 0 of 280
+     - 0 of 280
+     - 0 of 848
+   * - eye height and width
+     -
+     - 29.6 mV, 0.337 UI
+     - 121.5 mV, 0.285 UI
+     - 9.7 mV, 0.199 UI
+   * - model eye agreement
+     -
+     - 0.141
+     - 0.304
+     - 0.314
+   * - the same with 0.30 fF on every net
+     - not run
+     - 28.4 mV, 0.336 UI, agreement 0.142
+     -
+     -
+
+Slow and cold the logic ends training with the lane 3 time-out flag, because
+lane 3's best reading is 40 trim steps against TARGET of 36. The chain's gain
+is highest there (the CTLE's 6.43 at 8 GHz, against 5.15 at ss), and TARGET is
+a fixed reading in trim steps. Fast and hot at 0.665 V the lane carries the data,
+but its eye is 29.6 mV and 0.337 UI, below the 40 mV that the specification
+sets at ss, because the chain's gain is lowest there (the CTLE's 2.88 at 8 GHz,
+against 3.59 at ff). With
+fast devices and high passives the width is 0.285 UI, and the model's eye
+(84.6 mV) misses the transistor eye by 0.304. With slow devices and low
+passives the lane still reads no error over 848 bits, but the eye is 9.7 mV and
+0.199 UI: the SDC's gain falls to 1.74 and the VGAs end at codes 7 and 6. Each
+of these stands in signoff/pending under crossed_corners. The gains follow the
+fixed 20 uA reference and the resistors' spread (review item R31), and three
+attempts with a constant-gm bias are recorded in doc/design_notes.rst (Gains
+moving with the corner on a fixed reference). The lane run fast and hot at 0.15 fF is on
+commit 67f077e. The other lane runs are on commit beec3df, and rx_ctrl of
+67f077e, trained again on their saved lane models, gives the same result
+there: the same time-out slow and cold, and the same codes in the other
+three.
 
 Power
 -----

@@ -707,6 +707,72 @@ No crossing bias in the held clock buffer
    copy is parked before the transient. The later stages are left out, so
    clkbuf_jitter_fs is a lower bound.
 
+Gains moving with the corner on a fixed reference (not fixed)
+   Every tail takes a fixed share of the bench's 20 uA, while the load
+   resistors move with rscale, so the gains follow the corner. The table gives
+   the largest over the smallest figure over the five settings (tt, ss, ff,
+   ss at 0 C, and ff at 100 C and 0.665 V) and over seven with the crossing of
+   passives against transistors (ff devices with rscale and cscale at 1.15, ss
+   devices at 0.85). fixed is the lane's bias leaf, loop a beta multiplier
+   for every tail, and ctle the beta multiplier for both CTLE stages alone.
+
+   ==========================  ========  ========  ========  ========  ========  ========
+   figure                      fixed, 5  loop, 5   ctle, 5   fixed, 7  loop, 7   ctle, 7
+   ==========================  ========  ========  ========  ========  ========  ========
+   SDC gain                       1.227     1.273     1.227     1.932     1.787     1.932
+   adder gain                     1.397     1.229     1.397     1.397     1.229     1.397
+   VGA1 gain at code 7            1.610     1.746     1.610     2.179     2.524     2.179
+   ctle2 gain at 10 MHz           1.554     1.100     1.107     1.554     1.100     1.108
+   ctle2 gain at 8 GHz            2.230     1.874     1.854     2.530     2.286     2.273
+   ==========================  ========  ========  ========  ========  ========  ========
+
+   The runs are ``signoff sim signoff/lane.toml sdc xtc_ac ctle --corner C``
+   with the crossings' --at options, and for the passives crossing copies of
+   the ff and ss run folders with the rscale and cscale lines of run.sp
+   changed, run by ngspice outside signoff, which refuses an --at of a
+   parameter that the deck's own text does not use. On the fixed reference the
+   lane at ff, 100 C and 0.665 V read 30.5 mV and 0.292 UI (0 errors over 280
+   bits, codes 6 and 3, commit beec3df), and at ss and 0 C the logic ends training with the lane 3 time-out
+   flag, because lane 3's best reading (40 trim steps) is above TARGET (36)
+   where the chain's gain is highest (Crossed corners in the datasheet).
+
+   Three attempts, none in the lane:
+
+   1. The beta multiplier sets nbias, and so pbias, for every tail. Its lvt
+      devices (8 and 64 fins) run near 1 uA a fin like the CTLE pairs, its
+      source resistor is a kit resistor scaled by rscale and trimmed for the
+      same tail density at tt (10.01 against 10.03 uA a fin), and the 20 uA
+      reference only starts it. Slow and cold the lane trained (codes 4 and
+      3) and read 0 errors over 848 bits, 123.4 mV and 0.300 UI. But fast and
+      hot at 0.665 V the logic took codes 7 and 5 and the lane read 1 error
+      over 280 bits and 15.7 mV, and at ff the eye fell from 95.0 to 74.2 mV.
+      The loop gives 28% more current fast and hot, and the VGAs' gain falls
+      as their current rises, because the adder's output resistance is that of
+      its bleeds and not of its loads (Headroom).
+   2. The SDC's tails back on a fixed mirror of the reference beside the loop.
+      Every SDC figure returned to the fixed reference's, but the VGAs still
+      fell fast and hot (0.760 at code 7 against 0.864) and the adder's spread
+      returned to 1.40, because its gain follows the SDC's output common mode.
+      Block benches only.
+   3. The loop for both CTLE stages alone, every other tail and pbias on the
+      fixed mirror. The CTLE's low-frequency gain moves 1.11 over the five
+      settings, but its current rises 10% at ff, where its saturation margin
+      falls from 59.5 to 46.5 mV, and 20% fast and hot at 0.665 V, where the
+      margin falls from 27.4 to -25.9 mV. Slow
+      and cold the lane trained (5 and 3) and read 0 errors over 848 bits,
+      131.3 mV and 0.318 UI. Fast and hot at 0.665 V it read 30.2 mV and
+      0.291 UI on codes 6 and 4, no better than the fixed reference. At ff
+      vga_cal read 16 trim steps for lane 1 at both codes 4 and 5, kept the
+      first, and the lane read 42.3 mV with a model agreement of 0.211 against
+      0.20.
+
+   The gains of this front end are set by the SDC's headroom and by the
+   bleeds' output resistance, not by a gm times a resistor, so a constant-gm
+   bias belongs with the 2.5 GHz front end, whose SDC has a gain near 1 and
+   whose bleeds are sized as current sources (review items R28, R31 and R34).
+   The runs are ``signoff sim signoff/lane.toml lane --corner C`` on copies of
+   the lane with each bias, outside CI.
+
 Benches
 -------
 
@@ -1153,6 +1219,19 @@ VGA step with a parked noise reading did not hold under the model's noise
    logic in the lane keeps the vga_cal without the noise reading, which
    trains without noise in 15 us, and the next attempt averages several
    readings a code rather than lengthening one.
+
+First of equal readings kept
+   At ss lane 3 read 24 trim steps at codes 3, 4 and 5, and vga_cal kept code
+   3, the edge of the flat bottom, where the model's adder-output optimum is 5.
+   Fix: vga_cal keeps the middle of a run of equal smallest readings on
+   neighbouring codes, rounded down. At ss the logic now trains codes 5 and 4,
+   and the lane reads 105.5 mV and 0.309 UI over 832 bits (91.9 mV and
+   0.312 UI on codes 5 and 3), a model agreement of 0.078 (0.134), a residual
+   of 0.438 for lane 3 (0.485), a worst-case height of 71.2 mV (59.7 mV) and 23
+   model errors over a million bits (57). tt and ff keep codes 5 and 3. Rounding
+   up was not taken: on the same lane models it moves tt and ff to codes 5 and
+   4 and ss to 6 and 4, which no transistor run has shown. The logic bench
+   case tied_codes guards the rule.
 
 Lane
 ----

@@ -244,7 +244,7 @@ so their rows say so.
      - Every gain rests on a fixed 20 uA reference times resistors that spread 15%, so the CTLE's gain at 8 GHz runs from 2.52 fast and hot at low supply to 5.61 slow and cold, where the eye is 30.3 mV and 0.293 UI and training times out on lane 3.
      - high
      - A constant-gm bias for the resistor-loaded stages, gain moving under 15% over all five corner settings.
-     - Not built yet. The failing case is the crossed-corner run in the datasheet (pending key crossed_corners).
+     - Not in the lane. Three attempts with a beta multiplier are in doc/design_notes.rst (Gains moving with the corner on a fixed reference). The crossings are run outside CI (datasheet, Crossed corners). Pending keys constant_gm_bias and crossed_corners.
    * - R32
      - The receiver's noise at the slicer is 11.8 mV rms at ss (13.5 mV with the slicer) against a noise-free million-bit margin of 11.4 mV, and the chain from SDC to CTLE draws 1.7 mW of the 14 mW budget.
      - high
@@ -303,3 +303,13 @@ Later findings
      - medium
      - Documented: retrain after such a move.
      - doc/logic.rst (Idle and wake). Pending key constant_gm_bias.
+   * - R41
+     - At ss lane 3 reads 24 trim steps at codes 3, 4 and 5, and vga_cal kept the first of equal readings, at the edge of the flat bottom.
+     - medium
+     - vga_cal keeps the middle of a run of equal smallest readings, rounded down. At ss the codes are 5 and 4.
+     - Logic bench case tied_codes. Lane bench at ss.
+   * - R42
+     - At the crossings of the specification's ranges the lane does not train slow and cold (lane 3 time-out), its eye is 29.6 mV fast and hot at low supply and 9.7 mV with slow devices and passives 15% low.
+     - high
+     - The constant-gm bias of R31 with the 2.5 GHz front end. Not fixed.
+     - Crossed-corner runs outside CI (datasheet, Crossed corners). Pending key crossed_corners.

@@ -200,7 +200,10 @@ both slicers' spans between these thresholds, in trim steps, which cancels
 each slicer's offset and the offset added by the code itself. A reading is
 about 1.4 per mV of peak residual at 2.8 mV per trim step. Code 0 gives the
 off reading first. The code with the smallest reading is kept, and the
-flags of the table below are judged against the off reading.
+flags of the table below are judged against the off reading. Where
+neighbouring codes read the same smallest value, the middle of that run is
+kept, rounded down, because a flat bottom spans the optimum and the first code
+of it lies at its edge (at ss lane 3 reads 24 steps at codes 3, 4 and 5).
 
 Reference training raises refsel with PRBS on every lane. It checks
 VREF_START first, scans every fourth code from 0 when that fails, then finds
@@ -429,6 +432,9 @@ controls against time of the normal training, to its run folder.
    * - model_optimum
      - the trained VGA codes against the model's adder-output residual
      - each code within one of the model optimum
+   * - tied_codes
+     - lane 1's responses at the two codes either side of the model optimum (taken within 2 to 6) set equal to the optimum's
+     - trained with lane 1 at the middle of the three equal codes
    * - watchdog
      - TIMEOUT written to 1 us before training
      - fault with the watchdog flag
@@ -474,3 +480,9 @@ filter of 25 ns per pole.
      - 174 s
    * - wall time, tests/test_logic.py
      - 38 s
+
+The table is of the 24 cases before tied_codes, which sets the lane model's
+own responses and so runs on the model built from the block simulations only.
+On that model at tt (``signoff sim signoff/lane.toml logic --corner tt``) all
+25 cases pass, and tied_codes trains lane 1 at code 5 with codes 4 to 6 read
+alike.

@@ -51,22 +51,22 @@ lane at ss.
 | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | bit errors, PRBS7 through the coupled channel, over 280 bits (848 at ss) | 0 | 0 | 0 | 0 | transistors, lane bench |
-| eye height at the slicer input, differential, over 262 bits (832 at ss) | 40 mV at ss | 127.5 mV | 91.9 mV | 95.0 mV | transistors, lane bench |
-| eye width at the slicer input, over 262 bits (832 at ss) | 0.35 UI at ss | 0.364 UI | 0.312 UI, missed | 0.358 UI | transistors, lane bench |
-| eye height and width at the slicer input over 1,048,576 bits, noise-free | not a row | 119 mV, 0.243 UI | 83.7 mV, 0.223 UI | 104 mV, 0.269 UI | model bench, long window |
-| half the long-window height over the total rms noise at the slicer (q_long) | 7 | 4.36 | 3.15 | 3.91 | model bench, long window |
-| eye height at the slicer input on the worst one and worst zero by peak distortion | 40 mV at ss | | 59.7 mV | | transistors, lane_worst bench |
-| energy of lane 2 with termination and clock buffers | 1.0 pJ/bit at tt | 0.311 pJ/bit | 0.270 pJ/bit | 0.355 pJ/bit | transistors, lane bench |
-| model eye height against transistors | within 20% | 7.6% | 13.4% | 8.5% | model replay of the lane run |
-| VGA codes, lane 1 and lane 3, found by the logic on the model | | 5, 3 | 5, 3 | 5, 3 | model with rx_ctrl, lane bench |
-| residual crosstalk at the adder output, worse neighbour | 0.30 at ss | | 0.485 | | transistors, xtalk bench |
-| the same with the victim held at each data level, worse level | 0.30 at ss | | 0.662 | | transistors, xtalk bench |
+| eye height at the slicer input, differential, over 262 bits (832 at ss) | 40 mV at ss | 127.5 mV | 105.5 mV | 95.0 mV | transistors, lane bench |
+| eye width at the slicer input, over 262 bits (832 at ss) | 0.35 UI at ss | 0.364 UI | 0.309 UI, missed | 0.358 UI | transistors, lane bench |
+| eye height and width at the slicer input over 1,048,576 bits, noise-free | not a row | 119 mV, 0.243 UI | 101 mV, 0.226 UI | 104 mV, 0.269 UI | model bench, long window |
+| half the long-window height over the total rms noise at the slicer (q_long) | 7 | 4.36 | 3.81 | 3.91 | model bench, long window |
+| eye height at the slicer input on the worst one and worst zero by peak distortion | 40 mV at ss | | 71.2 mV | | transistors, lane_worst bench |
+| energy of lane 2 with termination and clock buffers | 1.0 pJ/bit at tt | 0.311 pJ/bit | 0.271 pJ/bit | 0.355 pJ/bit | transistors, lane bench |
+| model eye height against transistors | within 20% | 7.6% | 7.8% | 8.5% | model replay of the lane run |
+| VGA codes, lane 1 and lane 3, found by the logic on the model | | 5, 3 | 5, 4 | 5, 3 | model with rx_ctrl, lane bench |
+| residual crosstalk at the adder output, worse neighbour | 0.30 at ss | | 0.438 | | transistors, xtalk bench |
+| the same with the victim held at each data level, worse level | 0.30 at ss | | 0.673 | | transistors, xtalk bench |
 | least saturation margin of a signal-path device, SDC, canceller and CTLE, both data levels | 50 mV | | -55.1, -146.8, -44.8 mV | 19.7, -23.0, 59.5 mV | transistors, sdc, xtc_ac and ctle benches |
 | wake from idle to trained, 16 and 8 Gb/s | 200 ns | 109 ns | 109 ns | 109 ns | model with rx_ctrl, model bench |
-| full training from reset | 20 us (stretch) | 15.0 us | 15.1 us | 15.0 us | model with rx_ctrl, model bench |
+| full training from reset | 20 us (stretch) | 15.0 us | 15.0 us | 15.0 us | model with rx_ctrl, model bench |
 | errors over a million bits at 8 Gb/s, estimate | 0 | 0 | 0 | 0 | model bench |
 | bit errors over 288 bits at 8 Gb/s on the 16 Gb/s codes, and the eye over 262 bits | not a row | 0; 152.3 mV, 0.747 UI | 0; 164.7 mV, 0.749 UI | 0; 147.3 mV, 0.729 UI | transistors, `make lane_8g` (outside CI) |
-| logic bench: failed cases of 24 | 0 | 0 | | | Icarus and cocotb around the model |
+| logic bench: failed cases of 25 | 0 | 0 | | | Icarus and cocotb around the model |
 | rx_ctrl routed on ASAP7 cells: route violations; setup and hold slack at the flow's slow and fast corners with a 5% derate | 0; 0 ps | 0; 54.22, 53.99, 276.08, 18.77 ps | | | OpenROAD flow, flow bench |
 | loss of one matched line at 8 GHz | 14.0 to 14.3 dB | 14.10 dB | | | SPICE ladder, channel bench |
 | slicer trim span, each polarity | 80 mV | 182.4 mV | 173.2 mV | 191.8 mV | transistors, slicer bench |
@@ -77,8 +77,8 @@ lane at ss.
 The lane, lane_worst, model, xtalk, offset, idle and flow bench runs are
 `signoff sim signoff/lane.toml BENCH --corner C`, with `--at
 wirecap=0.30e-15` for the doubled wire load. The lane rows at tt and ff and the
-model's ff figures are from runs on commit c5f7975, the lane rows at ss (both
-wire loads) from commit d45df16, lane_worst from commit 5fc673e, and
+model's ff figures are from runs on commit c5f7975, the lane rows and the
+model's figures at ss (both wire loads) from commit 67f077e, lane_worst and xtalk at ss from the same commit, and
 the rest from the CI run of commit dd4027b or, where its trim levels moved
 the trained codes at ss, from runs with the trim levels of c5f7975
 (doc/datasheet.rst names each). Rows not met yet and parts not built yet (among them the
