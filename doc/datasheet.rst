@@ -1708,15 +1708,15 @@ does both for the run folder of a sign-off run.
 Continuous integration
 ----------------------
 
-The whole of ``bash .ci/run`` on a clean clone of commit b3299cf with an empty
+The whole of ``bash .ci/run`` on a clean clone of commit a3a54ee with an empty
 HOME (build from source, tests, ``signoff run signoff/lane.toml`` with every
 bench that a row reads at its corners, the four faults and the budget) took
-2355 s on 8 cores and 201.6 CPU minutes (user and system of the whole command,
-``/usr/bin/time -v``), with nothing else running on the machine. The rows took
-1860 s and the faults 388 s. The run meets the 60 minutes of wall time and
-misses the 200 CPU minutes by 1.6 minutes, which stands in signoff/pending
-(ci_cpu). It ended in SIGNOFF OPEN, with every failed row in signoff/pending,
-and four of four faults were caught.
+2291 s on 8 cores and 196.6 CPU minutes (user and system of the whole command,
+``/usr/bin/time -v``). The rows took 1752 s and the faults 449 s. The run
+meets the 60 minutes of wall time and the 200 CPU minutes, the latter by 3.4
+minutes. It ended in SIGNOFF OPEN, with every failed row in signoff/pending,
+and four of four faults were caught. The CI run of commit b3299cf, with the
+flow on four threads, took 2355 s and 201.6 CPU minutes.
 
 .. list-table:: Longest benches of that run
    :header-rows: 1
@@ -1725,32 +1725,32 @@ and four of four faults were caught.
      - wall time
      - CPU time
    * - lane at ss, 900 bits
-     - 1612 s
-     - 1387 s
+     - 1504 s
+     - 1287 s
    * - lane at ss with 0.30 fF, 900 bits
-     - 1313 s
-     - 1290 s
+     - 1182 s
+     - 1178 s
    * - lane at ff, 330 bits
-     - 907 s
-     - 702 s
+     - 870 s
+     - 690 s
    * - lane at tt, 330 bits
-     - 883 s
-     - 683 s
-   * - flow
-     - 545 s
+     - 814 s
+     - 661 s
+   * - flow, two threads
+     - 796 s
      -
-   * - idle at ss
-     - 464 s
+   * - idle at ff, 100 C
+     - 444 s
      -
    * - xtalk at ss
-     - 437 s
-     - 938 s
+     - 439 s
+     - 958 s
    * - lane_worst at ss
-     - 431 s
-     - 659 s
+     - 425 s
+     - 676 s
 
 Wall times are the spans of the run folders and CPU times the sum of the
 bench's simulator and training processes (cpu.json). The two lane runs at ss
-are the critical path. Their transients took 1.2 to 1.3 CPU seconds a bit,
+are the critical path. Their transients took 1.1 to 1.3 CPU seconds a bit,
 against 2.4 to 2.8 in the CI run of commit dd4027b (4826 s, 400.8 CPU
 minutes), which shared its machine with three lane runs outside CI.
