@@ -732,9 +732,10 @@ Gains moving with the corner on a fixed reference (not fixed)
    changed, run by ngspice outside signoff, which refuses an --at of a
    parameter that the deck's own text does not use. On the fixed reference the
    lane at ff, 100 C and 0.665 V read 30.5 mV and 0.292 UI (0 errors over 280
-   bits, codes 6 and 3, commit beec3df), and at ss and 0 C the logic ends training with the lane 3 time-out
-   flag, because lane 3's best reading (40 trim steps) is above TARGET (36)
-   where the chain's gain is highest (Crossed corners in the datasheet).
+   bits, codes 6 and 3, commit beec3df), and at ss and 0 C the logic ends
+   training with the lane 3 time-out flag, because lane 3's best reading (40
+   trim steps) is above TARGET (36) where the chain's gain is highest (Crossed
+   corners in the datasheet).
 
    Three attempts, none in the lane:
 
@@ -764,7 +765,9 @@ Gains moving with the corner on a fixed reference (not fixed)
       0.291 UI on codes 6 and 4, no better than the fixed reference. At ff
       vga_cal read 16 trim steps for lane 1 at both codes 4 and 5, kept the
       first, and the lane read 42.3 mV with a model agreement of 0.211 against
-      0.20.
+      0.20. With the middle of equal readings rounded down (First of equal
+      readings kept, below) it keeps code 4 as well, so the same run gives the
+      same eye.
 
    The gains of this front end are set by the SDC's headroom and by the
    bleeds' output resistance, not by a gm times a resistor, so a constant-gm
