@@ -194,12 +194,21 @@ let highrun = 0
 let restart = 0
 let toggleamplitude = 0
 let prbsamplitude = 0
+let gates = vector(128)
 
 .include slicer_drive.inc
 
 * trim ladders at every code, clk low
-dc vcode 0 127 1
-let gates = v(xdut.xlatch.gatep) - v(xdut.xlatch.gaten)
+* Each code is solved as an operating point of its own, because a dc sweep starts every code from the
+* one before, and fast and hot at 0.665 V it ended code 25 on a point that is not a solution (the trim0
+* inverter's output 50 mV above vdd).
+let code = 0
+while code < 128
+  alter vcode dc = $&code
+  op
+  let gates[code] = v(xdut.xlatch.gatep) - v(xdut.xlatch.gaten)
+  let code = code + 1
+end
 let half = v(vdd)[0] / 2
 let code = 1
 while code < 128
