@@ -209,7 +209,7 @@ while code < 128
   let gates[code] = v(xdut.xlatch.gatep) - v(xdut.xlatch.gaten)
   let code = code + 1
 end
-let half = v(vdd)[0] / 2
+let half = v(vdd) / 2
 let code = 1
 while code < 128
   if gates[code] > gates[code - 1]
