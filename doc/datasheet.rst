@@ -1150,7 +1150,7 @@ benches ran on commit beec3df, whose blocks are those of the lane here.
      - ctle
    * - slicer trim span, largest step
      - 173.0 mV, 2.80 mV
-     - no figures, see below
+     - 173.7 mV, 2.82 mV
      - 192.2 mV, 3.49 mV
      - 172.9 mV, 2.87 mV
      - slicer
@@ -1184,12 +1184,13 @@ saturation margins, which are open at ss as well. Three block targets are
 missed. The pole tracking is 2.6% fast and hot against 2%. With passives 15%
 high on fast devices the canceller's best codes fall to 2, below the 4 to 7
 that the VGA sizing aims at, and with passives 15% low on slow devices they
-reach the end code 7. The slicer bench printed no figures fast and hot, because
-its dc sweep of the trim ladder over codes 0 to 127 landed on another
-solution at code 25 (-96.18 mV after -96.09 mV), so the ladder read as not
-monotonic. An operating point at code 25 alone and a sweep from code 20 both
-give -93.69 mV, on a ladder whose steps are 2.41 mV to within 0.01 mV, so the
-ladder itself is monotonic there, but the bench's check fails.
+reach the end code 7. The slicer bench first printed no figures fast and hot,
+because its dc sweep of the trim ladder ended code 25 on a point that is not a
+solution of the circuit (-96.18 mV after -96.09 mV), so the ladder read as not
+monotonic. The bench now solves each code as an operating point of its own
+(doc/design_notes.rst, Trim ladder misread fast and hot), and the figures fast
+and hot come from ``signoff sim signoff/lane.toml slicer --corner ff --at
+temp=100 --at vdd=0.665`` on commit af304a7, whose ladder rises at every code.
 
 .. list-table::
    :header-rows: 1

@@ -832,6 +832,30 @@ Guessed search cell one step off at tt
    1 uV of that point, moved by one 49 uV cell (trim span 181.967 mV instead
    of 181.920 mV). Fix: the cell is found by halving as the search does.
 
+Trim ladder misread fast and hot
+   At ff, 100 C and 0.665 V the slicer bench printed no figures, because its dc
+   sweep of the trim code read the gate difference at code 25 as -96.18 mV,
+   below the -96.09 mV of code 24, and the ladder failed its monotonic check.
+   Newton from the previous code's solution fails at nearly every code, at tt
+   as well (120 gmin steppings in the 128 points), and dynamic gmin stepping,
+   started from that solution, finishes the point. At code 25 it ended on a
+   point that is not a solution: trim0 was high, but the inverter that it
+   drives (legn0) stood at 0.715 V, 50 mV above vdd, where nothing can supply
+   the 146 uA that its n-device sinks, so the n-side ladder kept the leg of
+   code 24. Both hold latches stayed at their balanced point (q and qb at
+   0.278 V) and the StrongARM's outputs at 0.665 V at every code, so no latch
+   moved the gates. Fix: each code is an operating point of its own, with vcode
+   altered between them. Its gmin stepping starts from the same state at every
+   code, and code 25 reads the same -93.69 mV, to 15 digits, whether code 24,
+   code 100 or no code was solved before it. Fast and hot the gate difference
+   now rises by 2.31 to 2.41 mV at every code and the bench prints its figures.
+   At tt, ss and ff every figure is unchanged to six digits. Run twice side by
+   side with the deck before the change, the run deck of tt took 146 and 136
+   CPU seconds against 151 and 127, on a machine shared with other simulations.
+   Copies of the deck with the drives of trim0 and trim1 exchanged, or with
+   both legs of trim3 at 105 kohm, still fail the check, with 32 and 8 steps
+   down.
+
 Lane bench at 2.9 CPU seconds a bit
    The lane bench at ss took 1,295 CPU seconds, 958 of them in the transistor
    lane run (2.90 s a bit over 330 bits), and the clock-to-sampling search 171
