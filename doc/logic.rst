@@ -302,8 +302,8 @@ Registers
      - off reading below which the aggressor counts as absent (about 14 mV peak)
    * - 9
      - TARGET
-     - 36
-     - best reading above which the VGA step times out (about 25 mV peak)
+     - 32
+     - best reading above TARGET/64 of lane 1's off reading times out (about 35 mV peak at ss)
    * - 10
      - FRACTION
      - 12
@@ -331,7 +331,11 @@ Registers
 
 FLOOR lies above a reading of noise alone and below the off reading of lane 3,
 whose crosstalk is about half that of lane 1. TARGET is the eye budget's share
-of residual crosstalk for one neighbour. FRACTION catches a VGA that does not
+of residual crosstalk for one neighbour. It is referred to lane 1's off
+reading, which follows the gain from the pad to the slicers as the victim's own
+cursor does, because the board's coupling does not move with the die's corner.
+A fixed reading in trim steps timed out a lane that carries data with its
+widest eye at ss and 0 C, where that gain is highest. FRACTION catches a VGA that does not
 reach the toggling neighbour (lanes swapped or miswired), because its best
 code then leaves almost the whole off reading. TIMEOUT covers one VGA step,
 which takes about 5.5 us at 16 Gb/s and twice that at 8 Gb/s.
@@ -348,7 +352,7 @@ which takes about 5.5 us at 16 Gb/s and twice that at 8 Gb/s.
      - the off reading of lane 1 (lane 3) is below FLOOR
    * - 1, 4
      - time-out
-     - the best reading of lane 1 (lane 3) is above TARGET or above FRACTION/16 of its off reading
+     - the best reading of lane 1 (lane 3) is above TARGET/64 of lane 1's off reading or above FRACTION/16 of its own
    * - 2, 5
      - range
      - a threshold search of lane 1 (lane 3) ended at code 0 or 127
@@ -435,6 +439,9 @@ controls against time of the normal training, to its run folder.
    * - tied_codes
      - lane 1's responses at the two codes either side of the model optimum (taken within 2 to 6) set equal to the optimum's
      - trained with lane 1 at the middle of the three equal codes
+   * - gain_high
+     - every response of the lane model and its low-frequency gain scaled by 1.5, as lane 1's off reading grows from ss to ss at 0 C
+     - trained without a flag, each VGA code within one of the unscaled model's
    * - watchdog
      - TIMEOUT written to 1 us before training
      - fault with the watchdog flag
@@ -484,5 +491,7 @@ filter of 25 ns per pole.
 The table is of the 24 cases before tied_codes, which sets the lane model's
 own responses and so runs on the model built from the block simulations only.
 On that model at tt (``signoff sim signoff/lane.toml logic --corner tt``) all
-25 cases pass, and tied_codes trains lane 1 at code 5 with codes 4 to 6 read
-alike.
+26 cases pass. tied_codes trains lane 1 at code 5 with codes 4 to 6 read
+alike, and gain_high trains without a flag at codes 4 and 3, against 5 and 3
+unscaled, because the larger readings split lane 1's codes 4 and 5, which read
+22 and 20 trim steps unscaled.

@@ -51,7 +51,7 @@ module regs (
             check_ns    <= 16'd48;
             cal_words   <= 16'd40;
             floor       <= 16'd20;
-            target      <= 16'd36;
+            target      <= 16'd32;
             fraction    <= 16'd12;
             check_words <= 16'd128;
             vref_start  <= 16'd37;

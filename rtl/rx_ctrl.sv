@@ -77,7 +77,7 @@ module rx_ctrl (
     );
 
     vga_cal u_vga_cal (
-        .clk(clk_1g), .rst_n, .abort, .start(vga_start),
+        .clk(clk_1g), .rst_n, .abort, .start(vga_start), .lane3(vga_lane3),
         .floor(floor[8:0]), .target(target[8:0]), .fraction(fraction[4:0]),
         .search_start, .search_mode, .search_done(offset_done),
         .found0, .found180, .range0, .range180,

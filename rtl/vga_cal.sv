@@ -3,6 +3,7 @@ module vga_cal (
     input  logic       rst_n,
     input  logic       abort,
     input  logic       start,
+    input  logic       lane3,
     input  logic [8:0] floor,
     input  logic [8:0] target,
     input  logic [4:0] fraction,
@@ -32,6 +33,7 @@ module vga_cal (
     phase_t     phase;
     logic [6:0] upper0, upper180;
     logic [8:0] reading;
+    logic [8:0] reference;
     logic [7:0] span0, span180;
     logic [2:0] tie_last;
     logic [3:0] tie_sum;
@@ -54,6 +56,7 @@ module vga_cal (
             code         <= '0;
             best_code    <= '0;
             off_reading  <= '0;
+            reference    <= '0;
             best_reading <= '0;
             tie_last     <= '0;
             upper0       <= '0;
@@ -94,6 +97,10 @@ module vga_cal (
                             out_of_range <= 1'b1;
                         if (code == 3'd0) begin
                             off_reading  <= reading;
+                            // lane 1's off reading scales TARGET for both lanes, because it follows
+                            // the chain's gain as the victim does while the board's coupling holds
+                            if (!lane3)
+                                reference <= reading;
                             best_reading <= reading;
                             best_code    <= '0;
                             tie_last     <= '0;
@@ -117,7 +124,7 @@ module vga_cal (
                     end
 
                     JUDGE: begin
-                        if (!absent && (best_reading > target
+                        if (!absent && (18'({best_reading, 6'b0}) > 18'(reference) * 18'(target)
                                 || 14'({best_reading, 4'b0}) > 14'(off_reading) * 14'(fraction)))
                             timed_out <= 1'b1;
                         best_code <= tie_sum[3:1];

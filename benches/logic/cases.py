@@ -43,7 +43,7 @@ A_TAU = 4
 A_TARGET = 9
 A_CODES0 = 14
 A_CODES1 = 15
-RESET_VALUES = {0: 1, 3: 16, 4: 66, 5: 50, 6: 48, 7: 40, 8: 20, 9: 36, 10: 12, 11: 128, 12: 37, 13: 16}
+RESET_VALUES = {0: 1, 3: 16, 4: 66, 5: 50, 6: 48, 7: 40, 8: 20, 9: 32, 10: 12, 11: 128, 12: 37, 13: 16}
 
 A_TIMEOUT = 13
 F_ABSENT1 = 1 << 0
@@ -587,6 +587,30 @@ async def case_tied_codes(dut, out_dir):
     return ok, detail, {}
 
 
+# lane 1's off reading grows from 80 to 120 trim steps between ss and ss at 0 C
+GAIN_HIGH = 1.5
+
+
+async def case_gain_high(dut, out_dir):
+    reference = await baseline_codes(dut)
+    if reference is None:
+        return False, "no trained codes", {}
+    link = link_factory()(16e9)
+    params = link.params
+    scaled = {name: getattr(params, name) * GAIN_HIGH for name in ("pulses", "slopes", "tails")}
+    link.params = dataclasses.replace(params, lf_gain=params.lf_gain * GAIN_HIGH, **scaled)
+    bench = Bench(dut, link)
+    await bench.start()
+    done = await bench.train()
+    flags = await bench.read(A_FLAGS)
+    bench.stop()
+    now = bench.now
+    codes = (now.controls.vga1, now.controls.vga3)
+    ok = done and now.controls.trained and not now.fault and codes_close(codes, reference[2:4])
+    detail = f"chain gain x{GAIN_HIGH}, flags 0x{flags:03x}, vga {codes[0]} and {codes[1]} against {reference[2]} and {reference[3]}"
+    return ok, detail, {}
+
+
 async def case_watchdog(dut, out_dir):
     bench = Bench(dut, link_factory()(16e9))
     await bench.start(idle=1)
@@ -638,6 +662,7 @@ CASES = {
     "wake_8g": case_wake_8g,
     "model_optimum": case_model_optimum,
     "tied_codes": case_tied_codes,
+    "gain_high": case_gain_high,
     "watchdog": case_watchdog,
     "registers": case_registers,
 }
