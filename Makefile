@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(LEAVES))
 
-.PHONY: all venv netlists channel stimulus lane lane_8g lane_margins width_scan width_bound rtl logic flow flow_gds test signoff plots budget targets clean
+.PHONY: all venv netlists channel stimulus lane lane_8g lane_margins width_scan width_bound crossings rtl logic flow flow_gds test signoff plots budget targets clean
 
 all: netlists channel stimulus
 
@@ -63,6 +63,14 @@ width_scan: all rtl
 width_bound: build/venv/.done
 	( echo "# written by make width_bound"; $(PYTHON) scripts/width_bound.py ) > doc/width_bound_ss.tmp
 	mv doc/width_bound_ss.tmp doc/width_bound_ss.txt
+
+# every block bench at the four crossed corners, a few runs side by side; the datasheet quotes
+# the figures as written to doc/crossings_blocks.txt, and a run that failed is listed there
+CROSSINGS_RUN ?= build/signoff/crossings
+CROSSINGS_WORKERS ?= 3
+
+crossings: all
+	$(PYTHON) scripts/crossings.py --run $(CROSSINGS_RUN) --workers $(CROSSINGS_WORKERS) --table doc/crossings_blocks.txt
 
 # slang must report no warning, and no latch may survive synthesis
 rtl: build/rtl/rx_ctrl.log

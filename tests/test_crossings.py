@@ -1,0 +1,148 @@
+import os
+import sys
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import crossings  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases", "crossings")
+COLD, HOT, HIGH, LOW = crossings.SETTINGS
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def text_of(name):
+    with open(case(name)) as handle:
+        return handle.read()
+
+
+def rows_of(table):
+    return {tuple(line.split()[:2]): line.split()[2:] for line in table.splitlines() if line[:1].isalpha() and "  " in line}
+
+
+class ReadFiguresTest(unittest.TestCase):
+    def test_known_log(self):
+        figures = crossings.read_log(case("small.log"), ("tq",))
+        self.assertEqual(list(figures), ["crossing", "p0", "idle_out_max", "tq", "clkbuf_delay_ps", "clkbuf_duty_pct"])
+        self.assertEqual(figures["crossing"], [0.3122708])
+        self.assertEqual(figures["p0"], [-9.110951e-05])
+        self.assertEqual(figures["idle_out_max"], [9.100402e-06])
+        self.assertEqual(figures["tq"], [3.854e-10, None, 1.354e-10])
+        self.assertEqual(figures["clkbuf_delay_ps"], [26.189])
+        self.assertEqual(figures["clkbuf_duty_pct"], [49.7504])
+
+    def test_failed_measure_not_allowed(self):
+        with self.assertRaisesRegex(crossings.RunFailed, "measure tq failed"):
+            crossings.read_log(case("small.log"))
+
+    def test_garbled_line_fails(self):
+        with self.assertRaisesRegex(crossings.RunFailed, "garbled line: clkbuf_delay_ps = 26.189ps"):
+            crossings.read_log(case("garbled.log"), ("tq",))
+        for line in ("gain = nan", "gain = inf", "gain =", "gain = 1.5 dB", "gain = 0x10"):
+            with self.assertRaises(crossings.RunFailed, msg=line):
+                crossings.read_figures("crossing = 0.3\n" + line + "\n")
+
+    def test_missing_log_fails(self):
+        with self.assertRaisesRegex(crossings.RunFailed, "no log"):
+            crossings.read_log(case("absent.log"))
+
+    def test_log_without_figures_fails(self):
+        with self.assertRaisesRegex(crossings.RunFailed, "no line 'name = number'"):
+            crossings.read_log(case("silent.log"))
+        with self.assertRaises(crossings.RunFailed):
+            crossings.read_figures("tq = failed\n", ("tq",))
+
+    def test_ngspice_errors(self):
+        self.assertEqual(crossings.ngspice_errors(text_of("small.log"), ("tq",)), [])
+        self.assertEqual(len(crossings.ngspice_errors(text_of("small.log"))), 2)
+        self.assertEqual(crossings.ngspice_errors("doAnalyses: TRAN:  Timestep too small; time = 1e-10\n"),
+                         ["doAnalyses: TRAN:  Timestep too small; time = 1e-10"])
+        self.assertEqual(crossings.ngspice_errors("error = 3e-3\nNote: no errors\n"), [])
+
+
+class SignoffTest(unittest.TestCase):
+    def test_figures_read(self):
+        crossings.check_signoff("term", 0, text_of("signoff_ok.txt"))
+
+    def test_missed_row_is_no_failure(self):
+        crossings.check_signoff("xtc_ac", 1, text_of("signoff_missed.txt"))
+
+    def test_fault_fails(self):
+        with self.assertRaisesRegex(crossings.RunFailed, "signoff: ngspice: Error: measure  code25"):
+            crossings.check_signoff("slicer", 1, text_of("signoff_fault.txt"))
+
+    def test_exit_without_missed_row_fails(self):
+        with self.assertRaisesRegex(crossings.RunFailed, "every row met"):
+            crossings.check_signoff("term", 1, text_of("signoff_ok.txt"))
+
+    def test_error_exit_fails(self):
+        with self.assertRaisesRegex(crossings.RunFailed, "exited 2: SIGNOFF ERROR: there is no bench"):
+            crossings.check_signoff("term", 2, "SIGNOFF ERROR: there is no bench term\n")
+
+    def test_other_bench_summary_fails(self):
+        with self.assertRaisesRegex(crossings.RunFailed, "0 summary lines"):
+            crossings.check_signoff("term_longrun", 0, text_of("signoff_ok.txt"))
+
+
+class PassivesTest(unittest.TestCase):
+    def test_every_line_changed(self):
+        deck = crossings.set_passives(text_of("run.sp"), 1.15)
+        self.assertEqual(deck.count(".param rscale=1.15\n"), 2)
+        self.assertEqual(deck.count(".param cscale=1.15\n"), 2)
+        self.assertNotIn("0.85", deck)
+        self.assertIn("rload out 0 {1k*rscale}", deck)
+
+    def test_missing_line_fails(self):
+        with self.assertRaisesRegex(crossings.RunFailed, "not both"):
+            crossings.set_passives(text_of("run_no_cscale.sp"), 0.85)
+
+
+class TableTest(unittest.TestCase):
+    def results(self):
+        small = crossings.read_log(case("small.log"), ("tq",))
+        return [
+            crossings.Result("clkbuf", COLD, figures=small),
+            crossings.Result("clkbuf", HOT, figures={"crossing": [0.25], "clkbuf_delay_ps": [22.6]}),
+            crossings.Result("clkbuf", HIGH, reason="ngspice: Error: no such vector"),
+            crossings.Result("clkbuf", LOW, figures={"crossing": [0.5, 0.125]}),
+            crossings.Result("term", COLD, figures={"vref_ripple_mv": [0.87]}),
+            crossings.Result("term", HOT, figures={"vref_ripple_mv": [1.2]}),
+            crossings.Result("term", HIGH, figures={"vref_ripple_mv": [1.19]}),
+            crossings.Result("term", LOW, reason="signoff: no line 'name = number' was printed"),
+        ]
+
+    def test_known_rows(self):
+        table = crossings.build_table(self.results(), "abc1234")
+        self.assertEqual(table.splitlines()[0], "# written by make crossings from commit abc1234")
+        rows = rows_of(table)
+        self.assertEqual(rows[("bench", "figure")], ["ss_cold", "ff_hot_low", "ff_passives_high", "ss_passives_low"])
+        self.assertEqual(rows[("term", "vref_ripple_mv")], ["0.87", "1.2", "1.19", "failed"])
+        self.assertEqual(rows[("clkbuf", "clkbuf_delay_ps")], ["26.189", "22.6", "failed", "not", "printed"])
+        self.assertEqual(rows[("clkbuf", "crossing")], ["0.31227", "0.25", "failed", "0.125..0.5", "of", "2"])
+        self.assertEqual(rows[("clkbuf", "tq")][:5], ["1.354e-10..3.854e-10", "of", "2,", "1", "failed"])
+        self.assertLess(table.index("term "), table.index("clkbuf "))
+
+    def test_failed_runs_listed(self):
+        table = crossings.build_table(self.results(), "abc1234")
+        rows = rows_of(table)
+        self.assertEqual(rows[("term", "run")], ["ok", "ok", "ok", "failed", "(1)"])
+        self.assertEqual(rows[("clkbuf", "run")], ["ok", "ok", "failed", "(2)", "ok"])
+        self.assertIn("(1) term, ss_passives_low: signoff: no line 'name = number' was printed\n", table)
+        self.assertIn("(2) clkbuf, ff_passives_high: ngspice: Error: no such vector\n", table)
+
+    def test_order_of_results(self):
+        results = self.results()
+        self.assertEqual(crossings.build_table(results, "abc1234"), crossings.build_table(results[::-1], "abc1234"))
+
+    def test_bench_not_run(self):
+        table = crossings.build_table(self.results()[:3], "abc1234")
+        self.assertEqual(rows_of(table)[("clkbuf", "run")], ["ok", "ok", "failed", "(1)", "not", "run"])
+        self.assertNotIn("term", table)
+
+
+if __name__ == "__main__":
+    unittest.main()
