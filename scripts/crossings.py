@@ -138,12 +138,12 @@ def signoff_sim(bench, setting, out):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.with_suffix(".log").write_text(" ".join(command) + "\n" + done.stdout)
 
-    check_signoff(bench, done.returncode, done.stdout)
-    return run_folder(out, bench)
+    unmeasured = check_signoff(bench, done.returncode, done.stdout)
+    return run_folder(out, bench), unmeasured
 
 
 def check_signoff(bench, code, output):
-    """Raise unless signoff ran the bench and read its figures."""
+    """Raise unless signoff ran the bench and read its figures; the rows it found no figure for."""
 
     # exit 1 also stands for a row that was missed, which is not this table's business
     if code not in (0, 1):
@@ -153,6 +153,14 @@ def check_signoff(bench, code, output):
         raise RunFailed(f"signoff: {summary}")
     if code == 1 and not re.search(r"^row \S+, (?!met\b)", output, re.M):
         raise RunFailed(f"signoff exited 1 with every row met: {last_line(output)}")
+    return re.findall(r"^row (\S+), not measured: (.*?)(?:; see \S+)?$", output, re.M)
+
+
+def some(names, count=3):
+    names = list(names)
+    if len(names) <= count:
+        return ", ".join(names)
+    return ", ".join(names[:count]) + f" and {len(names) - count} more"
 
 
 def set_passives(deck, scale):
@@ -203,18 +211,35 @@ def run_one(bench, setting, run):
     try:
         may_fail = may_fail_of(bench)
         try:
-            folder = signoff_sim(bench, setting, place / "signoff")
+            folder, unmeasured = signoff_sim(bench, setting, place / "signoff")
         except RunFailed as error:
             if setting.passives is None:
                 raise
             raise RunFailed(f"the {setting.corner} run to copy: {error}") from None
+
+        # the copied deck answers for itself, whatever its source run missed
         if setting.passives is not None:
-            folder = hand_run(folder, place / "passives", setting.passives, may_fail)
-        return Result(bench, setting, figures=read_log(folder / "run.log", may_fail))
+            folder, unmeasured = hand_run(folder, place / "passives", setting.passives, may_fail), []
+        result = Result(bench, setting, figures=read_log(folder / "run.log", may_fail))
+        if unmeasured:
+            result.reason = f"signoff measured no {some(row for row, _ in unmeasured)}: {unmeasured[0][1]}"
+        return result
     except RunFailed as error:
         return Result(bench, setting, reason=str(error))
     except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
         return Result(bench, setting, reason=f"{type(error).__name__}: {error}")
+
+
+def check_missing(results):
+    """Fail a run that left out a figure which the same bench printed at another setting."""
+    for bench in dict.fromkeys(result.bench for result in results):
+        ran = [result for result in results if result.bench == bench and result.figures is not None]
+        names = list(dict.fromkeys(name for result in ran for name in result.figures))
+        for result in ran:
+            if missing := [name for name in names if name not in result.figures]:
+                reason = f"printed no {some(missing)}, which other settings printed"
+                result.reason = f"{result.reason}; {reason}" if result.reason else reason
+    return results
 
 
 def cell(values):
@@ -249,7 +274,7 @@ def build_table(results, commit):
                 marks.append(f"failed ({len(notes)})")
         rows.append([bench, "run", *marks])
 
-        names = list(dict.fromkeys(name for result in ran if result and result.figures for name in result.figures))
+        names = list(dict.fromkeys(name for result in ran if result and result.figures is not None for name in result.figures))
         for name in names:
             values = []
             for result in ran:
@@ -300,13 +325,16 @@ def main():
             result = future.result()
             print(f"{result.bench} {result.setting.name}: {'ok' if result.reason is None else 'failed, ' + result.reason}", flush=True)
             results.append(result)
+    check_missing(results)
 
     table = Path(args.table)
     table.with_suffix(".tmp").write_text(build_table(results, commit))
     table.with_suffix(".tmp").replace(table)
 
     failed = [result for result in results if result.reason is not None]
-    print(f"{len(results) - len(failed)} of {len(results)} runs printed figures; table in {table}")
+    for result in failed:
+        print(f"failed: {result.bench} {result.setting.name}: {result.reason}")
+    print(f"{len(failed)} of {len(results)} runs failed; table in {table}")
     return 1 if failed else 0
 
 

@@ -66,10 +66,16 @@ class ReadFiguresTest(unittest.TestCase):
 
 class SignoffTest(unittest.TestCase):
     def test_figures_read(self):
-        crossings.check_signoff("term", 0, text_of("signoff_ok.txt"))
+        self.assertEqual(crossings.check_signoff("term", 0, text_of("signoff_ok.txt")), [])
 
     def test_missed_row_is_no_failure(self):
-        crossings.check_signoff("xtc_ac", 1, text_of("signoff_missed.txt"))
+        self.assertEqual(crossings.check_signoff("xtc_ac", 1, text_of("signoff_missed.txt")), [])
+
+    def test_rows_not_measured(self):
+        rows = crossings.check_signoff("slicer", 1, text_of("signoff_unmeasured.txt"))
+        self.assertEqual([row for row, _ in rows], ["slicer_trim_span", "trim_span_three_sigma", "trim_step"])
+        self.assertIn("no line 'trim_step_max_mv = number' was printed", rows[2][1])
+        self.assertFalse(rows[2][1].endswith("run.log"))
 
     def test_fault_fails(self):
         with self.assertRaisesRegex(crossings.RunFailed, "signoff: ngspice: Error: measure  code25"):
@@ -137,6 +143,30 @@ class TableTest(unittest.TestCase):
     def test_order_of_results(self):
         results = self.results()
         self.assertEqual(crossings.build_table(results, "abc1234"), crossings.build_table(results[::-1], "abc1234"))
+
+    def test_figure_left_out(self):
+        results = crossings.check_missing([
+            crossings.Result("term", COLD, figures={"ripple": [0.87], "shift": [0.1]}),
+            crossings.Result("term", HOT, figures={"ripple": [1.2], "shift": [0.7]}),
+            crossings.Result("term", HIGH, figures={"ripple": [1.19]}),
+            crossings.Result("term", LOW, reason="ngspice exited 1"),
+            crossings.Result("dff", COLD, figures={"setup": [8.2]}, reason="signoff measured no hold"),
+            crossings.Result("dff", HOT, figures={"setup": [6.2], "hold": [0.07]}),
+        ])
+        self.assertEqual([result.reason for result in results], [
+            None, None, "printed no shift, which other settings printed", "ngspice exited 1",
+            "signoff measured no hold; printed no hold, which other settings printed", None])
+        rows = rows_of(crossings.build_table(results, "abc1234"))
+        self.assertEqual(rows[("term", "run")], ["ok", "ok", "failed", "(1)", "failed", "(2)"])
+        self.assertEqual(rows[("term", "shift")], ["0.1", "0.7", "not", "printed", "failed"])
+        self.assertEqual(rows[("dff", "hold")], ["not", "printed", "0.07", "not", "run", "not", "run"])
+
+    def test_figures_with_reason(self):
+        results = self.results()
+        results[1].reason = "signoff measured no clock_duty: no line 'clkbuf_duty_pct = number' was printed"
+        rows = rows_of(crossings.build_table(results, "abc1234"))
+        self.assertEqual(rows[("clkbuf", "run")][:3], ["ok", "failed", "(2)"])
+        self.assertEqual(rows[("clkbuf", "clkbuf_delay_ps")][:2], ["26.189", "22.6"])
 
     def test_bench_not_run(self):
         table = crossings.build_table(self.results()[:3], "abc1234")
