@@ -187,8 +187,9 @@ def hand_run(source, folder, scale, may_fail):
     deck.write_text(set_passives(deck.read_text(), scale))
     shutil.copy(source.parents[2] / "spice" / ".spiceinit", folder / ".spiceinit")
 
+    # ngspice's warnings go to stderr unbuffered, and would split a block-buffered figure line
     with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "run.log").read_text(errors="replace")
     if errors := ngspice_errors(text, may_fail):
         raise RunFailed(f"ngspice: {errors[0]}")
