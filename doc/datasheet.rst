@@ -1078,18 +1078,22 @@ crosstalk is no longer a pure derivative of the received neighbour signal.
 Crossed corners
 ---------------
 
-Every block's shortest bench and the lane bench were run once outside CI at
-the crossings that the specification's ranges allow: slow devices cold (ss at
-0 C and 0.665 V), fast devices hot at low supply (ff at 100 C and 0.665 V), and
+Every block's shortest bench and the lane bench are run outside CI at the
+crossings that the specification's ranges allow: slow devices cold (ss at 0 C
+and 0.665 V), fast devices hot at low supply (ff at 100 C and 0.665 V), and
 passives against transistors (ff devices at 0 C and 0.735 V with every resistor
 and capacitor 15% high, ss devices at 100 C and 0.665 V with them 15% low). The
 first two are ``signoff sim signoff/lane.toml BENCH --corner ss --at temp=0``
 and ``--corner ff --at temp=100 --at vdd=0.665``. signoff refuses an --at of
 rscale or cscale for a deck whose own text does not use them, so the passives
-crossing ran outside signoff, from copies of the ff and ss run folders with the
-rscale and cscale lines of the deck changed and ngspice run by hand, and for
-the lane bench with a header of those values in SIGNOFF_HEADER. The block
-benches ran on commit beec3df, whose blocks are those of the lane here.
+crossings run outside signoff, from copies of the ff and ss run folders with
+the rscale and cscale lines of the deck changed and ngspice run by hand, and
+for the lane bench with a header of those values in SIGNOFF_HEADER. The block
+table is written by ``make crossings``, which runs the twelve block benches in
+this way and records every figure they print, and every run that failed with
+its reason, in doc/crossings_blocks.txt. Its run on commit 5960399, whose
+blocks are those of the lane here, gave the figures below, except that the
+CTLE's gains at 10 MHz and 8 GHz with passives 1.15 read 1.6449 and 6.9847.
 
 .. list-table::
    :header-rows: 1
