@@ -735,7 +735,8 @@ Gains moving with the corner on a fixed reference (not fixed)
    bits, codes 6 and 3, commit beec3df), and at ss and 0 C the logic ends
    training with the lane 3 time-out flag, because lane 3's best reading (40
    trim steps) is above TARGET (36) where the chain's gain is highest (Crossed
-   corners in the datasheet).
+   corners in the datasheet). TARGET has since been referred to lane 1's off
+   reading (Lane 3 timed out slow and cold on a fixed TARGET).
 
    Three attempts, none in the lane:
 
@@ -1259,6 +1260,42 @@ First of equal readings kept
    up was not taken: on the same lane models it moves tt and ff to codes 5 and
    4 and ss to 6 and 4, which no transistor run has shown. The logic bench
    case tied_codes guards the rule.
+
+Lane 3 timed out slow and cold on a fixed TARGET
+   At ss and 0 C vga_cal ended with the lane 3 time-out flag, because lane 3's
+   best reading was 40 trim steps against TARGET of 36. The readings are taken
+   in trim steps at the slicers, so every one of them grows with the gain from
+   the pad to the slicers, and that gain is highest slow and cold. The lane
+   itself was sound there: on the codes held at the time-out (5 and 3, trims
+   63, reference code 36, from a copy of the logic with TARGET at 48) the
+   transistor lane at ss and 0 C read 0 errors over 848 bits, 187.0 mV and
+   0.337 UI over 832 bits, the widest eye of any setting, with a model agreement
+   of 0.093. Fix: TARGET is compared with lane 1's off reading, which grows with
+   that gain as the victim's own cursor does while the board's coupling holds.
+   The time-out is set when the best reading exceeds TARGET/64 of it, and TARGET
+   is 32. At ss this allows 40 steps where the fixed TARGET allowed 36, and the
+   budget's 35 mV peak is about 49. The lane models of every setting, read by
+   the logic in Icarus without noise, give (readings in trim steps):
+
+   ======================  =========  ======  =========  ======  =========  =======
+   setting                 lane 1     lane 1  lane 3     lane 3  time-out   codes
+                           off        best    off        best    above
+   ======================  =========  ======  =========  ======  =========  =======
+   tt                      70         18      44         26      35         5, 3
+   ss                      80         16      48         24      40         5, 4
+   ff                      58         14      35         22      29         5, 3
+   ss, 0 C                 120        26      74         40      60         5, 3
+   ff, 100 C, 0.665 V      42         12      24         16      21         6, 5
+   ff, passives 1.15       91         24      58         34      45.5       3, 2
+   ss, passives 0.85       43         14      26         14      21.5       7, 6
+   ======================  =========  ======  =========  ======  =========  =======
+
+   Each setting trains the same codes as before, and only ss at 0 C changes
+   its outcome. Lane 3's best reading stays between 0.30 and 0.38 of lane 1's
+   off reading at every setting, where it ran from 16 to 40 steps. The logic
+   bench case gain_high scales every response of the lane model by 1.5 and
+   must train without a flag, and case unreachable still ends in lane 1's
+   time-out.
 
 Lane
 ----

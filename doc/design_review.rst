@@ -311,5 +311,10 @@ Later findings
    * - R42
      - At the crossings of the specification's ranges the lane does not train slow and cold (lane 3 time-out), its eye is 29.6 mV fast and hot at low supply and 9.7 mV with slow devices and passives 15% low.
      - high
-     - The constant-gm bias of R31 with the 2.5 GHz front end. Not fixed.
-     - Crossed-corner runs outside CI (datasheet, Crossed corners). Pending key crossed_corners.
+     - The constant-gm bias of R31 with the 2.5 GHz front end. Not fixed. The time-out slow and cold is R43.
+     - Crossed-corner runs outside CI (datasheet, Crossed corners, make crossings). Pending key crossed_corners.
+   * - R43
+     - Slow and cold vga_cal times out lane 3 on a fixed TARGET of 36 trim steps (best reading 40), although on those codes the transistor lane reads 0 errors and its widest eye, because every reading grows with the gain from pad to slicers.
+     - high
+     - TARGET is referred to lane 1's off reading (a time-out above TARGET/64 of it, TARGET 32). Slow and cold the logic trains codes 5 and 3, and every other setting keeps its codes.
+     - Logic bench case gain_high. Lane bench at ss and 0 C outside CI (datasheet, Crossed corners).
