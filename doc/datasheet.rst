@@ -581,7 +581,7 @@ logic trains lane 3's VGA to code 4 (see Lane results). The logic's
 residual reading is the trim span over which a slicer still sees the residual,
 which grows by several noise sigma, so VGA calibration ends in a time-out when
 the model carries its noise; training and wake above run on the model without
-noise. The logic bench (``signoff sim signoff/lane.toml logic``) closes 24
+noise. The logic bench (``signoff sim signoff/lane.toml logic``) closes 26
 cases around the same model at tt with no failure, the unreachable aggressor
 ending in its time-out flag and no unknown output after reset
 (doc/logic.rst).
@@ -1205,50 +1205,56 @@ temp=100 --at vdd=0.665`` on commit af304a7, whose ladder rises at every code.
      - ff, passives 1.15
      - ss, passives 0.85
    * - codes from the logic, VGA lane 1 and lane 3, trims, reference DAC
-     - lane 3 time-out, not trained
+     - 5, 3; 63, 63; 36
      - 6, 5; 63, 63; 30
      - 3, 2; 64, 64; 33
      - 7, 6; 63, 63; 30
    * - bit errors over the bits compared
-     -
+     - 0 of 848
      - 0 of 280
      - 0 of 280
      - 0 of 848
    * - eye height and width
-     -
+     - 187.0 mV, 0.337 UI
      - 29.6 mV, 0.337 UI
      - 121.5 mV, 0.285 UI
      - 9.7 mV, 0.199 UI
    * - model eye agreement
-     -
+     - 0.093
      - 0.141
      - 0.304
      - 0.314
    * - the same with 0.30 fF on every net
-     - not run
+     - 174.3 mV, 0.333 UI, agreement 0.132
      - 28.4 mV, 0.336 UI, agreement 0.142
      -
      -
 
-Slow and cold the logic ends training with the lane 3 time-out flag, because
-lane 3's best reading is 40 trim steps against TARGET of 36. The chain's gain
-is highest there (the CTLE's 6.43 at 8 GHz, against 5.15 at ss), and TARGET is
-a fixed reading in trim steps. Fast and hot at 0.665 V the lane carries the data,
-but its eye is 29.6 mV and 0.337 UI, below the 40 mV that the specification
-sets at ss, because the chain's gain is lowest there (the CTLE's 2.88 at 8 GHz,
-against 3.59 at ff). With
-fast devices and high passives the width is 0.285 UI, and the model's eye
-(84.6 mV) misses the transistor eye by 0.304. With slow devices and low
-passives the lane still reads no error over 848 bits, but the eye is 9.7 mV and
-0.199 UI: the SDC's gain falls to 1.74 and the VGAs end at codes 7 and 6. Each
-of these stands in signoff/pending under crossed_corners. The gains follow the
-fixed 20 uA reference and the resistors' spread (review item R31), and three
-attempts with a constant-gm bias are recorded in doc/design_notes.rst (Gains
-moving with the corner on a fixed reference). The lane run fast and hot at 0.15 fF is on
-commit 67f077e. The other lane runs are on commit beec3df, and rx_ctrl of
-67f077e, trained again on their saved lane models, gives the same result
-there: the same time-out slow and cold, and the same codes in the other
-three.
+Slow and cold the logic trains codes 5 and 3, and the lane reads no error over
+848 bits and an eye of 187.0 mV and 0.337 UI over 832 bits, the largest of the
+four settings. Before
+TARGET was referred to lane 1's off reading, training ended there with the lane
+3 time-out flag, because lane 3's best reading of 40 trim steps grows with the
+chain's gain, which is highest slow and cold (the CTLE's 6.43 at 8 GHz, against
+5.15 at ss), and TARGET was a fixed reading of 36 (doc/design_notes.rst, Lane
+3 timed out slow and cold on a fixed TARGET). Fast and hot at 0.665 V the lane
+carries the data, but its eye is 29.6 mV and 0.337 UI, below the 40 mV that
+the specification sets at ss, because the chain's gain is lowest there (the
+CTLE's 2.88 at 8 GHz, against 3.59 at ff). With fast devices and high passives
+the width is 0.285 UI, and the model's eye (84.6 mV) misses the transistor eye
+by 0.304. With slow devices and low passives the lane still reads no error over
+848 bits, but the eye is 9.7 mV and 0.199 UI: the SDC's gain falls to 1.74 and
+the VGAs end at codes 7 and 6. Each of these stands in signoff/pending under
+crossed_corners. The gains follow the fixed 20 uA reference and the resistors'
+spread (review item R31), and three attempts with a constant-gm bias are
+recorded in doc/design_notes.rst (Gains moving with the corner on a fixed
+reference).
+
+The lane runs slow and cold are ``signoff sim signoff/lane.toml lane --corner
+ss --at temp=0`` on commit 400485b, at both wire loads. The lane run fast and
+hot at 0.15 fF is on commit 67f077e, and the others on commit beec3df. rx_ctrl
+of 400485b, trained again on the lane models of the other three settings,
+keeps their codes.
 
 Power
 -----

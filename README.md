@@ -66,7 +66,7 @@ lane at ss.
 | full training from reset | 20 us (stretch) | 15.0 us | 15.0 us | 15.0 us | model with rx_ctrl, model bench |
 | errors over a million bits at 8 Gb/s, estimate | 0 | 0 | 0 | 0 | model bench |
 | bit errors over 288 bits at 8 Gb/s on the 16 Gb/s codes, and the eye over 262 bits | not a row | 0; 152.3 mV, 0.747 UI | 0; 164.7 mV, 0.749 UI | 0; 147.3 mV, 0.729 UI | transistors, `make lane_8g` (outside CI) |
-| logic bench: failed cases of 25 | 0 | 0 | | | Icarus and cocotb around the model |
+| logic bench: failed cases of 26 | 0 | 0 | | | Icarus and cocotb around the model |
 | rx_ctrl routed on ASAP7 cells: route violations; setup and hold slack at the flow's slow and fast corners with a 5% derate | 0; 0 ps | 0; 54.22, 53.99, 276.08, 18.77 ps | | | OpenROAD flow, flow bench |
 | loss of one matched line at 8 GHz | 14.0 to 14.3 dB | 14.10 dB | | | SPICE ladder, channel bench |
 | slicer trim span, each polarity | 80 mV | 182.4 mV | 173.2 mV | 191.8 mV | transistors, slicer bench |
