@@ -1091,9 +1091,10 @@ the rscale and cscale lines of the deck changed and ngspice run by hand, and
 for the lane bench with a header of those values in SIGNOFF_HEADER. The block
 table is written by ``make crossings``, which runs the twelve block benches in
 this way and records every figure they print, and every run that failed with
-its reason, in doc/crossings_blocks.txt. Its run on commit 5960399, whose
-blocks are those of the lane here, gave the figures below, except that the
-CTLE's gains at 10 MHz and 8 GHz with passives 1.15 read 1.6449 and 6.9847.
+its reason, in doc/crossings_blocks.txt. Its run on commit aba0129, whose
+blocks are those of the lane here, gave the figures below with every one of
+its 48 runs ok, except that the CTLE's gains at 10 MHz and 8 GHz with passives
+1.15 read 1.6449 and 6.9847.
 
 .. list-table::
    :header-rows: 1
@@ -1194,7 +1195,8 @@ solution of the circuit (-96.18 mV after -96.09 mV), so the ladder read as not
 monotonic. The bench now solves each code as an operating point of its own
 (doc/design_notes.rst, Trim ladder misread fast and hot), and the figures fast
 and hot come from ``signoff sim signoff/lane.toml slicer --corner ff --at
-temp=100 --at vdd=0.665`` on commit af304a7, whose ladder rises at every code.
+temp=100 --at vdd=0.665`` on commit af304a7, whose ladder rises at every code,
+and make crossings on aba0129 reads the same figures.
 
 .. list-table::
    :header-rows: 1
