@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Block benches at the crossed corners, and the table of the figures they printed.
+"""Block benches and the lane bench at the crossed corners, and the tables of the figures they printed.
 
 signoff refuses an --at of rscale or cscale for a deck that does not use them
-itself, so the two passives crossings run by hand from a copy of the bench's
-signoff run folder at ff or ss, with the rscale and cscale lines of its run.sp
-changed.
+itself, so the two passives crossings of a block run by hand from a copy of the
+bench's signoff run folder at ff or ss, with the rscale and cscale lines of its
+run.sp changed. The lane bench is a command that reads them from SIGNOFF_HEADER,
+and signoff takes the --at for it.
 """
 
 import argparse
@@ -21,6 +22,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/lane.toml"
 BENCHES = ("term", "term_longrun", "vrefdac", "sdc", "xtc_ac", "xtc_residual", "ctle", "slicer", "clkbuf", "dff", "demux", "bias")
+LANE = "lane"
 
 # the benches allowed 30 minutes start first
 FIRST = ("slicer", "demux")
@@ -109,12 +111,18 @@ def ngspice_errors(text, may_fail=()):
     return errors
 
 
+def summaries_of(output, bench):
+    """signoff's one-line summary of each point it ran the bench at, with the point's label."""
+    lines = [line for line in output.splitlines() if line.startswith(bench + " ") and ": " in line]
+    return [tuple(line[len(bench) + 1:].split(": ", 1)) for line in lines]
+
+
 def summary_of(output, bench):
     """signoff's one-line summary of the bench's run: its figures, or why the run failed."""
-    lines = [line for line in output.splitlines() if line.startswith(bench + " ") and ": " in line]
-    if len(lines) != 1:
-        raise RunFailed(f"signoff printed {len(lines)} summary lines for {bench}: {last_line(output)}")
-    return lines[0].split(": ", 1)[1]
+    summaries = summaries_of(output, bench)
+    if len(summaries) != 1:
+        raise RunFailed(f"signoff printed {len(summaries)} summary lines for {bench}: {last_line(output)}")
+    return summaries[0][1]
 
 
 def last_line(output):
@@ -129,31 +137,44 @@ def run_folder(out, bench):
     return folders[0]
 
 
-def signoff_sim(bench, setting, out):
-    """One signoff run; the folder of its deck and log."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", setting.corner, "-j", "1", "--out", str(out)]
-    for at in setting.at:
-        command += ["--at", at]
+def signoff(bench, corner, at, out):
+    """One signoff run, with its command and output kept beside the run folder."""
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(out)]
+    for value in at:
+        command += ["--at", value]
     done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.with_suffix(".log").write_text(" ".join(command) + "\n" + done.stdout)
+    return done.returncode, done.stdout
 
-    unmeasured = check_signoff(bench, done.returncode, done.stdout)
+
+def signoff_sim(bench, setting, out):
+    """One signoff run; the folder of its deck and log."""
+    code, output = signoff(bench, setting.corner, setting.at, out)
+    unmeasured = check_signoff(bench, code, output)
     return run_folder(out, bench), unmeasured
+
+
+def check_exit(code, output):
+    # exit 1 also stands for a row that was missed, which is not this table's business
+    if code not in (0, 1):
+        raise RunFailed(f"signoff exited {code}: {last_line(output)}")
+
+
+def check_rows(code, output):
+    """The rows signoff found no figure for, once exit 1 is shown to stand for a row."""
+    if code == 1 and not re.search(r"^row \S+, (?!met\b)", output, re.M):
+        raise RunFailed(f"signoff exited 1 with every row met: {last_line(output)}")
+    return re.findall(r"^row (\S+), not measured: (.*?)(?:; see \S+)?$", output, re.M)
 
 
 def check_signoff(bench, code, output):
     """Raise unless signoff ran the bench and read its figures; the rows it found no figure for."""
-
-    # exit 1 also stands for a row that was missed, which is not this table's business
-    if code not in (0, 1):
-        raise RunFailed(f"signoff exited {code}: {last_line(output)}")
+    check_exit(code, output)
     summary = summary_of(output, bench)
     if not FIGURE_LIST.fullmatch(summary):
         raise RunFailed(f"signoff: {summary}")
-    if code == 1 and not re.search(r"^row \S+, (?!met\b)", output, re.M):
-        raise RunFailed(f"signoff exited 1 with every row met: {last_line(output)}")
-    return re.findall(r"^row (\S+), not measured: (.*?)(?:; see \S+)?$", output, re.M)
+    return check_rows(code, output)
 
 
 def some(names, count=3):
@@ -231,6 +252,81 @@ def run_one(bench, setting, run):
         return Result(bench, setting, reason=f"{type(error).__name__}: {error}")
 
 
+def lane_at(setting):
+    """The --at options of the lane at a setting, its passives among them."""
+    if setting.passives is None:
+        return setting.at
+    return (*setting.at, f"rscale={setting.passives}", f"cscale={setting.passives}")
+
+
+def lane_folders(out):
+    """The lane's run folders under a signoff output folder, by the point named on the first line of each header."""
+    folders = {}
+    for header in sorted((out / "spec" / LANE).glob("*/header.spice")):
+        with open(header, errors="replace") as handle:
+            first = handle.readline()
+        if not first.startswith("* ") or not first[2:].strip():
+            raise RunFailed(f"a header that names no point: {header}")
+        folders[first[2:].strip()] = header.parent
+    return folders
+
+
+def variant_of(label, setting):
+    """The bench name of a point: lane, and any setting that signoff added to the crossing's own."""
+    own = dict(value.split("=") for value in lane_at(setting))
+    corner, *values = label.split()
+    given = dict(value.split("=", 1) for value in values if "=" in value)
+    for name, value in own.items():
+        if corner != setting.corner or name not in given or float(given[name]) != float(value):
+            raise RunFailed(f"signoff ran the lane at {label}, not at {setting.corner} {' '.join(lane_at(setting))}")
+    return " ".join([LANE, *(value for value in values if value.split("=")[0] not in own)])
+
+
+def lane_results(setting, code, output, out):
+    """A result for each point that signoff ran the lane at."""
+    check_exit(code, output)
+    summaries = summaries_of(output, LANE)
+    if not summaries:
+        raise RunFailed(f"signoff printed no summary line for {LANE}: {last_line(output)}")
+    names = [variant_of(label, setting) for label, _ in summaries]
+    if len(set(names)) != len(names):
+        raise RunFailed(f"signoff ran the lane twice at one point: {some(label for label, _ in summaries)}")
+    unmeasured = check_rows(code, output)
+    folders = lane_folders(out)
+
+    # a row that names no point is held against every point
+    def missed_at(label):
+        return [(row, why) for row, why in unmeasured
+                if f"at {label}, " in why or not any(f"at {other}, " in why for other, _ in summaries)]
+
+    results = []
+    for name, (label, summary) in zip(names, summaries):
+        result = Result(name, setting)
+        try:
+            if not FIGURE_LIST.fullmatch(summary):
+                raise RunFailed(f"signoff: {summary}")
+            if label not in folders:
+                raise RunFailed(f"no run folder for {label} under {out / 'spec' / LANE}")
+            result.figures = read_log(folders[label] / "command.log")
+            if missed := missed_at(label):
+                result.reason = f"signoff measured no {some(row for row, _ in missed)}: {missed[0][1]}"
+        except RunFailed as error:
+            result.reason = str(error)
+        results.append(result)
+    return results
+
+
+def run_lane(setting, run):
+    out = run / LANE / setting.name / "signoff"
+    try:
+        code, output = signoff(LANE, setting.corner, lane_at(setting), out)
+        return lane_results(setting, code, output, out)
+    except RunFailed as error:
+        return [Result(LANE, setting, reason=str(error))]
+    except OSError as error:
+        return [Result(LANE, setting, reason=f"{type(error).__name__}: {error}")]
+
+
 def check_missing(results):
     """Fail a run that left out a figure which the same bench printed at another setting."""
     for bench in dict.fromkeys(result.bench for result in results):
@@ -256,10 +352,11 @@ def cell(values):
     return text
 
 
-def build_table(results, commit):
+def build_table(results, commit, target="crossings"):
     """The text of the table: a row for each figure, a column for each setting."""
     found = {(result.bench, result.setting.name): result for result in results}
-    benches = [bench for bench in BENCHES if any(result.bench == bench for result in results)]
+    benches = sorted({result.bench for result in results},
+                     key=lambda bench: (BENCHES.index(bench) if bench in BENCHES else len(BENCHES), bench))
     header = ["bench", "figure", *(setting.name for setting in SETTINGS)]
     rows, notes = [], []
     for bench in benches:
@@ -288,7 +385,7 @@ def build_table(results, commit):
             rows.append([bench, name, *values])
 
     widths = [max(len(row[column]) for row in [header, *rows]) for column in range(len(header))]
-    lines = [f"# written by make crossings from commit {commit}", ""]
+    lines = [f"# written by make {target} from commit {commit}", ""]
     lines += [f"{setting.name}: {setting.title}" for setting in SETTINGS] + [""]
     for row in [header, ["-" * width for width in widths], *rows]:
         lines.append("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip())
@@ -297,13 +394,26 @@ def build_table(results, commit):
     return "\n".join(lines) + "\n"
 
 
-def commit_of():
+def commit_of(table):
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if head.returncode:
         raise SystemExit(f"crossings: no commit: {head.stderr.strip()}")
     changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True).stdout
-    local = [line for line in changed.splitlines() if not line.endswith("doc/crossings_blocks.txt")]
+    local = [line for line in changed.splitlines() if (ROOT / line[3:]).resolve() != table.resolve()]
     return head.stdout.strip() + " with local changes" * bool(local)
+
+
+def settings_of(text):
+    """The settings named, with commas between them; every setting when none is named."""
+    names = [name.strip() for name in text.split(",") if name.strip()]
+    known = {setting.name: setting for setting in SETTINGS}
+    if unknown := [name for name in names if name not in known]:
+        raise ValueError(f"no setting {', '.join(unknown)}; the settings are {', '.join(known)}")
+    return [setting for setting in SETTINGS if setting.name in names] if names else list(SETTINGS)
+
+
+def report(result):
+    print(f"{result.bench} {result.setting.name}: {'ok' if result.reason is None else 'failed, ' + result.reason}", flush=True)
 
 
 def main():
@@ -311,25 +421,44 @@ def main():
     parser.add_argument("--run", default="build/signoff/crossings")
     parser.add_argument("--workers", type=int, default=3)
     parser.add_argument("--table", default="doc/crossings_blocks.txt")
-    parser.add_argument("benches", nargs="*", default=list(BENCHES))
+    parser.add_argument("--lane", action="store_true", help="the lane bench alone, one setting at a time")
+    parser.add_argument("--settings", default="", help="these settings only, with commas between them; the table then goes to the run folder")
+    parser.add_argument("benches", nargs="*")
     args = parser.parse_args()
+    if args.lane and args.benches:
+        parser.error("--lane runs the lane bench alone")
     if unknown := set(args.benches) - set(BENCHES):
         parser.error(f"no crossings for {', '.join(sorted(unknown))}")
+    try:
+        settings = settings_of(args.settings)
+    except ValueError as error:
+        parser.error(str(error))
     run = Path(args.run).resolve()
-    commit = commit_of()
 
-    jobs = [(bench, setting) for bench in sorted(args.benches, key=lambda bench: bench not in FIRST) for setting in SETTINGS]
-    with concurrent.futures.ThreadPoolExecutor(max(1, args.workers)) as pool:
-        futures = [pool.submit(run_one, bench, setting, run) for bench, setting in jobs]
-        results = []
-        for future in concurrent.futures.as_completed(futures):
-            result = future.result()
-            print(f"{result.bench} {result.setting.name}: {'ok' if result.reason is None else 'failed, ' + result.reason}", flush=True)
-            results.append(result)
+    # a table of some settings only is kept out of doc/
+    table = Path(args.table)
+    if len(settings) < len(SETTINGS):
+        table = run / table.name
+    commit = commit_of(table)
+
+    results = []
+    if args.lane:
+        for setting in settings:
+            for result in run_lane(setting, run):
+                report(result)
+                results.append(result)
+    else:
+        benches = sorted(args.benches or BENCHES, key=lambda bench: bench not in FIRST)
+        jobs = [(bench, setting) for bench in benches for setting in settings]
+        with concurrent.futures.ThreadPoolExecutor(max(1, args.workers)) as pool:
+            futures = [pool.submit(run_one, bench, setting, run) for bench, setting in jobs]
+            for future in concurrent.futures.as_completed(futures):
+                report(future.result())
+                results.append(future.result())
     check_missing(results)
 
-    table = Path(args.table)
-    table.with_suffix(".tmp").write_text(build_table(results, commit))
+    table.parent.mkdir(parents=True, exist_ok=True)
+    table.with_suffix(".tmp").write_text(build_table(results, commit, "crossings_lane" if args.lane else "crossings"))
     table.with_suffix(".tmp").replace(table)
 
     failed = [result for result in results if result.reason is not None]

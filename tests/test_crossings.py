@@ -1,6 +1,9 @@
 import os
+import re
 import sys
+import tempfile
 import unittest
+from pathlib import Path
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
@@ -172,6 +175,122 @@ class TableTest(unittest.TestCase):
         table = crossings.build_table(self.results()[:3], "abc1234")
         self.assertEqual(rows_of(table)[("clkbuf", "run")], ["ok", "ok", "failed", "(1)", "not", "run"])
         self.assertNotIn("term", table)
+
+
+class LaneTest(unittest.TestCase):
+    def results(self, name, code=1, out="lane"):
+        return crossings.lane_results(COLD, code, text_of(name), Path(case(out)))
+
+    def test_options(self):
+        self.assertEqual(crossings.lane_at(COLD), ("temp=0",))
+        self.assertEqual(crossings.lane_at(HOT), ("temp=100", "vdd=0.665"))
+        self.assertEqual(crossings.lane_at(HIGH), ("rscale=1.15", "cscale=1.15"))
+        self.assertEqual(crossings.lane_at(LOW), ("rscale=0.85", "cscale=0.85"))
+
+    def test_variants(self):
+        self.assertEqual(crossings.variant_of("ss temp=0.0", COLD), "lane")
+        self.assertEqual(crossings.variant_of("ss temp=0.0 wirecap=3e-16", COLD), "lane wirecap=3e-16")
+        self.assertEqual(crossings.variant_of("ff cscale=1.15 rscale=1.15 wirecap=3e-16", HIGH), "lane wirecap=3e-16")
+        self.assertEqual(crossings.variant_of("ff temp=100.0 vdd=0.665", HOT), "lane")
+        for label, setting in (("ff temp=0.0", COLD), ("ss temp=100.0", COLD), ("ff cscale=1.15 wirecap=3e-16", HIGH),
+                               ("ff cscale=0.85 rscale=1.15", HIGH), ("ff temp=100.0 vdd=0.7", HOT)):
+            with self.assertRaisesRegex(crossings.RunFailed, f"at {label}, not at {setting.corner} ", msg=label):
+                crossings.variant_of(label, setting)
+
+    def test_known_points(self):
+        base, wire = self.results("signoff_lane_ok.txt")
+        self.assertEqual((base.bench, wire.bench), ("lane", "lane wirecap=3e-16"))
+        self.assertEqual((base.reason, wire.reason), (None, None))
+        self.assertEqual(base.figures["eye_height_mv"], [186.988])
+        self.assertEqual(wire.figures["eye_height_mv"], [174.318])
+        self.assertEqual((base.figures["vga3_code"], wire.figures["vga3_code"]), ([3], [4]))
+        self.assertEqual((base.figures["errors"], wire.figures["errors"]), ([0], [2]))
+        self.assertEqual(len(base.figures), 9)
+
+    def test_failed_point(self):
+        base, wire = self.results("signoff_lane_fault.txt")
+        self.assertIsNone(base.figures)
+        self.assertTrue(base.reason.startswith("signoff: the command of bench lane exited with 1: lane bench error: "
+                                               "lane_training: the logic did not hold trained codes"))
+        self.assertIsNone(wire.reason)
+        self.assertEqual(wire.figures["eye_width_ui"], [0.3326])
+
+    def test_row_not_measured(self):
+        base, wire = self.results("signoff_lane_unmeasured.txt")
+        self.assertIsNone(base.reason)
+        self.assertTrue(wire.reason.startswith("signoff measured no eye_window_wire_doubled: 1 of 1 runs gave no value: "
+                                               "at ss temp=0.0 wirecap=3e-16, no line 'eye_bits = number'"))
+        self.assertEqual(wire.figures["bits"], [848])
+
+    def test_missing_folder_fails(self):
+        for result in self.results("signoff_lane_ok.txt", out="absent"):
+            self.assertIsNone(result.figures)
+            self.assertRegex(result.reason, "^no run folder for ss temp=0.0")
+
+    def test_header_without_label_fails(self):
+        with self.assertRaisesRegex(crossings.RunFailed, "names no point"):
+            self.results("signoff_lane_ok.txt", out="lane_no_label")
+
+    def test_garbled_log_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            target = Path(folder) / "spec" / "lane" / "ss_temp_0.0"
+            target.mkdir(parents=True)
+            (target / "header.spice").write_text("* ss temp=0.0\n")
+            (target / "command.log").write_text("errors = 0\neye_height_mv = 186.988mV\n")
+            base, wire = crossings.lane_results(COLD, 1, text_of("signoff_lane_ok.txt"), Path(folder))
+        self.assertEqual(base.reason, "garbled line: eye_height_mv = 186.988mV")
+        self.assertRegex(wire.reason, "^no run folder for ss temp=0.0 wirecap=3e-16")
+
+    def test_signoff_faults(self):
+        with self.assertRaisesRegex(crossings.RunFailed, "signoff exited 2: SIGNOFF ERROR: no corner"):
+            crossings.lane_results(COLD, 2, "SIGNOFF ERROR: no corner xx\n", Path(case("lane")))
+        with self.assertRaisesRegex(crossings.RunFailed, "no summary line for lane"):
+            crossings.lane_results(COLD, 0, text_of("signoff_ok.txt"), Path(case("lane")))
+        with self.assertRaisesRegex(crossings.RunFailed, "every row met"):
+            crossings.lane_results(COLD, 1, text_of("signoff_lane_ok.txt").replace("missed", "met"), Path(case("lane")))
+
+    def test_failed_signoff_is_listed(self):
+        original = crossings.signoff
+        crossings.signoff = lambda *arguments: (2, "SIGNOFF ERROR: lane.toml has no bench lane\n")
+        try:
+            with tempfile.TemporaryDirectory() as folder:
+                results = crossings.run_lane(HIGH, Path(folder))
+        finally:
+            crossings.signoff = original
+        self.assertEqual([(result.bench, result.setting, result.reason) for result in results],
+                         [("lane", HIGH, "signoff exited 2: SIGNOFF ERROR: lane.toml has no bench lane")])
+
+    def test_table(self):
+        results = self.results("signoff_lane_fault.txt") + [
+            crossings.Result("lane", HOT, figures={"eye_height_mv": [29.6], "vga3_code": [5]}),
+            crossings.Result("lane wirecap=3e-16", HOT, figures={"eye_height_mv": [28.4], "vga3_code": [5]}),
+            crossings.Result("lane", LOW, reason="signoff: the command of bench lane exited with 1"),
+        ]
+        table = crossings.build_table(crossings.check_missing(results), "abc1234", "crossings_lane")
+        self.assertEqual(table, crossings.build_table(results[::-1], "abc1234", "crossings_lane"))
+        lines = table.splitlines()
+        self.assertEqual(lines[0], "# written by make crossings_lane from commit abc1234")
+        rows = {tuple(cells[:2]): cells[2:] for cells in (re.split(r"\s{2,}", line) for line in lines) if len(cells) == 6}
+        self.assertEqual(rows[("lane", "run")], ["failed (1)", "ok", "not run", "failed (2)"])
+        self.assertEqual(rows[("lane wirecap=3e-16", "run")], ["ok", "failed (3)", "not run", "not run"])
+        self.assertEqual(rows[("lane", "eye_height_mv")], ["failed", "29.6", "not run", "failed"])
+        self.assertEqual(rows[("lane wirecap=3e-16", "vga3_code")], ["4", "5", "not run", "not run"])
+        self.assertEqual(rows[("lane wirecap=3e-16", "vref_code")], ["34", "not printed", "not run", "not run"])
+        self.assertLess(table.index("\nlane  "), table.index("\nlane wirecap=3e-16  "))
+        self.assertIn("(1) lane, ss_cold: signoff: the command of bench lane exited with 1: lane bench error: lane_training", table)
+        self.assertIn("(3) lane wirecap=3e-16, ff_hot_low: printed no vga1_code, vref_code, model_residual_1 and 4 more, "
+                      "which other settings printed\n", table)
+
+
+class SettingsTest(unittest.TestCase):
+    def test_named(self):
+        self.assertEqual(crossings.settings_of("ff_passives_high"), [HIGH])
+        self.assertEqual(crossings.settings_of("ss_passives_low, ss_cold"), [COLD, LOW])
+        self.assertEqual(crossings.settings_of(""), [COLD, HOT, HIGH, LOW])
+
+    def test_unknown_fails(self):
+        with self.assertRaisesRegex(ValueError, "no setting ff_cold"):
+            crossings.settings_of("ff_passives_high,ff_cold")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,2 @@
+ss temp=0.0
+.temp 0.0

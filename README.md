@@ -111,16 +111,19 @@ make lane     # builds the netlists and the channel, then runs the lane bench at
 make test     # builds everything and runs the tests (.ci/run calls this)
 ```
 
-Five make targets run outside CI and their results are recorded in
+Seven make targets run outside CI and their results are recorded in
 doc/datasheet.rst and doc/design_notes.rst: `make lane_8g` (the transistor
 lane at 8 Gb/s), `make lane_margins` (the four worst-case sequences 0.175 UI
 either side of the sampling instant in transistors at ss, written to
 doc/lane_margins_ss.txt), `make targets` (the block targets of the front end
 at the 2.5 GHz pole, with behavioural blocks in the model, about 3 CPU
-minutes), and `make width_scan` and `make width_bound` (the model's eye width
+minutes), `make width_scan` and `make width_bound` (the model's eye width
 at ss over the lane run's 832 bits by VGA code pair and equaliser peaking, and
 with behavioural and ideal blocks, written to doc/width_scan_ss.txt and
-doc/width_bound_ss.txt).
+doc/width_bound_ss.txt), `make crossings` (every block bench at the four
+crossed corners, written to doc/crossings_blocks.txt) and `make
+crossings_lane` (the lane bench at the same corners, one after another,
+written to doc/crossings_lane.txt).
 
 `bash .ci/run` builds from source, runs the tests, runs `signoff run
 signoff/lane.toml` whole and prints signoff/pending.
