@@ -1086,9 +1086,14 @@ and capacitor 15% high, ss devices at 100 C and 0.665 V with them 15% low). The
 first two are ``signoff sim signoff/lane.toml BENCH --corner ss --at temp=0``
 and ``--corner ff --at temp=100 --at vdd=0.665``. signoff refuses an --at of
 rscale or cscale for a deck whose own text does not use them, so the passives
-crossings run outside signoff, from copies of the ff and ss run folders with
-the rscale and cscale lines of the deck changed and ngspice run by hand, and
-for the lane bench with a header of those values in SIGNOFF_HEADER. The block
+crossings of the block benches run outside signoff, from copies of the ff and
+ss run folders with the rscale and cscale lines of the deck changed and ngspice
+run by hand. The lane bench is a command bench, for which signoff takes
+``--at rscale=1.15 --at cscale=1.15``, and ``make crossings_lane`` runs it at
+the four settings and at both wire loads into doc/crossings_lane.txt. The
+lane's passives figures below were first taken with a hand-made header of those
+values, and signoff's own run of ff with passives 1.15 on commit 03a4acd
+(``CROSSINGS_SETTINGS=ff_passives_high``) reads the same. The block
 table is written by ``make crossings``, which runs the twelve block benches in
 this way and records every figure they print, and every run that failed with
 its reason, in doc/crossings_blocks.txt. Its run on commit aba0129, whose
@@ -1229,7 +1234,7 @@ and make crossings on aba0129 reads the same figures.
    * - the same with 0.30 fF on every net
      - 174.3 mV, 0.333 UI, agreement 0.132
      - 28.4 mV, 0.336 UI, agreement 0.142
-     -
+     - 122.7 mV, 0.289 UI, agreement 0.304
      -
 
 Slow and cold the logic trains codes 5 and 3, and the lane reads no error over
@@ -1254,7 +1259,8 @@ reference).
 
 The lane runs slow and cold are ``signoff sim signoff/lane.toml lane --corner
 ss --at temp=0`` on commit 400485b, at both wire loads. The lane run fast and
-hot at 0.15 fF is on commit 67f077e, and the others on commit beec3df. rx_ctrl
+hot at 0.15 fF is on commit 67f077e, the run with passives 1.15 at 0.30 fF on
+commit 03a4acd, and the others on commit beec3df. rx_ctrl
 of 400485b, trained again on the lane models of the other three settings,
 keeps their codes.
 
