@@ -1727,17 +1727,23 @@ does both for the run folder of a sign-off run.
 Continuous integration
 ----------------------
 
-The whole of ``bash .ci/run`` on a clean clone of commit a3a54ee with an empty
+The whole of ``bash .ci/run`` on a clean clone of commit 38974b5 with an empty
 HOME (build from source, tests, ``signoff run signoff/lane.toml`` with every
 bench that a row reads at its corners, the four faults and the budget) took
-2291 s on 8 cores and 196.6 CPU minutes (user and system of the whole command,
-``/usr/bin/time -v``). The rows took 1752 s and the faults 449 s. The run
-meets the 60 minutes of wall time and the 200 CPU minutes, the latter by 3.4
-minutes. It ended in SIGNOFF OPEN, with every failed row in signoff/pending,
-and four of four faults were caught. The CI run of commit b3299cf, with the
-flow on four threads, took 2355 s and 201.6 CPU minutes.
+2595 s on 8 cores and 202.8 CPU minutes (user and system of the whole command,
+``/usr/bin/time -v``). The rows took 1923 s and the faults 568 s. It ended in
+SIGNOFF OPEN, with every failed row in signoff/pending, and four of four
+faults were caught. That run shared its machine with ``make crossings_lane``
+(one or two ngspice processes), so it meets the 60 minutes of wall time but
+misses the 200 CPU minutes by 2.8. The CI run of commit a3a54ee, alone on its
+machine, took 2291 s and 196.6 CPU minutes, with the rows in 1752 s and the
+faults in 449 s. Between the two the slicer bench solves each trim code as its
+own operating point, which took the same CPU time as the dc sweep in paired
+runs at tt (136 and 146 s against 127 and 151 s), and the logic bench gained
+one case. The CI run of commit b3299cf, with the flow on four threads, took
+2355 s and 201.6 CPU minutes.
 
-.. list-table:: Longest benches of that run
+.. list-table:: Longest benches of the run of a3a54ee
    :header-rows: 1
 
    * - bench
