@@ -72,12 +72,12 @@ CROSSINGS_WORKERS ?= 3
 crossings: all
 	$(PYTHON) scripts/crossings.py --run $(CROSSINGS_RUN) --workers $(CROSSINGS_WORKERS) --table doc/crossings_blocks.txt $(if $(CROSSINGS_SETTINGS),--settings $(CROSSINGS_SETTINGS))
 
-# the lane bench at the same four crossings, one setting after another, written to doc/crossings_lane.txt;
+# the lane bench at the same four crossings, CROSSINGS_WORKERS settings at a time, written to doc/crossings_lane.txt;
 # CROSSINGS_SETTINGS names some of them (ff_passives_high, for one), and their table then stays in the run folder
 CROSSINGS_LANE_RUN ?= build/signoff/crossings_lane
 
 crossings_lane: all rtl
-	$(PYTHON) scripts/crossings.py --lane --run $(CROSSINGS_LANE_RUN) --table doc/crossings_lane.txt $(if $(CROSSINGS_SETTINGS),--settings $(CROSSINGS_SETTINGS))
+	$(PYTHON) scripts/crossings.py --lane --run $(CROSSINGS_LANE_RUN) --workers $(CROSSINGS_WORKERS) --table doc/crossings_lane.txt $(if $(CROSSINGS_SETTINGS),--settings $(CROSSINGS_SETTINGS))
 
 # slang must report no warning, and no latch may survive synthesis
 rtl: build/rtl/rx_ctrl.log

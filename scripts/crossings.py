@@ -421,7 +421,7 @@ def main():
     parser.add_argument("--run", default="build/signoff/crossings")
     parser.add_argument("--workers", type=int, default=3)
     parser.add_argument("--table", default="doc/crossings_blocks.txt")
-    parser.add_argument("--lane", action="store_true", help="the lane bench alone, one setting at a time")
+    parser.add_argument("--lane", action="store_true", help="the lane bench alone, --workers settings at a time")
     parser.add_argument("--settings", default="", help="these settings only, with commas between them; the table then goes to the run folder")
     parser.add_argument("benches", nargs="*")
     args = parser.parse_args()
@@ -443,10 +443,12 @@ def main():
 
     results = []
     if args.lane:
-        for setting in settings:
-            for result in run_lane(setting, run):
-                report(result)
-                results.append(result)
+        with concurrent.futures.ThreadPoolExecutor(max(1, args.workers)) as pool:
+            futures = [pool.submit(run_lane, setting, run) for setting in settings]
+            for future in concurrent.futures.as_completed(futures):
+                for result in future.result():
+                    report(result)
+                    results.append(result)
     else:
         benches = sorted(args.benches or BENCHES, key=lambda bench: bench not in FIRST)
         jobs = [(bench, setting) for bench in benches for setting in settings]
