@@ -122,7 +122,7 @@ at ss over the lane run's 832 bits by VGA code pair and equaliser peaking, and
 with behavioural and ideal blocks, written to doc/width_scan_ss.txt and
 doc/width_bound_ss.txt), `make crossings` (every block bench at the four
 crossed corners, written to doc/crossings_blocks.txt) and `make
-crossings_lane` (the lane bench at the same corners, one after another,
+crossings_lane` (the lane bench at the same corners and both wire loads,
 written to doc/crossings_lane.txt).
 
 `bash .ci/run` builds from source, runs the tests, runs `signoff run
