@@ -1090,10 +1090,7 @@ crossings of the block benches run outside signoff, from copies of the ff and
 ss run folders with the rscale and cscale lines of the deck changed and ngspice
 run by hand. The lane bench is a command bench, for which signoff takes
 ``--at rscale=1.15 --at cscale=1.15``, and ``make crossings_lane`` runs it at
-the four settings and at both wire loads into doc/crossings_lane.txt. The
-lane's passives figures below were first taken with a hand-made header of those
-values, and signoff's own run of ff with passives 1.15 on commit 03a4acd
-(``CROSSINGS_SETTINGS=ff_passives_high``) reads the same. The block
+the four settings and at both wire loads into doc/crossings_lane.txt. The block
 table is written by ``make crossings``, which runs the twelve block benches in
 this way and records every figure they print, and every run that failed with
 its reason, in doc/crossings_blocks.txt. Its run on commit aba0129, whose
@@ -1235,7 +1232,7 @@ and make crossings on aba0129 reads the same figures.
      - 174.3 mV, 0.333 UI, agreement 0.132
      - 28.4 mV, 0.336 UI, agreement 0.142
      - 122.7 mV, 0.289 UI, agreement 0.304
-     -
+     - 8.8 mV, 0.190 UI, agreement 0.329
 
 Slow and cold the logic trains codes 5 and 3, and the lane reads no error over
 848 bits and an eye of 187.0 mV and 0.337 UI over 832 bits, the largest of the
@@ -1257,12 +1254,12 @@ spread (review item R31), and three attempts with a constant-gm bias are
 recorded in doc/design_notes.rst (Gains moving with the corner on a fixed
 reference).
 
-The lane runs slow and cold are ``signoff sim signoff/lane.toml lane --corner
-ss --at temp=0`` on commit 400485b, at both wire loads. The lane run fast and
-hot at 0.15 fF is on commit 67f077e, the run with passives 1.15 at 0.30 fF on
-commit 03a4acd, and the others on commit beec3df. rx_ctrl
-of 400485b, trained again on the lane models of the other three settings,
-keeps their codes.
+The lane table is ``make crossings_lane`` on commit 71b8779
+(doc/crossings_lane.txt), whose eight runs, four settings at two wire loads,
+all printed their figures. Its figures at 0.15 fF are those of the earlier
+runs of each setting to the digits shown (``signoff sim signoff/lane.toml lane
+--corner ss --at temp=0`` on commit 400485b, fast and hot on 67f077e, and the
+passives crossings with a hand-made header on beec3df).
 
 Power
 -----
